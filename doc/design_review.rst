@@ -1,0 +1,81 @@
+Design review
+=============
+
+The architecture plan had two reviews before design work began. In the first, three independent readers each hunted one kind of failure (ordinary operation, limits and errors, budgets) and backed their cases with short schematic-level ngspice probes on the kit's models. The second was a reading of the plan and the specification, without simulation. For each of its four cases we ran the shortest simulation or geometry check that shows it, and all four hold. Their decks are in benches/studies, and each gives the command that runs it in its first lines. No locked limit was eased by any fix.
+
+Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 7 27 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1. One set of widths cannot hold 10 % rise and fall balance at both corners
+     - pesto_inv_1 with a 0.42 um nfet balances tt within 1 % at a 1.4 um pfet but is about 20 % off at ss, because the nfet slows 1.63 times from tt to ss and the hvt pfet 1.29 times. The best single width leaves about 11 % at both corners.
+     - High
+     - Each cell is sized to minimise its worse corner, with gate length and PMOS threshold class as sizing variables beside width. A cell that still misses 10 % is listed in signoff/pending with both corners' figures.
+     - Not yet covered. The sizing study and the balance bench will cover it.
+   * - R2. The MUX4's weak 1 stalls near the output inverter's threshold at ss
+     - At ss_100C_1v60 the merge node X plateaus near 0.8 V against a threshold near 0.77 V, so Y falls in 2 to 4 ns but rises in 0.1 to 0.3 ns. The best of 60 sizings left 24 to 30 % imbalance.
+     - High
+     - The MUX4 is sized by simulation at both corners, with its output inverter's threshold at least 150 mV below the ss plateau of X. Wider and nfet_01v8_lvt pass devices are weighed in the sizing study. Write 0 is checked with the restorer doubled, as C1 sets out.
+     - Not yet covered. The MUX4 and the sizing study will cover it, with the restorer_wide fault on the write.
+   * - R3. The slice's worst delay is at risk against 800 and 1600 ps
+     - A schematic probe of the data path (MUX4, its inverter driving three 8 fF TG stages, a buf_2 sized output driver) gave 1.17 to 1.25 ns at tt and about 3 ns at ss. A strong driver after the MUX4 still left 0.89 and 1.99 ns.
+     - High
+     - The path is budgeted per stage at both corners, now led by SEL as C3 sets out. An inverting chain driver follows the MUX4, and the MUX4 is sized for the ss path. A miss is listed with the per-stage figures.
+     - Not yet covered. The slice and its bench will cover it.
+   * - R4. Removing one bit's repeater cannot fail a delay or skew row
+     - Near M_opt a repeater changes the chain delay very little. Probes moved one bit by -42 to +73 ps, which neither the 800 ps delay row nor a 30 ps skew row sees reliably, so the fault would fail nothing.
+     - High
+     - Repeaters are inverting, so a removed repeater inverts its bit. The repeater_removed fault replaces one with a wire in the same slot and must fail the logic check against the model from rtl/shift8.v. A unit test holds every bit row's repeater positions to the committed M_opt.
+     - Not yet covered. The repeater study and the slice will cover it.
+   * - R5. A cut in hvtp around the pfet_01v8 restorer breaks hvtp.1, hvtp.3 and hvtp.4
+     - A cut 0.18 um around the restorer's diffusion leaves hvtp 0.055 um tall between y = 1.25 and 1.305. A restorer sharing diffusion with an hvt pfet at the usual pitch puts the two gates 0.28 to 0.31 um apart, under the 0.36 um that hvtp.3 and hvtp.4 need together.
+     - Medium
+     - The cut spans the restorer's column from the lower edge of the band up to the strip that C2 keeps. Placement forbids shared diffusion between the restorer and an hvt pfet unless their gates are 0.36 um apart, and the cut stays clear of the cell edges.
+     - Not yet covered. No cell has a restorer yet, and the row template keeps hvtp over the full width from y = 1.25 to 2.72 in every cell built so far. The MUX4 will cover it, with a unit test of the placement constraint.
+   * - R6. The build links Debian's libz3 4.13.3, not the pinned z3-solver library
+     - z3-sys asks pkg-config first, which finds Debian's Z3 4.13.3. rlimit counts differ between Z3 versions, so a layout could change or a solve could turn unknown.
+     - Medium
+     - .cargo/config.toml points z3-sys at the pinned z3-solver 5.5.0.0 wheel in build/z3-solver (Z3_SYS_Z3_HEADER, Z3_LIBRARY_PATH_OVERRIDE, Z3_NO_PKG_CONFIG=1), and build.rs sets an rpath to its lib folder. pesto compares the loaded library's version with the pin at start and exits on a mismatch.
+     - tests/z3pin.rs and every CI build.
+   * - R7. The CI budget does not close on 2 cores
+     - The first budget summed to 59 of 60 minutes without the z3-solver install, signoff extract or the test build. Each ngspice process spends 7.6 to 9.1 s loading models, every side state at every grid point would take 15,680 runs, and with an empty HOME rustup finds no toolchain.
+     - Medium
+     - The budget now lists every step and sums to 50 minutes. Characterisation runs one ngspice process per cell and corner and searches side states only at the table's corner points and signoff's check point. The synthesised reference moves to make reports. .ci/run exports RUSTUP_HOME and a cargo home inside build/ and prints each step's time.
+     - Every CI run, through the step times that .ci/run prints. The characterisation share is not yet covered, and the characteriser will cover it.
+   * - R8. The cell router cannot route the TG MUX2 in li1 and poly alone
+     - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
+     - Medium
+     - The z3 router has li1 tracks over the diffusions and in the channel, and met1 tracks inside the cell at a cost. Met1 inside a cell is an obstruction in the LEF and is kept off the pin access points.
+     - make test (signoff drc, lvs and lef on pesto_mux2i_1).
+   * - R9. A balanced C2MOS tri-state needs two-finger pfets and outgrows einvp_1's area
+     - Balance needs about 1.7 um for each stacked hvt pfet at tt. One 1.0 um finger leaves 47 % imbalance, and two fingers take six sites and 7.51 um2 against the locked 6.256 um2.
+     - Medium
+     - Gate length is a sizing variable, so the stack nfets can be lengthened to match single-finger pfets within five sites. If balance and area cannot both be met, the miss is listed with both figures.
+     - Not yet covered. The tri-state pair and the sizing study will cover it.
+   * - C1. The MUX4's restorer is sized without the resistance of the cell that drives its data pin
+     - Two 0.65 um pass devices feed X, with a 0.42/0.15 restorer and a 0.65/1.0 output inverter loaded by four inverters. From an ideal source a 0 is written at tt and ss even with the restorer doubled. From a nand4_1 through 20 fF, X stays at 1.09 V against a 0.73 V threshold at ss (100 C, 1.6 V) with the drawn restorer, and at 1.48 V against 0.80 V at tt with it doubled, so Y stays at 0. In the kit's combined models the slow nfet and fast pfet corner is the fs section (nfet 180 against 235 uA in sf, pfet_01v8 77 against 47 uA). At fs even an ideal source cannot write 0 against the doubled restorer (X at 1.04 V, threshold 0.83 V).
+     - High
+     - Write 0 is checked with each data pin driven by sky130_fd_sc_hd__nand4_1 through a 20 fF net, with the drawn and the doubled restorer, at tt, ss and fs, and the restorer and pass devices are sized there. A 0.42/0.5 restorer writes in every one of these cases, with Y rising 0.64 to 1.65 ns after the driver's input.
+     - benches/studies/mux4_write0_driver.sp at schematic level. The MUX4 and the sizing study will cover the drawn cell.
+   * - C2. A full-height hvtp cut breaks DRC against a flipped neighbour one site over
+     - The cut reaches y = 2.72, where the flipped row continues the hvtp. With 0.51 um cuts in both cells and the upper one a site (0.46 um) to the right, the hvtp corners are 0.05 um apart against the 0.38 um of hvtp.2. A cut one or two sites wide leaves corners touching at some offset, a 0.69 um cut leaves 0.23 um, and cells without hvtp touch at their corners. KLayout's width and space checks at the kit's 0.38 um, run on the merged shapes, give the same distances.
+     - Medium
+     - Every cell keeps hvtp across its full width for at least 0.38 um below y = 2.72, and standard-threshold pfet gates stay at least 0.18 um below that strip, so their top edge is at y = 2.16 or lower. A cut stops at the strip. With the strip, no offset from 0 to 4 sites breaks hvtp.1 or hvtp.2. A standard-threshold pfet finger starting at y = 1.485 may be up to 0.675 um wide, so a 0.42 um restorer fits with 0.255 um to spare, and a cell sized with pfet_01v8 throughout is held to the same finger.
+     - Not yet covered. The current template keeps the full band in every cell. The MUX4 will cover it, with a unit test of its hvtp shapes.
+   * - C3. The slowest slice path, SEL to Y, has no budget and misses by the plan's own figures
+     - SEL passes a select driver, a met2 line across the rows and the MUX4's select inverter ahead of the whole budgeted data path (700 ps at tt, 1450 ps at ss). At only the 100 and 200 ps allowed for an output driver into 5 fF, the driver and line bring it to 800 and 1650 ps before the select inverter, against 800 and 1600 ps.
+     - Medium
+     - SEL to Y is budgeted as the critical path. The select driver and line take 100 and 200 ps, the MUX4 from select pin to Y 200 and 450 ps, the chain driver with three TG stages 300 and 600 ps and the output driver 100 and 200 ps, which totals 700 of 800 ps at tt and 1450 of 1600 ps at ss. The MUX4 is sized to these figures.
+     - Not yet covered. The slice will cover it, since its bench's delay_ps includes every input.
+   * - C4. Mux balance figures cover one unnamed data arc, so another input can miss 10 %
+     - pesto_mux2i_1 on its starting widths, with S tied to a rail, gives 18.5 % on A0 and 14.3 % on A1 at tt (9.9 and 5.5 % at ss), because the data edge kicks the TG gate on the internal S_B node but not the one on S. With every held pin driven through a pesto_inv_1 the inputs agree within 0.14 points. The state of the unselected input moves the figure by 0.01 points on the schematic. The extracted cells add parasitics that differ per input.
+     - Medium
+     - mux2i_imbalance_pct and mux4i_imbalance_pct are the largest value over every data input and every state of the unselected inputs, at each corner. Held pins are driven through a pesto_inv_1, like the toggling one.
+     - benches/studies/mux2_balance_inputs.sp at schematic level. The balance bench will cover the cells.

@@ -1,0 +1,91 @@
+//! `pesto cell`: schematic to placement, routing, drawing and views.
+
+use std::path::{Path, PathBuf};
+
+use crate::layout::{CellLayout, Direction};
+use crate::place::{self, Placement};
+use crate::route;
+use crate::schematic::{self, Schematic};
+use crate::{draw, gds, lef};
+
+/// Placements tried at each width before the cell is widened.
+pub const ATTEMPTS: usize = 12;
+
+pub struct Options {
+    pub place: place::Options,
+    pub route: route::Options,
+}
+
+impl Default for Options {
+    fn default() -> Options {
+        Options { place: place::Options::default(), route: route::Options::default() }
+    }
+}
+
+/// Ports in schematic order; a port on a diffusion is an output.
+pub fn ports(schematic: &Schematic) -> Vec<(String, Direction)> {
+    schematic
+        .ports
+        .iter()
+        .map(|port| {
+            let direction = if ["VPWR", "VGND", "VPB", "VNB"].contains(&port.as_str()) {
+                Direction::Inout
+            } else if schematic.devices.iter().any(|d| &d.drain == port || &d.source == port) {
+                Direction::Output
+            } else {
+                Direction::Input
+            };
+            (port.clone(), direction)
+        })
+        .collect()
+}
+
+/// Places, routes and draws a cell in the fewest sites that route.
+pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, CellLayout), String> {
+    let name = &schematic.name;
+    let transistors = place::transistors(schematic);
+    let ports = ports(schematic);
+    let port_names: Vec<String> = ports.iter().map(|p| p.0.clone()).collect();
+    let mut sites = place::least_sites(&transistors);
+    let mut tried = 0;
+    let mut gave_up = 0;
+    while sites <= options.place.max_sites {
+        for placement in place::place(name, &transistors, sites, ATTEMPTS, &options.place).map_err(|e| e.to_string())? {
+            tried += 1;
+            let problem = route::problem(name, &placement, &port_names).map_err(|e| e.to_string())?;
+            // A placement the solver gives up on is passed over like an unroutable one
+            match route::route(&problem, &options.route) {
+                Ok(Some(routing)) => {
+                    let layout = draw::draw(name, &placement, &routing, &ports)?;
+                    return Ok((placement, layout));
+                }
+                Ok(None) => {}
+                Err(error) if error.group == "limit" => gave_up += 1,
+                Err(error) => return Err(error.to_string()),
+            }
+        }
+        sites += 1;
+    }
+    Err(format!(
+        "{name}: routing (all placements): none of {tried} placements up to {} sites routes, the solver gave up on {gave_up}",
+        options.place.max_sites
+    ))
+}
+
+/// Reads cells/NAME.spice and writes build/gds/NAME.gds and build/lef/NAME.lef.
+pub fn build(name: &str, root: &Path) -> Result<(PathBuf, PathBuf), String> {
+    let path = root.join("cells").join(format!("{name}.spice"));
+    let schematic = schematic::read(&path.to_string_lossy(), &schematic::Limits::default()).map_err(|e| e.to_string())?;
+    if schematic.name != name {
+        return Err(format!("{}: the subcircuit is named {}", path.display(), schematic.name));
+    }
+    let (_, layout) = generate(&schematic, &Options::default())?;
+    let gds_path = root.join("build/gds").join(format!("{name}.gds"));
+    let lef_path = root.join("build/lef").join(format!("{name}.lef"));
+    for folder in [gds_path.parent().unwrap(), lef_path.parent().unwrap()] {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    gds::write_gds(&layout, &gds_path)?;
+    lef::write_lef(&layout, &lef_path)?;
+    Ok((gds_path, lef_path))
+}

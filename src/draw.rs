@@ -1,0 +1,196 @@
+//! Turns a placement and its routing into the shapes of a row cell.
+
+use std::collections::BTreeMap;
+
+use crate::layout::{CellLayout, Direction, Layer, Pin, PinLayer, PinUse, Rect};
+use crate::place::Placement;
+use crate::route::{self, AtomKind, Routing};
+use crate::schematic::Kind;
+use crate::tech::{self, column_x};
+
+/// Cells whose pfets are all hvt carry the full hvtp band.
+pub fn hvt_band(placement: &Placement) -> Result<bool, String> {
+    let models: Vec<&str> = placement
+        .transistors
+        .iter()
+        .filter(|t| t.kind == Kind::Pmos)
+        .map(|t| t.model.as_str())
+        .collect();
+    let hvt = models.iter().filter(|m| m.ends_with("_hvt")).count();
+    if hvt != 0 && hvt != models.len() {
+        return Err("hvt and standard-threshold pfets are mixed in one cell".to_string());
+    }
+    Ok(hvt > 0)
+}
+
+pub fn draw(
+    name: &str,
+    placement: &Placement,
+    routing: &Routing,
+    ports: &[(String, Direction)],
+) -> Result<CellLayout, String> {
+    let width = placement.width();
+    let height = tech::ROW_HEIGHT;
+    let mut shapes: Vec<(Layer, Rect)> = Vec::new();
+
+    // Outline, wells and implants
+    let outline = Rect::new(0, 0, width, height);
+    shapes.push((Layer::Boundary, outline));
+    shapes.push((Layer::AreaSc, outline));
+    shapes.push((Layer::Nwell, Rect::new(-tech::NWELL_OVERHANG, tech::NWELL_Y.0, width + tech::NWELL_OVERHANG, tech::NWELL_Y.1)));
+    shapes.push((Layer::Nsdm, Rect::new(0, tech::NSDM_Y.0, width, tech::NSDM_Y.1)));
+    shapes.push((Layer::Psdm, Rect::new(0, tech::PSDM_Y.0, width, tech::PSDM_Y.1)));
+    if hvt_band(placement)? {
+        shapes.push((Layer::Hvtp, Rect::new(0, tech::HVTP_Y.0, width, tech::HVTP_Y.1)));
+    }
+    if !routing.pads.is_empty() {
+        shapes.push((Layer::Npc, Rect::new(0, tech::NPC_Y.0, width, tech::NPC_Y.1)));
+    }
+
+    // Diffusion, with a step only at a shared contact's centre
+    let end = tech::LICON_1_SIZE / 2 + tech::LICON_5C_DIFF_ENCLOSURE;
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let row = placement.in_row(kind);
+        for (i, placed) in row.iter().enumerate() {
+            let transistor = &placement.transistors[placed.transistor];
+            let shares_left = i > 0 && row[i - 1].slot + 1 == placed.slot;
+            let shares_right = i + 1 < row.len() && row[i + 1].slot == placed.slot + 1;
+            let x0 = column_x(2 * placed.slot) - if shares_left { 0 } else { end };
+            let x1 = column_x(2 * placed.slot + 2) + if shares_right { 0 } else { end };
+            let (y0, y1) = match kind {
+                Kind::Nmos => (tech::NDIFF_Y.0, tech::NDIFF_Y.0 + transistor.width),
+                Kind::Pmos => (tech::PDIFF_Y.1 - transistor.width, tech::PDIFF_Y.1),
+            };
+            shapes.push((Layer::Diff, Rect::new(x0, y0, x1, y1)));
+        }
+    }
+
+    // Gates over each diffusion and through the channel
+    let mut extents: BTreeMap<i64, (i64, i64)> = BTreeMap::new();
+    for (atom, _) in &routing.wires {
+        if let AtomKind::Stripe(column) = atom.kind {
+            extents.insert(column, (atom.rect.y0, atom.rect.y1));
+        }
+    }
+    for placed in &placement.placed {
+        let transistor = &placement.transistors[placed.transistor];
+        let column = 2 * placed.slot + 1;
+        let x = column_x(column);
+        let half = transistor.length / 2;
+        let (y0, y1) = extents.get(&column).copied().ok_or("gate column without a stripe")?;
+        let rect = match transistor.kind {
+            Kind::Nmos => Rect::new(x - half, y0, x + half, route::poly_pad_rect(column).y1.max(tech::NDIFF_Y.0 + transistor.width + tech::POLY_8_ENDCAP)),
+            Kind::Pmos => Rect::new(x - half, route::poly_pad_rect(column).y0.min(tech::PDIFF_Y.1 - transistor.width - tech::POLY_8_ENDCAP), x + half, y1),
+        };
+        shapes.push((Layer::Poly, rect));
+    }
+    for pad in &routing.pads {
+        shapes.push((Layer::Poly, route::poly_pad_rect(pad.pad_column)));
+        if pad.pad_column != pad.gate_column {
+            shapes.push((Layer::Poly, route::jog_rect(pad.gate_column, pad.pad_column)));
+        }
+        shapes.push((Layer::Licon, Rect::centred(column_x(pad.pad_column), tech::POLY_LICON_Y, tech::LICON_1_SIZE, tech::LICON_1_SIZE)));
+    }
+
+    for (atom, _) in &routing.wires {
+        if let AtomKind::Bridge(..) = atom.kind {
+            shapes.push((Layer::Poly, atom.rect));
+        }
+    }
+
+    // Diffusion licons
+    for &(column, y) in &routing.diffusion_licons {
+        shapes.push((Layer::Licon, Rect::centred(column_x(column), y, tech::LICON_1_SIZE, tech::LICON_1_SIZE)));
+    }
+
+    // Wires by net
+    let mut metal: BTreeMap<usize, Vec<(Layer, Rect)>> = BTreeMap::new();
+    for (atom, net) in &routing.wires {
+        match atom.layer {
+            Layer::Li1 | Layer::Met1 => metal.entry(*net).or_default().push((atom.layer, atom.rect)),
+            Layer::Mcon => shapes.push((Layer::Mcon, atom.rect)),
+            _ => {}
+        }
+    }
+
+    // Pins and obstructions
+    let mut pins = Vec::new();
+    let mut obstructions = Vec::new();
+    let port_net = |port: &str| routing.nets.iter().position(|n| n == port);
+    let mut pin_nets = Vec::new();
+    for (port, direction) in ports {
+        match port.as_str() {
+            "VPWR" | "VGND" => {
+                let top = port == "VPWR";
+                let y = if top { height } else { 0 };
+                let rail = Rect::new(0, y - tech::RAIL_MET1_HALF, width, y + tech::RAIL_MET1_HALF);
+                pins.push(Pin {
+                    name: port.clone(),
+                    direction: Direction::Inout,
+                    usage: if top { PinUse::Power } else { PinUse::Ground },
+                    layer: PinLayer::Met1,
+                    marks: vec![Rect::centred(tech::HALF_SITE, y, tech::LI_1_WIDTH, tech::LI_1_WIDTH)],
+                    port: vec![rail],
+                });
+                if let Some(net) = port_net(port) {
+                    pin_nets.push(net);
+                }
+            }
+            "VPB" => pins.push(Pin {
+                name: port.clone(),
+                direction: Direction::Inout,
+                usage: PinUse::Power,
+                layer: PinLayer::Nwell,
+                marks: vec![Rect::centred(tech::HALF_SITE, height, tech::LI_1_WIDTH, tech::LI_1_WIDTH)],
+                port: vec![Rect::new(-tech::NWELL_OVERHANG, tech::NWELL_Y.0, width + tech::NWELL_OVERHANG, tech::NWELL_Y.1)],
+            }),
+            "VNB" => pins.push(Pin {
+                name: port.clone(),
+                direction: Direction::Inout,
+                usage: PinUse::Ground,
+                layer: PinLayer::Pwell,
+                marks: vec![Rect::centred(tech::HALF_SITE, 0, tech::LI_1_WIDTH, tech::LI_1_WIDTH)],
+                port: vec![Rect::centred(tech::HALF_SITE, 0, tech::LI_1_WIDTH, tech::LI_1_WIDTH)],
+            }),
+            _ => {
+                let net = port_net(port).ok_or_else(|| format!("port {port} has no net"))?;
+                let &(_, column, row) =
+                    routing.pins.iter().find(|p| p.0 == net).ok_or_else(|| format!("port {port} has no pin"))?;
+                let mark = Rect::centred(column_x(column), tech::ROWS[row], tech::LI_1_WIDTH, tech::LI_1_WIDTH);
+                let li1: Vec<Rect> =
+                    metal.get(&net).map(|m| m.iter().filter(|s| s.0 == Layer::Li1).map(|s| s.1).collect()).unwrap_or_default();
+                pins.push(Pin {
+                    name: port.clone(),
+                    direction: *direction,
+                    usage: PinUse::Signal,
+                    layer: PinLayer::Li1,
+                    marks: vec![mark],
+                    port: li1,
+                });
+                pin_nets.push(net);
+            }
+        }
+    }
+    for (net, pieces) in &metal {
+        for &(layer, rect) in pieces {
+            shapes.push((layer, rect));
+            let signal_pin = layer == Layer::Li1 && pin_nets.contains(net) && !is_supply(&routing.nets[*net]);
+            let rail_met1 = layer == Layer::Met1 && is_supply(&routing.nets[*net]) && is_rail(&rect, width);
+            if !signal_pin && !rail_met1 {
+                obstructions.push((layer, rect));
+            }
+        }
+    }
+    obstructions.sort();
+    obstructions.dedup();
+
+    Ok(CellLayout { name: name.to_string(), width, height, shapes, pins, obstructions })
+}
+
+fn is_supply(net: &str) -> bool {
+    net == "VPWR" || net == "VGND"
+}
+
+fn is_rail(rect: &Rect, width: i64) -> bool {
+    rect.x0 == 0 && rect.x1 == width && rect.height() == 2 * tech::RAIL_MET1_HALF
+}

@@ -1,0 +1,159 @@
+//! LEF abstract of a cell, in the form of the sky130_fd_sc_hd library LEF.
+
+use std::path::Path;
+
+use lef21::{
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+};
+
+use crate::gds::{check_name, replace_file};
+use crate::layout::{CellLayout, Direction, Layer, PinLayer, PinUse, Rect};
+
+pub const LEF_VERSION: &str = "5.7";
+pub const SITE: &str = "unithd";
+
+pub fn lef_library(cell: &CellLayout) -> Result<LefLibrary, String> {
+    check_name("cell", &cell.name)?;
+    if cell.width <= 0 || cell.height <= 0 {
+        return Err(format!("{}: outline {} x {} nm has no area", cell.name, cell.width, cell.height));
+    }
+
+    let mut pins = Vec::new();
+    for pin in &cell.pins {
+        check_name("pin", &pin.name)?;
+        if pins.iter().any(|other: &LefPin| other.name == pin.name) {
+            return Err(format!("{}: pin {} appears twice", cell.name, pin.name));
+        }
+        if pin.port.is_empty() {
+            return Err(format!("{}: pin {} has no port shapes", cell.name, pin.name));
+        }
+        let layer_name = match pin.layer {
+            PinLayer::Li1 => "li1",
+            PinLayer::Met1 => "met1",
+            PinLayer::Nwell => "nwell",
+            PinLayer::Pwell => "pwell",
+        };
+        let geometries = rects(&pin.port).map_err(|error| format!("{}: pin {} port {error}", cell.name, pin.name))?;
+
+        // Only the rails abut, as in the library, and the well pins carry no SHAPE
+        let rail = pin.layer == PinLayer::Met1 && pin.usage != PinUse::Signal;
+        pins.push(LefPin {
+            name: pin.name.clone(),
+            direction: Some(match pin.direction {
+                Direction::Input => LefPinDirection::Input,
+                Direction::Output => LefPinDirection::Output { tristate: false },
+                Direction::Inout => LefPinDirection::Inout,
+            }),
+            use_: Some(match pin.usage {
+                PinUse::Signal => LefPinUse::Signal,
+                PinUse::Power => LefPinUse::Power,
+                PinUse::Ground => LefPinUse::Ground,
+            }),
+            shape: rail.then_some(LefPinShape::Abutment),
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![LefLayerGeometries { layer_name: layer_name.into(), geometries, ..Default::default() }],
+            }],
+            ..Default::default()
+        });
+    }
+    pins.sort_by(|left, right| left.name.cmp(&right.name));
+
+    // Obstructions grouped by layer
+    if let Some((layer, rect)) = cell.obstructions.iter().find(|(layer, _)| !matches!(layer, Layer::Li1 | Layer::Met1))
+    {
+        return Err(format!("{}: obstruction {rect:?} on {layer:?}, only li1 and met1 are written to LEF", cell.name));
+    }
+    let mut obs = Vec::new();
+    for (layer, layer_name) in [(Layer::Li1, "li1"), (Layer::Met1, "met1")] {
+        let shapes: Vec<Rect> =
+            cell.obstructions.iter().filter(|(on, _)| *on == layer).map(|(_, rect)| *rect).collect();
+        if shapes.is_empty() {
+            continue;
+        }
+        let geometries = rects(&shapes).map_err(|error| format!("{}: obstruction {error}", cell.name))?;
+        obs.push(LefLayerGeometries { layer_name: layer_name.into(), geometries, ..Default::default() });
+    }
+
+    let mut cell_macro = LefMacro::new(cell.name.clone());
+    cell_macro.class = Some(LefMacroClass::Core { tp: None });
+    cell_macro.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(origin()), orient: None });
+    cell_macro.origin = Some(origin());
+    cell_macro.size = Some((microns(cell.width), microns(cell.height)));
+    cell_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y, LefSymmetry::R90]);
+    cell_macro.site = Some(SITE.into());
+    cell_macro.pins = pins;
+    cell_macro.obs = obs;
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LEF_VERSION.parse().map_err(|error| format!("LEF version: {error}"))?);
+    library.divider_char = Some('/');
+    library.bus_bit_chars = Some(('[', ']'));
+    library.macros.push(cell_macro);
+    Ok(library)
+}
+
+pub fn lef_text(cell: &CellLayout) -> Result<String, String> {
+    let library = lef_library(cell)?;
+    let written = library.to_string().map_err(|error| format!("{}: {error}", cell.name))?;
+
+    // lef21 writes "MACRO name ;", which neither its own reader nor the LEF
+    // grammar accepts, so that line loses its semicolon. Runs of blanks and
+    // empty lines from the writer are dropped on the way.
+    let macro_line = format!("MACRO {} ;", cell.name);
+    let mut text = String::with_capacity(written.len());
+    for line in written.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.is_empty() {
+            continue;
+        }
+        let indent = &line[..line.len() - line.trim_start().len()];
+        let mut tidy = words.join(" ");
+        if tidy == macro_line {
+            tidy.truncate(tidy.len() - 2);
+        }
+        text.push_str(indent);
+        text.push_str(&tidy);
+        text.push('\n');
+    }
+    Ok(text)
+}
+
+pub fn write_lef(cell: &CellLayout, path: &Path) -> Result<(), String> {
+    let text = lef_text(cell)?;
+    replace_file(path, text.as_bytes())
+}
+
+/// Reads a LEF file that must hold exactly one macro.
+pub fn read_lef_macro(path: &Path) -> Result<LefMacro, String> {
+    let library = LefLibrary::open(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let count = library.macros.len();
+    let mut macros = library.macros.into_iter();
+    match (macros.next(), count) {
+        (Some(found), 1) => Ok(found),
+        _ => Err(format!("{}: {count} macros, expected one", path.display())),
+    }
+}
+
+// Nanometres to microns, printed with three decimals
+fn microns(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn origin() -> LefPoint {
+    LefPoint::new(microns(0), microns(0))
+}
+
+fn rects(shapes: &[Rect]) -> Result<Vec<LefGeometry>, String> {
+    let mut geometries = Vec::new();
+    for rect in shapes {
+        if rect.width() <= 0 || rect.height() <= 0 {
+            return Err(format!("{rect:?} has no area"));
+        }
+        let lower = LefPoint::new(microns(rect.x0), microns(rect.y0));
+        let upper = LefPoint::new(microns(rect.x1), microns(rect.y1));
+        geometries.push(LefGeometry::Shape(LefShape::Rect(lower, upper)));
+    }
+    Ok(geometries)
+}

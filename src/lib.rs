@@ -1,0 +1,10 @@
+pub mod cell;
+pub mod draw;
+pub mod gds;
+pub mod layout;
+pub mod lef;
+pub mod place;
+pub mod route;
+pub mod schematic;
+pub mod tech;
+pub mod z3pin;

@@ -1,0 +1,3 @@
+* Subckt without devices
+.subckt empty A Y VGND VNB VPB VPWR
+.ends

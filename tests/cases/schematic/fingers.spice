@@ -1,0 +1,5 @@
+* Two fingers sharing 1.3 um of width
+.subckt fingers A Y VGND VNB VPB VPWR
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
+.ends

@@ -1,0 +1,5 @@
+* VPB is not a port
+.subckt no_vpb A Y VGND VNB VPWR
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

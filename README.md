@@ -1,0 +1,47 @@
+# Pesto
+
+Pesto is a SKY130 standard-cell library and a pitch-matched 8-bit logarithmic shifter with operand select, built from those cells. Every cell is drawn by our own Rust program from a hand-written transistor schematic. The program places and routes the transistors with z3 and writes GDS and LEF. The cells sit in 2.72 um rows that abut sky130_fd_sc_hd cells, so a block can mix both.
+
+## Building and testing
+
+Two commands cover normal work.
+
+```
+make
+make test
+```
+
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef and copies the LEF to views/lef. `make test` runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+
+The kit is read from $PDK_ROOT, which must be set.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Rust toolchain, 1.88 or newer | building `pesto` |
+| z3-solver wheel, pinned at 5.5.0.0 | its libz3 is linked into `pesto` for placement and routing |
+| ngspice | characterisation, and the logic and arc checks in sign-off |
+| Magic | DRC and extraction in sign-off |
+| KLayout | DRC in sign-off, with the kit's deck |
+| netgen | LVS in sign-off |
+| `signoff` | the project's sign-off |
+
+The build links the wheel's libz3 with an rpath, never the system's Z3, because solver resource counts differ between Z3 versions and a different library can change a layout. `pesto` compares the loaded library with the pin at start and stops on a mismatch.
+
+## Sign-off
+
+Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, one row per open item with its reason. `make test` accepts PASS and OPEN and fails on anything else. The rows of signoff/pending are what is still open, and .ci/run prints the file at the end.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| cells | schematics (NAME.spice) and Verilog models of the cells |
+| views | committed views: LEF, Liberty and Verilog |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| doc | design notes |
+| tests | unit tests and their input cases |
+| src | the `pesto` generator |
+
+Everything the build writes goes to build/ and target/, which are not committed.
