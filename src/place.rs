@@ -152,7 +152,19 @@ pub fn place_all(
 }
 
 /// Placements in exactly `sites` sites; empty when the width is too small.
+/// Each call gets a fresh z3 context, so that an answer never depends on
+/// what the process solved before.
 pub fn place(
+    cell: &str,
+    transistors: &[Transistor],
+    sites: i64,
+    attempts: usize,
+    options: &Options,
+) -> Result<Vec<Placement>, PlaceError> {
+    z3::with_z3_config(&z3::Config::new(), || place_in_context(cell, transistors, sites, attempts, options))
+}
+
+fn place_in_context(
     cell: &str,
     transistors: &[Transistor],
     sites: i64,

@@ -411,8 +411,13 @@ fn atoms(problem: &Problem) -> Vec<Atom> {
     list
 }
 
-/// Routes a placement; None when z3 proves it cannot be routed.
+/// Routes a placement; None when z3 proves it cannot be routed. Each call
+/// gets a fresh z3 context, like a placement.
 pub fn route(problem: &Problem, options: &Options) -> Result<Option<Routing>, RouteError> {
+    z3::with_z3_config(&z3::Config::new(), || route_in_context(problem, options))
+}
+
+fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routing>, RouteError> {
     let error = |group: &str, message: String| RouteError { cell: problem.cell.clone(), group: group.into(), message };
     let nets = problem.nets.len();
     let atoms = atoms(problem);
@@ -785,14 +790,34 @@ pub fn route(problem: &Problem, options: &Options) -> Result<Option<Routing>, Ro
             costs.push((used[i].clone(), weight));
         }
     }
-    // Any answer, cut off while a net falls apart
-    let _ = &costs;
-    let mut rounds = 0;
-    let model = match connected_answer(&solver, &links, &terminals, nets, &mut rounds) {
+    // First a connected answer at any cost, then cheaper ones while the
+    // budget lasts. Connectivity cuts hold
+    // under every bound, so they are kept as the bound falls.
+    let cost_terms: Vec<(&Bool, i32)> = costs.iter().map(|(b, w)| (b, *w)).collect();
+    let cost_of = |model: &Model| -> i32 {
+        costs.iter().filter(|(b, _)| model.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false)).map(|(_, w)| *w).sum()
+    };
+    let mut best = match connected_answer(&solver, None, &links, &terminals, nets, ROUND_LIMIT) {
         Answer::Found(model) => model,
         Answer::None => return Ok(None),
         Answer::GaveUp(reason) => return Err(error("limit", format!("solver gave up: {reason}"))),
     };
+    // Each step asks for a twentieth less, on a smaller budget, since z3
+    // proves a tight bound slowly and a looser answer is still a clean one.
+    let mut step_params = Params::new();
+    step_params.set_u32("rlimit", options.rlimit / 12);
+    step_params.set_u32("random_seed", options.seed);
+    solver.set_params(&step_params);
+    for step in 0..COST_STEPS {
+        let cost = cost_of(&best);
+        let under = Bool::new_const(format!("under_{step}"));
+        solver.assert(&under.implies(&Bool::pb_le(&cost_terms, cost - 1 - cost / 20)));
+        match connected_answer(&solver, Some(&under), &links, &terminals, nets, STEP_ROUNDS) {
+            Answer::Found(model) => best = model,
+            Answer::None | Answer::GaveUp(_) => break,
+        }
+    }
+    let model = best;
     let is_true = |b: &Bool| model.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false);
 
     // Loops that reach no terminal are left out; removing a whole piece of a
@@ -880,17 +905,18 @@ enum Answer {
 /// terminal is forbidden as it stands.
 fn connected_answer(
     solver: &Solver,
+    under: Option<&Bool>,
     links: &[Link],
     terminals: &[Vec<Vertex>],
     nets: usize,
-    rounds: &mut usize,
+    limit: usize,
 ) -> Answer {
-    loop {
-        if *rounds >= ROUND_LIMIT {
-            return Answer::GaveUp(format!("{ROUND_LIMIT} solver calls"));
-        }
-        *rounds += 1;
-        match solver.check() {
+    for _ in 0..limit {
+        let outcome = match under {
+            Some(bound) => solver.check_assumptions(&[bound.clone()]),
+            None => solver.check(),
+        };
+        match outcome {
             SatResult::Sat => {}
             SatResult::Unsat => return Answer::None,
             SatResult::Unknown => return Answer::GaveUp(solver.get_reason_unknown().unwrap_or_default()),
@@ -976,7 +1002,14 @@ fn connected_answer(
             return Answer::Found(model);
         }
     }
+    Answer::GaveUp(format!("{limit} solver calls"))
 }
+
+/// Cheaper answers sought after the first.
+const COST_STEPS: usize = 3;
+
+/// Solver calls allowed for each cost step.
+const STEP_ROUNDS: usize = 12;
 
 /// Half-columns a net may stray beyond its outermost terminals.
 const WINDOW: i64 = 3;

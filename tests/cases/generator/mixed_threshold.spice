@@ -1,0 +1,6 @@
+* an inverter whose two pfets differ in threshold class
+.subckt mixed_threshold A VGND VNB VPB VPWR Y
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

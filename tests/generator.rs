@@ -1,0 +1,102 @@
+use pesto::cell::{self, Options};
+use pesto::draw;
+use pesto::lef::lef_text;
+use pesto::place::{self, Transistor};
+use pesto::schematic::{self, Kind, Limits};
+use pesto::tech;
+
+fn read(path: &str) -> schematic::Schematic {
+    schematic::read(path, &Limits::default()).unwrap()
+}
+
+fn nmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
+    Transistor {
+        name: name.into(),
+        kind: Kind::Nmos,
+        model: "sky130_fd_pr__nfet_01v8".into(),
+        gate: gate.into(),
+        drain: drain.into(),
+        source: source.into(),
+        width: 650,
+        length: 150,
+    }
+}
+
+// Placement
+
+#[test]
+fn placement_beyond_the_widest_cell_is_an_error() {
+    // Two nmos with no shared net need a break of two empty slots, so six sites.
+    let transistors = [nmos("XN0", "A", "B", "C"), nmos("XN1", "D", "E", "F")];
+    let options = place::Options { max_sites: 5, ..place::Options::default() };
+    let error = place::place_all("apart", &transistors, 4, &options).unwrap_err();
+    assert_eq!(error.cell, "apart");
+    assert_eq!(error.group, "width");
+
+    let options = place::Options { max_sites: 6, ..place::Options::default() };
+    let found = place::place_all("apart", &transistors, 4, &options).unwrap();
+    assert_eq!(found[0].sites, 6);
+    assert_eq!(found[0].breaks(), 1);
+}
+
+#[test]
+fn placement_of_no_transistor_is_an_error() {
+    let error = place::place("empty", &[], 4, 1, &place::Options::default()).unwrap_err();
+    assert_eq!(error.group, "devices");
+}
+
+#[test]
+fn shared_contacts_carry_one_net() {
+    // A series stack shares its middle net, so it packs into adjacent slots.
+    let transistors = [nmos("XN0", "Y", "A", "N1"), nmos("XN1", "N1", "B", "VGND")];
+    let found = place::place_all("stack", &transistors, 4, &place::Options::default()).unwrap();
+    for placement in &found {
+        let row = placement.in_row(Kind::Nmos);
+        assert_eq!(row[1].slot, row[0].slot + 1);
+        let left = &placement.transistors[row[0].transistor];
+        let right = &placement.transistors[row[1].transistor];
+        assert_eq!(left.right(row[0].flipped), right.left(row[1].flipped));
+    }
+}
+
+#[test]
+fn unequal_widths_give_one_width_in_either_order() {
+    let options = Options::default();
+    let (first, narrow) = cell::generate(&read("tests/cases/generator/series_narrow_first.spice"), &options).unwrap();
+    let (second, wide) = cell::generate(&read("tests/cases/generator/series_wide_first.spice"), &options).unwrap();
+    assert_eq!(first.sites, second.sites);
+    assert_eq!(narrow.width, wide.width);
+    assert_eq!(narrow.width, first.sites * tech::SITE_WIDTH);
+}
+
+// Drawing
+
+#[test]
+fn mixed_pfet_thresholds_are_refused() {
+    let schematic = read("tests/cases/generator/mixed_threshold.spice");
+    let message = cell::generate(&schematic, &Options::default()).unwrap_err();
+    assert!(message.contains("mixed"), "{message}");
+}
+
+#[test]
+fn inverter_fits_three_sites_with_pins_on_the_grid() {
+    let (placement, layout) = cell::generate(&read("cells/pesto_inv_1.spice"), &Options::default()).unwrap();
+    assert_eq!(placement.sites, 3);
+    assert_eq!((layout.width, layout.height), (1380, 2720));
+    assert!(draw::hvt_band(&placement).unwrap());
+    for pin in layout.pins.iter().filter(|p| p.name == "A" || p.name == "Y") {
+        let mark = pin.marks[0];
+        let (x, y) = ((mark.x0 + mark.x1) / 2, (mark.y0 + mark.y1) / 2);
+        assert_eq!((x - 230) % 460, 0, "{} at x {x}", pin.name);
+        assert_eq!((y - 170) % 340, 0, "{} at y {y}", pin.name);
+        assert!(pin.port.iter().any(|rect| rect.contains(&mark)), "{} mark off its metal", pin.name);
+    }
+}
+
+#[test]
+fn two_builds_give_identical_lef() {
+    let schematic = read("cells/pesto_inv_1.spice");
+    let (_, first) = cell::generate(&schematic, &Options::default()).unwrap();
+    let (_, second) = cell::generate(&schematic, &Options::default()).unwrap();
+    assert_eq!(lef_text(&first).unwrap(), lef_text(&second).unwrap());
+}
