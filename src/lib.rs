@@ -3,6 +3,7 @@ pub mod draw;
 pub mod gds;
 pub mod layout;
 pub mod lef;
+pub mod outline;
 pub mod place;
 pub mod route;
 pub mod schematic;
