@@ -706,6 +706,19 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
                 let Some(node) = var(&AtomKind::Li1Node(h, row), port) else { continue };
                 let choice = Bool::new_const(format!("pin_n{port}_h{h}_r{row}"));
                 solver.assert(&choice.implies(&node));
+
+                // Room for a router's mcon and met1 pad over the pin. Met1 of the
+                // pin's own net is kept away too, since the LEF lists it as OBS.
+                let access = Rect::centred(column_x(h), ROWS[row], MET1_PAD.0, MET1_PAD.1);
+                for (i, atom) in atoms.iter().enumerate() {
+                    if atom.layer != Layer::Met1 || atom.fixed.is_some() {
+                        continue;
+                    }
+                    let (dx, dy) = atom.rect.gaps(&access);
+                    if dx * dx + dy * dy < tech::M1_2_SPACE * tech::M1_2_SPACE {
+                        solver.assert(&choice.implies(&used[i].not()));
+                    }
+                }
                 if row != tech::CHANNEL_ROW {
                     costs.push((choice.clone(), 1));
                 }

@@ -100,3 +100,19 @@ fn two_builds_give_identical_lef() {
     let (_, second) = cell::generate(&schematic, &Options::default()).unwrap();
     assert_eq!(lef_text(&first).unwrap(), lef_text(&second).unwrap());
 }
+
+#[test]
+fn pins_leave_room_for_a_met1_access() {
+    let (_, layout) = cell::generate(&read("cells/pesto_mux2i_1.spice"), &Options::default()).unwrap();
+    let rails = |rect: &pesto::layout::Rect| rect.x0 == 0 && rect.x1 == layout.width;
+    for pin in layout.pins.iter().filter(|p| p.layer == pesto::layout::PinLayer::Li1) {
+        let mark = pin.marks[0];
+        let access = pesto::layout::Rect::centred((mark.x0 + mark.x1) / 2, (mark.y0 + mark.y1) / 2, 290, 230);
+        for (layer, rect) in &layout.shapes {
+            if *layer == pesto::layout::Layer::Met1 && !rails(rect) {
+                let (dx, dy) = rect.gaps(&access);
+                assert!(dx * dx + dy * dy >= 140 * 140, "met1 {rect:?} crowds pin {}", pin.name);
+            }
+        }
+    }
+}
