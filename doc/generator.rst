@@ -1,7 +1,7 @@
 Cell generator
 ==============
 
-A Pesto cell is a row cell of the kit's height. The NMOS devices sit in one diffusion row above the VGND rail and the PMOS devices in one row below the VPWR rail. Each gate is a vertical poly stripe on the site grid, and the nets are wired in li1 between and over the diffusions, and met1 inside the cell is priced high to keep it for what li1 cannot close. Signal pins are li1 on the kit's pin grid. The rails, wells and implants follow the kit's row template, which lets our cells abut sky130_fd_sc_hd cells in a row.
+A Pesto cell is a row cell of the kit's height. The NMOS devices sit in one diffusion row above the VGND rail and the PMOS devices in one row below the VPWR rail. Each gate is a vertical poly stripe on the site grid. The nets are wired in li1 between and over the diffusions, and met1 inside the cell is priced high to keep it for what li1 cannot close. Signal pins are li1 on the kit's pin grid. The rails, wells and implants follow the kit's row template, which lets our cells abut sky130_fd_sc_hd cells in a row.
 
 ``pesto cell NAME`` reads cells/NAME.spice and splits the devices into single fingers. It starts at the narrowest width that could hold the larger of the two rows and asks z3 for a short list of placements at that width, best first. The router takes each placement in turn, and the first one that routes is drawn and written to build/gds/NAME.gds and build/lef/NAME.lef. When no placement at a width routes, the cell grows by one site. Before any of this, ``pesto`` checks that the libz3 it loaded is the pinned 5.5.0 of the z3-solver wheel, because z3's work counts differ between versions and a different library could change a layout.
 
@@ -50,9 +50,9 @@ The router chooses from a fixed menu of shapes. Every piece of wire it may draw 
 
 Spacing is kept by forbidding pairs. For two atoms of one layer that are closer than the layer's minimum space, touching atoms must carry the same net. Atoms that do not touch may both be used only if they carry the same net and a third atom of that net covers the gap between them, which closes the gap in the drawn metal. Free atoms also keep half of each spacing rule clear of the cell sides, to avoid spacing errors against a neighbour that does the same. A routed cell is therefore clean in poly, li1, mcon and met1 by construction.
 
-Each gate column can take one poly pad in the channel row, at the gate's half-column or up to four half-columns either side, where a poly jog 0.15 um tall joins it to the stripe. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of the channel row. Two gate columns of one net can instead be joined by a poly bridge along the same row, and then only one of them needs a pad. In pesto_mux2i_1 the two gate columns of S (x = 1.15 and 2.53 um) are bridged across the break, and S's pad sits on a jog at x = 2.07 um.
+Each gate column can take one poly pad in the channel row, at the gate's half-column or up to four half-columns either side, where a poly jog 0.15 um tall joins it to the stripe. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of the channel row. Two gate columns of one net can instead be joined by a poly bridge along the same row, and then only one of them needs a pad. In pesto_mux2i_1 the two gate columns of S (x = 1.15 and 2.53 um) are bridged across the break, and S has a single pad, on a jog.
 
-Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
+Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.29 x 0.23 um box over the pin, which leaves room for a block router's mcon and pad. This holds for the pin's own net too, because the LEF lists that net's met1 as OBS. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
 
 ==========================================  ======
 Item                                        Weight
@@ -117,7 +117,7 @@ Both cells pass signoff's drc, abutment, lvs, pex, lef and original checks in ``
 Cell           Function              Devices  Sites  Size (um)     Area (um2)  Generation
 =============  ====================  =======  =====  ============  ==========  ===========
 pesto_inv_1    Y = !A                1N 1P    3      1.38 x 2.72   3.7536      under 1 s
-pesto_mux2i_1  Y = !(S ? A1 : A0)    4N 4P    8      3.68 x 2.72   10.0096     10 to 20 s
+pesto_mux2i_1  Y = !(S ? A1 : A0)    4N 4P    8      3.68 x 2.72   10.0096     10 to 25 s
 =============  ====================  =======  =====  ============  ==========  ===========
 
 pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor logic, section 2.3, with a select inverter for S_B and an output inverter after the merge node X.
@@ -125,7 +125,7 @@ pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor
 Known limits
 ------------
 
-The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. A ring through two mcons is not a loop within one layer and is not forbidden. pesto_inv_1, for example, carries met1 on A and Y that a shorter answer would not need.
+The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. pesto_inv_1, for example, routes its output Y partly in met1, where the kit's inv_1 uses li1 alone. Rings through two mcons can also remain, because only loops within one layer are forbidden.
 
 All poly contacts sit in one row in the channel (y = 1.16 um), and the channel holds only one li1 routing row, which pads, pins and crossing nets share.
 

@@ -49,8 +49,12 @@ pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, 
     let mut sites = place::least_sites(&transistors);
     let mut tried = 0;
     let mut gave_up = 0;
-    while sites <= options.place.max_sites {
-        for placement in place::place(name, &transistors, sites, ATTEMPTS, &options.place).map_err(|e| e.to_string())? {
+    loop {
+        let placements = place::place_from(name, &transistors, sites, ATTEMPTS, &options.place).map_err(|e| {
+            format!("{e}; the router found none of {tried} placements routable and gave up on {gave_up}")
+        })?;
+        sites = placements[0].sites + 1;
+        for placement in placements {
             tried += 1;
             let problem = route::problem(name, &placement, &port_names).map_err(|e| e.to_string())?;
             // A placement the solver gives up on is passed over like an unroutable one
@@ -64,12 +68,7 @@ pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, 
                 Err(error) => return Err(error.to_string()),
             }
         }
-        sites += 1;
     }
-    Err(format!(
-        "{name}: routing (all placements): none of {tried} placements up to {} sites routes, the solver gave up on {gave_up}",
-        options.place.max_sites
-    ))
 }
 
 /// Reads cells/NAME.spice and writes build/gds/NAME.gds and build/lef/NAME.lef.

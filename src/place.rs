@@ -128,15 +128,16 @@ pub fn least_sites(transistors: &[Transistor]) -> i64 {
     nmos.max(pmos).max(1) + 2
 }
 
-/// Places the cell in the fewest sites. `attempts` placements are returned per
-/// width, best first, so that the router can try the next when one fails.
-pub fn place_all(
+/// Placements in the fewest sites from `sites` up. Up to `attempts` are
+/// returned for that width, best first, so that the router can try the next
+/// when one fails.
+pub fn place_from(
     cell: &str,
     transistors: &[Transistor],
+    mut sites: i64,
     attempts: usize,
     options: &Options,
 ) -> Result<Vec<Placement>, PlaceError> {
-    let mut sites = least_sites(transistors);
     while sites <= options.max_sites {
         let found = place(cell, transistors, sites, attempts, options)?;
         if !found.is_empty() {

@@ -29,12 +29,12 @@ fn placement_beyond_the_widest_cell_is_an_error() {
     // Two nmos with no shared net need a break of two empty slots, so six sites.
     let transistors = [nmos("XN0", "A", "B", "C"), nmos("XN1", "D", "E", "F")];
     let options = place::Options { max_sites: 5, ..place::Options::default() };
-    let error = place::place_all("apart", &transistors, 4, &options).unwrap_err();
+    let error = place::place_from("apart", &transistors, 1, 4, &options).unwrap_err();
     assert_eq!(error.cell, "apart");
     assert_eq!(error.group, "width");
 
     let options = place::Options { max_sites: 6, ..place::Options::default() };
-    let found = place::place_all("apart", &transistors, 4, &options).unwrap();
+    let found = place::place_from("apart", &transistors, 1, 4, &options).unwrap();
     assert_eq!(found[0].sites, 6);
     assert_eq!(found[0].breaks(), 1);
 }
@@ -49,7 +49,7 @@ fn placement_of_no_transistor_is_an_error() {
 fn shared_contacts_carry_one_net() {
     // A series stack shares its middle net, so it packs into adjacent slots.
     let transistors = [nmos("XN0", "Y", "A", "N1"), nmos("XN1", "N1", "B", "VGND")];
-    let found = place::place_all("stack", &transistors, 4, &place::Options::default()).unwrap();
+    let found = place::place_from("stack", &transistors, 1, 4, &place::Options::default()).unwrap();
     for placement in &found {
         let row = placement.in_row(Kind::Nmos);
         assert_eq!(row[1].slot, row[0].slot + 1);
