@@ -4,9 +4,9 @@
 //! z3 gives each atom at most one net. Spacing is kept by forbidding pairs of
 //! atoms that would sit too close, unless a third atom of the same net fills
 //! the gap between them, so a routed cell is clean in li1, poly, mcon and met1
-//! by construction. Connectivity uses a depth label per node and net: every
-//! node a net uses must link to a neighbour of smaller depth, down to the
-//! net's root terminal.
+//! by construction. Connectivity is added lazily: z3's SAT engine answers,
+//! and every piece of a net that holds some of its terminals but not all of
+//! them is told to reach across its own boundary in the next answer.
 
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 
@@ -431,7 +431,6 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
     solver.set_params(&params);
     let mut costs: Vec<(Bool, i32)> = Vec::new();
 
-    // Which nets each atom may carry
     // Each net stays within a few columns of its own terminals, and the rails
     // take only their rail edges and their own contacts.
     let window: Vec<(i64, i64)> = (0..nets)
@@ -448,6 +447,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
             (low - WINDOW, high + WINDOW)
         })
         .collect();
+    let contact_nodes_of: Vec<BTreeSet<(i64, usize)>> = (0..nets).map(|net| contact_nodes(problem, net)).collect();
     let supply = |net: usize| Some(net) == problem.supply_low || Some(net) == problem.supply_high;
     let allowed = |atom: &Atom, net: usize| -> bool {
         if let Some(owner) = atom.fixed {
@@ -462,9 +462,9 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
             AtomKind::RailEdge(_, top) => Some(net) == if top { problem.supply_high } else { problem.supply_low },
             AtomKind::Jog(gate, _) | AtomKind::Bridge(gate, _) => problem.gates.iter().any(|g| g.column == gate && g.net == net),
             AtomKind::PadPoly(_) | AtomKind::PadLi1(..) => problem.gates.iter().any(|g| g.net == net),
-            AtomKind::Li1Node(h, r) if supply(net) => contact_columns_of(problem, net).contains(&(h, r)),
+            AtomKind::Li1Node(h, r) if supply(net) => contact_nodes_of[net].contains(&(h, r)),
             AtomKind::Li1Edge(a, r, b, t) if supply(net) => {
-                a == b && contact_columns_of(problem, net).contains(&(a, r)) && contact_columns_of(problem, net).contains(&(b, t))
+                a == b && contact_nodes_of[net].contains(&(a, r)) && contact_nodes_of[net].contains(&(b, t))
             }
             _ => !supply(net),
         }
@@ -526,7 +526,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
     }
 
     // Contacts own their first node
-    let mut contact_nodes = BTreeSet::new();
+    let mut first_nodes = BTreeSet::new();
     for contact in &problem.contacts {
         let rows = contact_rows(contact);
         let first = AtomKind::Li1Node(contact.column, rows[0]);
@@ -534,7 +534,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
             Some(v) => solver.assert(&v),
             None => return Err(error("contacts", format!("column {} has no node", contact.column))),
         }
-        contact_nodes.insert(first);
+        first_nodes.insert(first);
 
         // Further licons when the net takes the node above and the edge to it
         for pair in rows.windows(2) {
@@ -642,7 +642,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
             AtomKind::Met1Node(h, r) => (h, r, Layer::Met1),
             _ => continue,
         };
-        if contact_nodes.contains(&atom.kind) {
+        if first_nodes.contains(&atom.kind) {
             continue;
         }
         for net in 0..nets {
@@ -764,16 +764,11 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
         neighbours.entry(link.from).or_default().push(i);
         neighbours.entry(link.to).or_default().push(i);
     }
-    let contact_columns: BTreeSet<(i64, usize, usize)> = problem
-        .contacts
-        .iter()
-        .flat_map(|c| contact_rows(c).into_iter().map(move |r| (c.column, r, c.net)))
-        .collect();
     for (vertex, around) in &neighbours {
         for net in 0..nets {
             let Some(here) = vertex_used(vertex, net) else { continue };
             let leaf = terminals[net].contains(vertex)
-                || matches!(vertex, Vertex::Li1(h, r) if contact_columns.contains(&(*h, *r, net)));
+                || matches!(vertex, Vertex::Li1(h, r) if contact_nodes_of[net].contains(&(*h, *r)));
             let needed = if leaf { 1 } else { 2 };
             if terminals[net].len() < 2 && leaf {
                 continue;
@@ -1028,7 +1023,7 @@ const STEP_ROUNDS: usize = 12;
 const WINDOW: i64 = 3;
 
 /// Contact nodes of a net: column and row.
-fn contact_columns_of(problem: &Problem, net: usize) -> BTreeSet<(i64, usize)> {
+fn contact_nodes(problem: &Problem, net: usize) -> BTreeSet<(i64, usize)> {
     problem
         .contacts
         .iter()
