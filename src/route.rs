@@ -833,24 +833,8 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
     let mut kept: Vec<BTreeSet<Vertex>> = vec![BTreeSet::new(); nets];
     for net in 0..nets {
         let Some(&root) = terminals[net].first() else { continue };
-        let used_links: Vec<&Link> =
-            links.iter().filter(|l| l.uses[net].as_ref().map(|b| is_true(b)).unwrap_or(false)).collect();
-        let mut stack = vec![root];
-        kept[net].insert(root);
-        while let Some(vertex) = stack.pop() {
-            for link in &used_links {
-                let other = if link.from == vertex {
-                    link.to
-                } else if link.to == vertex {
-                    link.from
-                } else {
-                    continue;
-                };
-                if kept[net].insert(other) {
-                    stack.push(other);
-                }
-            }
-        }
+        let used: Vec<&Link> = links.iter().filter(|l| l.uses[net].as_ref().map(|b| is_true(b)).unwrap_or(false)).collect();
+        kept[net] = reached(&used, root);
     }
     let mut wires = Vec::new();
     for (i, atom) in atoms.iter().enumerate() {
@@ -935,34 +919,13 @@ fn connected_answer(
         let mut cuts = 0;
         for net in 0..nets {
             // Pieces of this net
-            let used_links: Vec<usize> =
-                (0..links.len()).filter(|&l| links[l].uses[net].as_ref().map(is_true).unwrap_or(false)).collect();
+            let used: Vec<&Link> = links.iter().filter(|l| l.uses[net].as_ref().map(is_true).unwrap_or(false)).collect();
             let mut piece: BTreeMap<Vertex, usize> = BTreeMap::new();
             let mut vertices: BTreeSet<Vertex> = terminals[net].iter().copied().collect();
-            for &l in &used_links {
-                vertices.insert(links[l].from);
-                vertices.insert(links[l].to);
-            }
+            vertices.extend(used.iter().flat_map(|l| [l.from, l.to]));
             for (count, start) in vertices.iter().enumerate() {
-                if piece.contains_key(start) {
-                    continue;
-                }
-                let mut stack = vec![*start];
-                piece.insert(*start, count);
-                while let Some(vertex) = stack.pop() {
-                    for &l in &used_links {
-                        let other = if links[l].from == vertex {
-                            links[l].to
-                        } else if links[l].to == vertex {
-                            links[l].from
-                        } else {
-                            continue;
-                        };
-                        if !piece.contains_key(&other) {
-                            piece.insert(other, count);
-                            stack.push(other);
-                        }
-                    }
+                if !piece.contains_key(start) {
+                    piece.extend(reached(&used, *start).into_iter().map(|v| (v, count)));
                 }
             }
             let labels: BTreeSet<usize> = piece.values().copied().collect();
@@ -1032,6 +995,32 @@ fn contact_nodes(problem: &Problem, net: usize) -> BTreeSet<(i64, usize)> {
         .collect()
 }
 
+impl Link {
+    fn other_end(&self, vertex: Vertex) -> Option<Vertex> {
+        if self.from == vertex {
+            Some(self.to)
+        } else if self.to == vertex {
+            Some(self.from)
+        } else {
+            None
+        }
+    }
+}
+
+/// Vertices joined to `start` through the given links.
+fn reached(used: &[&Link], start: Vertex) -> BTreeSet<Vertex> {
+    let mut seen = BTreeSet::from([start]);
+    let mut stack = vec![start];
+    while let Some(vertex) = stack.pop() {
+        for other in used.iter().filter_map(|link| link.other_end(vertex)) {
+            if seen.insert(other) {
+                stack.push(other);
+            }
+        }
+    }
+    seen
+}
+
 /// One loop among the given links, if any.
 fn find_cycle<'a>(edges: &[&'a Link]) -> Option<Vec<&'a Link>> {
     let mut parent: BTreeMap<Vertex, Option<(Vertex, usize)>> = BTreeMap::new();
@@ -1043,13 +1032,7 @@ fn find_cycle<'a>(edges: &[&'a Link]) -> Option<Vec<&'a Link>> {
         let mut stack = vec![start];
         while let Some(vertex) = stack.pop() {
             for (i, edge) in edges.iter().enumerate() {
-                let other = if edge.from == vertex {
-                    edge.to
-                } else if edge.to == vertex {
-                    edge.from
-                } else {
-                    continue;
-                };
+                let Some(other) = edge.other_end(vertex) else { continue };
                 if parent[&vertex].map(|(_, via)| via) == Some(i) {
                     continue;
                 }
