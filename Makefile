@@ -9,7 +9,7 @@ Z3_WHEEL := 5.5.0.0
 Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1
 
-.PHONY: all setup cells views signoff test
+.PHONY: all setup cells views signoff test studies
 
 all: setup cells
 
@@ -35,3 +35,8 @@ test: setup cells
 	cargo test --release
 	signoff run signoff/pesto.toml | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || { echo "make test: sign-off verdict is not PASS or OPEN"; exit 1; }
+
+# Schematic-level studies behind the design review; not part of CI
+studies:
+	benches/studies/run mux4_write0_driver "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" "sf 1.6 100" | tee build/studies_mux4_write0_driver.txt
+	benches/studies/run mux2_balance_inputs "tt 1.8 25" "ss 1.6 100" | tee build/studies_mux2_balance_inputs.txt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan had two reviews before design work began. In the first, three independent readers each hunted one kind of failure (ordinary operation, limits and errors, budgets) and backed their cases with short schematic-level ngspice probes on the kit's models. The second was a reading of the plan and the specification, without simulation. For each of its four cases we ran the shortest simulation or geometry check that shows it, and all four hold. Their decks are in benches/studies, and each gives the command that runs it in its first lines. No locked limit was eased by any fix.
+The architecture plan had two reviews before design work began. In the first, three independent readers each hunted one kind of failure (ordinary operation, limits and errors, budgets) and backed their cases with short schematic-level ngspice probes on the kit's models. The second was a reading of the plan and the specification, without simulation. For each of its four cases we ran the shortest simulation or geometry check that shows it, and all four hold. Their decks are in benches/studies, and ``make studies`` runs them and writes their figures to build/studies_DECK.txt. No locked limit was eased by any fix.
 
 Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
 
@@ -63,7 +63,7 @@ Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A ro
      - Two 0.65 um pass devices feed X, with a 0.42/0.15 restorer and a 0.65/1.0 output inverter loaded by four inverters. From an ideal source a 0 is written at tt and ss even with the restorer doubled. From a nand4_1 through 20 fF, X stays at 1.09 V against a 0.73 V threshold at ss (100 C, 1.6 V) with the drawn restorer, and at 1.48 V against 0.80 V at tt with it doubled, so Y stays at 0. In the kit's combined models the slow nfet and fast pfet corner is the fs section (nfet 180 against 235 uA in sf, pfet_01v8 77 against 47 uA). At fs even an ideal source cannot write 0 against the doubled restorer (X at 1.04 V, threshold 0.83 V).
      - High
      - Write 0 is checked with each data pin driven by sky130_fd_sc_hd__nand4_1 through a 20 fF net, with the drawn and the doubled restorer, at tt, ss and fs, and the restorer and pass devices are sized there. A 0.42/0.5 restorer writes in every one of these cases, with Y rising 0.64 to 1.65 ns after the driver's input.
-     - benches/studies/mux4_write0_driver.sp at schematic level. The MUX4 and the sizing study will cover the drawn cell.
+     - ``make studies`` (build/studies_mux4_write0_driver.txt), at schematic level. The MUX4 and the sizing study will cover the drawn cell.
    * - C2. A full-height hvtp cut breaks DRC against a flipped neighbour one site over
      - The cut reaches y = 2.72, where the flipped row continues the hvtp. With 0.51 um cuts in both cells and the upper one a site (0.46 um) to the right, the hvtp corners are 0.05 um apart against the 0.38 um of hvtp.2. A cut one or two sites wide leaves corners touching at some offset, a 0.69 um cut leaves 0.23 um, and cells without hvtp touch at their corners. KLayout's width and space checks at the kit's 0.38 um, run on the merged shapes, give the same distances.
      - Medium
@@ -78,4 +78,4 @@ Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A ro
      - pesto_mux2i_1 on its starting widths, with S tied to a rail, gives 18.5 % on A0 and 14.3 % on A1 at tt (9.9 and 5.5 % at ss), because the data edge kicks the TG gate on the internal S_B node but not the one on S. With every held pin driven through a pesto_inv_1 the inputs agree within 0.14 points. The state of the unselected input moves the figure by 0.01 points on the schematic. The extracted cells add parasitics that differ per input.
      - Medium
      - mux2i_imbalance_pct and mux4i_imbalance_pct are the largest value over every data input and every state of the unselected inputs, at each corner. Held pins are driven through a pesto_inv_1, like the toggling one.
-     - benches/studies/mux2_balance_inputs.sp at schematic level. The balance bench will cover the cells.
+     - ``make studies`` (build/studies_mux2_balance_inputs.txt), at schematic level. The balance bench will cover the cells.

@@ -41,7 +41,7 @@ Every transistor takes one slot. Slot k puts the gate on half-column 2k + 1 and 
 
 Two devices of one row that do not share a contact must be at least three slots apart. A single empty slot would leave the diffusion ends 0.17 um apart, under difftap.3 (0.27 um), and a break therefore costs two empty slots. z3 minimises a weighted sum of 10 for each pair of same-row devices that are not neighbours and 1 for every slot a device stands right of slot 1. The first term counts breaks and the second packs the devices to the left. Width is not part of the objective. The generator starts at the larger row's transistor count plus two sites and may widen the cell up to 24 sites. At each width z3 returns up to twelve distinct placements (``ATTEMPTS`` in src/cell.rs), each answer blocked before the next is asked for.
 
-pesto_mux2i_1 shows a break. Its select and output inverters share VGND and VPWR, its pass devices share X, and the two groups have no net in common. Each row holds two pairs, in slots 1 and 2 and in slots 5 and 6, and eight sites is the narrowest cell that the slot model allows.
+pesto_mux2i_1 shows a break. Its select and output inverters share VGND and VPWR, its pass devices share X, and the two groups have no net in common. Each row holds two pairs, in slots 1 and 2 and in slots 5 and 6, and eight sites is the narrowest cell that the slot model allows. Every gate column carries one net, so a TG pair cannot cross its gates in poly as Lecture 6: Pass-transistor logic, section 2.3 draws it. Instead the pfets of the pair stand in the reverse order of the nfets, the gates stay straight, and A0 and A1 change sides in met1.
 
 Routing
 -------
@@ -69,7 +69,7 @@ licon left out of a contact                 2
 
 The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
 
-That first answer is accepted at any cost. Three cost steps follow, each asking for an answer at least a twentieth cheaper than the best so far, on a twelfth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
+The router first asks for an answer in li1 and poly alone, with met1 and mcon forbidden by an assumption, on at most 100 solver calls. Only when that fails is met1 allowed. That first answer is accepted at any cost. Three cost steps follow, each asking for an answer at least a twentieth cheaper than the best so far, on a twelfth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
 
 Every solve is bounded by z3's rlimit, a count of the solver's work and not a time, with random seed 7. Placement gets 20,000,000, routing 60,000,000 and the cost steps a twelfth of that (5,000,000). Each placement and each routing runs in a fresh z3 context, because an answer must not depend on what the process solved before. With the GDS dates fixed to 1 January 1970, a rebuild is byte-identical.
 
@@ -117,7 +117,7 @@ Both cells pass signoff's drc, abutment, lvs, pex, lef and original checks in ``
 Cell           Function              Devices  Sites  Size (um)     Area (um2)  Generation
 =============  ====================  =======  =====  ============  ==========  ===========
 pesto_inv_1    Y = !A                1N 1P    3      1.38 x 2.72   3.7536      under 1 s
-pesto_mux2i_1  Y = !(S ? A1 : A0)    4N 4P    8      3.68 x 2.72   10.0096     10 to 25 s
+pesto_mux2i_1  Y = !(S ? A1 : A0)    4N 4P    8      3.68 x 2.72   10.0096     about 35 s
 =============  ====================  =======  =====  ============  ==========  ===========
 
 pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor logic, section 2.3, with a select inverter for S_B and an output inverter after the merge node X.
@@ -125,10 +125,10 @@ pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor
 Known limits
 ------------
 
-The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. pesto_inv_1, for example, routes its output Y partly in met1, where the kit's inv_1 uses li1 alone. Rings through two mcons can also remain, because only loops within one layer are forbidden.
+The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. Rings through two mcons can also remain, because only loops within one layer are forbidden.
 
 All poly contacts sit in one row in the channel (y = 1.16 um), and the channel holds only one li1 routing row, which pads, pins and crossing nets share.
 
 Gate length is limited to 0.18 um. At that length, half the gate, licon.11's 0.055 um and half a licon add up to the 0.23 um between gate and contact centres. A longer gate would need a wider contact pitch than the slots have.
 
-Every pfet of a cell must be in one threshold class, because hvtp is a full band or absent. The MUX4's pfet_01v8 restorer needs a cut in the band, which the drawing cannot make yet. The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer, so such a device would be drawn as a plain nfet_01v8.
+Every pfet of a cell must be in one threshold class, because hvtp is a full band or absent. The MUX4's pfet_01v8 restorer needs a cut in the band, which the drawing cannot make yet. The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.

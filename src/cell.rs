@@ -44,6 +44,7 @@ pub fn ports(schematic: &Schematic) -> Vec<(String, Direction)> {
 pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, CellLayout), String> {
     let name = &schematic.name;
     let transistors = place::transistors(schematic);
+    draw::drawable(&transistors).map_err(|e| format!("{name}: {e}"))?;
     let ports = ports(schematic);
     let port_names: Vec<String> = ports.iter().map(|p| p.0.clone()).collect();
     let mut sites = place::least_sites(&transistors);

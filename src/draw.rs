@@ -8,6 +8,20 @@ use crate::route::{self, AtomKind, Routing};
 use crate::schematic::Kind;
 use crate::tech::{self, column_x};
 
+/// Refuses devices the row template cannot draw yet.
+pub fn drawable(transistors: &[crate::place::Transistor]) -> Result<(), String> {
+    if let Some(lvt) = transistors.iter().find(|t| t.model.ends_with("_lvt")) {
+        return Err(format!("{}: {} needs an lvtn layer, which the row template does not draw yet", lvt.name, lvt.model));
+    }
+    let pmos: Vec<&str> =
+        transistors.iter().filter(|t| t.kind == Kind::Pmos).map(|t| t.model.as_str()).collect();
+    let hvt = pmos.iter().filter(|m| m.ends_with("_hvt")).count();
+    if hvt != 0 && hvt != pmos.len() {
+        return Err("hvt and standard-threshold pfets are mixed in one cell".to_string());
+    }
+    Ok(())
+}
+
 /// Cells whose pfets are all hvt carry the full hvtp band.
 pub fn hvt_band(placement: &Placement) -> Result<bool, String> {
     let models: Vec<&str> = placement
@@ -16,11 +30,8 @@ pub fn hvt_band(placement: &Placement) -> Result<bool, String> {
         .filter(|t| t.kind == Kind::Pmos)
         .map(|t| t.model.as_str())
         .collect();
-    let hvt = models.iter().filter(|m| m.ends_with("_hvt")).count();
-    if hvt != 0 && hvt != models.len() {
-        return Err("hvt and standard-threshold pfets are mixed in one cell".to_string());
-    }
-    Ok(hvt > 0)
+    drawable(&placement.transistors)?;
+    Ok(models.iter().any(|m| m.ends_with("_hvt")))
 }
 
 pub fn draw(

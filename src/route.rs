@@ -799,16 +799,30 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
         }
     }
     // First a connected answer at any cost, then cheaper ones while the
-    // budget lasts. Connectivity cuts hold
-    // under every bound, so they are kept as the bound falls.
+    // budget lasts. Connectivity cuts hold under every bound and assumption,
+    // so they are kept throughout.
     let cost_terms: Vec<(&Bool, i32)> = costs.iter().map(|(b, w)| (b, *w)).collect();
     let cost_of = |model: &Model| -> i32 {
         costs.iter().filter(|(b, _)| model.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false)).map(|(_, w)| *w).sum()
     };
-    let mut best = match connected_answer(&solver, None, &links, &terminals, nets, ROUND_LIMIT) {
+    // Metal 1 only where li1 and poly cannot close the cell
+    let li1_only = Bool::new_const("li1_only");
+    for (i, atom) in atoms.iter().enumerate() {
+        if atom.fixed.is_none() && matches!(atom.layer, Layer::Met1 | Layer::Mcon) {
+            solver.assert(&li1_only.implies(&used[i].not()));
+        }
+    }
+    let mut held = vec![li1_only];
+    let mut best = match connected_answer(&solver, &held, &links, &terminals, nets, ROUND_LIMIT / 2) {
         Answer::Found(model) => model,
-        Answer::None => return Ok(None),
-        Answer::GaveUp(reason) => return Err(error("limit", format!("solver gave up: {reason}"))),
+        Answer::None | Answer::GaveUp(_) => {
+            held.clear();
+            match connected_answer(&solver, &held, &links, &terminals, nets, ROUND_LIMIT) {
+                Answer::Found(model) => model,
+                Answer::None => return Ok(None),
+                Answer::GaveUp(reason) => return Err(error("limit", format!("solver gave up: {reason}"))),
+            }
+        }
     };
     // Each step asks for a twentieth less, on a smaller budget, since z3
     // proves a tight bound slowly and a looser answer is still a clean one.
@@ -820,7 +834,8 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
         let cost = cost_of(&best);
         let under = Bool::new_const(format!("under_{step}"));
         solver.assert(&under.implies(&Bool::pb_le(&cost_terms, cost - 1 - cost / 20)));
-        match connected_answer(&solver, Some(&under), &links, &terminals, nets, STEP_ROUNDS) {
+        let assumptions: Vec<Bool> = held.iter().cloned().chain([under]).collect();
+        match connected_answer(&solver, &assumptions, &links, &terminals, nets, STEP_ROUNDS) {
             Answer::Found(model) => best = model,
             Answer::None | Answer::GaveUp(_) => break,
         }
@@ -897,18 +912,14 @@ enum Answer {
 /// terminal is forbidden as it stands.
 fn connected_answer(
     solver: &Solver,
-    under: Option<&Bool>,
+    assumptions: &[Bool],
     links: &[Link],
     terminals: &[Vec<Vertex>],
     nets: usize,
     limit: usize,
 ) -> Answer {
     for _ in 0..limit {
-        let outcome = match under {
-            Some(bound) => solver.check_assumptions(&[bound.clone()]),
-            None => solver.check(),
-        };
-        match outcome {
+        match solver.check_assumptions(assumptions) {
             SatResult::Sat => {}
             SatResult::Unsat => return Answer::None,
             SatResult::Unknown => return Answer::GaveUp(solver.get_reason_unknown().unwrap_or_default()),

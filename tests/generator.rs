@@ -116,3 +116,10 @@ fn pins_leave_room_for_a_met1_access() {
         }
     }
 }
+
+#[test]
+fn lvt_devices_are_refused_before_placement() {
+    let schematic = read("tests/cases/generator/lvt_pass.spice");
+    let message = cell::generate(&schematic, &Options::default()).unwrap_err();
+    assert!(message.contains("lvtn"), "{message}");
+}

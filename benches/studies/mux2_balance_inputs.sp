@@ -1,5 +1,5 @@
 * pesto_mux2i_1 balance on each data input, unselected input at 0 and at 1
-* run: for corner in "tt 1.8 25" "ss 1.6 100"; do set -- $corner; mkdir -p build/studies/mux2_balance_$1 && (cd build/studies/mux2_balance_$1 && echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $1" > models.spice && ngspice -b -D supply=$2 -D temperature=$3 ../../../benches/studies/mux2_balance_inputs.sp > run.log 2>&1; echo "corner = $1"; grep -E '^[a-z0-9_]+ = ' run.log); done
+* run: make studies, or benches/studies/run mux2_balance_inputs "tt 1.8 25" "ss 1.6 100"
 
 .include models.spice
 

@@ -1,5 +1,5 @@
 * MUX4 write 0 against the restorer, data pin from an ideal source or from nand4_1
-* run: for corner in "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" "sf 1.6 100"; do set -- $corner; mkdir -p build/studies/mux4_write0_$1 && (cd build/studies/mux4_write0_$1 && echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $1" > models.spice && echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> models.spice && ngspice -b -D supply=$2 -D temperature=$3 ../../../benches/studies/mux4_write0_driver.sp > run.log 2>&1; echo "corner = $1"; grep -E '^[a-z0-9_]+ = ' run.log); done
+* run: make studies, or benches/studies/run mux4_write0_driver "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" "sf 1.6 100"
 
 .include models.spice
 

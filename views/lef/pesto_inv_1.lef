@@ -13,15 +13,7 @@ MACRO pesto_inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.145 1.785 0.315 1.955 ;
-                RECT 0.145 1.785 0.545 1.955 ;
-                RECT 0.375 1.785 0.545 1.955 ;
-                RECT 0.375 1.785 0.775 1.955 ;
                 RECT 0.605 1.105 0.775 1.275 ;
-                RECT 0.605 1.105 0.775 1.615 ;
-                RECT 0.605 1.445 0.775 1.615 ;
-                RECT 0.605 1.445 0.775 1.955 ;
-                RECT 0.605 1.785 0.775 1.955 ;
                 RECT 0.525 1.075 0.855 1.245 ;
         END
     END A
@@ -66,19 +58,21 @@ MACRO pesto_inv_1
             LAYER li1 ;
                 RECT 0.835 0.255 1.005 0.510 ;
                 RECT 0.835 2.210 1.005 2.455 ;
-                RECT 0.145 0.765 0.315 0.935 ;
-                RECT 0.145 0.765 0.315 1.275 ;
-                RECT 0.145 1.105 0.315 1.275 ;
-                RECT 0.145 1.105 0.315 1.615 ;
-                RECT 0.145 1.445 0.315 1.615 ;
                 RECT 0.835 0.425 1.005 0.595 ;
                 RECT 0.835 0.425 1.235 0.595 ;
+                RECT 0.835 1.445 1.005 1.615 ;
+                RECT 0.835 1.445 1.235 1.615 ;
+                RECT 0.835 1.445 1.005 1.955 ;
+                RECT 0.835 1.785 1.005 1.955 ;
+                RECT 0.835 1.785 1.005 2.295 ;
                 RECT 0.835 2.125 1.005 2.295 ;
                 RECT 1.065 0.425 1.235 0.595 ;
                 RECT 1.065 0.425 1.235 0.935 ;
                 RECT 1.065 0.765 1.235 0.935 ;
                 RECT 1.065 0.765 1.235 1.275 ;
                 RECT 1.065 1.105 1.235 1.275 ;
+                RECT 1.065 1.105 1.235 1.615 ;
+                RECT 1.065 1.445 1.235 1.615 ;
         END
     END Y
     OBS
@@ -91,33 +85,6 @@ MACRO pesto_inv_1
             RECT 0.375 2.125 0.545 2.295 ;
             RECT 0.375 2.210 0.545 2.455 ;
             RECT 0.375 2.210 0.545 2.720 ;
-        LAYER met1 ;
-            RECT 0.085 0.735 0.375 0.965 ;
-            RECT 0.160 0.780 0.300 0.920 ;
-            RECT 0.160 0.780 0.530 0.920 ;
-            RECT 0.390 0.780 0.530 0.920 ;
-            RECT 0.390 0.780 0.760 0.920 ;
-            RECT 0.620 0.780 0.760 0.920 ;
-            RECT 0.620 0.780 0.990 0.920 ;
-            RECT 0.620 1.120 0.760 1.260 ;
-            RECT 0.620 1.120 0.760 1.600 ;
-            RECT 0.620 1.120 0.990 1.260 ;
-            RECT 0.620 1.460 0.760 1.600 ;
-            RECT 0.620 1.460 0.990 1.600 ;
-            RECT 0.775 0.395 1.065 0.625 ;
-            RECT 0.775 2.095 1.065 2.325 ;
-            RECT 0.850 0.440 0.990 0.580 ;
-            RECT 0.850 0.440 0.990 0.920 ;
-            RECT 0.850 0.780 0.990 0.920 ;
-            RECT 0.850 1.120 0.990 1.260 ;
-            RECT 0.850 1.120 1.220 1.260 ;
-            RECT 0.850 1.460 0.990 1.600 ;
-            RECT 0.850 1.460 0.990 1.940 ;
-            RECT 0.850 1.800 0.990 1.940 ;
-            RECT 0.850 1.800 0.990 2.280 ;
-            RECT 0.850 2.140 0.990 2.280 ;
-            RECT 1.005 1.075 1.295 1.305 ;
-            RECT 1.080 1.120 1.220 1.260 ;
     END
 END pesto_inv_1
 END LIBRARY
