@@ -5,6 +5,8 @@ A Pesto cell is a row cell of the kit's height. The NMOS devices sit in one diff
 
 ``pesto cell NAME`` reads cells/NAME.spice and splits the devices into single fingers. It starts at the narrowest width that could hold the larger of the two rows and asks z3 for a short list of placements at that width, best first. The router takes each placement in turn, and the first one that routes is drawn and written to build/gds/NAME.gds and build/lef/NAME.lef. When no placement at a width routes, the cell grows by one site. Before any of this, ``pesto`` checks that the libz3 it loaded is the pinned 5.5.0 of the z3-solver wheel, because z3's work counts differ between versions and a different library could change a layout.
 
+Pin directions come from the cell's Verilog model (cells/NAME.v), because a data pin on a pass diffusion, such as A0 of pesto_mux2i_1, is an input that the schematic alone cannot tell from an output.
+
 ``make cells`` installs the wheel when it is missing and builds build/gds and build/lef for both cells, and ``make views`` copies the LEF to views/lef, where signoff's rebuilt check holds it equal to a fresh build.
 
 Row template
@@ -39,7 +41,7 @@ Placement
 
 Every transistor takes one slot. Slot k puts the gate on half-column 2k + 1 and the two contacts on half-columns 2k and 2k + 2. Two devices in neighbouring slots of one row therefore share a contact. z3 chooses each device's slot and orientation, and a shared contact must carry one net on both sides. Slots run from 1 to sites - 2, which keeps the outer contacts one site in from each side. An NMOS and a PMOS device may stand in the same slot only if their gates are the same net, since they share one poly stripe.
 
-Two devices of one row that do not share a contact must be at least three slots apart. A single empty slot would leave the diffusion ends 0.17 um apart, under difftap.3 (0.27 um), and a break therefore costs two empty slots. z3 minimises a weighted sum of 10 for each pair of same-row devices that are not neighbours and 1 for every slot a device stands right of slot 1. The first term counts breaks and the second packs the devices to the left. Width is not part of the objective. The generator starts at the larger row's transistor count plus two sites and may widen the cell up to 24 sites. At each width z3 returns up to twelve distinct placements (``ATTEMPTS`` in src/cell.rs), each answer blocked before the next is asked for.
+Two devices of one row that stand two slots apart must have a third device in the slot between them. A single empty slot would leave the diffusion ends 0.17 um apart, under difftap.3 (0.27 um), so a break costs two empty slots. A chain of three devices sharing two contacts takes three slots (an inverter driving a two-finger inverter fits five sites). z3 minimises a weighted sum of 10 for each pair of same-row devices that are not neighbours and 1 for every slot a device stands right of slot 1. The first term counts breaks and the second packs the devices to the left. Width is not part of the objective. The generator starts at the larger row's transistor count plus two sites and may widen the cell up to 24 sites. At each width z3 returns up to twelve distinct placements (``ATTEMPTS`` in src/cell.rs), each answer blocked before the next is asked for.
 
 pesto_mux2i_1 shows a break. Its select and output inverters share VGND and VPWR, its pass devices share X, and the two groups have no net in common. Each row holds two pairs, in slots 1 and 2 and in slots 5 and 6, and eight sites is the narrowest cell that the slot model allows. Every gate column carries one net, so a TG pair cannot cross its gates in poly as Lecture 6: Pass-transistor logic, section 2.3 draws it. Instead the pfets of the pair stand in the reverse order of the nfets, the gates stay straight, and A0 and A1 change sides in met1.
 

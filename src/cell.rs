@@ -1,5 +1,6 @@
 //! `pesto cell`: schematic to placement, routing, drawing and views.
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::layout::{CellLayout, Direction};
@@ -22,30 +23,61 @@ impl Default for Options {
     }
 }
 
-/// Ports in schematic order; a port on a diffusion is an output.
-pub fn ports(schematic: &Schematic) -> Vec<(String, Direction)> {
-    schematic
-        .ports
-        .iter()
-        .map(|port| {
-            let direction = if ["VPWR", "VGND", "VPB", "VNB"].contains(&port.as_str()) {
-                Direction::Inout
-            } else if schematic.devices.iter().any(|d| &d.drain == port || &d.source == port) {
-                Direction::Output
-            } else {
-                Direction::Input
-            };
-            (port.clone(), direction)
-        })
-        .collect()
+/// Directions of a cell's signal ports, read off the `input`, `output` and
+/// `inout` declarations of its Verilog model. A data pin on a pass diffusion
+/// is an input there, which no rule on the schematic can tell.
+pub fn verilog_directions(text: &str) -> Result<BTreeMap<String, Direction>, String> {
+    let code: String = text.lines().map(|line| line.split("//").next().unwrap_or("")).collect::<Vec<_>>().join("\n");
+    let mut directions = BTreeMap::new();
+    for statement in code.split(';') {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        let Some(position) = words.iter().position(|w| ["input", "output", "inout"].contains(w)) else { continue };
+        let direction = match words[position] {
+            "input" => Direction::Input,
+            "output" => Direction::Output,
+            _ => Direction::Inout,
+        };
+        let names = words[position + 1..].join(" ");
+        for name in names.split(',').map(str::trim) {
+            let name = name.rsplit(' ').next().unwrap_or("");
+            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                return Err(format!("unreadable port declaration: {}", statement.trim()));
+            }
+            if directions.insert(name.to_string(), direction).is_some() {
+                return Err(format!("port {name} is declared twice"));
+            }
+        }
+    }
+    Ok(directions)
+}
+
+/// Ports in schematic order with their directions; supplies are inout.
+pub fn ports(schematic: &Schematic, directions: &BTreeMap<String, Direction>) -> Result<Vec<(String, Direction)>, String> {
+    let mut list = Vec::new();
+    for port in &schematic.ports {
+        let direction = if ["VPWR", "VGND", "VPB", "VNB"].contains(&port.as_str()) {
+            Direction::Inout
+        } else {
+            *directions.get(port).ok_or_else(|| format!("{}: port {port} has no direction in the Verilog model", schematic.name))?
+        };
+        list.push((port.clone(), direction));
+    }
+    if let Some(extra) = directions.keys().find(|name| !schematic.ports.contains(name)) {
+        return Err(format!("{}: the Verilog model has a port {extra} that the schematic lacks", schematic.name));
+    }
+    Ok(list)
 }
 
 /// Places, routes and draws a cell in the fewest sites that route.
-pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, CellLayout), String> {
+pub fn generate(
+    schematic: &Schematic,
+    directions: &BTreeMap<String, Direction>,
+    options: &Options,
+) -> Result<(Placement, CellLayout), String> {
     let name = &schematic.name;
     let transistors = place::transistors(schematic);
     draw::drawable(&transistors).map_err(|e| format!("{name}: {e}"))?;
-    let ports = ports(schematic);
+    let ports = ports(schematic, directions)?;
     let port_names: Vec<String> = ports.iter().map(|p| p.0.clone()).collect();
     let mut sites = place::least_sites(&transistors);
     let mut tried = 0;
@@ -72,14 +104,18 @@ pub fn generate(schematic: &Schematic, options: &Options) -> Result<(Placement, 
     }
 }
 
-/// Reads cells/NAME.spice and writes build/gds/NAME.gds and build/lef/NAME.lef.
+/// Reads cells/NAME.spice and cells/NAME.v and writes build/gds/NAME.gds and
+/// build/lef/NAME.lef.
 pub fn build(name: &str, root: &Path) -> Result<(PathBuf, PathBuf), String> {
     let path = root.join("cells").join(format!("{name}.spice"));
     let schematic = schematic::read(&path.to_string_lossy(), &schematic::Limits::default()).map_err(|e| e.to_string())?;
     if schematic.name != name {
         return Err(format!("{}: the subcircuit is named {}", path.display(), schematic.name));
     }
-    let (_, layout) = generate(&schematic, &Options::default())?;
+    let model = root.join("cells").join(format!("{name}.v"));
+    let text = std::fs::read_to_string(&model).map_err(|e| format!("{}: {e}", model.display()))?;
+    let directions = verilog_directions(&text).map_err(|e| format!("{}: {e}", model.display()))?;
+    let (_, layout) = generate(&schematic, &directions, &Options::default())?;
     let gds_path = root.join("build/gds").join(format!("{name}.gds"));
     let lef_path = root.join("build/lef").join(format!("{name}.lef"));
     for folder in [gds_path.parent().unwrap(), lef_path.parent().unwrap()] {

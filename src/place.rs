@@ -209,8 +209,17 @@ fn place_in_context(
                 continue;
             }
             optimize.assert(&distance.eq(Int::from_i64(0)).not());
-            optimize.assert(&distance.eq(Int::from_i64(2)).not());
-            optimize.assert(&distance.eq(Int::from_i64(-2)).not());
+
+            // One empty slot between two diffusions leaves them too close
+            // for difftap.3, so a gap of two is allowed only when filled.
+            for (gap, lower) in [(2, &slots[i]), (-2, &slots[j])] {
+                let between: Vec<Bool> = (0..transistors.len())
+                    .filter(|&m| m != i && m != j && transistors[m].kind == a.kind)
+                    .map(|m| slots[m].eq(lower.clone() + Int::from_i64(1)))
+                    .collect();
+                let filled = if between.is_empty() { Bool::from_bool(false) } else { Bool::or(&between) };
+                optimize.assert(&distance.eq(Int::from_i64(gap)).implies(&filled));
+            }
             for flip_a in [false, true] {
                 for flip_b in [false, true] {
                     let orientation = Bool::and(&[flips[i].eq(Bool::from_bool(flip_a)), flips[j].eq(Bool::from_bool(flip_b))]);

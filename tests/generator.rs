@@ -1,4 +1,7 @@
+use std::collections::BTreeMap;
+
 use pesto::cell::{self, Options};
+use pesto::layout::Direction;
 use pesto::draw;
 use pesto::lef::lef_text;
 use pesto::place::{self, Transistor};
@@ -7,6 +10,16 @@ use pesto::tech;
 
 fn read(path: &str) -> schematic::Schematic {
     schematic::read(path, &Limits::default()).unwrap()
+}
+
+fn model(path: &str) -> BTreeMap<String, Direction> {
+    cell::verilog_directions(&std::fs::read_to_string(path).unwrap()).unwrap()
+}
+
+fn inputs(names: &[&str], output: &str) -> BTreeMap<String, Direction> {
+    let mut map: BTreeMap<String, Direction> = names.iter().map(|n| (n.to_string(), Direction::Input)).collect();
+    map.insert(output.to_string(), Direction::Output);
+    map
 }
 
 fn nmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
@@ -45,6 +58,26 @@ fn placement_of_no_transistor_is_an_error() {
     assert_eq!(error.group, "devices");
 }
 
+fn pmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
+    Transistor { kind: Kind::Pmos, model: "sky130_fd_pr__pfet_01v8_hvt".into(), width: 1000, ..nmos(name, drain, gate, source) }
+}
+
+#[test]
+fn three_devices_chain_in_three_slots() {
+    // An inverter driving a two-finger inverter shares VGND and AB along one diffusion.
+    let transistors = [
+        nmos("XN0", "AB", "A", "VGND"),
+        nmos("XN1.0", "X", "AB", "VGND"),
+        nmos("XN1.1", "X", "AB", "VGND"),
+        pmos("XP0", "AB", "A", "VPWR"),
+        pmos("XP1.0", "X", "AB", "VPWR"),
+        pmos("XP1.1", "X", "AB", "VPWR"),
+    ];
+    let found = place::place_from("buffer", &transistors, 1, 4, &place::Options::default()).unwrap();
+    assert_eq!(found[0].sites, 5);
+    assert_eq!(found[0].breaks(), 0);
+}
+
 #[test]
 fn shared_contacts_carry_one_net() {
     // A series stack shares its middle net, so it packs into adjacent slots.
@@ -62,8 +95,8 @@ fn shared_contacts_carry_one_net() {
 #[test]
 fn unequal_widths_give_one_width_in_either_order() {
     let options = Options::default();
-    let (first, narrow) = cell::generate(&read("tests/cases/generator/series_narrow_first.spice"), &options).unwrap();
-    let (second, wide) = cell::generate(&read("tests/cases/generator/series_wide_first.spice"), &options).unwrap();
+    let (first, narrow) = cell::generate(&read("tests/cases/generator/series_narrow_first.spice"), &inputs(&["A", "B"], "Y"), &options).unwrap();
+    let (second, wide) = cell::generate(&read("tests/cases/generator/series_wide_first.spice"), &inputs(&["A", "B"], "Y"), &options).unwrap();
     assert_eq!(first.sites, second.sites);
     assert_eq!(narrow.width, wide.width);
     assert_eq!(narrow.width, first.sites * tech::SITE_WIDTH);
@@ -74,13 +107,13 @@ fn unequal_widths_give_one_width_in_either_order() {
 #[test]
 fn mixed_pfet_thresholds_are_refused() {
     let schematic = read("tests/cases/generator/mixed_threshold.spice");
-    let message = cell::generate(&schematic, &Options::default()).unwrap_err();
+    let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
     assert!(message.contains("mixed"), "{message}");
 }
 
 #[test]
 fn inverter_fits_three_sites_with_pins_on_the_grid() {
-    let (placement, layout) = cell::generate(&read("cells/pesto_inv_1.spice"), &Options::default()).unwrap();
+    let (placement, layout) = cell::generate(&read("cells/pesto_inv_1.spice"), &model("cells/pesto_inv_1.v"), &Options::default()).unwrap();
     assert_eq!(placement.sites, 3);
     assert_eq!((layout.width, layout.height), (1380, 2720));
     assert!(draw::hvt_band(&placement).unwrap());
@@ -96,14 +129,15 @@ fn inverter_fits_three_sites_with_pins_on_the_grid() {
 #[test]
 fn two_builds_give_identical_lef() {
     let schematic = read("cells/pesto_inv_1.spice");
-    let (_, first) = cell::generate(&schematic, &Options::default()).unwrap();
-    let (_, second) = cell::generate(&schematic, &Options::default()).unwrap();
+    let directions = model("cells/pesto_inv_1.v");
+    let (_, first) = cell::generate(&schematic, &directions, &Options::default()).unwrap();
+    let (_, second) = cell::generate(&schematic, &directions, &Options::default()).unwrap();
     assert_eq!(lef_text(&first).unwrap(), lef_text(&second).unwrap());
 }
 
 #[test]
 fn pins_leave_room_for_a_met1_access() {
-    let (_, layout) = cell::generate(&read("cells/pesto_mux2i_1.spice"), &Options::default()).unwrap();
+    let (_, layout) = cell::generate(&read("cells/pesto_mux2i_1.spice"), &model("cells/pesto_mux2i_1.v"), &Options::default()).unwrap();
     let rails = |rect: &pesto::layout::Rect| rect.x0 == 0 && rect.x1 == layout.width;
     for pin in layout.pins.iter().filter(|p| p.layer == pesto::layout::PinLayer::Li1) {
         let mark = pin.marks[0];
@@ -120,6 +154,46 @@ fn pins_leave_room_for_a_met1_access() {
 #[test]
 fn lvt_devices_are_refused_before_placement() {
     let schematic = read("tests/cases/generator/lvt_pass.spice");
-    let message = cell::generate(&schematic, &Options::default()).unwrap_err();
+    let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
     assert!(message.contains("lvtn"), "{message}");
+}
+
+// Pin directions
+
+#[test]
+fn committed_lef_directions_follow_the_verilog_models() {
+    for cell in ["pesto_inv_1", "pesto_mux2i_1"] {
+        let expected = model(&format!("cells/{cell}.v"));
+        let lef = std::fs::read_to_string(format!("views/lef/{cell}.lef")).unwrap();
+        for (pin, direction) in &expected {
+            let block = lef.split(&format!("PIN {pin}\n")).nth(1).unwrap_or_else(|| panic!("{cell}: no pin {pin}"));
+            let word = match direction {
+                Direction::Input => "DIRECTION INPUT ;",
+                Direction::Output => "DIRECTION OUTPUT ;",
+                Direction::Inout => "DIRECTION INOUT ;",
+            };
+            assert!(block.lines().next().unwrap().trim() == word, "{cell}: pin {pin} is not {word}");
+        }
+    }
+}
+
+#[test]
+fn verilog_declarations_are_read_and_bad_ones_refused() {
+    let text = "// input of the comment is not a port\nmodule m (Y, A, B);\n  output Y;\n  input A, B;\nendmodule\n";
+    let found = cell::verilog_directions(text).unwrap();
+    assert_eq!(found, inputs(&["A", "B"], "Y"));
+    assert!(cell::verilog_directions("module m (Y);\n output Y;\n input Y;\nendmodule").is_err());
+    assert!(cell::verilog_directions("module m (Y);\n output Y-1;\nendmodule").is_err());
+    assert!(cell::verilog_directions("module m (Y);\n output ;\nendmodule").is_err());
+}
+
+#[test]
+fn ports_missing_from_either_view_are_refused() {
+    let schematic = read("cells/pesto_inv_1.spice");
+    let mut short = model("cells/pesto_inv_1.v");
+    short.remove("A");
+    assert!(cell::ports(&schematic, &short).unwrap_err().contains("port A"));
+    let mut long = model("cells/pesto_inv_1.v");
+    long.insert("B".into(), Direction::Input);
+    assert!(cell::ports(&schematic, &long).unwrap_err().contains("port B"));
 }

@@ -9,7 +9,7 @@ MACRO pesto_mux2i_1
     SYMMETRY X Y R90 ;
     SITE unithd ;
     PIN A0
-        DIRECTION OUTPUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER li1 ;
@@ -41,7 +41,7 @@ MACRO pesto_mux2i_1
         END
     END A0
     PIN A1
-        DIRECTION OUTPUT ;
+        DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER li1 ;
