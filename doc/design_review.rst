@@ -3,7 +3,9 @@ Design review
 
 The architecture plan had two reviews before design work began. In the first, three independent readers each hunted one kind of failure (ordinary operation, limits and errors, budgets) and backed their cases with short schematic-level ngspice probes on the kit's models. The second was a reading of the plan and the specification, without simulation. For each of its four cases we ran the shortest simulation or geometry check that shows it, and all four hold. Their decks are in benches/studies, and ``make studies`` runs them and writes their figures to build/studies_DECK.txt. No locked limit was eased by any fix.
 
-Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
+After the generator and the first two cells were built, a third reader with no part in them worked through the layout style as built against the cells still to come, with the slot model, runs of the generator on trial schematics and ngspice probes. Its twelve cases are rows G1 to G12.
+
+Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +81,63 @@ Rows R1 to R9 come from the first review and rows C1 to C4 from the second. A ro
      - Medium
      - mux2i_imbalance_pct and mux4i_imbalance_pct are the largest value over every data input and every state of the unselected inputs, at each corner. Held pins are driven through a pesto_inv_1, like the toggling one.
      - ``make studies`` (build/studies_mux2_balance_inputs.txt), at schematic level. The balance bench will cover the cells.
+   * - G1. Placement forbade three devices in consecutive slots
+     - The rule against a one-slot gap applied to every pair two slots apart, even with a device between them. A buffer with a two-finger output (AB, VGND, X, VGND in one diffusion) took 7 sites instead of 5, and a four-finger output found no placement.
+     - High
+     - A gap of two slots is allowed when a device of the same row fills the slot between.
+     - tests/generator.rs (three_devices_chain_in_three_slots).
+   * - G2. The width search offers near copies of one placement
+     - With G1 fixed, pesto_einv_1 tried 216 placements from 7 to 24 sites in 463 s without a routable one. Each width's twelve attempts are flips of one gate order, and placement knows nothing of the single poly contact row.
+     - High
+     - Block repeats by slot assignment only, add the poly pad spacing to the placement model, and stop widening at a fixed margin over the smallest width.
+     - Not yet covered. The tri-state pair will cover it, with both cells routed in the first width's attempts.
+   * - G3. pesto_einv_1 cannot meet 5 sites with one gate net per column
+     - The C2MOS stack puts TE in the N row and TE_B in the P row of one column. With one net per column the slot model's smallest width is 7 sites (8.7584 um2) and the generator gives 8 (10.0096 um2), against 6.256 um2.
+     - High
+     - Split gate columns with separate N and P poly contacts, a second poly level for straps outside the channel row, and N and P gates off a common x where needed. With split columns the slot model gives 5 sites.
+     - Not yet covered. The tri-state pair will cover it through einv_area and signoff drc and lvs.
+   * - G4. pesto_einvtg_1 takes 8 sites
+     - Its gate pattern is that of G3, so the slot model gives 7 sites and the generator 8. The locked limits hold no area row for this cell.
+     - Medium
+     - The fix of G3. Its area is compared with einvp_1 in doc/cells.rst.
+     - Not yet covered. The tri-state pair will cover it.
+   * - G5. pesto_mux4i_1 cannot be generated
+     - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
+     - High
+     - A hvtp cut over the restorer column at least 0.38 um in from both cell sides, with the restorer in its own P island, the fix of G3, and a placement model that the SAT engine solves quickly.
+     - Not yet covered. The MUX4 will cover it through drc (hvtp.1 to hvtp.4), abutment and lvs.
+   * - G6. The 0.18 um gate length limit blocks the fixes of R9 and C1
+     - The einv stack balances best near L = 0.4 um (12 to 14 % at the worse corner), and the write-0 study passes only with a 0.5 um restorer gate. At 0.42/0.18 writing 0 from nand4_1 fails at ss and fs.
+     - High
+     - A long-gate slot with its gate on an even half-column and contacts two half-columns away (L up to 0.64 um), and stack nodes without a contact.
+     - Not yet covered. The sizing study and the MUX4 will cover it.
+   * - G7. Two-finger pfets for the tri-state outgrow its area
+     - The generator gives 11 sites (13.7632 um2), and the slot model with G1 fixed 8 sites.
+     - Medium
+     - None beyond G1 to G3. This sizing cannot meet einv_area, and R9's longer stack nfets are the way.
+     - Not yet covered. The tri-state pair will cover it.
+   * - G8. Buffers and inverters come out a site wider than the kit's
+     - A 2N 2P buffer takes 5 sites against buf_2's 4, and inv_2 takes 4 against 3. Two neighbouring gates both need pads, and the internal net must cross the channel between them.
+     - Medium
+     - Pads at the cell side and the strap level of G3. A finer gate pitch would close the rest.
+     - Not yet covered. The slice and doc/cells.rst will cover it with each cell's width beside the kit's.
+   * - G9. The schematic reader refuses a TG stage without supply devices
+     - A slice stage with no driver (2N 2P, ports A0, A1, S, S_B, Z) stops with 'port VGND is not connected to any device'.
+     - Medium
+     - Accept VPWR and VGND that only the rails carry.
+     - Not yet covered. The slice will cover it with a reader test of a TG-only cell.
+   * - G10. Data pins on a pass diffusion were written as outputs
+     - views/lef/pesto_mux2i_1.lef gave A0 and A1 DIRECTION OUTPUT, because the direction came from the schematic (a port on a diffusion was an output).
+     - Medium
+     - Pin directions are read from the cell's Verilog model, and a port missing from either view is refused.
+     - tests/generator.rs (committed_lef_directions_follow_the_verilog_models, ports_missing_from_either_view_are_refused).
+   * - G11. lvt devices are refused
+     - The nfet_01v8_lvt pass devices that the sizing study weighs for R2 cannot be drawn.
+     - Medium
+     - Draw lvtn with its rules and keep lvt and standard nfets on separate diffusion.
+     - Not yet covered. The sizing study will cover it. Until then ``pesto cell`` refuses an lvt device (tests/generator.rs, lvt_devices_are_refused_before_placement).
+   * - G12. Cell layouts are near their budget
+     - The plan allows one minute for all cell layouts. pesto_mux2i_1 takes about 35 s, and a trial two-finger tri-state took 64 s.
+     - Low
+     - Each cell keeps a work limit, and .ci/run prints the time of the step that builds the cells and runs the tests.
+     - Every CI run, through the step times.
