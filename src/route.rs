@@ -68,14 +68,11 @@ pub struct Contact {
 pub struct Pad {
     pub gate_column: i64,
     pub pad_column: i64,
-    pub style: PadStyle,
-    pub net: usize,
 }
 
 #[derive(Clone, Debug)]
 pub struct Routing {
     pub nets: Vec<String>,
-    pub contacts: Vec<Contact>,
     /// Atoms in use and their nets, rails and stripes included
     pub wires: Vec<(Atom, usize)>,
     pub pads: Vec<Pad>,
@@ -874,7 +871,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
     let pads = pad_choices
         .iter()
         .filter(|c| is_true(&c.4))
-        .map(|c| Pad { gate_column: c.0, pad_column: c.1, style: c.2, net: c.3 })
+        .map(|c| Pad { gate_column: c.0, pad_column: c.1 })
         .collect();
     let pins = pin_choices.iter().filter(|c| is_true(&c.3)).map(|c| (c.0, c.1, c.2)).collect();
 
@@ -894,7 +891,7 @@ fn route_in_context(problem: &Problem, options: &Options) -> Result<Option<Routi
         }
     }
 
-    Ok(Some(Routing { nets: problem.nets.clone(), contacts: problem.contacts.clone(), wires, pads, pins, diffusion_licons }))
+    Ok(Some(Routing { nets: problem.nets.clone(), wires, pads, pins, diffusion_licons }))
 }
 
 /// Solver calls spent on one placement, over every cost bound.
