@@ -135,7 +135,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The nfet_01v8_lvt pass devices that the sizing study weighs for R2 cannot be drawn.
      - Medium
      - Draw lvtn with its rules and keep lvt and standard nfets on separate diffusion.
-     - Not yet covered. The sizing study will cover it. Until then ``pesto cell`` refuses an lvt device (tests/generator.rs, lvt_devices_are_refused_before_placement).
+     - Not yet covered. The sizing study will cover it. Until then ``pesto cell`` refuses an lvt device (tests/generator.rs, undrawable_devices_are_refused_before_placement).
    * - G12. Cell layouts are near their budget
      - The plan allows one minute for all cell layouts. pesto_mux2i_1 takes about 35 s, and a trial two-finger tri-state took 64 s.
      - Low

@@ -22,16 +22,10 @@ pub fn drawable(transistors: &[crate::place::Transistor]) -> Result<(), String> 
     Ok(())
 }
 
-/// Cells whose pfets are all hvt carry the full hvtp band.
-pub fn hvt_band(placement: &Placement) -> Result<bool, String> {
-    let models: Vec<&str> = placement
-        .transistors
-        .iter()
-        .filter(|t| t.kind == Kind::Pmos)
-        .map(|t| t.model.as_str())
-        .collect();
-    drawable(&placement.transistors)?;
-    Ok(models.iter().any(|m| m.ends_with("_hvt")))
+/// Cells whose pfets are hvt carry the full hvtp band; `drawable` has
+/// already refused a cell that mixes threshold classes.
+pub fn hvt_band(placement: &Placement) -> bool {
+    placement.transistors.iter().any(|t| t.kind == Kind::Pmos && t.model.ends_with("_hvt"))
 }
 
 pub fn draw(
@@ -51,7 +45,7 @@ pub fn draw(
     shapes.push((Layer::Nwell, Rect::new(-tech::NWELL_OVERHANG, tech::NWELL_Y.0, width + tech::NWELL_OVERHANG, tech::NWELL_Y.1)));
     shapes.push((Layer::Nsdm, Rect::new(0, tech::NSDM_Y.0, width, tech::NSDM_Y.1)));
     shapes.push((Layer::Psdm, Rect::new(0, tech::PSDM_Y.0, width, tech::PSDM_Y.1)));
-    if hvt_band(placement)? {
+    if hvt_band(placement) {
         shapes.push((Layer::Hvtp, Rect::new(0, tech::HVTP_Y.0, width, tech::HVTP_Y.1)));
     }
     if !routing.pads.is_empty() {

@@ -105,10 +105,12 @@ fn unequal_widths_give_one_width_in_either_order() {
 // Drawing
 
 #[test]
-fn mixed_pfet_thresholds_are_refused() {
-    let schematic = read("tests/cases/generator/mixed_threshold.spice");
-    let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
-    assert!(message.contains("mixed"), "{message}");
+fn undrawable_devices_are_refused_before_placement() {
+    for (case, phrase) in [("mixed_threshold", "mixed"), ("lvt_pass", "lvtn")] {
+        let schematic = read(&format!("tests/cases/generator/{case}.spice"));
+        let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
+        assert!(message.contains(phrase), "{case}: {message}");
+    }
 }
 
 #[test]
@@ -116,7 +118,7 @@ fn inverter_fits_three_sites_with_pins_on_the_grid() {
     let (placement, layout) = cell::generate(&read("cells/pesto_inv_1.spice"), &model("cells/pesto_inv_1.v"), &Options::default()).unwrap();
     assert_eq!(placement.sites, 3);
     assert_eq!((layout.width, layout.height), (1380, 2720));
-    assert!(draw::hvt_band(&placement).unwrap());
+    assert!(draw::hvt_band(&placement));
     for pin in layout.pins.iter().filter(|p| p.name == "A" || p.name == "Y") {
         let mark = pin.marks[0];
         let (x, y) = ((mark.x0 + mark.x1) / 2, (mark.y0 + mark.y1) / 2);
@@ -149,13 +151,6 @@ fn pins_leave_room_for_a_met1_access() {
             }
         }
     }
-}
-
-#[test]
-fn lvt_devices_are_refused_before_placement() {
-    let schematic = read("tests/cases/generator/lvt_pass.spice");
-    let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
-    assert!(message.contains("lvtn"), "{message}");
 }
 
 // Pin directions
