@@ -1,11 +1,15 @@
 pub mod cell;
+pub mod characterise;
 pub mod draw;
+pub mod function;
 pub mod gds;
 pub mod layout;
 pub mod lef;
+pub mod liberty;
 pub mod outline;
 pub mod place;
 pub mod route;
 pub mod schematic;
 pub mod tech;
+pub mod verilog;
 pub mod z3pin;

@@ -108,3 +108,15 @@ pub fn min_space(layer: crate::layout::Layer) -> i64 {
 pub fn column_x(h: i64) -> i64 {
     h * HALF_SITE
 }
+
+/// The kit's combined device models, which load several times faster in ngspice than libs.tech/ngspice.
+pub const KIT_MODELS: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+
+pub fn kit_models() -> Result<std::path::PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let path = std::path::Path::new(&root).join(KIT_MODELS);
+    if !path.is_file() {
+        return Err(format!("{}: no such file", path.display()));
+    }
+    Ok(path)
+}

@@ -1,0 +1,463 @@
+//! `pesto characterise`: extracted netlists to Liberty and timed Verilog.
+
+pub mod arcs;
+pub mod ngspice;
+pub mod tables;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::time::Instant;
+
+use crate::function::{self, Model};
+use crate::gds::replace_file;
+use crate::{lef, liberty, tech, verilog};
+use arcs::Arc;
+use ngspice::{Deck, Measured, Session, State, Stimulus};
+use tables::{Grid, Table};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+impl Corner {
+    /// Reads a corner named in the kit's way, such as tt_025C_1v80 or ff_n40C_1v95.
+    pub fn parse(name: &str) -> Result<Corner, String> {
+        let bad = || format!("corner {name:?} is not PROCESS_TEMPC_VOLTS, such as tt_025C_1v80");
+        let [process, temp, vdd] = name.split('_').collect::<Vec<_>>()[..] else { return Err(bad()) };
+        if !["tt", "ss", "ff", "sf", "fs"].contains(&process) {
+            return Err(bad());
+        }
+        let temp = temp.strip_suffix('C').ok_or_else(bad)?;
+        let temp: f64 = match temp.strip_prefix('n') {
+            Some(cold) => -cold.parse::<f64>().map_err(|_| bad())?,
+            None => temp.parse().map_err(|_| bad())?,
+        };
+        let (volts, hundredths) = vdd.split_once('v').ok_or_else(bad)?;
+        if volts.len() != 1 || hundredths.len() != 2 {
+            return Err(bad());
+        }
+        let vdd = format!("{volts}.{hundredths}").parse::<f64>().map_err(|_| bad())?;
+        if !(temp.is_finite() && vdd > 0.0) {
+            return Err(bad());
+        }
+        Ok(Corner { name: name.to_string(), process: process.to_string(), vdd, temp })
+    }
+}
+
+/// One timing group's tables, each indexed [slew][load].
+#[derive(Clone, Debug)]
+pub struct Timing {
+    pub arc: Arc,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Clone, Debug)]
+pub struct InputPin {
+    pub name: String,
+    /// pF
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    /// pJ, drawn while the pin moves and no output does
+    pub quiet_energy: Option<(f64, f64)>,
+}
+
+#[derive(Clone, Debug)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    /// pF
+    pub max_capacitance: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellModel {
+    pub name: String,
+    /// um2
+    pub area: f64,
+    pub grid: Grid,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+    pub timings: Vec<Timing>,
+    /// nW in each input state
+    pub leakage: Vec<(State, f64)>,
+}
+
+/// Output transition, ns, at which a cell's largest load is set.
+pub const MAX_TRANSITION: f64 = 1.5;
+
+/// Refinement rounds where a table bends.
+const BEND_ROUNDS: usize = 2;
+
+/// Key of one measurement: arc, input edge, side state, slew and load.
+type Key = (usize, bool, usize, u64, u64);
+
+struct Work<'a> {
+    session: Session,
+    model: &'a Model,
+    arcs: Vec<Arc>,
+    max_load: f64,
+    results: BTreeMap<Key, Measured>,
+}
+
+impl Work<'_> {
+    fn stimulus(&self, arc: usize, rising: bool, state: usize, slew: f64, load: f64) -> Stimulus {
+        let arc = &self.arcs[arc];
+        Stimulus {
+            pin: arc.input.clone(),
+            rising,
+            state: arc.states[state].clone(),
+            slew,
+            load,
+            output: Some((arc.output.clone(), arc.sense.output_rises(rising))),
+        }
+    }
+
+    /// Runs the keys not measured yet.
+    fn measure(&mut self, keys: &[Key]) -> Result<(), String> {
+        let mut wanted: Vec<Key> = keys.iter().filter(|key| !self.results.contains_key(key)).copied().collect();
+        wanted.sort();
+        wanted.dedup();
+        let stimuli: Vec<Stimulus> = wanted
+            .iter()
+            .map(|&(arc, rising, state, slew, load)| {
+                self.stimulus(arc, rising, state, f64::from_bits(slew), f64::from_bits(load))
+            })
+            .collect();
+        let measured = self.session.transients(&stimuli, self.max_load)?;
+        self.results.extend(wanted.into_iter().zip(measured));
+        Ok(())
+    }
+
+    fn get(&self, arc: usize, rising: bool, state: usize, slew: f64, load: f64) -> Measured {
+        self.results[&(arc, rising, state, slew.to_bits(), load.to_bits())]
+    }
+}
+
+/// The load at which the slowest output edge of the slowest input ramp reaches
+/// MAX_TRANSITION, over every arc and state: a straight line through two loads,
+/// then one secant step from the load it gives.
+fn largest_load(work: &mut Work) -> Result<f64, String> {
+    let slew = *tables::SLEWS.last().unwrap();
+    let (small, large) = (0.01, 0.1);
+    let mut runs = Vec::new();
+    for (arc, found) in work.arcs.iter().enumerate() {
+        for state in 0..found.states.len() {
+            for rising in [true, false] {
+                runs.push((arc, rising, state));
+            }
+        }
+    }
+    let keys = |loads: &[f64]| -> Vec<Key> {
+        runs.iter().flat_map(|&(arc, rising, state)| loads.iter().map(move |load| (arc, rising, state, slew.to_bits(), load.to_bits()))).collect()
+    };
+    work.max_load = large;
+    work.measure(&keys(&[small, large]))?;
+
+    let secant = |load: f64, transition: f64, other: f64, other_transition: f64| -> Result<f64, String> {
+        let slope = (transition - other_transition) / (load - other);
+        if !(slope > 0.0) {
+            return Err(format!("output transition does not grow with load between {other} and {load} pF"));
+        }
+        Ok(load + (MAX_TRANSITION - transition) / slope)
+    };
+    let mut first = Vec::new();
+    for &(arc, rising, state) in &runs {
+        let near = work.get(arc, rising, state, slew, small).transition;
+        let far = work.get(arc, rising, state, slew, large).transition;
+        let guess = secant(large, far, small, near)?;
+        if !(0.005..=2.0).contains(&guess) {
+            return Err(format!("largest load {guess} pF is out of reason"));
+        }
+        first.push(guess);
+    }
+    let guesses: Vec<Key> = runs.iter().zip(&first).map(|(&(arc, rising, state), load)| (arc, rising, state, slew.to_bits(), load.to_bits())).collect();
+    work.measure(&guesses)?;
+    let mut least = f64::INFINITY;
+    for (&(arc, rising, state), &guess) in runs.iter().zip(&first) {
+        let at_guess = work.get(arc, rising, state, slew, guess).transition;
+        let far = work.get(arc, rising, state, slew, large).transition;
+        least = least.min(secant(guess, at_guess, large, far)?);
+    }
+    if !(0.005..=2.0).contains(&least) {
+        return Err(format!("largest load {least} pF is out of reason"));
+    }
+    Ok(tables::round_down(least))
+}
+
+/// Chosen states of each arc and input edge, for delay and for transition.
+fn choose_states(work: &mut Work, grid: &Grid) -> Result<BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>, String> {
+    let points = grid.search_points();
+    let mut keys = Vec::new();
+    for (arc, found) in work.arcs.iter().enumerate() {
+        if found.states.len() < 2 {
+            continue;
+        }
+        for rising in [true, false] {
+            for state in 0..found.states.len() {
+                for &(i, j) in &points {
+                    keys.push((arc, rising, state, grid.slews[i].to_bits(), grid.loads[j].to_bits()));
+                }
+            }
+        }
+    }
+    work.measure(&keys)?;
+
+    let mut chosen = BTreeMap::new();
+    for arc in 0..work.arcs.len() {
+        for rising in [true, false] {
+            let count = work.arcs[arc].states.len();
+            if count < 2 {
+                chosen.insert((arc, rising), (vec![0], vec![0]));
+                continue;
+            }
+            let values = |pick: fn(&Measured) -> f64| -> Vec<Vec<f64>> {
+                (0..count)
+                    .map(|s| points.iter().map(|&(i, j)| pick(&work.get(arc, rising, s, grid.slews[i], grid.loads[j]))).collect())
+                    .collect()
+            };
+            let delay = arcs::slowest(&values(|m| m.delay))?;
+            let transition = arcs::slowest(&values(|m| m.transition))?;
+            chosen.insert((arc, rising), (delay, transition));
+        }
+    }
+    Ok(chosen)
+}
+
+fn fill_keys(grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>) -> Vec<Key> {
+    let mut keys = Vec::new();
+    for (&(arc, rising), (delay, transition)) in chosen {
+        for &state in delay.iter().chain(transition) {
+            for &slew in &grid.slews {
+                for &load in &grid.loads {
+                    keys.push((arc, rising, state, slew.to_bits(), load.to_bits()));
+                }
+            }
+        }
+    }
+    keys
+}
+
+/// The largest value over `states` at every grid point.
+fn table(work: &Work, grid: &Grid, arc: usize, rising: bool, states: &[usize], pick: fn(&Measured) -> f64) -> Table {
+    grid.slews
+        .iter()
+        .map(|&slew| {
+            grid.loads
+                .iter()
+                .map(|&load| states.iter().map(|&s| pick(&work.get(arc, rising, s, slew, load))).fold(f64::MIN, f64::max))
+                .collect()
+        })
+        .collect()
+}
+
+fn timings(work: &Work, grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>) -> Vec<Timing> {
+    let mut timings = Vec::new();
+    for (arc, found) in work.arcs.iter().enumerate() {
+        // The input edge that makes the output rise, and the one that makes it fall
+        let up = found.sense.output_rises(true);
+        let (rise_states, rise_slew_states) = &chosen[&(arc, up)];
+        let (fall_states, fall_slew_states) = &chosen[&(arc, !up)];
+        timings.push(Timing {
+            arc: found.clone(),
+            cell_rise: table(work, grid, arc, up, rise_states, |m| m.delay),
+            cell_fall: table(work, grid, arc, !up, fall_states, |m| m.delay),
+            rise_transition: table(work, grid, arc, up, rise_slew_states, |m| m.transition),
+            fall_transition: table(work, grid, arc, !up, fall_slew_states, |m| m.transition),
+            rise_power: table(work, grid, arc, up, rise_states, |m| m.energy),
+            fall_power: table(work, grid, arc, !up, fall_states, |m| m.energy),
+        });
+    }
+    timings
+}
+
+/// Pin capacitance from the charge each input's source delivers at the middle
+/// grid point, largest over every state measured there, and the energy of the
+/// pin moving while no output does.
+fn input_pins(work: &mut Work, grid: &Grid) -> Result<Vec<InputPin>, String> {
+    let (i, j) = grid.middle();
+    let (slew, load) = (grid.slews[i], grid.loads[j]);
+    let vdd = work.session.corner.vdd;
+    let mut pins = Vec::new();
+    for input in &work.model.inputs {
+        let quiet = arcs::quiet_states(work.model, input)?;
+        let stimuli: Vec<Stimulus> = quiet
+            .iter()
+            .flat_map(|state| {
+                [true, false].map(|rising| Stimulus {
+                    pin: input.clone(),
+                    rising,
+                    state: state.clone(),
+                    slew,
+                    load,
+                    output: None,
+                })
+            })
+            .collect();
+        let measured = work.session.transients(&stimuli, work.max_load)?;
+
+        let mut charges: BTreeMap<bool, Vec<f64>> = BTreeMap::new();
+        for (stimulus, result) in stimuli.iter().zip(&measured) {
+            charges.entry(stimulus.rising).or_default().push(result.charge);
+        }
+        for (&(arc, rising, _, s, l), result) in &work.results {
+            if work.arcs[arc].input == *input && s == slew.to_bits() && l == load.to_bits() {
+                charges.entry(rising).or_default().push(result.charge);
+            }
+        }
+        let capacitance = |rising: bool| -> Result<f64, String> {
+            let most = charges.get(&rising).into_iter().flatten().fold(f64::MIN, |a, &b| a.max(b));
+            if most <= 0.0 {
+                return Err(format!("{}: no charge measured on {input}", work.session.deck.cell));
+            }
+            Ok(most / vdd)
+        };
+        let quiet_energy = if quiet.is_empty() {
+            None
+        } else {
+            let most = |rising: bool| {
+                stimuli.iter().zip(&measured).filter(|(s, _)| s.rising == rising).map(|(_, m)| m.energy).fold(f64::MIN, f64::max)
+            };
+            Some((most(true), most(false)))
+        };
+        pins.push(InputPin {
+            name: input.clone(),
+            rise_capacitance: capacitance(true)?,
+            fall_capacitance: capacitance(false)?,
+            quiet_energy,
+        });
+    }
+    Ok(pins)
+}
+
+/// Characterises one cell at one corner in its own ngspice process.
+pub fn characterise_cell(root: &Path, cell: &str, corner: &Corner, folder: &Path) -> Result<CellModel, String> {
+    let model_path = root.join("cells").join(format!("{cell}.v"));
+    let text = std::fs::read_to_string(&model_path).map_err(|e| format!("{}: {e}", model_path.display()))?;
+    let model = function::read_model(&text).map_err(|e| format!("{}: {e}", model_path.display()))?;
+    if model.name != cell {
+        return Err(format!("{}: the module is named {}", model_path.display(), model.name));
+    }
+    let outputs: Vec<String> = model.outputs.iter().map(|(name, _)| name.clone()).collect();
+    let lef_path = root.join("build/lef").join(format!("{cell}.lef"));
+    let area = lef_area(&lef_path)?;
+
+    let netlist = root.join("build/extracted").join(format!("{cell}.spice"));
+    let deck = Deck::new(cell, &netlist, &model.inputs, &outputs)?;
+    let models = tech::kit_models()?;
+    let session = Session::start(folder, deck, corner, &models)?;
+    let arcs = arcs::arcs(&model)?;
+    if arcs.is_empty() {
+        return Err(format!("{cell}: no input reaches an output"));
+    }
+    let mut work = Work { session, model: &model, arcs, max_load: 0.0, results: BTreeMap::new() };
+
+    let max_load = largest_load(&mut work)?;
+    work.max_load = max_load;
+    let mut grid = Grid::new(max_load);
+    let chosen = choose_states(&mut work, &grid)?;
+    work.measure(&fill_keys(&grid, &chosen))?;
+    let mut groups = timings(&work, &grid, &chosen);
+
+    for _ in 0..BEND_ROUNDS {
+        let mut checked: Vec<&Table> = Vec::new();
+        for timing in &groups {
+            checked.extend([&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition]);
+        }
+        let Some(finer) = grid.refined(&checked) else { break };
+        grid = finer;
+        work.measure(&fill_keys(&grid, &chosen))?;
+        groups = timings(&work, &grid, &chosen);
+    }
+
+    let inputs = input_pins(&mut work, &grid)?;
+    let states = arcs::states(&model.inputs);
+    let leakage = work.session.leakage(&states)?;
+    let output_pins = model
+        .outputs
+        .iter()
+        .map(|(name, function)| OutputPin { name: name.clone(), function: function.liberty(), max_capacitance: max_load })
+        .collect();
+    work.session.finish()?;
+    Ok(CellModel {
+        name: cell.to_string(),
+        area,
+        grid,
+        inputs,
+        outputs: output_pins,
+        timings: groups,
+        leakage: states.into_iter().zip(leakage).collect(),
+    })
+}
+
+/// Outline area of the cell's one macro, um2.
+pub fn lef_area(path: &Path) -> Result<f64, String> {
+    let found = lef::read_lef_macro(path)?;
+    let (width, height) = found.size.ok_or_else(|| format!("{}: the macro has no SIZE", path.display()))?;
+    let number = |value: lef21::LefDecimal| value.to_string().parse::<f64>().map_err(|e| e.to_string());
+    Ok(number(width)? * number(height)?)
+}
+
+/// Characterises every cell at every corner, one worker a job up to `jobs`
+/// at once, and writes build/lib/pesto__CORNER.lib for each corner and
+/// build/verilog/NAME.v with delays from the first corner's Liberty.
+pub fn run(root: &Path, cells: &[String], corners: &[Corner], jobs: usize) -> Result<Vec<PathBuf>, String> {
+    let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..cells.len()).map(move |k| (c, k))).collect();
+    let next = AtomicUsize::new(0);
+    let done: Mutex<BTreeMap<(usize, usize), Result<CellModel, String>>> = Mutex::new(BTreeMap::new());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.max(1).min(work.len()) {
+            scope.spawn(|| loop {
+                let k = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(c, n)) = work.get(k) else { break };
+                let (corner, cell) = (&corners[c], &cells[n]);
+                let folder = root.join("build/characterise").join(&corner.name).join(cell);
+                let start = Instant::now();
+                let result = characterise_cell(root, cell, corner, &folder);
+                match &result {
+                    Ok(_) => println!("{cell} at {}: {:.1} s", corner.name, start.elapsed().as_secs_f64()),
+                    Err(error) => println!("{cell} at {}: failed after {:.1} s: {error}", corner.name, start.elapsed().as_secs_f64()),
+                }
+                done.lock().unwrap().insert((c, n), result);
+            });
+        }
+    });
+    let mut done = done.into_inner().unwrap();
+
+    let mut written = Vec::new();
+    let mut by_corner: Vec<Vec<CellModel>> = Vec::new();
+    for c in 0..corners.len() {
+        let mut models = Vec::new();
+        for n in 0..cells.len() {
+            models.push(done.remove(&(c, n)).unwrap()?);
+        }
+        by_corner.push(models);
+    }
+    let folder = root.join("build/lib");
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    for (corner, models) in corners.iter().zip(&by_corner) {
+        let path = folder.join(format!("{}.lib", liberty::library_name(&corner.name)));
+        replace_file(&path, liberty::library(corner, models).as_bytes())?;
+        written.push(path);
+    }
+    let folder = root.join("build/verilog");
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    for model in &by_corner[0] {
+        let source = root.join("cells").join(format!("{}.v", model.name));
+        let text = std::fs::read_to_string(&source).map_err(|e| format!("{}: {e}", source.display()))?;
+        let path = folder.join(format!("{}.v", model.name));
+        replace_file(&path, verilog::timed_model(&text, model, &corners[0])?.as_bytes())?;
+        written.push(path);
+    }
+    Ok(written)
+}

@@ -1,0 +1,432 @@
+//! One ngspice process per cell and corner, driven through its pipe mode.
+
+use std::collections::BTreeMap;
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdout, Command, Stdio};
+
+use super::{Corner, MAX_TRANSITION};
+
+/// Input levels of one simulation, by pin.
+pub type State = BTreeMap<String, bool>;
+
+/// One transient run: `pin` ramps while every other input holds its level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stimulus {
+    pub pin: String,
+    pub rising: bool,
+    pub state: State,
+    /// 20 % to 80 % time of the input ramp, ns
+    pub slew: f64,
+    /// load on every output, pF
+    pub load: f64,
+    /// output that must switch, and whether it rises; None for a quiet run
+    pub output: Option<(String, bool)>,
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Measured {
+    /// 50 % input to 50 % output, ns
+    pub delay: f64,
+    /// 20 % to 80 % of the output edge, ns
+    pub transition: f64,
+    /// drawn from the supplies, less leakage and the load's C V^2 on a rising output, pJ
+    pub energy: f64,
+    /// charge the input source delivers over its swing, pC
+    pub charge: f64,
+}
+
+/// Settling windows tried in turn before a run counts as failed.
+const WINDOWS: [f64; 3] = [1.0, 4.0, 16.0];
+
+/// Ramp start; the operating point is solved at time zero.
+const START: f64 = 0.05;
+
+/// A run counts as settled once its switching output is this close to its rail.
+const SETTLED: f64 = 0.02;
+
+pub struct Deck {
+    pub cell: String,
+    pub netlist: PathBuf,
+    /// subcircuit port order of the netlist
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+impl Deck {
+    /// Reads the port order from the netlist's `.subckt` line.
+    pub fn new(cell: &str, netlist: &Path, inputs: &[String], outputs: &[String]) -> Result<Deck, String> {
+        let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        let header = text
+            .lines()
+            .map(|line| line.split_whitespace().collect::<Vec<_>>())
+            .find(|words| words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell)
+            .ok_or_else(|| format!("{}: no .subckt {cell}", netlist.display()))?;
+        let ports: Vec<String> = header[2..].iter().map(|s| s.to_string()).collect();
+        for pin in inputs.iter().chain(outputs).map(String::as_str).chain(["VPWR", "VGND", "VPB", "VNB"]) {
+            if !ports.iter().any(|port| port == pin) {
+                return Err(format!("{}: {cell} has no port {pin}", netlist.display()));
+            }
+        }
+        if let Some(extra) = ports.iter().find(|port| {
+            !inputs.contains(port) && !outputs.contains(port) && !["VPWR", "VGND", "VPB", "VNB"].contains(&port.as_str())
+        }) {
+            return Err(format!("{}: port {extra} is neither in the model nor a supply", netlist.display()));
+        }
+        // ngspice runs in the run folder, so the netlist is named from the root
+        let netlist = netlist.canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?;
+        Ok(Deck {
+            cell: cell.to_string(),
+            netlist,
+            ports,
+            inputs: inputs.to_vec(),
+            outputs: outputs.to_vec(),
+        })
+    }
+
+    pub fn text(&self, corner: &Corner, models: &Path) -> String {
+        let mut deck = format!("* {} at {}\n", self.cell, corner.name);
+        deck += &format!(".lib \"{}\" {}\n", models.display(), corner.process);
+        deck += &format!(".include \"{}\"\n", self.netlist.display());
+        deck += &format!(".temp {}\n\n", corner.temp);
+        for (supply, level) in [("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
+            deck += &format!("v_{supply} {} 0 {level}\n", node(supply));
+        }
+        for pin in &self.inputs {
+            deck += &format!("v_{pin} {} 0 pwl(0 0)\n", node(pin));
+        }
+        for pin in &self.outputs {
+            deck += &format!("c_{pin} {} 0 1f\n", node(pin));
+        }
+        let nodes: Vec<String> = self.ports.iter().map(|port| node(port)).collect();
+        deck += &format!("xdut {} {}\n.end\n", nodes.join(" "), self.cell);
+        deck
+    }
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn level(corner: &Corner, high: bool) -> f64 {
+    if high { corner.vdd } else { 0.0 }
+}
+
+/// A number for a command line, in six significant figures.
+fn num(value: f64) -> String {
+    format!("{}", format!("{value:.5e}").parse::<f64>().unwrap_or(value))
+}
+
+/// Maximum time step, ns: a twentieth of the faster of the input ramp and the
+/// expected output edge, which grows with the load.
+fn time_step(stimulus: &Stimulus, max_load: f64) -> f64 {
+    let output = (MAX_TRANSITION * stimulus.load / max_load).max(0.02);
+    (stimulus.slew.min(output) / 20.0).clamp(0.001, 0.02)
+}
+
+/// Commands of one transient run, numbered `id`, with its settling window in ns.
+pub fn transient_commands(id: usize, stimulus: &Stimulus, deck: &Deck, corner: &Corner, window: f64, max_load: f64) -> String {
+    let vdd = corner.vdd;
+    let ramp = stimulus.slew / 0.6;
+    let stop = START + ramp + window;
+    let mut lines = Vec::new();
+
+    for pin in &deck.outputs {
+        lines.push(format!("alter c_{pin} {}p", num(stimulus.load)));
+    }
+    for pin in &deck.inputs {
+        if *pin == stimulus.pin {
+            let (from, to) = (level(corner, !stimulus.rising), level(corner, stimulus.rising));
+            lines.push(format!("alter @v_{pin}[pwl] = [ 0 {from} {START}n {from} {}n {to} ]", num(START + ramp)));
+        } else {
+            let held = level(corner, *stimulus.state.get(pin).unwrap_or(&false));
+            lines.push(format!("alter @v_{pin}[pwl] = [ 0 {held} 1 {held} ]"));
+        }
+    }
+
+    // The run goes a step past the window, so a value found at its end is inside it
+    let step = num(time_step(stimulus, max_load));
+    lines.push(format!("tran {step}n {}n 0 {step}n", num(stop + 0.001)));
+
+    let input = node(&stimulus.pin);
+    let input_edge = if stimulus.rising { "rise" } else { "fall" };
+    let stop = num(stop);
+    let mut names = vec!["qvpwr", "qvpb", "qin", "ivpwr", "ivpb"];
+    lines.push(format!("meas tran qvpwr integ i(v_VPWR) from={START}n to={stop}n"));
+    lines.push(format!("meas tran qvpb integ i(v_VPB) from={START}n to={stop}n"));
+    lines.push(format!("meas tran qin integ i(v_{}) from={START}n to={stop}n", stimulus.pin));
+    lines.push(format!("meas tran ivpwr find i(v_VPWR) at={START}n"));
+    lines.push(format!("meas tran ivpb find i(v_VPB) at={START}n"));
+    if let Some((output, rises)) = &stimulus.output {
+        let out = node(output);
+        let edge = if *rises { "rise" } else { "fall" };
+        let (first, second) = if *rises { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
+        let (first, second, middle) = (num(first), num(second), num(vdd / 2.0));
+        lines.push(format!("meas tran delay trig v({input}) val={middle} {input_edge}=1 targ v({out}) val={middle} {edge}=last"));
+        lines.push(format!("meas tran slew trig v({out}) val={first} {edge}=last targ v({out}) val={second} {edge}=last"));
+        lines.push(format!("meas tran vend find v({out}) at={stop}n"));
+        names.extend(["delay", "slew", "vend"]);
+    }
+    for name in names {
+        lines.push(format!("echo \"pesto {id} {name} $&{name}\""));
+    }
+    lines.push("destroy all".into());
+    lines.join("\n") + "\n"
+}
+
+/// Commands that solve the operating point of one input state and print the supply currents.
+pub fn leakage_commands(id: usize, state: &State, deck: &Deck, corner: &Corner) -> String {
+    let mut lines = Vec::new();
+    for pin in &deck.inputs {
+        let held = *state.get(pin).unwrap_or(&false);
+        lines.push(format!("alter @v_{pin}[pwl] = [ 0 {} 1 {} ]", level(corner, held), level(corner, held)));
+    }
+    lines.push("op".into());
+    lines.push("let ivpwr = v_vpwr#branch".into());
+    lines.push("let ivpb = v_vpb#branch".into());
+    lines.push(format!("echo \"pesto {id} ivpwr $&ivpwr\""));
+    lines.push(format!("echo \"pesto {id} ivpb $&ivpb\""));
+    lines.push("destroy all".into());
+    lines.join("\n") + "\n"
+}
+
+/// Values printed as `pesto ID NAME VALUE`, for the runs and names expected.
+/// A garbled line, a repeated value or a missing one is an error.
+pub fn parse(text: &str, expected: &BTreeMap<usize, Vec<&str>>) -> Result<BTreeMap<(usize, String), f64>, String> {
+    let mut values = BTreeMap::new();
+    for line in text.lines() {
+        let Some(rest) = line.strip_prefix("pesto ") else { continue };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let (id, name) = match words.as_slice() {
+            [id, name, ..] => (id, name),
+            _ => return Err(format!("unreadable result line: {line}")),
+        };
+        let id: usize = id.parse().map_err(|_| format!("unreadable run number: {line}"))?;
+        if !expected.get(&id).is_some_and(|names| names.contains(name)) {
+            return Err(format!("unexpected result: {line}"));
+        }
+        let value = match words.as_slice() {
+            [_, _] => return Err(format!("run {id}: measurement {name} failed")),
+            [_, _, value] => value.parse::<f64>().ok().filter(|v| v.is_finite()),
+            _ => None,
+        }
+        .ok_or_else(|| format!("run {id}: unreadable measurement: {line}"))?;
+        if values.insert((id, name.to_string()), value).is_some() {
+            return Err(format!("run {id}: measurement {name} printed twice"));
+        }
+    }
+    for (id, names) in expected {
+        for name in names {
+            if !values.contains_key(&(*id, name.to_string())) {
+                return Err(format!("run {id}: measurement {name} is missing"));
+            }
+        }
+    }
+    Ok(values)
+}
+
+/// Turns one run's raw values (seconds, coulombs, amperes, volts) into a measurement,
+/// or None when its output had not reached the rail by the end of the window.
+pub fn measured(
+    raw: &BTreeMap<(usize, String), f64>,
+    id: usize,
+    stimulus: &Stimulus,
+    corner: &Corner,
+    window: f64,
+) -> Result<Option<Measured>, String> {
+    let get = |name: &str| raw.get(&(id, name.to_string())).copied().ok_or_else(|| format!("run {id}: no {name}"));
+    let vdd = corner.vdd;
+    let span = stimulus.slew / 0.6 + window;
+
+    // Supply currents are negative while a source delivers, and leakage is
+    // taken from the operating point before the ramp
+    let drawn = -(get("qvpwr")? + get("qvpb")?);
+    let leakage = -(get("ivpwr")? + get("ivpb")?) * span * 1e-9;
+    let energy = vdd * (drawn - leakage) * 1e12;
+    let charge = get("qin")?.abs() * 1e12;
+
+    let mut result = Measured { energy, charge, ..Measured::default() };
+    if let Some((_, rises)) = &stimulus.output {
+        let end = get("vend")?;
+        if (end - level(corner, *rises)).abs() > SETTLED * vdd {
+            return Ok(None);
+        }
+        if *rises {
+            result.energy -= stimulus.load * vdd * vdd;
+        }
+        result.delay = get("delay")? * 1e9;
+        result.transition = get("slew")? * 1e9;
+    }
+    Ok(Some(result))
+}
+
+/// Settling time after the input ramp, ns, from the output's expected edge.
+fn window(stimulus: &Stimulus, max_load: f64) -> f64 {
+    0.3 + 0.5 * stimulus.slew + 4.0 * MAX_TRANSITION * stimulus.load / max_load
+}
+
+/// A live ngspice process with the deck loaded.
+pub struct Session {
+    child: Child,
+    stdout: BufReader<ChildStdout>,
+    log: std::fs::File,
+    commands: std::fs::File,
+    batches: usize,
+    runs: usize,
+    pub deck: Deck,
+    pub corner: Corner,
+}
+
+impl Session {
+    /// Starts ngspice in `folder` on the deck. ngspice runs single-threaded and
+    /// with the settings of the kit's spinit, since its own start-up file is skipped.
+    pub fn start(folder: &Path, deck: Deck, corner: &Corner, models: &Path) -> Result<Session, String> {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+        let deck_path = folder.join("deck.sp");
+        std::fs::write(&deck_path, deck.text(corner, models)).map_err(|e| format!("{}: {e}", deck_path.display()))?;
+        let log_path = folder.join("ngspice.log");
+        let log = std::fs::File::create(&log_path).map_err(|e| format!("{}: {e}", log_path.display()))?;
+        let commands_path = folder.join("commands.txt");
+        let commands =
+            std::fs::File::create(&commands_path).map_err(|e| format!("{}: {e}", commands_path.display()))?;
+        let stderr = log.try_clone().map_err(|e| e.to_string())?;
+        let mut child = Command::new("ngspice")
+            .args(["-n", "-p", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck", "deck.sp"])
+            .current_dir(folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(stderr)
+            .spawn()
+            .map_err(|e| format!("ngspice: {e}"))?;
+        let stdout = BufReader::new(child.stdout.take().unwrap());
+        let mut session = Session { child, stdout, log, commands, batches: 0, runs: 0, deck, corner: corner.clone() };
+        session.batch("set noaskquit\n")?;
+        Ok(session)
+    }
+
+    /// Sends commands and returns what ngspice printed up to the batch's end mark.
+    /// The commands go in from a thread of their own, so a full output pipe cannot stall them.
+    fn batch(&mut self, commands: &str) -> Result<String, String> {
+        self.batches += 1;
+        let mark = format!("pesto-end {}", self.batches);
+        let text = format!("{commands}echo \"{mark}\"\n");
+        self.commands.write_all(text.as_bytes()).map_err(|e| e.to_string())?;
+        let mut stdin = self.child.stdin.take().ok_or("ngspice: input already closed")?;
+        let writer = std::thread::spawn(move || {
+            let result = stdin.write_all(text.as_bytes()).and_then(|_| stdin.flush());
+            (stdin, result)
+        });
+
+        let mut output = String::new();
+        let mut line = String::new();
+        let finished = loop {
+            line.clear();
+            match self.stdout.read_line(&mut line) {
+                Ok(0) | Err(_) => break false,
+                Ok(_) => {
+                    self.log.write_all(line.as_bytes()).map_err(|e| e.to_string())?;
+                    if line.trim_end() == mark {
+                        break true;
+                    }
+                    output.push_str(&line);
+                }
+            }
+        };
+        let (stdin, written) = writer.join().map_err(|_| "ngspice: input thread panicked".to_string())?;
+        self.child.stdin = Some(stdin);
+        if !finished {
+            return Err(format!("ngspice stopped before the end of batch {}; see its log", self.batches));
+        }
+        written.map_err(|e| format!("ngspice: {e}"))?;
+        Ok(output)
+    }
+
+    /// Runs every stimulus, lengthening the window of a run that has not settled.
+    pub fn transients(&mut self, stimuli: &[Stimulus], max_load: f64) -> Result<Vec<Measured>, String> {
+        let window = |stimulus: &Stimulus| window(stimulus, max_load);
+        let mut results: Vec<Option<Measured>> = vec![None; stimuli.len()];
+        for scale in WINDOWS {
+            let pending: Vec<usize> = (0..stimuli.len()).filter(|&k| results[k].is_none()).collect();
+            if pending.is_empty() {
+                break;
+            }
+            let mut commands = String::new();
+            let mut expected = BTreeMap::new();
+            let mut ids = Vec::new();
+            for &k in &pending {
+                let id = self.runs;
+                self.runs += 1;
+                let stimulus = &stimuli[k];
+                commands += &transient_commands(id, stimulus, &self.deck, &self.corner, window(stimulus) * scale, max_load);
+                let mut names = vec!["qvpwr", "qvpb", "qin", "ivpwr", "ivpb"];
+                if stimulus.output.is_some() {
+                    names.extend(["delay", "slew", "vend"]);
+                }
+                expected.insert(id, names);
+                ids.push((k, id));
+            }
+            let output = self.batch(&commands)?;
+            let raw = parse(&output, &expected)?;
+            for (k, id) in ids {
+                results[k] = measured(&raw, id, &stimuli[k], &self.corner, window(&stimuli[k]) * scale)?;
+            }
+        }
+        stimuli
+            .iter()
+            .zip(results)
+            .map(|(stimulus, result)| {
+                result.ok_or_else(|| {
+                    format!(
+                        "{} at {}: {} {} did not settle (load {} pF, slew {} ns, state {:?})",
+                        self.deck.cell,
+                        self.corner.name,
+                        stimulus.pin,
+                        if stimulus.rising { "rising" } else { "falling" },
+                        stimulus.load,
+                        stimulus.slew,
+                        stimulus.state
+                    )
+                })
+            })
+            .collect()
+    }
+
+    /// Static power drawn from VPWR and VPB in each state, nW.
+    pub fn leakage(&mut self, states: &[State]) -> Result<Vec<f64>, String> {
+        let mut commands = String::new();
+        let mut expected = BTreeMap::new();
+        let first = self.runs;
+        for state in states {
+            commands += &leakage_commands(self.runs, state, &self.deck, &self.corner);
+            expected.insert(self.runs, vec!["ivpwr", "ivpb"]);
+            self.runs += 1;
+        }
+        let output = self.batch(&commands)?;
+        let raw = parse(&output, &expected)?;
+        Ok((0..states.len())
+            .map(|k| -(raw[&(first + k, "ivpwr".to_string())] + raw[&(first + k, "ivpb".to_string())]) * self.corner.vdd * 1e9)
+            .collect())
+    }
+
+    pub fn finish(mut self) -> Result<(), String> {
+        if let Some(mut stdin) = self.child.stdin.take() {
+            let _ = stdin.write_all(b"quit\n");
+        }
+        let status = self.child.wait().map_err(|e| format!("ngspice: {e}"))?;
+        if !status.success() {
+            return Err(format!("ngspice exited with {status}"));
+        }
+        Ok(())
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        if let Ok(None) = self.child.try_wait() {
+            let _ = self.child.kill();
+            let _ = self.child.wait();
+        }
+    }
+}

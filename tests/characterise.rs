@@ -1,0 +1,356 @@
+use std::collections::BTreeMap;
+
+use pesto::characterise::arcs::{self, Sense};
+use pesto::characterise::ngspice::{self, Stimulus};
+use pesto::characterise::tables::{self, Grid};
+use pesto::characterise::{CellModel, Corner, InputPin, OutputPin, Timing};
+use pesto::function::read_model;
+use pesto::{liberty, verilog};
+
+fn tt() -> Corner {
+    Corner::parse("tt_025C_1v80").unwrap()
+}
+
+fn expected(runs: &[(usize, &[&'static str])]) -> BTreeMap<usize, Vec<&'static str>> {
+    runs.iter().map(|(id, names)| (*id, names.to_vec())).collect()
+}
+
+fn mux2i() -> pesto::function::Model {
+    read_model(&std::fs::read_to_string("cells/pesto_mux2i_1.v").unwrap()).unwrap()
+}
+
+// Corners
+
+#[test]
+fn corners_are_read_from_their_names() {
+    let corner = tt();
+    assert_eq!((corner.process.as_str(), corner.vdd, corner.temp), ("tt", 1.8, 25.0));
+    let corner = Corner::parse("ss_100C_1v60").unwrap();
+    assert_eq!((corner.process.as_str(), corner.vdd, corner.temp), ("ss", 1.6, 100.0));
+    assert_eq!(Corner::parse("ff_n40C_1v95").unwrap().temp, -40.0);
+    for bad in ["", "tt", "nokit_025C_1v80", "tt_025_1v80", "tt_025C_1.80", "tt_025C_1v8", "tt_xC_1v80", "tt_025C_1v80_x"] {
+        assert!(Corner::parse(bad).is_err(), "{bad:?}");
+    }
+}
+
+// Measurement parsing
+
+#[test]
+fn measurements_are_read_by_run_and_name() {
+    let text = "ngspice 4 -> echo \"pesto 0 delay $&delay\"\npesto 0 delay 1.2E-10\npesto 0 slew 3e-11\npesto 1 delay -2.5E-12\n";
+    let values = ngspice::parse(text, &expected(&[(0, &["delay", "slew"]), (1, &["delay"])])).unwrap();
+    assert_eq!(values[&(0, "delay".to_string())], 1.2e-10);
+    assert_eq!(values[&(0, "slew".to_string())], 3e-11);
+    assert_eq!(values[&(1, "delay".to_string())], -2.5e-12);
+}
+
+#[test]
+fn a_failed_or_missing_measurement_fails() {
+    let runs = expected(&[(0, &["delay", "slew"])]);
+    let failed = ngspice::parse("pesto 0 delay \npesto 0 slew 3e-11\n", &runs).unwrap_err();
+    assert!(failed.contains("delay failed"), "{failed}");
+    let missing = ngspice::parse("pesto 0 slew 3e-11\n", &runs).unwrap_err();
+    assert!(missing.contains("delay is missing"), "{missing}");
+}
+
+#[test]
+fn a_garbled_result_line_fails() {
+    let runs = expected(&[(0, &["delay"])]);
+    for text in [
+        "pesto 0\n",
+        "pesto x delay 1e-10\n",
+        "pesto 0 delay 1e-10x\n",
+        "pesto 0 delay 1e-10 2e-10\n",
+        "pesto 0 delay nan\n",
+        "pesto 0 delay 1e-10\npesto 0 delay 1e-10\n",
+        "pesto 0 delay 1e-10\npesto 0 energy 1e-15\n",
+        "pesto 1 delay 1e-10\n",
+    ] {
+        assert!(ngspice::parse(text, &runs).is_err(), "{text:?}");
+    }
+}
+
+fn raw(values: &[(&str, f64)]) -> BTreeMap<(usize, String), f64> {
+    values.iter().map(|(name, value)| ((0, name.to_string()), *value)).collect()
+}
+
+fn falling_output(load: f64) -> Stimulus {
+    Stimulus {
+        pin: "A".into(),
+        rising: true,
+        state: BTreeMap::new(),
+        slew: 0.06,
+        load,
+        output: Some(("Y".into(), false)),
+    }
+}
+
+#[test]
+fn units_and_signs_of_a_measurement() {
+    // 2 fC from VPWR at 1.8 V is 3.6 fJ; 1 nA of leakage over 1.1 ns takes off 1.98 aJ
+    let values = raw(&[
+        ("qvpwr", -2e-15),
+        ("qvpb", 0.0),
+        ("qin", 4e-15),
+        ("ivpwr", -1e-9),
+        ("ivpb", 0.0),
+        ("delay", 2e-11),
+        ("slew", 3e-11),
+        ("vend", 0.01),
+    ]);
+    let found = ngspice::measured(&values, 0, &falling_output(0.01), &tt(), 1.0).unwrap().unwrap();
+    assert!((found.delay - 0.02).abs() < 1e-12);
+    assert!((found.transition - 0.03).abs() < 1e-12);
+    assert!((found.charge - 0.004).abs() < 1e-12);
+    assert!((found.energy - (0.0036 - 1.98e-6)).abs() < 1e-12, "{}", found.energy);
+
+    // A rising output leaves out the C V^2 that its load takes from the supply
+    let mut rising = falling_output(0.01);
+    rising.output = Some(("Y".into(), true));
+    let values = raw(&[
+        ("qvpwr", -50e-15),
+        ("qvpb", 0.0),
+        ("qin", -4e-15),
+        ("ivpwr", 0.0),
+        ("ivpb", 0.0),
+        ("delay", 2e-11),
+        ("slew", 3e-11),
+        ("vend", 1.79),
+    ]);
+    let found = ngspice::measured(&values, 0, &rising, &tt(), 1.0).unwrap().unwrap();
+    assert!((found.energy - (0.09 - 0.01 * 1.8 * 1.8)).abs() < 1e-9, "{}", found.energy);
+    assert!((found.charge - 0.004).abs() < 1e-12);
+}
+
+#[test]
+fn an_output_short_of_its_rail_has_not_settled() {
+    let values = |end: f64| {
+        raw(&[
+            ("qvpwr", 0.0),
+            ("qvpb", 0.0),
+            ("qin", 0.0),
+            ("ivpwr", 0.0),
+            ("ivpb", 0.0),
+            ("delay", 2e-11),
+            ("slew", 3e-11),
+            ("vend", end),
+        ])
+    };
+    // 2 % of 1.8 V is 36 mV
+    assert!(ngspice::measured(&values(0.035), 0, &falling_output(0.01), &tt(), 1.0).unwrap().is_some());
+    assert!(ngspice::measured(&values(0.037), 0, &falling_output(0.01), &tt(), 1.0).unwrap().is_none());
+    assert!(ngspice::measured(&raw(&[("qvpwr", 0.0)]), 0, &falling_output(0.01), &tt(), 1.0).is_err());
+}
+
+// Arcs and side states
+
+#[test]
+fn mux2i_arcs_and_their_side_states() {
+    let found = arcs::arcs(&mux2i()).unwrap();
+    let summary: Vec<(&str, Sense, usize)> = found.iter().map(|a| (a.input.as_str(), a.sense, a.states.len())).collect();
+    assert_eq!(
+        summary,
+        [("A0", Sense::Negative, 2), ("A1", Sense::Negative, 2), ("S", Sense::Positive, 1), ("S", Sense::Negative, 1)]
+    );
+    assert!(found[0].states.iter().all(|state| !state["S"]));
+    assert_eq!((found[2].states[0]["A0"], found[2].states[0]["A1"]), (true, false));
+    assert_eq!((found[3].states[0]["A0"], found[3].states[0]["A1"]), (false, true));
+
+    let quiet = arcs::quiet_states(&mux2i(), "A0").unwrap();
+    assert_eq!(quiet.len(), 2);
+    assert!(quiet.iter().all(|state| state["S"]));
+    assert_eq!(arcs::quiet_states(&mux2i(), "S").unwrap().len(), 2);
+}
+
+#[test]
+fn the_slower_state_is_chosen_in_either_order() {
+    let slow = vec![0.30, 0.50, 0.20, 0.90, 0.40];
+    let fast = vec![0.25, 0.45, 0.18, 0.80, 0.35];
+    assert_eq!(arcs::slowest(&[slow.clone(), fast.clone()]).unwrap(), [0]);
+    assert_eq!(arcs::slowest(&[fast.clone(), slow.clone()]).unwrap(), [1]);
+    assert_eq!(arcs::slowest(&[fast.clone(), slow.clone(), fast]).unwrap(), [1]);
+}
+
+#[test]
+fn states_that_cross_are_both_kept() {
+    let first = vec![0.30, 0.50, 0.20, 0.90, 0.40];
+    let second = vec![0.31, 0.45, 0.18, 0.80, 0.35];
+    assert_eq!(arcs::slowest(&[first.clone(), second.clone()]).unwrap(), [0, 1]);
+    assert_eq!(arcs::slowest(&[second, first]).unwrap(), [0, 1]);
+}
+
+#[test]
+fn no_or_ragged_states_fail() {
+    assert!(arcs::slowest(&[]).is_err());
+    assert!(arcs::slowest(&[vec![]]).is_err());
+    assert!(arcs::slowest(&[vec![0.1, 0.2], vec![0.1]]).is_err());
+}
+
+// Grids
+
+#[test]
+fn the_grid_runs_from_the_smallest_to_the_largest_load() {
+    let grid = Grid::new(0.1463);
+    assert_eq!(grid.slews, tables::SLEWS);
+    assert_eq!(grid.loads.len(), 7);
+    assert_eq!((grid.loads[0], grid.loads[6]), (tables::MIN_LOAD, 0.1463));
+    assert_eq!(grid.middle(), (3, 3));
+    assert_eq!(grid.search_points(), [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]);
+}
+
+/// A straight row over the slews with its middle point lifted by `lift` ns.
+fn lifted(lift: f64) -> Vec<f64> {
+    let mut row: Vec<f64> = tables::SLEWS.iter().map(|s| 0.1 + 0.5 * s).collect();
+    row[3] += lift;
+    row
+}
+
+#[test]
+fn a_bend_just_past_the_tolerance_is_found() {
+    // Interpolation misses by a quarter of the lift, against 5 % of the lifted
+    // value, so the limit is a lift of a quarter of the straight value
+    let limit = 0.25 * lifted(0.0)[3];
+    assert!(tables::bends(&tables::SLEWS, &lifted(0.0)).is_empty());
+    assert!(tables::bends(&tables::SLEWS, &lifted(limit * 0.95)).iter().all(|b| b.1 != 3));
+    assert_eq!(tables::bends(&tables::SLEWS, &lifted(limit * 1.05)).iter().filter(|b| b.1 == 3).count(), 1);
+
+    // Near zero the 2 ps floor holds instead, at a lift of 8 ps
+    let mut row = vec![0.0; 7];
+    row[3] = 0.0076;
+    assert!(tables::bends(&tables::SLEWS, &row).is_empty());
+    row[3] = 0.0084;
+    assert!(!tables::bends(&tables::SLEWS, &row).is_empty());
+}
+
+/// Delay straight in load, lifted at the fourth load of the first grid.
+fn bent_in_load(grid: &Grid, lift: f64) -> Vec<Vec<f64>> {
+    let kink = Grid::new(0.1).loads[3];
+    grid.slews
+        .iter()
+        .map(|_| grid.loads.iter().map(|&load| 0.05 + 2.0 * load + if load == kink { lift } else { 0.0 }).collect())
+        .collect()
+}
+
+#[test]
+fn refinement_adds_midpoints_and_stops() {
+    let grid = Grid::new(0.1);
+    assert!(grid.refined(&[&bent_in_load(&grid, 0.0)]).is_none());
+
+    let finer = grid.refined(&[&bent_in_load(&grid, 0.05)]).unwrap();
+    assert_eq!(finer.slews, grid.slews);
+    assert_eq!(finer.loads.len(), 7 + tables::MAX_ADDED);
+    assert!(finer.loads.windows(2).all(|pair| pair[0] < pair[1]));
+    for (low, high) in [(2, 3), (3, 4)] {
+        let midpoint = tables::round((grid.loads[low] * grid.loads[high]).sqrt());
+        assert!(finer.loads.contains(&midpoint), "{midpoint} in {:?}", finer.loads);
+    }
+    assert_eq!(finer.loads[finer.middle().1], grid.loads[3]);
+
+    // Every point the load axis may gain is spent
+    assert!(finer.refined(&[&bent_in_load(&finer, 0.05)]).is_none());
+}
+
+// Liberty and Verilog writers
+
+#[test]
+fn numbers_are_printed_in_six_figures() {
+    assert_eq!(liberty::number(0.0153658123), "0.0153658");
+    assert_eq!(liberty::number(1.5), "1.5");
+    assert_eq!(liberty::number(-0.000553157), "-0.000553157");
+    assert_eq!(liberty::number(3.7536), "3.7536");
+    assert_eq!(liberty::number(0.0), "0");
+    assert_eq!(liberty::number(-0.0000000001), "-0.0000000001");
+}
+
+fn toy_model() -> CellModel {
+    let model = mux2i();
+    let found = arcs::arcs(&model).unwrap();
+    let grid = Grid::new(0.05);
+    let table = |base: f64| -> Vec<Vec<f64>> {
+        (0..7).map(|i| (0..7).map(|j| base + i as f64 + 0.01 * j as f64).collect()).collect()
+    };
+    let timings = found
+        .into_iter()
+        .enumerate()
+        .map(|(k, arc)| Timing {
+            arc,
+            cell_rise: table(10.0 * k as f64 + 0.1),
+            cell_fall: table(10.0 * k as f64 + 0.2),
+            rise_transition: table(10.0 * k as f64 + 0.3),
+            fall_transition: table(10.0 * k as f64 + 0.4),
+            rise_power: table(10.0 * k as f64 + 0.5),
+            fall_power: table(10.0 * k as f64 + 0.6),
+        })
+        .collect();
+    let inputs = model
+        .inputs
+        .iter()
+        .map(|name| InputPin { name: name.clone(), rise_capacitance: 0.002, fall_capacitance: 0.004, quiet_energy: None })
+        .collect();
+    CellModel {
+        name: "pesto_mux2i_1".into(),
+        area: 10.0096,
+        grid,
+        inputs,
+        outputs: vec![OutputPin { name: "Y".into(), function: "(S&!A1)|(!S&!A0)".into(), max_capacitance: 0.05 }],
+        timings,
+        leakage: arcs::states(&model.inputs).into_iter().zip([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]).collect(),
+    }
+}
+
+#[test]
+fn the_table_writer_puts_rows_by_slew_and_columns_by_load() {
+    let text = liberty::library(&tt(), &[toy_model()]);
+    assert!(text.starts_with("/* pesto__tt_025C_1v80: written by pesto characterise"));
+    assert!(text.contains("library (\"pesto__tt_025C_1v80\") {"));
+    assert!(text.contains("index_1 (\"0.01, 0.0230506, 0.0531329, 0.122475, 0.282311, 0.650743, 1.5\");"));
+    assert!(text.contains("index_2 (\"0.0005, 0.001077, 0.002321, 0.005, 0.01077, 0.02321, 0.05\");"));
+    assert!(text.contains("cell_rise (\"pesto_mux2i_1_timing\") {\n                    values (\"0.1, 0.11, 0.12, 0.13, 0.14, 0.15, 0.16\", \\\n                    \"1.1, 1.11,"));
+    assert!(text.contains("capacitance : 0.003;\n            rise_capacitance : 0.002;\n            fall_capacitance : 0.004;"));
+    assert!(text.contains("cell_leakage_power : 4.5;"));
+    assert!(text.contains("value : 1;\n            when : \"!A0&!A1&!S\";"));
+    assert!(text.contains("value : 8;\n            when : \"A0&A1&S\";"));
+    assert_eq!(text.matches("timing () {").count(), 4);
+    assert_eq!(text.matches("timing_sense : \"positive_unate\";").count(), 1);
+
+    // S has two senses but one energy group, the larger of the two at each point
+    assert_eq!(text.matches("related_pin : \"S\";").count(), 3);
+    assert!(text.contains("rise_power (\"pesto_mux2i_1_energy\") {\n                    values (\"30.5, 30.51,"));
+    assert_eq!(text.matches('{').count(), text.matches('}').count());
+}
+
+#[test]
+fn verilog_delays_come_from_the_middle_of_the_tables() {
+    let model = toy_model();
+    let source = std::fs::read_to_string("cells/pesto_mux2i_1.v").unwrap();
+    let text = verilog::timed_model(&source, &model, &tt()).unwrap();
+    assert!(text.starts_with("// Written by pesto characterise from cells/pesto_mux2i_1.v"));
+    // The middle point is [3][3]: base + 3 + 0.03, and S takes the larger of its two groups
+    assert!(text.contains("(A0 => Y) = (3.130, 3.230);"), "{text}");
+    assert!(text.contains("(A1 => Y) = (13.130, 13.230);"));
+    assert!(text.contains("(S => Y) = (33.130, 33.230);"));
+    assert!(text.find("endspecify").unwrap() < text.find("endmodule").unwrap());
+
+    assert!(verilog::timed_model(&text, &model, &tt()).is_err());
+    assert!(verilog::timed_model("module m; endmodule endmodule", &model, &tt()).is_err());
+    assert!(verilog::timed_model("module m;", &model, &tt()).is_err());
+}
+
+// Commands
+
+#[test]
+fn a_rising_input_with_a_falling_output_measures_both_edges() {
+    let deck = ngspice::Deck {
+        cell: "pesto_inv_1".into(),
+        netlist: "pesto_inv_1.spice".into(),
+        ports: vec!["A".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
+        inputs: vec!["A".into()],
+        outputs: vec!["Y".into()],
+    };
+    let text = ngspice::transient_commands(7, &falling_output(0.01), &deck, &tt(), 1.0, 0.1);
+    assert!(text.contains("alter @v_A[pwl] = [ 0 0 0.05n 0 0.15n 1.8 ]"), "{text}");
+    assert!(text.contains("meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=last"));
+    assert!(text.contains("meas tran slew trig v(y) val=1.44 fall=last targ v(y) val=0.36 fall=last"));
+    assert!(text.contains("alter c_Y 0.01p"));
+    assert!(text.contains("echo \"pesto 7 vend $&vend\""));
+}
