@@ -50,7 +50,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The first budget summed to 59 of 60 minutes without the z3-solver install, signoff extract or the test build. Each ngspice process spends 7.6 to 9.1 s loading models, every side state at every grid point would take 15,680 runs, and with an empty HOME rustup finds no toolchain.
      - Medium
      - The budget now lists every step and sums to 50 minutes. Characterisation runs one ngspice process per cell and corner and searches side states only at the table's corner points and signoff's check point. The synthesised reference moves to make reports. .ci/run exports RUSTUP_HOME and a cargo home inside build/ and prints each step's time.
-     - Every CI run, through the step times that .ci/run prints. The characterisation share is not yet covered, and the characteriser will cover it.
+     - Every CI run, through the step times that .ci/run prints and the line in which ``pesto characterise`` gives its own time within ``make test``.
    * - R8. The cell router cannot route the TG MUX2 in li1 and poly alone
      - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
      - Medium

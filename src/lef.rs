@@ -102,7 +102,7 @@ pub fn lef_text(cell: &CellLayout) -> Result<String, String> {
     // grammar accepts, so that line loses its semicolon. Runs of blanks and
     // empty lines from the writer are dropped on the way.
     let macro_line = format!("MACRO {} ;", cell.name);
-    let mut text = String::with_capacity(written.len());
+    let mut text = format!("# {}: written by pesto cell from cells/{}.spice; not to be edited\n", cell.name, cell.name);
     for line in written.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.is_empty() {

@@ -128,7 +128,8 @@ fn lef_macro_reads_back() {
 fn lef_text_follows_library_form() {
     let text = lef_text(&inverter()).unwrap();
     let lines: Vec<&str> = text.lines().map(str::trim_end).collect();
-    assert_eq!(lines[0], "VERSION 5.7 ;");
+    assert_eq!(lines[0], "# pesto_inv_1: written by pesto cell from cells/pesto_inv_1.spice; not to be edited");
+    assert_eq!(lines[1], "VERSION 5.7 ;");
     for line in [
         "CLASS CORE ;",
         "FOREIGN pesto_inv_1 0.000 0.000 ;",

@@ -1,3 +1,4 @@
+# pesto_inv_1: written by pesto cell from cells/pesto_inv_1.spice; not to be edited
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

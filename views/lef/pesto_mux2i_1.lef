@@ -1,3 +1,4 @@
+# pesto_mux2i_1: written by pesto cell from cells/pesto_mux2i_1.spice; not to be edited
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,0 +1,62 @@
+Characterisation
+================
+
+``pesto characterise`` turns each cell's extracted netlist into Liberty and into a Verilog model with path delays. It simulates exactly the netlist that ``signoff extract`` writes to build/extracted/NAME.spice, because signoff's arcs check simulates that netlist too and other extractions differ by more than its 5 % tolerance. The models are the kit's combined ones (libs.tech/combined/sky130.lib.spice), which load several times faster than libs.tech/ngspice.
+
+``make lib`` runs the chain: ``make cells`` draws the layouts, ``make extract`` runs ``signoff extract signoff/pesto.toml`` for every cell, and then
+
+::
+
+    pesto characterise --corners tt_025C_1v80,ss_100C_1v60 pesto_inv_1 pesto_mux2i_1
+
+writes build/lib/pesto__CORNER.lib, one library for each corner, and build/verilog/NAME.v. ``make views`` copies both to views/lib and views/verilog, where signoff's rebuilt check holds them equal to a fresh build. A corner is named in the kit's way, so tt_025C_1v80 is the tt models at 25 C and 1.80 V. VPWR and VPB are tied to that supply and VGND and VNB to ground.
+
+Processes and run folders
+-------------------------
+
+Loading the models takes about 8 s in each ngspice process, so every cell and corner gets one process that stays up for all its runs. ngspice runs in pipe mode with commands fed to its standard input in batches, so the characteriser can look at one batch's results before it decides on the next. Each process is single-threaded (OMP_NUM_THREADS=1) and works in its own folder, build/characterise/CORNER/NAME, which keeps its deck (deck.sp), every command sent (commands.txt) and everything ngspice printed (ngspice.log). Workers take cell and corner pairs from a shared list, as many at once as the machine has cores unless ``--jobs`` says otherwise.
+
+The deck instantiates the cell once, with a PWL voltage source on every input and a capacitor on every output. A run alters the capacitor and the sources, runs a transient and prints its measurements as ``pesto RUN NAME VALUE`` lines. The characteriser reads those lines only, and a run that printed no value for a measurement, printed it twice or printed something unreadable stops the command with the run number and the measurement's name.
+
+Measurements
+------------
+
+The input edge is a straight ramp whose 20 % to 80 % time is the table's input transition, so the whole ramp lasts the transition divided by 0.6. The other inputs are held at a rail. The run goes on after the ramp for a settling window that grows with the load. If the switching output has not come within 2 % of its rail by the end, the run is repeated with a window four times longer, and after two repeats the command fails.
+
+=====================  ==================================================================================
+Figure                 Definition
+=====================  ==================================================================================
+Delay                  50 % of the input to the last 50 % crossing of the output
+Transition             last 20 % to 80 % crossing of the output (80 % to 20 % when it falls)
+Internal energy        charge drawn from VPWR and VPB over the run times the supply, less the leakage of
+                       the operating point before the ramp and, on a rising output, less C V² of the load
+Pin capacitance        charge delivered by the input's source over the run, divided by the supply
+Leakage                supply power from VPWR and VPB at the operating point of each input state
+=====================  ==================================================================================
+
+The energy split follows from this definition. A rising output's table holds the energy beyond what charging the load takes, and a falling output's table holds what the supplies give while the load discharges to ground, which can be slightly negative because the input couples charge back into VPWR. The sum of the two is the internal energy of a full cycle, and that sum is what signoff compares.
+
+Liberty has input_threshold 50 %, slew thresholds 20 % and 80 % and slew_derate_from_library 1, as the kit's libraries do, and its units are ns, pF, V, mA, nW and pJ.
+
+Tables and side states
+----------------------
+
+Every table has 7 input transitions from 0.01 to 1.5 ns, the kit's own values, by 7 loads of equal ratio from 0.5 fF to the cell's largest load. The largest load is where the slowest output edge, driven by a 1.5 ns input, reaches a transition of 1.5 ns. It is found for every arc and side state from two runs at 10 and 100 fF and one secant step from the load they predict, rounded down to four figures, and it is also the output's max_capacitance. A cell can therefore have different loads at each corner, since its outputs are weaker at ss.
+
+The arcs come from the cell's Verilog model in cells/NAME.v. For each output and input, every state of the other inputs is tried in the model's function. The states in which the output follows the input form a positive_unate group, those in which it follows the inverse form a negative_unate group, and an input with both (S of pesto_mux2i_1) gets two timing groups, as in the kit's mux2i_1. The Liberty function is written from the same model.
+
+Where a group has more than one side state (A0 of pesto_mux2i_1 can see A1 at either level), each state is simulated at the four corners of the table and at its middle point. A state that is at least as slow as every other at all five points fills the table alone. Where the order changes between points, every state that is slowest at one of them is simulated over the whole table and each entry takes the largest value. Delay and transition tables choose their states separately, and an energy table uses the states of its delay table.
+
+A table bends where linear interpolation between two grid points would miss the curve by more than 5 % or 2 ps, which is the arcs tolerance. We estimate that miss as a quarter of how far a point lies off the chord of its two neighbours, which is exact for a parabola. Both intervals next to such a point get their midpoint, for every table of the cell, up to 3 new points on each axis in at most two rounds. The sharpest bends are served first.
+
+Pin capacitance is taken at the middle grid point as the largest charge over every state of the other inputs, including states in which no output moves. For pesto_mux2i_1 that makes A0 and A1 carry the merge node X when their transmission gate is on. An input that can move without moving any output (A0 while S is high) also gets scalar rise and fall energies for that case.
+
+Verilog models
+--------------
+
+The characteriser copies each hand-written model from cells/NAME.v and adds a ``specify`` block with one path for each input and output. Its rise and fall delays are the cell_rise and cell_fall of the first corner's Liberty at the middle grid point, read from the same tables the Liberty file prints. Where an input has two timing groups the larger value is taken. Both generated files begin with a line that names the command that wrote them.
+
+Checks
+------
+
+signoff's logic, liberty and arcs checks judge the results in ``make test`` (build/signoff.out). The characteriser's own tests are in tests/characterise.rs, and tests/crosscheck.rs compares one delay and one transition of each edge of pesto_inv_1 at the middle grid point of the tt library with a separate batch deck of its own.

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make views` copies the LEF to views/lef, where signoff's rebuilt check holds the committed copy equal to a fresh build. `make test` runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. `make test` builds the Liberty, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
 
 The kit is read from $PDK_ROOT, which must be set.
 
@@ -38,9 +38,9 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | Folder | Contents |
 |---|---|
 | cells | schematics (NAME.spice) and Verilog models of the cells |
-| views | committed views: LEF, Liberty and Verilog |
+| views | committed views: LEF (views/lef), Liberty (views/lib) and Verilog with delays (views/verilog), all generated |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design notes: the generator (generator.rst) and the design review table (design_review.rst) |
+| doc | design notes: the generator (generator.rst), characterisation (characterisation.rst) and the design review table (design_review.rst) |
 | tests | unit tests and their input cases |
 | src | the `pesto` generator |
 
