@@ -376,9 +376,13 @@ fn inverter_tables_match_a_separate_testbench() {
     std::fs::create_dir_all(&folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display()));
     std::fs::write(folder.join("deck.sp"), &deck).unwrap();
 
+    // A local start-up file, which ngspice reads in place of one in HOME. It
+    // asks for one thread, since ngspice otherwise sets two for its device models.
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+
     // Run
     let run = Command::new("ngspice")
-        .args(["-b", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck", "deck.sp"])
+        .args(["-b", "deck.sp"])
         .current_dir(&folder)
         .env("OMP_NUM_THREADS", "1")
         .output()

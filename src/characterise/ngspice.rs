@@ -279,8 +279,11 @@ pub struct Session {
 }
 
 impl Session {
-    /// Starts ngspice in `folder` on the deck. ngspice runs single-threaded and
-    /// with the settings of the kit's spinit, since its own start-up file is skipped.
+    /// Starts ngspice in `folder` on the deck, with the settings of the kit's
+    /// spinit, since its own start-up file is skipped. ngspice sets two OpenMP
+    /// threads for its device models whatever OMP_NUM_THREADS says, and their
+    /// spinning slowed two processes on two cores many times over, so the
+    /// session asks for one before its first analysis.
     pub fn start(folder: &Path, deck: Deck, corner: &Corner, models: &Path) -> Result<Session, String> {
         std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
         let deck_path = folder.join("deck.sp");
@@ -302,7 +305,7 @@ impl Session {
             .map_err(|e| format!("ngspice: {e}"))?;
         let stdout = BufReader::new(child.stdout.take().unwrap());
         let mut session = Session { child, stdout, log, commands, batches: 0, runs: 0, deck, corner: corner.clone() };
-        session.batch("set noaskquit\n")?;
+        session.batch("set noaskquit\nset num_threads=1\n")?;
         Ok(session)
     }
 
