@@ -262,9 +262,9 @@ fn timing_tables(text: &str, cell: &str, pin: &str) -> Result<BTreeMap<String, T
     Ok(tables)
 }
 
-/// Testbench with a rising then a falling input edge on a PULSE source.
-/// Times in ns, load in pF.
-fn testbench(models: &Path, netlist: &Path, transition: f64, load: f64) -> Result<String, String> {
+/// Testbench with a rising then a falling input edge on a PULSE source, each
+/// held for `hold` after its ramp. Times in ns, load in pF.
+fn testbench(models: &Path, netlist: &Path, transition: f64, load: f64, hold: f64) -> Result<String, String> {
     let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
     let ports: Vec<&str> = text
         .lines()
@@ -285,7 +285,7 @@ fn testbench(models: &Path, netlist: &Path, transition: f64, load: f64) -> Resul
 
     // Full swing of a ramp whose 20 % to 80 % time is the table's transition
     let ramp = transition / 0.6;
-    let period = 2.0 * (ramp + HOLD);
+    let period = 2.0 * (ramp + hold);
     let stop = EDGE_DELAY + period;
     let (low, middle, high) = (0.2 * VDD, 0.5 * VDD, 0.8 * VDD);
 
@@ -294,7 +294,7 @@ fn testbench(models: &Path, netlist: &Path, transition: f64, load: f64) -> Resul
     deck += &format!(".include \"{}\"\n", netlist.display());
     deck += &format!(".temp {TEMPERATURE}\n\n");
     deck += &format!("vrail rail 0 {VDD}\n");
-    deck += &format!("vdrive drive 0 PULSE(0 {VDD} {EDGE_DELAY}n {ramp}n {ramp}n {HOLD}n {period}n)\n");
+    deck += &format!("vdrive drive 0 PULSE(0 {VDD} {EDGE_DELAY}n {ramp}n {ramp}n {hold}n {period}n)\n");
     deck += &format!("cload sense 0 {load}p\n");
     deck += &format!("xdut {} {CELL}\n\n", nodes.join(" "));
     deck += &format!(".tran 1p {stop}n 0 1p\n");
@@ -333,6 +333,46 @@ fn measurements(output: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, S
     Ok(found)
 }
 
+/// Runs the testbench in its own folder under build/crosscheck and returns the
+/// folder with the measurements in seconds.
+fn simulate(root: &Path, transition: f64, load: f64, hold: f64) -> (PathBuf, BTreeMap<String, f64>) {
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
+    let models = Path::new(&pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(models.is_file(), "{} does not exist", models.display());
+    let netlist = root.join("build/extracted").join(format!("{CELL}.spice"));
+    assert!(netlist.is_file(), "{} does not exist", netlist.display());
+    let deck = testbench(&models, &netlist, transition, load, hold).unwrap_or_else(|e| panic!("{e}"));
+
+    let folder = root.join("build/crosscheck").join(format!("{CELL}.{}.{load}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display()));
+    std::fs::write(folder.join("deck.sp"), &deck).unwrap();
+
+    // A local start-up file, which ngspice reads in place of one in HOME. It
+    // asks for one thread, since ngspice otherwise sets two for its device models.
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+
+    // Run
+    let run = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .unwrap_or_else(|e| panic!("cannot start ngspice: {e}"));
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    std::fs::write(folder.join("ngspice.log"), format!("{stdout}\n{stderr}")).unwrap();
+    assert!(
+        run.status.success(),
+        "ngspice exited with {} (deck and log in {}):\n{stderr}",
+        run.status,
+        folder.display()
+    );
+    let names = ["fall_delay", "rise_delay", "fall_slew", "rise_slew"];
+    let measured = measurements(&stdout, &names)
+        .unwrap_or_else(|e| panic!("{e} (deck and log in {}):\n{stderr}", folder.display()));
+    (folder, measured)
+}
+
 #[test]
 fn inverter_tables_match_a_separate_testbench() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
@@ -364,41 +404,7 @@ fn inverter_tables_match_a_separate_testbench() {
         );
     }
 
-    // Testbench
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
-    let models = Path::new(&pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    assert!(models.is_file(), "{} does not exist", models.display());
-    let netlist = root.join("build/extracted").join(format!("{CELL}.spice"));
-    assert!(netlist.is_file(), "{} does not exist", netlist.display());
-    let deck = testbench(&models, &netlist, transition, load).unwrap_or_else(|e| panic!("{e}"));
-
-    let folder = root.join("build/crosscheck").join(format!("{CELL}.{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap_or_else(|e| panic!("{}: {e}", folder.display()));
-    std::fs::write(folder.join("deck.sp"), &deck).unwrap();
-
-    // A local start-up file, which ngspice reads in place of one in HOME. It
-    // asks for one thread, since ngspice otherwise sets two for its device models.
-    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
-
-    // Run
-    let run = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap_or_else(|e| panic!("cannot start ngspice: {e}"));
-    let stdout = String::from_utf8_lossy(&run.stdout);
-    let stderr = String::from_utf8_lossy(&run.stderr);
-    std::fs::write(folder.join("ngspice.log"), format!("{stdout}\n{stderr}")).unwrap();
-    assert!(
-        run.status.success(),
-        "ngspice exited with {} (deck and log in {}):\n{stderr}",
-        run.status,
-        folder.display()
-    );
-    let names = ["fall_delay", "rise_delay", "fall_slew", "rise_slew"];
-    let measured = measurements(&stdout, &names)
-        .unwrap_or_else(|e| panic!("{e} (deck and log in {}):\n{stderr}", folder.display()));
+    let (folder, measured) = simulate(&root, transition, load, HOLD);
 
     // Compare
     let pairs = [
@@ -421,6 +427,30 @@ fn inverter_tables_match_a_separate_testbench() {
     assert!(misses.is_empty(), "outside {} %:\n{}", 100.0 * TOLERANCE, misses.join("\n"));
 
     // Keep the run folder only when something failed
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+/// The slower output edge at max_capacitance, driven by the slowest input
+/// ramp, must take the largest transition of 1.5 ns, less what rounding the load
+/// down to four figures gives away.
+#[test]
+fn largest_load_gives_the_largest_transition() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let liberty = root.join(LIBERTY);
+    let text = std::fs::read_to_string(&liberty)
+        .unwrap_or_else(|e| panic!("{}: {e} (run pesto characterise first)", liberty.display()));
+    let library = parse_liberty(&text).unwrap_or_else(|e| panic!("{}: {e}", liberty.display()));
+    let pin = library.group("cell", CELL).and_then(|cell| cell.group("pin", "Y")).unwrap();
+    let load = match pin.attribute("max_capacitance") {
+        Some([value]) => value.parse::<f64>().unwrap_or_else(|_| panic!("max_capacitance {value:?} is not a number")),
+        other => panic!("pin Y has max_capacitance {other:?}"),
+    };
+
+    // The output edges take about 3 ns at this load, so each input level is held for 6 ns
+    let (folder, measured) = simulate(&root, 1.5, load, 6.0);
+    let slowest = measured["rise_slew"].max(measured["fall_slew"]) * 1e9;
+    println!("{CELL} at max_capacitance {load} pF: slower output transition {slowest:.4} ns");
+    assert!((1.5 * (1.0 - TOLERANCE)..=1.5 * 1.005).contains(&slowest), "slower output transition {slowest} ns at {load} pF");
     let _ = std::fs::remove_dir_all(&folder);
 }
 
