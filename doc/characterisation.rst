@@ -59,4 +59,4 @@ The characteriser copies each hand-written model from cells/NAME.v and adds a ``
 Checks
 ------
 
-signoff's logic, liberty and arcs checks judge the results in ``make test`` (build/signoff.out). The characteriser's own tests are in tests/characterise.rs, and tests/crosscheck.rs compares one delay and one transition of each edge of pesto_inv_1 at the middle grid point of the tt library with a separate batch deck of its own.
+signoff's logic, liberty and arcs checks judge the results in ``make test`` (build/signoff.out). The characteriser's own tests are in tests/characterise.rs. tests/crosscheck.rs runs a separate batch deck of its own on pesto_inv_1 at tt. It compares the delay and transition of both edges at the middle grid point with the tables, and it checks that the slower output edge at max_capacitance, driven by a 1.5 ns ramp, takes a transition of 1.5 ns, since signoff does not simulate max_capacitance.
