@@ -354,3 +354,80 @@ fn a_rising_input_with_a_falling_output_measures_both_edges() {
     assert!(text.contains("alter c_Y 0.01p"));
     assert!(text.contains("echo \"pesto 7 vend $&vend\""));
 }
+
+// Bad input
+
+fn scratch(name: &str) -> std::path::PathBuf {
+    let folder = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test_characterise").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|name| name.to_string()).collect()
+}
+
+#[test]
+fn a_netlist_that_does_not_fit_the_model_is_refused() {
+    let folder = scratch("ports");
+    let netlist = folder.join("cell.spice");
+    std::fs::write(&netlist, ".subckt pesto_inv_1 A VGND VNB VPB VPWR Y\n.ends\n").unwrap();
+    assert!(ngspice::Deck::new("pesto_inv_1", &netlist, &names(&["A"]), &names(&["Y"])).is_ok());
+    assert!(ngspice::Deck::new("pesto_inv_1", &netlist, &names(&["A", "B"]), &names(&["Y"])).is_err());
+    assert!(ngspice::Deck::new("pesto_inv_1", &netlist, &names(&[]), &names(&["Y"])).is_err());
+    assert!(ngspice::Deck::new("pesto_inv_2", &netlist, &names(&["A"]), &names(&["Y"])).is_err());
+    assert!(ngspice::Deck::new("pesto_inv_1", &folder.join("missing.spice"), &names(&["A"]), &names(&["Y"])).is_err());
+}
+
+#[test]
+fn ngspice_stopping_at_its_deck_is_an_error() {
+    let folder = scratch("stopped");
+    let netlist = folder.join("cell.spice");
+    std::fs::write(&netlist, ".subckt pesto_inv_1 A VGND VNB VPB VPWR Y\n.ends\n").unwrap();
+    let deck = ngspice::Deck::new("pesto_inv_1", &netlist, &names(&["A"]), &names(&["Y"])).unwrap();
+    let models = folder.join("nokit.lib.spice");
+    let error = ngspice::Session::start(&folder.join("run"), deck, &tt(), &models).err().unwrap();
+    assert!(error.contains("ngspice stopped"), "{error}");
+}
+
+#[test]
+fn a_missing_outline_is_an_error() {
+    let folder = scratch("outline");
+    assert!(pesto::characterise::lef_area(&folder.join("missing.lef")).is_err());
+    std::fs::write(folder.join("empty.lef"), "VERSION 5.7 ;\nEND LIBRARY\n").unwrap();
+    assert!(pesto::characterise::lef_area(&folder.join("empty.lef")).is_err());
+    let area = pesto::characterise::lef_area(std::path::Path::new("views/lef/pesto_inv_1.lef")).unwrap();
+    assert!((area - 3.7536).abs() < 1e-9, "{area}");
+}
+
+#[test]
+fn the_larger_of_two_groups_is_taken_in_either_order() {
+    let model = toy_model();
+    let mut swapped = toy_model();
+    swapped.timings.swap(2, 3);
+    assert_eq!(swapped.timings[3].arc.sense, Sense::Positive);
+
+    let energy = |text: &str| text[text.find("related_pin : \"S\"").unwrap()..].lines().nth(2).unwrap().to_string();
+    let first = liberty::library(&tt(), &[model.clone()]);
+    let second = liberty::library(&tt(), &[swapped.clone()]);
+    assert!(energy(&first).contains("30.5, 30.51"), "{}", energy(&first));
+    assert_eq!(energy(&first), energy(&second));
+
+    assert_eq!(verilog::path_delays(&model), verilog::path_delays(&swapped));
+    assert_eq!(verilog::path_delays(&model)[&("S".to_string(), "Y".to_string())], (33.13, 33.23));
+
+    // The smaller group on top
+    let mut smaller = toy_model();
+    for timing in smaller.timings.iter_mut().filter(|t| t.arc.sense == Sense::Negative && t.arc.input == "S") {
+        for table in [&mut timing.cell_rise, &mut timing.cell_fall, &mut timing.rise_power] {
+            for row in table.iter_mut() {
+                for value in row.iter_mut() {
+                    *value -= 20.0;
+                }
+            }
+        }
+    }
+    assert_eq!(verilog::path_delays(&smaller)[&("S".to_string(), "Y".to_string())], (23.13, 23.23));
+    assert!(energy(&liberty::library(&tt(), &[smaller])).contains("20.5, 20.51"));
+}
