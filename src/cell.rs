@@ -7,7 +7,7 @@ use crate::layout::{CellLayout, Direction};
 use crate::place::{self, Placement};
 use crate::route;
 use crate::schematic::{self, Schematic};
-use crate::{draw, gds, lef};
+use crate::{draw, function, gds, lef};
 
 /// Placements tried at each width before the cell is widened.
 pub const ATTEMPTS: usize = 12;
@@ -23,32 +23,14 @@ impl Default for Options {
     }
 }
 
-/// Directions of a cell's signal ports, read off the `input`, `output` and
-/// `inout` declarations of its Verilog model. A data pin on a pass diffusion
-/// is an input there, which no rule on the schematic can tell.
+/// Directions of a cell's signal ports, from the inputs and outputs of its
+/// Verilog model. A data pin on a pass diffusion is an input there, which no
+/// rule on the schematic can tell.
 pub fn verilog_directions(text: &str) -> Result<BTreeMap<String, Direction>, String> {
-    let code: String = text.lines().map(|line| line.split("//").next().unwrap_or("")).collect::<Vec<_>>().join("\n");
-    let mut directions = BTreeMap::new();
-    for statement in code.split(';') {
-        let words: Vec<&str> = statement.split_whitespace().collect();
-        let Some(position) = words.iter().position(|w| ["input", "output", "inout"].contains(w)) else { continue };
-        let direction = match words[position] {
-            "input" => Direction::Input,
-            "output" => Direction::Output,
-            _ => Direction::Inout,
-        };
-        let names = words[position + 1..].join(" ");
-        for name in names.split(',').map(str::trim) {
-            let name = name.rsplit(' ').next().unwrap_or("");
-            if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-                return Err(format!("unreadable port declaration: {}", statement.trim()));
-            }
-            if directions.insert(name.to_string(), direction).is_some() {
-                return Err(format!("port {name} is declared twice"));
-            }
-        }
-    }
-    Ok(directions)
+    let model = function::read_model(text)?;
+    let inputs = model.inputs.into_iter().map(|name| (name, Direction::Input));
+    let outputs = model.outputs.into_iter().map(|(name, _)| (name, Direction::Output));
+    Ok(inputs.chain(outputs).collect())
 }
 
 /// Ports in schematic order with their directions; supplies are inout.

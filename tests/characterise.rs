@@ -347,7 +347,8 @@ fn a_rising_input_with_a_falling_output_measures_both_edges() {
         inputs: vec!["A".into()],
         outputs: vec!["Y".into()],
     };
-    let text = ngspice::transient_commands(7, &falling_output(0.01), &deck, &tt(), 1.0, 0.1);
+    let (text, names) = ngspice::transient_commands(7, &falling_output(0.01), &deck, &tt(), 1.0, 0.1);
+    assert_eq!(names, ["qvpwr", "qvpb", "qin", "ivpwr", "ivpb", "delay", "slew", "vend"]);
     assert!(text.contains("alter @v_A[pwl] = [ 0 0 0.05n 0 0.15n 1.8 ]"), "{text}");
     assert!(text.contains("meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=last"));
     assert!(text.contains("meas tran slew trig v(y) val=1.44 fall=last targ v(y) val=0.36 fall=last"));

@@ -373,12 +373,18 @@ fn simulate(root: &Path, transition: f64, load: f64, hold: f64) -> (PathBuf, BTr
     (folder, measured)
 }
 
-#[test]
-fn inverter_tables_match_a_separate_testbench() {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+/// The tt Liberty, which pesto characterise must have written.
+fn read_liberty(root: &Path) -> (PathBuf, String) {
     let liberty = root.join(LIBERTY);
     let text = std::fs::read_to_string(&liberty)
         .unwrap_or_else(|e| panic!("{}: {e} (run pesto characterise first)", liberty.display()));
+    (liberty, text)
+}
+
+#[test]
+fn inverter_tables_match_a_separate_testbench() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let (liberty, text) = read_liberty(&root);
     let tables = timing_tables(&text, CELL, "Y").unwrap_or_else(|e| panic!("{}: {e}", liberty.display()));
 
     let cell_rise = &tables["cell_rise"];
@@ -436,9 +442,7 @@ fn inverter_tables_match_a_separate_testbench() {
 #[test]
 fn largest_load_gives_the_largest_transition() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let liberty = root.join(LIBERTY);
-    let text = std::fs::read_to_string(&liberty)
-        .unwrap_or_else(|e| panic!("{}: {e} (run pesto characterise first)", liberty.display()));
+    let (liberty, text) = read_liberty(&root);
     let library = parse_liberty(&text).unwrap_or_else(|e| panic!("{}: {e}", liberty.display()));
     let pin = library.group("cell", CELL).and_then(|cell| cell.group("pin", "Y")).unwrap();
     let load = match pin.attribute("max_capacitance") {

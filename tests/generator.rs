@@ -174,12 +174,13 @@ fn committed_lef_directions_follow_the_verilog_models() {
 
 #[test]
 fn verilog_declarations_are_read_and_bad_ones_refused() {
-    let text = "// input of the comment is not a port\nmodule m (Y, A, B);\n  output Y;\n  input A, B;\nendmodule\n";
+    let text = "// input of the comment is not a port\nmodule m (Y, A, B);\n  output Y;\n  input A, B;\n  assign Y = A & B;\nendmodule\n";
     let found = cell::verilog_directions(text).unwrap();
     assert_eq!(found, inputs(&["A", "B"], "Y"));
     assert!(cell::verilog_directions("module m (Y);\n output Y;\n input Y;\nendmodule").is_err());
     assert!(cell::verilog_directions("module m (Y);\n output Y-1;\nendmodule").is_err());
     assert!(cell::verilog_directions("module m (Y);\n output ;\nendmodule").is_err());
+    assert!(cell::verilog_directions("module m (Y, A);\n output Y;\n input A;\nendmodule").is_err());
 }
 
 #[test]

@@ -38,6 +38,15 @@ pub struct Arc {
     pub states: Vec<State>,
 }
 
+/// A state of the other inputs with `input` low, and with it high.
+fn both_levels(state: &State, input: &str) -> (State, State) {
+    let mut low = state.clone();
+    low.insert(input.to_string(), false);
+    let mut high = state.clone();
+    high.insert(input.to_string(), true);
+    (low, high)
+}
+
 /// Every state of the named inputs, the first input being the most significant.
 pub fn states(pins: &[String]) -> Vec<State> {
     (0..1usize << pins.len())
@@ -56,10 +65,7 @@ pub fn arcs(model: &Model) -> Result<Vec<Arc>, String> {
             let others: Vec<String> = model.inputs.iter().filter(|pin| *pin != input).cloned().collect();
             let mut by_sense: BTreeMap<Sense, Vec<State>> = BTreeMap::new();
             for state in states(&others) {
-                let mut low = state.clone();
-                low.insert(input.clone(), false);
-                let mut high = state.clone();
-                high.insert(input.clone(), true);
+                let (low, high) = both_levels(&state, input);
                 let sense = match (function.eval(&low)?, function.eval(&high)?) {
                     (false, true) => Sense::Positive,
                     (true, false) => Sense::Negative,
@@ -80,10 +86,7 @@ pub fn quiet_states(model: &Model, input: &str) -> Result<Vec<State>, String> {
     let others: Vec<String> = model.inputs.iter().filter(|pin| *pin != input).cloned().collect();
     let mut quiet = Vec::new();
     for state in states(&others) {
-        let mut low = state.clone();
-        low.insert(input.to_string(), false);
-        let mut high = state.clone();
-        high.insert(input.to_string(), true);
+        let (low, high) = both_levels(&state, input);
         let mut moves = false;
         for (_, function) in &model.outputs {
             moves |= function.eval(&low)? != function.eval(&high)?;

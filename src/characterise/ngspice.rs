@@ -125,8 +125,16 @@ fn time_step(stimulus: &Stimulus, max_load: f64) -> f64 {
     (stimulus.slew.min(output) / 20.0).clamp(0.001, 0.02)
 }
 
-/// Commands of one transient run, numbered `id`, with its settling window in ns.
-pub fn transient_commands(id: usize, stimulus: &Stimulus, deck: &Deck, corner: &Corner, window: f64, max_load: f64) -> String {
+/// Commands of one transient run, numbered `id`, with its settling window in
+/// ns, and the names of the values it prints.
+pub fn transient_commands(
+    id: usize,
+    stimulus: &Stimulus,
+    deck: &Deck,
+    corner: &Corner,
+    window: f64,
+    max_load: f64,
+) -> (String, Vec<&'static str>) {
     let vdd = corner.vdd;
     let ramp = stimulus.slew / 0.6;
     let stop = START + ramp + window;
@@ -168,11 +176,11 @@ pub fn transient_commands(id: usize, stimulus: &Stimulus, deck: &Deck, corner: &
         lines.push(format!("meas tran vend find v({out}) at={stop}n"));
         names.extend(["delay", "slew", "vend"]);
     }
-    for name in names {
+    for name in &names {
         lines.push(format!("echo \"pesto {id} {name} $&{name}\""));
     }
     lines.push("destroy all".into());
-    lines.join("\n") + "\n"
+    (lines.join("\n") + "\n", names)
 }
 
 /// Commands that solve the operating point of one input state and print the supply currents.
@@ -362,11 +370,9 @@ impl Session {
                 let id = self.runs;
                 self.runs += 1;
                 let stimulus = &stimuli[k];
-                commands += &transient_commands(id, stimulus, &self.deck, &self.corner, window(stimulus) * scale, max_load);
-                let mut names = vec!["qvpwr", "qvpb", "qin", "ivpwr", "ivpb"];
-                if stimulus.output.is_some() {
-                    names.extend(["delay", "slew", "vend"]);
-                }
+                let (text, names) =
+                    transient_commands(id, stimulus, &self.deck, &self.corner, window(stimulus) * scale, max_load);
+                commands += &text;
                 expected.insert(id, names);
                 ids.push((k, id));
             }
