@@ -96,9 +96,14 @@ pub fn library(corner: &Corner, cells: &[CellModel]) -> String {
 
     for cell in cells {
         let _ = writeln!(out);
-        for (kind, template) in [("lu_table_template", "timing"), ("power_lut_template", "energy")] {
+        // Liberty names the slew axis of a power table input_transition_time; OpenSTA
+        // stops on input_net_transition there when it computes power.
+        for (kind, template, slew) in [
+            ("lu_table_template", "timing", "input_net_transition"),
+            ("power_lut_template", "energy", "input_transition_time"),
+        ] {
             let _ = writeln!(out, "    {kind} (\"{}_{template}\") {{", cell.name);
-            let _ = writeln!(out, "        variable_1 : input_net_transition;");
+            let _ = writeln!(out, "        variable_1 : {slew};");
             let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
             let _ = writeln!(out, "        index_1 (\"{}\");", index(&cell.grid.slews));
             let _ = writeln!(out, "        index_2 (\"{}\");", index(&cell.grid.loads));

@@ -320,6 +320,17 @@ fn the_table_writer_puts_rows_by_slew_and_columns_by_load() {
 }
 
 #[test]
+fn power_tables_take_the_slew_axis_by_its_power_name() {
+    let text = liberty::library(&tt(), &[toy_model()]);
+    let template = |kind: &str| {
+        let start = text.find(&format!("{kind} (\"pesto_mux2i_1_")).expect("template");
+        text[start..].lines().nth(1).expect("variable_1 line").trim().to_string()
+    };
+    assert_eq!(template("lu_table_template"), "variable_1 : input_net_transition;");
+    assert_eq!(template("power_lut_template"), "variable_1 : input_transition_time;");
+}
+
+#[test]
 fn verilog_delays_come_from_the_middle_of_the_tables() {
     let model = toy_model();
     let source = std::fs::read_to_string("cells/pesto_mux2i_1.v").unwrap();

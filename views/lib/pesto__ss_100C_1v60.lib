@@ -47,7 +47,7 @@ library ("pesto__ss_100C_1v60") {
         index_2 ("0.0005, 0.001215, 0.002951, 0.007169, 0.01742, 0.04231, 0.1028");
     }
     power_lut_template ("pesto_inv_1_energy") {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122475, 0.282311, 0.650743, 1.5");
         index_2 ("0.0005, 0.001215, 0.002951, 0.007169, 0.01742, 0.04231, 0.1028");
@@ -60,7 +60,7 @@ library ("pesto__ss_100C_1v60") {
         index_2 ("0.0005, 0.001215, 0.002951, 0.007169, 0.01742, 0.04231, 0.1028");
     }
     power_lut_template ("pesto_mux2i_1_energy") {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122475, 0.282311, 0.650743, 1.5");
         index_2 ("0.0005, 0.001215, 0.002951, 0.007169, 0.01742, 0.04231, 0.1028");

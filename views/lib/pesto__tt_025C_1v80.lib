@@ -47,7 +47,7 @@ library ("pesto__tt_025C_1v80") {
         index_2 ("0.0005, 0.001279, 0.003272, 0.00837, 0.02141, 0.05477, 0.1401");
     }
     power_lut_template ("pesto_inv_1_energy") {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122475, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
         index_2 ("0.0005, 0.001279, 0.003272, 0.00837, 0.02141, 0.05477, 0.1401");
@@ -60,7 +60,7 @@ library ("pesto__tt_025C_1v80") {
         index_2 ("0.0005, 0.001279, 0.003273, 0.008373, 0.02142, 0.0548, 0.1402");
     }
     power_lut_template ("pesto_mux2i_1_energy") {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122475, 0.282311, 0.650743, 1.5");
         index_2 ("0.0005, 0.001279, 0.003273, 0.008373, 0.02142, 0.0548, 0.1402");
