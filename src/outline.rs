@@ -4,17 +4,15 @@
 //! cell includes the nwell, implants and rails that overhang the outline, so
 //! we hold the outline in the committed LEF to the locked limit ourselves.
 
-/// Outline of the one macro in a LEF, in nanometres.
-pub fn lef_size(text: &str) -> Result<(i64, i64), String> {
-    let sizes: Vec<&str> = text.lines().map(str::trim).filter(|line| line.starts_with("SIZE ")).collect();
-    let [line] = sizes.as_slice() else {
-        return Err(format!("expected one SIZE line, found {}", sizes.len()));
-    };
-    let words: Vec<&str> = line.split_whitespace().collect();
-    match words.as_slice() {
-        ["SIZE", width, "BY", height, ";"] => Ok((nanometres(width)?, nanometres(height)?)),
-        _ => Err(format!("unreadable line: {line}")),
-    }
+use std::path::Path;
+
+use crate::lef::read_lef_macro;
+
+/// Outline of the one macro in a LEF file, in nanometres.
+pub fn lef_size(path: &Path) -> Result<(i64, i64), String> {
+    let found = read_lef_macro(path)?;
+    let (width, height) = found.size.ok_or_else(|| format!("{}: the macro has no SIZE", path.display()))?;
+    Ok((nanometres(&width.to_string())?, nanometres(&height.to_string())?))
 }
 
 fn nanometres(word: &str) -> Result<i64, String> {
@@ -27,28 +25,26 @@ fn nanometres(word: &str) -> Result<i64, String> {
 
 /// The `max` of the `[[spec]]` row called `row`, in square micrometres.
 pub fn area_limit(limits: &str, row: &str) -> Result<f64, String> {
-    let mut blocks = limits.split("[[").skip(1).filter(|block| block.starts_with("spec]]"));
-    let block = blocks
-        .find(|block| block.lines().any(|line| line.replace(' ', "") == format!("name=\"{row}\"")))
-        .ok_or_else(|| format!("no spec row {row}"))?;
-    let maxima: Vec<&str> = block
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(key, _)| key.trim() == "max")
-        .map(|(_, value)| value.trim())
-        .collect();
-    let [value] = maxima.as_slice() else {
-        return Err(format!("spec row {row} has {} max values", maxima.len()));
+    let table: toml::Value = limits.parse().map_err(|error| format!("limits: {error}"))?;
+    let specs = table.get("spec").and_then(toml::Value::as_array).ok_or("limits: no [[spec]] rows")?;
+    let named: Vec<&toml::Value> = specs.iter().filter(|spec| spec.get("name").and_then(toml::Value::as_str) == Some(row)).collect();
+    let [spec] = named.as_slice() else {
+        return Err(format!("{} spec rows called {row}", named.len()));
     };
-    let limit: f64 = value.parse().map_err(|_| format!("spec row {row}: max is not a number: {value}"))?;
+    let limit = match spec.get("max") {
+        Some(toml::Value::Float(value)) => *value,
+        Some(toml::Value::Integer(value)) => *value as f64,
+        Some(other) => return Err(format!("spec row {row}: max is not a number: {other}")),
+        None => return Err(format!("spec row {row} has no max")),
+    };
     if !limit.is_finite() || limit <= 0.0 {
-        return Err(format!("spec row {row}: max is not an area: {value}"));
+        return Err(format!("spec row {row}: max is not an area: {limit}"));
     }
     Ok(limit)
 }
 
 /// The outline's area in square micrometres, or why it misses the row.
-pub fn check(lef: &str, limits: &str, row: &str) -> Result<f64, String> {
+pub fn check(lef: &Path, limits: &str, row: &str) -> Result<f64, String> {
     let (width, height) = lef_size(lef)?;
     let limit = area_limit(limits, row)?;
     let area = width * height;
