@@ -10,9 +10,9 @@ Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views signoff test studies
+.PHONY: all setup cells extract lib views block signoff test misses studies
 
-all: setup cells lib
+all: setup cells lib block
 
 setup: $(Z3_DIR)/z3_solver-$(Z3_WHEEL).dist-info
 
@@ -38,13 +38,40 @@ views: lib
 	cp build/lib/pesto__*.lib views/lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) views/verilog/
 
+# The routed block: ORFS on sky130hd with our LEF, Liberty and GDS added (flow/block/config.mk).
+# Its log goes to build/block/flow.log, and its final ODB and GDS to build/block.
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pesto_block/base
+NUM_CORES ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
+
+block: cells
+	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
+	mkdir -p $(BLOCK_WORK)
+	start=$$(date +%s); \
+	if ! TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NUM_CORES) > build/block/flow.log 2>&1; then \
+	  tail -n 40 build/block/flow.log; echo "make block: the flow failed; its log is build/block/flow.log"; exit 1; \
+	fi; \
+	echo "routed block: $$(( $$(date +%s) - start )) s on $(NUM_CORES) cores"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	PESTO_ROOT=$(CURDIR) RESULTS=$(CURDIR)/$(BLOCK_RESULTS) FIGURES=$(CURDIR)/build/block/figures.txt \
+	  openroad -no_init -no_splash -exit flow/block/figures.tcl > build/block/figures.log 2>&1 \
+	  || { tail -n 20 build/block/figures.log; echo "make block: figures.tcl failed"; exit 1; }
+	cat build/block/figures.txt
+
 signoff:
 	signoff run signoff/pesto.toml
 
-test: setup lib
+test: setup lib block
 	cargo test --release
 	signoff run signoff/pesto.toml | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || { echo "make test: sign-off verdict is not PASS or OPEN"; exit 1; }
+
+# Test cases listed in tests/misses.md, which fail today; the list is printed and never fails the build.
+misses:
+	cargo test --release -- --ignored > build/misses.out 2>&1 || true
+	grep -E '^test .* (ok|FAILED)$$' build/misses.out || { tail -n 20 build/misses.out; echo "make misses: no listed miss ran"; }
 
 # Schematic-level studies behind the design review; not part of CI
 studies: setup

@@ -50,12 +50,12 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The first budget summed to 59 of 60 minutes without the z3-solver install, signoff extract or the test build. Each ngspice process spends 7.6 to 9.1 s loading models, every side state at every grid point would take 15,680 runs, and with an empty HOME rustup finds no toolchain.
      - Medium
      - The budget now lists every step and sums to 50 minutes. Characterisation runs one ngspice process per cell and corner and searches side states only at the table's corner points and signoff's check point. The synthesised reference moves to make reports. .ci/run exports RUSTUP_HOME and a cargo home inside build/ and prints each step's time.
-     - Every CI run, through the step times that .ci/run prints and the line in which ``pesto characterise`` gives its own time within ``make test``.
+     - Every CI run, through the step times that .ci/run prints and the lines in which ``pesto characterise`` and ``make block`` give their own times within ``make test``.
    * - R8. The cell router cannot route the TG MUX2 in li1 and poly alone
      - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
      - Medium
      - The z3 router has li1 tracks over the diffusions and in the channel, and met1 tracks inside the cell at a cost. Met1 inside a cell is an obstruction in the LEF and is kept off the pin access points.
-     - make test (signoff drc, lvs and lef on pesto_mux2i_1).
+     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1).
    * - R9. A balanced C2MOS tri-state needs two-finger pfets and outgrows einvp_1's area
      - Balance needs about 1.7 um for each stacked hvt pfet at tt. One 1.0 um finger leaves 47 % imbalance, and two fingers take six sites and 7.51 um2 against the locked 6.256 um2.
      - Medium

@@ -1,3 +1,4 @@
+pub mod block;
 pub mod cell;
 pub mod characterise;
 pub mod draw;

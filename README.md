@@ -11,7 +11,9 @@ make
 make test
 ```
 
-`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. `make test` builds the Liberty, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+
+Test cases that fail today are marked `#[ignore]` and listed in tests/misses.md. `make misses` runs them and prints which still fail.
 
 The kit is read from $PDK_ROOT, which must be set.
 
@@ -25,6 +27,8 @@ The kit is read from $PDK_ROOT, which must be set.
 | Magic | DRC and extraction in sign-off |
 | KLayout | DRC in sign-off, with the kit's deck |
 | netgen | LVS in sign-off |
+| OpenROAD-flow-scripts, in $FLOW_HOME (default /opt/orfs/flow), with Yosys and OpenROAD | the routed block |
+| Icarus Verilog | logic simulation of the routed block in the unit tests |
 | `signoff` | the project's sign-off |
 
 The build links the wheel's libz3 with an rpath, never the system's Z3, because solver resource counts differ between Z3 versions and a different library can change a layout. `pesto` compares the loaded library with the pin at start and stops on a mismatch.
@@ -41,7 +45,9 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | views | committed views: LEF (views/lef), Liberty (views/lib) and Verilog with delays (views/verilog), all generated |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design notes: the generator (generator.rst), characterisation (characterisation.rst) and the design review table (design_review.rst) |
-| tests | unit tests and their input cases |
+| flow | the routed block: its structural Verilog, constraints and ORFS configuration (flow/block) |
+| runs | reports of flow runs (block.md) |
+| tests | unit tests, their input cases and the list of misses |
 | src | the `pesto` generator |
 
 Everything the build writes goes to build/ and target/, which are not committed.
