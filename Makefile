@@ -43,9 +43,9 @@ views: lib
 BLOCK_WORK := build/block/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pesto_block/base
 NUM_CORES ?= $(shell nproc)
-FLOW_HOME ?= /opt/orfs/flow
 
 block: cells
+	test -n "$${FLOW_HOME:-}" || { echo "make block: FLOW_HOME is not set"; exit 1; }
 	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
 	mkdir -p $(BLOCK_WORK)
 	start=$$(date +%s); \

@@ -15,8 +15,8 @@ export ADDITIONAL_LEFS = $(wildcard $(PESTO_ROOT)/views/lef/*.lef)
 export ADDITIONAL_LIBS = $(PESTO_ROOT)/views/lib/pesto__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(wildcard $(PESTO_ROOT)/build/gds/pesto_*.gds)
 
-# Our cells are instantiated by hand: the tools may not insert more of them, and the
-# instances are marked dont_touch before floorplanning so they are kept as drawn.
+# Our cells come only from the block's Verilog, so the tools may not insert more of them,
+# and keep.tcl marks the instances dont_touch before floorplanning.
 export DONT_USE_CELLS += $(basename $(notdir $(ADDITIONAL_LEFS)))
 export PRE_FLOORPLAN_TCL = $(PESTO_ROOT)/flow/block/keep.tcl
 

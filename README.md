@@ -15,7 +15,7 @@ make test
 
 Test cases that fail today are marked `#[ignore]` and listed in tests/misses.md. `make misses` runs them and prints which still fail.
 
-The kit is read from $PDK_ROOT, which must be set.
+The kit is read from $PDK_ROOT and OpenROAD-flow-scripts from $FLOW_HOME, which must both be set.
 
 ## Tools
 
@@ -27,7 +27,7 @@ The kit is read from $PDK_ROOT, which must be set.
 | Magic | DRC and extraction in sign-off |
 | KLayout | DRC in sign-off, with the kit's deck |
 | netgen | LVS in sign-off |
-| OpenROAD-flow-scripts, in $FLOW_HOME (default /opt/orfs/flow), with Yosys and OpenROAD | the routed block |
+| OpenROAD-flow-scripts, in $FLOW_HOME, with Yosys and OpenROAD | the routed block |
 | Icarus Verilog | logic simulation of the routed block in the unit tests |
 | `signoff` | the project's sign-off |
 

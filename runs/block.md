@@ -53,7 +53,7 @@ tests/block.rs holds these figures against the flow's own reports of the same ru
 
 The router reached every pin of our cells with the platform's settings. Its pin access step found an access point for each of the 233 pins of the block, and detailed routing ended with no violation. Three settings in flow/block were needed to keep our cells in the block as drawn.
 
-- Our cells are instantiated by hand and are in DONT_USE_CELLS, so the resizer never adds more of them.
+- Our cells come only from the block's Verilog. They are in DONT_USE_CELLS, so the resizer never adds more of them.
 - flow/block/keep.tcl (PRE_FLOORPLAN_TCL) marks every pesto instance dont_touch, so repair and resizing steps can neither remove them nor swap them for kit cells.
 - OpenROAD's global_connect skips dont_touch instances, which left our cells' VPWR, VGND, VPB and VNB on no net and failed signoff's LVS of the block. keep.tcl therefore joins those pins to VDD and VSS before it sets dont_touch.
 
