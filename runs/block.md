@@ -36,7 +36,7 @@ OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (
 | Utilisation | 61.9 % |
 | Signal wire length | 864.1 um (met1 369.8, met2 415.7, met3 63.6, met4 15.0) |
 | Signal vias | 447 |
-| Flow run time, 2 cores | 86 s |
+| Flow run time, 2 cores | 86 s, and 103 s within a whole CI run (the `routed block:` line that `make block` prints) |
 
 Slack is timed by OpenSTA in figures.tcl on the flow's extracted parasitics (6_final.spef), with the kit's and our Liberty of each corner. The parasitics were extracted once, at the platform's typical RC, and serve both corners.
 
