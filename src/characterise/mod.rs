@@ -12,7 +12,7 @@ use std::time::Instant;
 
 use crate::function::{self, Model};
 use crate::gds::replace_file;
-use crate::{lef, liberty, tech, verilog};
+use crate::{liberty, outline, tech, verilog};
 use arcs::Arc;
 use ngspice::{Deck, Measured, Session, State, Stimulus};
 use tables::{Grid, Table};
@@ -402,10 +402,8 @@ pub fn characterise_cell(root: &Path, cell: &str, corner: &Corner, folder: &Path
 
 /// Outline area of the cell's one macro, um2.
 pub fn lef_area(path: &Path) -> Result<f64, String> {
-    let found = lef::read_lef_macro(path)?;
-    let (width, height) = found.size.ok_or_else(|| format!("{}: the macro has no SIZE", path.display()))?;
-    let number = |value: lef21::LefDecimal| value.to_string().parse::<f64>().map_err(|e| e.to_string());
-    Ok(number(width)? * number(height)?)
+    let (width, height) = outline::lef_size(path)?;
+    Ok((width * height) as f64 / 1e6)
 }
 
 /// Characterises every cell at every corner, one worker a job up to `jobs`
