@@ -48,58 +48,29 @@ pub fn draw(
     if hvt_band(placement) {
         shapes.push((Layer::Hvtp, Rect::new(0, tech::HVTP_Y.0, width, tech::HVTP_Y.1)));
     }
+    // npc: the channel band under the middle pad row, widened around each
+    // low and high pad by licon.15's enclosure
     if !routing.pads.is_empty() {
         shapes.push((Layer::Npc, Rect::new(0, tech::NPC_Y.0, width, tech::NPC_Y.1)));
-    }
-
-    // Diffusion, with a step only at a shared contact's centre
-    let end = tech::LICON_1_SIZE / 2 + tech::LICON_5C_DIFF_ENCLOSURE;
-    for kind in [Kind::Nmos, Kind::Pmos] {
-        let row = placement.in_row(kind);
-        for (i, placed) in row.iter().enumerate() {
-            let transistor = &placement.transistors[placed.transistor];
-            let shares_left = i > 0 && row[i - 1].slot + 1 == placed.slot;
-            let shares_right = i + 1 < row.len() && row[i + 1].slot == placed.slot + 1;
-            let x0 = column_x(2 * placed.slot) - if shares_left { 0 } else { end };
-            let x1 = column_x(2 * placed.slot + 2) + if shares_right { 0 } else { end };
-            let (y0, y1) = match kind {
-                Kind::Nmos => (tech::NDIFF_Y.0, tech::NDIFF_Y.0 + transistor.width),
-                Kind::Pmos => (tech::PDIFF_Y.1 - transistor.width, tech::PDIFF_Y.1),
-            };
-            shapes.push((Layer::Diff, Rect::new(x0, y0, x1, y1)));
+        for pad in routing.pads.iter().filter(|p| p.row != route::PadRow::Mid) {
+            let side = tech::LICON_1_SIZE + 2 * tech::LICON_15_NPC_ENCLOSURE;
+            shapes.push((Layer::Npc, Rect::centred(column_x(pad.column), pad.row.y(), side, side)));
         }
     }
 
-    // Gates over each diffusion and through the channel
-    let mut extents: BTreeMap<i64, (i64, i64)> = BTreeMap::new();
+    // Diffusion, stepping where neighbours differ in width
+    for rect in placement.diffusions() {
+        shapes.push((Layer::Diff, rect));
+    }
+
+    // Poly: stripes, necks, rises, jogs, bridges and pads, with the pads' licons
     for (atom, _) in &routing.wires {
-        if let AtomKind::Stripe(column) = atom.kind {
-            extents.insert(column, (atom.rect.y0, atom.rect.y1));
-        }
-    }
-    for placed in &placement.placed {
-        let transistor = &placement.transistors[placed.transistor];
-        let column = 2 * placed.slot + 1;
-        let x = column_x(column);
-        let half = transistor.length / 2;
-        let (y0, y1) = extents.get(&column).copied().ok_or("gate column without a stripe")?;
-        let rect = match transistor.kind {
-            Kind::Nmos => Rect::new(x - half, y0, x + half, route::poly_pad_rect(column).y1.max(tech::NDIFF_Y.0 + transistor.width + tech::POLY_8_ENDCAP)),
-            Kind::Pmos => Rect::new(x - half, route::poly_pad_rect(column).y0.min(tech::PDIFF_Y.1 - transistor.width - tech::POLY_8_ENDCAP), x + half, y1),
-        };
-        shapes.push((Layer::Poly, rect));
-    }
-    for pad in &routing.pads {
-        shapes.push((Layer::Poly, route::poly_pad_rect(pad.pad_column)));
-        if pad.pad_column != pad.gate_column {
-            shapes.push((Layer::Poly, route::jog_rect(pad.gate_column, pad.pad_column)));
-        }
-        shapes.push((Layer::Licon, Rect::centred(column_x(pad.pad_column), tech::POLY_LICON_Y, tech::LICON_1_SIZE, tech::LICON_1_SIZE)));
-    }
-
-    for (atom, _) in &routing.wires {
-        if let AtomKind::Bridge(..) = atom.kind {
-            shapes.push((Layer::Poly, atom.rect));
+        match atom.kind {
+            AtomKind::Stripe(..) | AtomKind::Rise(..) | AtomKind::Jog(..) | AtomKind::Bridge(..) | AtomKind::PadPoly(..) => {
+                shapes.push((Layer::Poly, atom.rect))
+            }
+            AtomKind::PadLicon(..) => shapes.push((Layer::Licon, atom.rect)),
+            _ => {}
         }
     }
 

@@ -128,6 +128,98 @@ pub fn read_model(text: &str) -> Result<Model, String> {
     parser.source.resolve()
 }
 
+/// Inputs and outputs declared in a model, in order, without reading its
+/// logic. The cell generator needs only the directions, and this also reads
+/// models whose logic `read_model` does not understand yet, such as a
+/// three-state primitive. The ports must match the module's port list, each
+/// once, and every output must be driven by an `assign` or as the first
+/// terminal of an instance.
+pub fn read_directions(text: &str) -> Result<(Vec<String>, Vec<String>), String> {
+    let tokens = lex(text)?;
+    check_parentheses(&tokens)?;
+    let word = |i: usize| match tokens.get(i).map(|t| &t.0) {
+        Some(Token::Word(w)) => Some(w.as_str()),
+        _ => None,
+    };
+    let symbol = |i: usize, s: &str| matches!(tokens.get(i).map(|t| &t.0), Some(Token::Symbol(x)) if *x == s);
+    let line = |i: usize| tokens.get(i).map_or(0, |t| t.1);
+    let start = (0..tokens.len()).find(|&i| word(i) == Some("module")).ok_or("no module found")?;
+
+    // The port list in the module header
+    let mut header = Vec::new();
+    let mut index = start + 2;
+    if symbol(index, "(") {
+        index += 1;
+        while !symbol(index, ")") {
+            match word(index) {
+                Some(name) if !is_keyword(name) => header.push(name.to_string()),
+                _ if symbol(index, ",") => {}
+                _ => return Err(format!("line {}: {} in the port list", line(index), describe(&tokens[index.min(tokens.len() - 1)].0))),
+            }
+            index += 1;
+        }
+    }
+
+    let (mut inputs, mut outputs): (Vec<String>, Vec<String>) = (Vec::new(), Vec::new());
+    let mut driven = Vec::new();
+    while index < tokens.len() {
+        match word(index) {
+            Some(direction @ ("input" | "output")) => {
+                index += 1;
+                let mut names = 0;
+                loop {
+                    match word(index) {
+                        Some("wire" | "reg") => {}
+                        Some(name) if !is_keyword(name) => {
+                            if inputs.iter().chain(&outputs).any(|n| n == name) {
+                                return Err(format!("line {}: port {name} is declared twice", line(index)));
+                            }
+                            if direction == "input" { inputs.push(name.to_string()) } else { outputs.push(name.to_string()) }
+                            names += 1;
+                        }
+                        _ if symbol(index, ",") => {}
+                        _ if symbol(index, ";") => break,
+                        _ if index >= tokens.len() || tokens[index].0 == Token::End => return Err("the file ends in a port declaration".to_string()),
+                        _ => return Err(format!("line {}: {} in a port declaration", line(index), describe(&tokens[index].0))),
+                    }
+                    index += 1;
+                }
+                if names == 0 {
+                    return Err(format!("line {}: a declaration without a port", line(index)));
+                }
+            }
+            Some("inout") => return Err(format!("line {}: inout ports are not understood", line(index))),
+            Some("assign") => {
+                if let Some(name) = word(index + 1) {
+                    driven.push(name.to_string());
+                }
+                index += 1;
+            }
+            Some(_) if symbol(index + 1, "(") || (word(index + 1).is_some() && symbol(index + 2, "(")) => {
+                // An instance: its first terminal is its output
+                let open = if symbol(index + 1, "(") { index + 1 } else { index + 2 };
+                if let Some(name) = word(open + 1) {
+                    driven.push(name.to_string());
+                }
+                index = open + 1;
+            }
+            _ => index += 1,
+        }
+    }
+    for name in inputs.iter().chain(&outputs) {
+        if !header.contains(name) {
+            return Err(format!("port {name} is declared but not in the module's port list"));
+        }
+    }
+    if let Some(name) = header.iter().find(|n| !inputs.contains(n) && !outputs.contains(n)) {
+        return Err(format!("port {name} has no direction"));
+    }
+    if let Some(name) = outputs.iter().find(|n| !driven.contains(n)) {
+        return Err(format!("output {name} is never driven"));
+    }
+    Ok((inputs, outputs))
+}
+
 // Tokens
 
 #[derive(Clone, Debug, PartialEq)]

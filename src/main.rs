@@ -42,8 +42,10 @@ fn main() -> ExitCode {
 
 fn cells(names: &[String]) -> Result<(), String> {
     for name in names {
-        let (gds, lef) = pesto::cell::build(name, Path::new("."))?;
-        println!("{name}: {} {}", gds.display(), lef.display());
+        pesto::place::WORK.with(|work| work.set(0));
+        let (gds, lef, sites) = pesto::cell::build(name, Path::new("."))?;
+        let work = pesto::place::WORK.with(|work| work.get());
+        println!("{name}: {} {} ({sites} sites, z3 work {work})", gds.display(), lef.display());
     }
     Ok(())
 }

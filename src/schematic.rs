@@ -84,7 +84,7 @@ impl Default for Limits {
             pmos_max_width_nm: 1000,
             min_width_nm: 420,
             min_length_nm: 150,
-            max_length_nm: 180,
+            max_length_nm: 500,
         }
     }
 }

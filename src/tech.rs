@@ -27,6 +27,10 @@ pub const PMOS_ROWS: [usize; 3] = [5, 4, 3];
 pub const NMOS_LICON_Y: [i64; 2] = [420, 760];
 pub const PMOS_LICON_Y: [i64; 3] = [2290, 1950, 1610];
 pub const POLY_LICON_Y: i64 = 1160;
+/// Poly contact rows beside narrow devices: the low one over nmos of
+/// 0.42 um, the high one under pmos up to 0.79 um (licon.14 from both).
+pub const POLY_LICON_LOW_Y: i64 = 930;
+pub const POLY_LICON_HIGH_Y: i64 = 1420;
 
 // Diffusion
 pub const DIFFTAP_1_WIDTH: i64 = 150;

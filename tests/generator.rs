@@ -5,6 +5,7 @@ use pesto::layout::Direction;
 use pesto::draw;
 use pesto::lef::lef_text;
 use pesto::place::{self, Transistor};
+use pesto::route;
 use pesto::schematic::{self, Kind, Limits};
 use pesto::tech;
 
@@ -39,22 +40,23 @@ fn nmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
 
 #[test]
 fn placement_beyond_the_widest_cell_is_an_error() {
-    // Two nmos with no shared net need a break of two empty slots, so six sites.
+    // Two nmos with no shared net need a break of three half-columns between
+    // their facing contacts, so six sites.
     let transistors = [nmos("XN0", "A", "B", "C"), nmos("XN1", "D", "E", "F")];
     let options = place::Options { max_sites: 5, ..place::Options::default() };
-    let error = place::place_from("apart", &transistors, 1, 4, &options).unwrap_err();
+    let error = place::place_from("apart", &transistors, &[], 1, 4, &options).unwrap_err();
     assert_eq!(error.cell, "apart");
     assert_eq!(error.group, "width");
 
     let options = place::Options { max_sites: 6, ..place::Options::default() };
-    let found = place::place_from("apart", &transistors, 1, 4, &options).unwrap();
+    let found = place::place_from("apart", &transistors, &[], 1, 4, &options).unwrap();
     assert_eq!(found[0].sites, 6);
     assert_eq!(found[0].breaks(), 1);
 }
 
 #[test]
 fn placement_of_no_transistor_is_an_error() {
-    let error = place::place("empty", &[], 4, 1, &place::Options::default()).unwrap_err();
+    let error = place::place("empty", &[], &[], 4, 1, &place::Options::default()).unwrap_err();
     assert_eq!(error.group, "devices");
 }
 
@@ -63,7 +65,7 @@ fn pmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
 }
 
 #[test]
-fn three_devices_chain_in_three_slots() {
+fn three_devices_chain_at_gate_pitch() {
     // An inverter driving a two-finger inverter shares VGND and AB along one diffusion.
     let transistors = [
         nmos("XN0", "AB", "A", "VGND"),
@@ -73,23 +75,140 @@ fn three_devices_chain_in_three_slots() {
         pmos("XP1.0", "X", "AB", "VPWR"),
         pmos("XP1.1", "X", "AB", "VPWR"),
     ];
-    let found = place::place_from("buffer", &transistors, 1, 4, &place::Options::default()).unwrap();
+    let found = place::place_from("buffer", &transistors, &[], 1, 4, &place::Options::default()).unwrap();
     assert_eq!(found[0].sites, 5);
     assert_eq!(found[0].breaks(), 0);
 }
 
 #[test]
 fn shared_contacts_carry_one_net() {
-    // A series stack shares its middle net, so it packs into adjacent slots.
+    // The middle net of a series pair is a port here, so it needs a contact,
+    // which the two devices share at the usual pitch.
     let transistors = [nmos("XN0", "Y", "A", "N1"), nmos("XN1", "N1", "B", "VGND")];
-    let found = place::place_from("stack", &transistors, 1, 4, &place::Options::default()).unwrap();
+    let ports = ["N1".to_string()];
+    let found = place::place_from("stack", &transistors, &ports, 1, 4, &place::Options::default()).unwrap();
     for placement in &found {
         let row = placement.in_row(Kind::Nmos);
-        assert_eq!(row[1].slot, row[0].slot + 1);
+        assert_eq!(row[1].column, row[0].column + 2);
+        assert_eq!(placement.joint(row[0], row[1]), place::Joint::Contact);
         let left = &placement.transistors[row[0].transistor];
         let right = &placement.transistors[row[1].transistor];
         assert_eq!(left.right(row[0].flipped), right.left(row[1].flipped));
     }
+}
+
+#[test]
+fn a_private_stack_node_has_no_contact() {
+    // N1 joins the two diffusions and nothing else: no licon between them.
+    let transistors = [nmos("XN0", "Y", "A", "N1"), nmos("XN1", "N1", "B", "VGND")];
+    let ports: Vec<String> = ["A", "B", "Y", "VGND"].iter().map(|p| p.to_string()).collect();
+    let found = place::place_from("stack", &transistors, &ports, 1, 4, &place::Options::default()).unwrap();
+    let placement = &found[0];
+    let row = placement.in_row(Kind::Nmos);
+    assert_eq!(placement.joint(row[0], row[1]), place::Joint::Stack);
+    let problem = route::problem("stack", placement, &ports).unwrap();
+    assert!(problem.contacts.iter().all(|c| problem.nets[c.net] != "N1"));
+    // The diffusion runs on between the gates
+    let diffusions = placement.diffusions();
+    assert_eq!(diffusions[0].union(&diffusions[1]).width(), diffusions[0].width() + diffusions[1].width());
+
+    // One step past: N1 also drives a gate, so it needs its contact
+    let transistors = [nmos("XN0", "Y", "A", "N1"), nmos("XN1", "N1", "B", "VGND"), nmos("XN2", "Y", "N1", "VGND")];
+    assert!(place::private_nodes(&transistors, &ports).is_empty());
+    let found = place::place_from("stack", &transistors, &ports, 1, 4, &place::Options::default()).unwrap();
+    let problem = route::problem("stack", &found[0], &ports).unwrap();
+    let n1 = problem.nets.iter().position(|n| n == "N1").unwrap();
+    assert!(problem.contacts.iter().any(|c| c.net == n1));
+}
+
+#[test]
+fn a_long_gate_takes_a_wider_pitch() {
+    // Half the gate, licon.11 and half a licon fit one half-column up to
+    // 0.18 um; one grid step longer needs two.
+    assert_eq!(place::contact_reach(180), 1);
+    assert_eq!(place::contact_reach(185), 2);
+    assert_eq!(place::contact_reach(500), 2);
+    // Two stacked gates share diffusion at poly.7's length between them
+    assert_eq!(place::stack_pitch(150, 150), 2);
+    assert_eq!(place::stack_pitch(400, 400), 3);
+    let sites = |length: i64| {
+        let device = Transistor { length, ..nmos("XN0", "Y", "A", "VGND") };
+        place::place_from("long", &[device], &[], 1, 1, &place::Options::default()).unwrap()[0].sites
+    };
+    assert_eq!(sites(180), 3);
+    assert_eq!(sites(185), 4);
+}
+
+#[test]
+fn a_split_column_carries_two_gate_nets_only_beside_narrow_devices() {
+    // An nmos and a pmos with different gates: one column when both are
+    // narrow enough for their own poly contact rows, else a site apart.
+    let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
+    assert!(place::split_allowed(&pair(420, 790)[0], &pair(420, 790)[1]));
+    assert!(!place::split_allowed(&pair(425, 790)[0], &pair(425, 790)[1]));
+    assert!(!place::split_allowed(&pair(420, 795)[0], &pair(420, 795)[1]));
+    let placed = |n: i64, p: i64| place::place_from("split", &pair(n, p), &[], 1, 1, &place::Options::default()).unwrap().remove(0);
+    let split = placed(420, 790);
+    assert_eq!(split.sites, 3);
+    assert_eq!(split.placed[0].column, split.placed[1].column);
+    for (n, p) in [(425, 790), (420, 795)] {
+        let apart = placed(n, p);
+        assert_eq!(apart.sites, 4, "{n} {p}");
+        assert!((apart.placed[0].column - apart.placed[1].column).abs() >= 2, "{n} {p}");
+    }
+
+    // The narrow split routes, each stripe part to its own poly contact
+    let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
+    let problem = route::problem("split", &split, &ports).unwrap();
+    assert_eq!(problem.terminals.len(), 2);
+    let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
+    assert_eq!(routing.pads.len(), 2);
+    assert!(routing.pads.iter().any(|p| p.row == route::PadRow::Low) && routing.pads.iter().any(|p| p.row == route::PadRow::High));
+}
+
+#[test]
+fn the_router_refuses_a_split_column_without_room_for_its_contacts() {
+    // Wide devices in one column leave no poly contact for either part: the
+    // router refuses the placement.
+    let split = |n: i64, p: i64| place::Placement {
+        sites: 3,
+        transistors: vec![Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }],
+        placed: vec![place::Placed { transistor: 0, column: 3, flipped: false }, place::Placed { transistor: 1, column: 3, flipped: false }],
+        private: Vec::new(),
+    };
+    let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
+    let wide = route::problem("split", &split(650, 1000), &ports).unwrap();
+    assert!(route::route(&wide, &route::Options::default()).unwrap().is_err());
+    // One step inside the limits routes
+    let narrow = route::problem("split", &split(420, 790), &ports).unwrap();
+    assert!(route::route(&narrow, &route::Options::default()).unwrap().is_ok());
+    // One step past the pmos limit has no high pad row beside it
+    let past = route::problem("split", &split(420, 795), &ports).unwrap();
+    assert!(route::route(&past, &route::Options::default()).unwrap().is_err());
+}
+
+#[test]
+fn unequal_widths_step_clear_of_both_gates() {
+    // Where neighbours differ in width, the wider diffusion runs poly.7's
+    // 0.25 um past its gate and stops poly.4's 0.075 um short of the other.
+    let chain = [Transistor { width: 420, ..nmos("XN0", "AB", "A", "VGND") }, nmos("XN1", "X", "AB", "VGND")];
+    let ports = ["VGND".to_string()];
+    let found = place::place_from("step", &chain, &ports, 1, 1, &place::Options::default()).unwrap();
+    let placement = &found[0];
+    let row = placement.in_row(Kind::Nmos);
+    assert_eq!(placement.joint(row[0], row[1]), place::Joint::Contact);
+    assert_eq!(row[1].column - row[0].column, 3);
+    let diffusions = placement.diffusions();
+    let (narrow, wide) = if placement.transistors[row[0].transistor].width < 650 { (row[0], row[1]) } else { (row[1], row[0]) };
+    let wide_rect = diffusions[placement.placed.iter().position(|p| p == wide).unwrap()];
+    let wide_gate = tech::column_x(wide.column);
+    let narrow_gate = tech::column_x(narrow.column);
+    let facing = if narrow.column < wide.column { wide_rect.x0 } else { wide_rect.x1 };
+    assert!((wide_gate - facing).abs() - 75 >= 250);
+    assert!((facing - narrow_gate).abs() - 75 >= 75);
+    // Equal widths keep the usual pitch
+    assert_eq!(place::contact_gap(&chain[1], &chain[1]), 2);
+    assert_eq!(place::contact_gap(&chain[0], &chain[1]), 3);
 }
 
 #[test]
@@ -157,7 +276,7 @@ fn pins_leave_room_for_a_met1_access() {
 
 #[test]
 fn committed_lef_directions_follow_the_verilog_models() {
-    for cell in ["pesto_inv_1", "pesto_mux2i_1"] {
+    for cell in ["pesto_inv_1", "pesto_mux2i_1", "pesto_einv_1", "pesto_einvtg_1"] {
         let expected = model(&format!("cells/{cell}.v"));
         let lef = std::fs::read_to_string(format!("views/lef/{cell}.lef")).unwrap();
         for (pin, direction) in &expected {

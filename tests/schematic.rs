@@ -105,7 +105,7 @@ fn widths_at_the_limits() {
 #[test]
 fn lengths_at_the_limits() {
     assert_eq!(device(&good("length_150"), "XN1").length_nm, 150);
-    assert_eq!(device(&good("length_180"), "XP1").length_nm, 180);
+    assert_eq!(device(&good("length_500"), "XP1").length_nm, 500);
 }
 
 #[test]
@@ -253,7 +253,7 @@ fn too_narrow() {
 #[test]
 fn length_outside_row() {
     refused("length_145", 4, "row");
-    refused("length_185", 3, "row");
+    refused("length_505", 3, "row");
 }
 
 // file

@@ -1,0 +1,530 @@
+//! Cell routing on a grid of li1 and met1 nodes and a few poly levels in the
+//! channel, solved with z3.
+//!
+//! Every piece of wire the router may draw is an atom with a fixed rectangle.
+//! z3 gives each atom at most one net. Spacing is kept by forbidding pairs of
+//! atoms that would sit too close, unless a third atom of the same net fills
+//! the gap between them, so a routed cell is clean in li1, poly, licon, mcon
+//! and met1 by construction. Connectivity is added lazily: z3's SAT engine
+//! answers, and every piece of a net that holds some of its terminals but not
+//! all of them is told to reach across its own boundary in the next answer.
+//!
+//! The work is in three parts: `model` builds the atoms and their
+//! constraints, `search` adds the connectivity cuts and lowers the cost, and
+//! `collect` here turns the chosen atoms into a routing.
+
+mod atoms;
+mod model;
+mod search;
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::layout::{Layer, Rect};
+use crate::place::{Joint, Placement};
+use crate::schematic::Kind;
+use crate::tech::{self, column_x, ROWS};
+
+pub use atoms::{Atom, AtomKind, PadStyle};
+
+/// Horizontal poly levels in the channel, by centre y. A jog or a bridge
+/// runs along one of them, and each meets the pads of one pad row.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Level {
+    /// Just above narrow nmos, meeting the low pad row
+    Low,
+    /// Just above nmos of any width, inside the middle pad row
+    StrapN,
+    /// The middle of the channel
+    Mid,
+    /// Just below the nmos strap, inside the middle pad row
+    StrapP,
+    /// Just below narrow pmos, meeting the high pad row
+    High,
+}
+
+pub const LEVELS: [Level; 5] = [Level::Low, Level::StrapN, Level::Mid, Level::StrapP, Level::High];
+
+/// Rows of poly contacts: low and high ones fit only beside narrow devices.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum PadRow {
+    Low,
+    Mid,
+    High,
+}
+
+pub const PAD_ROWS: [PadRow; 3] = [PadRow::Low, PadRow::Mid, PadRow::High];
+
+impl Level {
+    pub fn y(self) -> i64 {
+        match self {
+            Level::Low => tech::POLY_LICON_LOW_Y,
+            Level::StrapN => 1070,
+            Level::Mid => tech::POLY_LICON_Y,
+            Level::StrapP => 1250,
+            Level::High => tech::POLY_LICON_HIGH_Y,
+        }
+    }
+
+    pub fn pad_row(self) -> PadRow {
+        match self {
+            Level::Low => PadRow::Low,
+            Level::High => PadRow::High,
+            _ => PadRow::Mid,
+        }
+    }
+}
+
+impl Part {
+    /// Levels a terminal's jogs and bridges may run along: a joined column
+    /// the middle one, a cut stripe the ones on its own side.
+    pub fn levels(self) -> &'static [Level] {
+        match self {
+            Part::Through => &[Level::Mid],
+            Part::Nmos => &[Level::Low, Level::StrapN, Level::Mid],
+            Part::Pmos => &[Level::Mid, Level::StrapP, Level::High],
+        }
+    }
+}
+
+impl PadRow {
+    /// Centre y of the row's licons.
+    pub fn y(self) -> i64 {
+        match self {
+            PadRow::Low => tech::POLY_LICON_LOW_Y,
+            PadRow::Mid => tech::POLY_LICON_Y,
+            PadRow::High => tech::POLY_LICON_HIGH_Y,
+        }
+    }
+
+    /// The level a pad on its own gate column is reached at.
+    pub fn level(self) -> Level {
+        match self {
+            PadRow::Low => Level::Low,
+            PadRow::Mid => Level::Mid,
+            PadRow::High => Level::High,
+        }
+    }
+
+    /// Routing row of the li1 node that a pad's li1 ties into.
+    pub fn home(self) -> usize {
+        match self {
+            PadRow::Low => tech::CHANNEL_ROW - 1,
+            PadRow::Mid => tech::CHANNEL_ROW,
+            PadRow::High => tech::CHANNEL_ROW + 1,
+        }
+    }
+}
+
+/// A diffusion contact column and the licon rows its net has taken.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Contact {
+    pub column: i64,
+    pub kind: Kind,
+    pub net: usize,
+    /// Licon centres that fit the diffusion, from the rail inwards
+    pub licon_y: Vec<i64>,
+}
+
+/// Which parts of a gate column a terminal holds.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Part {
+    Nmos,
+    Pmos,
+    /// N and P gates of one net in one column, joined through the channel
+    Through,
+}
+
+/// A gate to be reached in poly: one device's stripe, or an N and a P
+/// stripe of one net in one column with the neck between them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Terminal {
+    pub column: i64,
+    pub net: usize,
+    pub part: Part,
+    /// Top of the nmos stripe's endcap
+    pub n_top: Option<i64>,
+    /// Bottom of the pmos stripe's endcap
+    pub p_bottom: Option<i64>,
+    /// Fixed poly: the stripes over the diffusions, and the neck
+    pub stripes: Vec<Rect>,
+    /// Transistors whose gates this is
+    pub devices: Vec<usize>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pad {
+    pub terminal: usize,
+    pub column: i64,
+    pub row: PadRow,
+}
+
+#[derive(Clone, Debug)]
+pub struct Routing {
+    pub nets: Vec<String>,
+    /// Atoms in use and their nets, rails and stripes included
+    pub wires: Vec<(Atom, usize)>,
+    pub pads: Vec<Pad>,
+    /// Pin node of each signal port: net, column, row
+    pub pins: Vec<(usize, i64, usize)>,
+    /// Diffusion licons: column, centre y
+    pub diffusion_licons: Vec<(i64, i64)>,
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Options {
+    pub rlimit: u32,
+    pub seed: u32,
+}
+
+impl Default for Options {
+    fn default() -> Options {
+        Options { rlimit: 60_000_000, seed: 7 }
+    }
+}
+
+#[derive(Debug, PartialEq)]
+pub struct RouteError {
+    pub cell: String,
+    pub group: String,
+    pub message: String,
+}
+
+impl std::fmt::Display for RouteError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{}: routing ({}): {}", self.cell, self.group, self.message)
+    }
+}
+
+impl std::error::Error for RouteError {}
+
+/// Why a placement did not route, for the placement to learn from.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Refusal {
+    /// z3 proved that no routing exists
+    Proved,
+    /// A gate has no poly contact or bridge it could use: the nmos and pmos
+    /// that crowd it, and the pmos column minus the nmos column
+    Crowded(usize, usize, i64),
+}
+
+pub struct Problem {
+    pub cell: String,
+    pub width: i64,
+    pub columns: i64,
+    pub nets: Vec<String>,
+    pub ports: Vec<usize>,
+    pub supply_low: Option<usize>,
+    pub supply_high: Option<usize>,
+    pub contacts: Vec<Contact>,
+    pub terminals: Vec<Terminal>,
+    /// Every diffusion rectangle, which free poly and poly licons keep clear of
+    pub diffusions: Vec<Rect>,
+}
+
+fn net_index(nets: &mut Vec<String>, name: &str) -> usize {
+    match nets.iter().position(|n| n == name) {
+        Some(i) => i,
+        None => {
+            nets.push(name.to_string());
+            nets.len() - 1
+        }
+    }
+}
+
+/// Contacts, gate terminals and diffusions of a placement.
+pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Problem, RouteError> {
+    let error = |group: &str, message: String| RouteError { cell: cell.to_string(), group: group.into(), message };
+    let mut nets = Vec::new();
+    for port in ports {
+        if port != "VPB" && port != "VNB" {
+            net_index(&mut nets, port);
+        }
+    }
+
+    // Contacts, with the licons that fit the narrower neighbour; a stack
+    // node has none
+    let mut contacts: BTreeMap<(i64, bool), (usize, i64)> = BTreeMap::new();
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let row = placement.in_row(kind);
+        for (i, placed) in row.iter().enumerate() {
+            let transistor = &placement.transistors[placed.transistor];
+            let reach = transistor.reach();
+            let left_stack = i > 0 && placement.joint(row[i - 1], placed) == Joint::Stack;
+            let right_stack = i + 1 < row.len() && placement.joint(placed, row[i + 1]) == Joint::Stack;
+            let left_column = match i {
+                0 => placed.column - reach,
+                _ if placement.joint(row[i - 1], placed) == Joint::Contact => placement.contact_column(row[i - 1], placed),
+                _ => placed.column - reach,
+            };
+            let right_column = match row.get(i + 1) {
+                Some(next) if placement.joint(placed, next) == Joint::Contact => placement.contact_column(placed, next),
+                _ => placed.column + reach,
+            };
+            let mut ends = Vec::new();
+            if !left_stack {
+                ends.push((left_column, transistor.left(placed.flipped)));
+            }
+            if !right_stack {
+                ends.push((right_column, transistor.right(placed.flipped)));
+            }
+            for (column, net_name) in ends {
+                let net = net_index(&mut nets, net_name);
+                let key = (column, kind == Kind::Pmos);
+                let entry = contacts.entry(key).or_insert((net, transistor.width));
+                if entry.0 != net {
+                    return Err(error("contacts", format!("nets {} and {} share column {column}", nets[entry.0], net_name)));
+                }
+                entry.1 = entry.1.min(transistor.width);
+            }
+        }
+    }
+    let contacts: Vec<Contact> = contacts
+        .into_iter()
+        .map(|((column, pmos), (net, width))| {
+            let licon_y: Vec<i64> = if pmos {
+                let bottom = tech::PDIFF_Y.1 - width;
+                tech::PMOS_LICON_Y
+                    .iter()
+                    .copied()
+                    .filter(|y| y - tech::LICON_1_SIZE / 2 - tech::LICON_5A_DIFF_ENCLOSURE >= bottom)
+                    .collect()
+            } else {
+                let top = tech::NDIFF_Y.0 + width;
+                tech::NMOS_LICON_Y
+                    .iter()
+                    .copied()
+                    .filter(|y| y + tech::LICON_1_SIZE / 2 + tech::LICON_5A_DIFF_ENCLOSURE <= top)
+                    .collect()
+            };
+            Contact { column, kind: if pmos { Kind::Pmos } else { Kind::Nmos }, net, licon_y }
+        })
+        .collect();
+    if let Some(contact) = contacts.iter().find(|c| c.licon_y.is_empty()) {
+        return Err(error("contacts", format!("no licon fits the diffusion at column {}", contact.column)));
+    }
+
+    // Gate terminals: a column's N and P gates of one net are joined through
+    // the channel, and different nets stay two parts
+    let mut by_column: BTreeMap<i64, (Option<usize>, Option<usize>)> = BTreeMap::new();
+    for placed in &placement.placed {
+        let t = &placement.transistors[placed.transistor];
+        let entry = by_column.entry(placed.column).or_default();
+        let slot = if t.kind == Kind::Nmos { &mut entry.0 } else { &mut entry.1 };
+        if slot.is_some() {
+            return Err(error("gates", format!("two gates of one row in column {}", placed.column)));
+        }
+        *slot = Some(placed.transistor);
+    }
+    let mut terminals = Vec::new();
+    for (column, (nmos, pmos)) in by_column {
+        let x = column_x(column);
+        let n_stripe = |i: usize| {
+            let t = &placement.transistors[i];
+            let top = tech::NDIFF_Y.0 + t.width + tech::POLY_8_ENDCAP;
+            (Rect::new(x - t.length / 2, tech::NDIFF_Y.0 - tech::POLY_8_ENDCAP, x + t.length / 2, top), top)
+        };
+        let p_stripe = |i: usize| {
+            let t = &placement.transistors[i];
+            let bottom = tech::PDIFF_Y.1 - t.width - tech::POLY_8_ENDCAP;
+            (Rect::new(x - t.length / 2, bottom, x + t.length / 2, tech::PDIFF_Y.1 + tech::POLY_8_ENDCAP), bottom)
+        };
+        let gate_net = |i: usize, nets: &mut Vec<String>| net_index(nets, &placement.transistors[i].gate);
+        match (nmos, pmos) {
+            (Some(n), Some(p)) if placement.transistors[n].gate == placement.transistors[p].gate => {
+                let (ns, top) = n_stripe(n);
+                let (ps, bottom) = p_stripe(p);
+                let neck = tech::POLY_1A_WIDTH.max(placement.transistors[n].length.min(placement.transistors[p].length));
+                let neck = Rect::new(x - neck / 2, top - 10, x + neck / 2, bottom + 10);
+                let net = gate_net(n, &mut nets);
+                terminals.push(Terminal { column, net, part: Part::Through, n_top: Some(top), p_bottom: Some(bottom), stripes: vec![ns, neck, ps], devices: vec![n, p] });
+            }
+            _ => {
+                if let Some(n) = nmos {
+                    let (rect, top) = n_stripe(n);
+                    let net = gate_net(n, &mut nets);
+                    terminals.push(Terminal { column, net, part: Part::Nmos, n_top: Some(top), p_bottom: None, stripes: vec![rect], devices: vec![n] });
+                }
+                if let Some(p) = pmos {
+                    let (rect, bottom) = p_stripe(p);
+                    let net = gate_net(p, &mut nets);
+                    terminals.push(Terminal { column, net, part: Part::Pmos, n_top: None, p_bottom: Some(bottom), stripes: vec![rect], devices: vec![p] });
+                }
+            }
+        }
+    }
+
+    let ports: Vec<usize> = ports
+        .iter()
+        .filter(|p| !["VPB", "VNB", "VPWR", "VGND"].contains(&p.as_str()))
+        .map(|p| net_index(&mut nets, p))
+        .collect();
+    let supply_low = nets.iter().position(|n| n == "VGND");
+    let supply_high = nets.iter().position(|n| n == "VPWR");
+    Ok(Problem {
+        cell: cell.to_string(),
+        width: placement.width(),
+        columns: 2 * placement.sites,
+        nets,
+        ports,
+        supply_low,
+        supply_high,
+        contacts,
+        terminals,
+        diffusions: placement.diffusions(),
+    })
+}
+
+// Shapes shared with the drawing
+
+pub const MET1_WIRE: i64 = 140;
+pub const MET1_PAD: (i64, i64) = (290, 230);
+const WIDE_PAD: (i64, i64) = (330, 170);
+const TALL_PAD: (i64, i64) = (170, 330);
+const POLY_PAD: (i64, i64) = (270, 330);
+const POLY_WIRE: i64 = tech::POLY_1A_WIDTH;
+
+pub fn node_rect(layer: Layer, column: i64, row: usize) -> Rect {
+    let (w, h) = if layer == Layer::Met1 { (MET1_WIRE, MET1_WIRE) } else { (tech::LI_1_WIDTH, tech::LI_1_WIDTH) };
+    Rect::centred(column_x(column), ROWS[row], w, h)
+}
+
+pub fn pad_li1_rect(column: i64, row: PadRow, style: PadStyle) -> Rect {
+    let (w, h) = if style == PadStyle::Wide { WIDE_PAD } else { TALL_PAD };
+    Rect::centred(column_x(column), row.y(), w, h)
+}
+
+/// A middle-row pad is tall, as the kit draws its poly contacts. Low and
+/// high pads lie on their side (licon.8a's longer enclosure left and right),
+/// so that a low and a high pad in one column keep poly.2 apart.
+pub fn poly_pad_rect(column: i64, row: PadRow) -> Rect {
+    match row {
+        PadRow::Mid => Rect::centred(column_x(column), row.y(), POLY_PAD.0, POLY_PAD.1),
+        _ => Rect::centred(column_x(column), row.y(), POLY_PAD.1, POLY_PAD.0),
+    }
+}
+
+pub fn pad_licon_rect(column: i64, row: PadRow) -> Rect {
+    Rect::centred(column_x(column), row.y(), tech::LICON_1_SIZE, tech::LICON_1_SIZE)
+}
+
+/// Horizontal poly along a level between two columns.
+pub fn level_rect(a: i64, b: i64, level: Level) -> Rect {
+    let (x0, x1) = (column_x(a.min(b)), column_x(a.max(b)));
+    Rect::new(x0 - POLY_WIRE / 2, level.y() - POLY_WIRE / 2, x1 + POLY_WIRE / 2, level.y() + POLY_WIRE / 2)
+}
+
+/// Poly from a cut stripe's endcap to a level, in its own column.
+pub fn rise_rect(terminal: &Terminal, level: Level) -> Rect {
+    let x = column_x(terminal.column);
+    let (top, bottom) = (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2);
+    match terminal.part {
+        Part::Nmos => {
+            let start = terminal.n_top.unwrap_or(top) - 10;
+            Rect::new(x - POLY_WIRE / 2, start.min(bottom), x + POLY_WIRE / 2, top)
+        }
+        Part::Pmos => {
+            let start = terminal.p_bottom.unwrap_or(bottom) + 10;
+            Rect::new(x - POLY_WIRE / 2, bottom, x + POLY_WIRE / 2, start.max(top))
+        }
+        Part::Through => Rect::new(x, level.y(), x, level.y()),
+    }
+}
+
+/// The li1 that carries a contact's licons beyond its node: down towards the
+/// ground rail for nmos, up towards the supply rail for pmos.
+pub fn contact_tail(contact: &Contact) -> Rect {
+    let x = column_x(contact.column);
+    let half = tech::LI_1_WIDTH / 2;
+    match contact.kind {
+        Kind::Nmos => {
+            let bottom = contact.licon_y[0] - tech::LICON_1_SIZE / 2 - tech::LI_5_ENCLOSURE;
+            Rect::new(x - half, bottom, x + half, ROWS[tech::NMOS_ROWS[0]])
+        }
+        Kind::Pmos => {
+            let top = contact.licon_y[0] + tech::LICON_1_SIZE / 2 + tech::LI_5_ENCLOSURE;
+            Rect::new(x - half, ROWS[tech::PMOS_ROWS[0]], x + half, top)
+        }
+    }
+}
+
+/// Row of the node that holds each licon of a contact.
+pub fn contact_rows(contact: &Contact) -> Vec<usize> {
+    let rows: &[usize] = if contact.kind == Kind::Nmos { &tech::NMOS_ROWS } else { &tech::PMOS_ROWS };
+    rows[..contact.licon_y.len()].to_vec()
+}
+
+/// Routes a placement; Err(Refusal) when it cannot be routed. Each call gets
+/// a fresh z3 context, like a placement.
+pub fn route(problem: &Problem, options: &Options) -> Result<Result<Routing, Refusal>, RouteError> {
+    z3::with_z3_config(&z3::Config::new(), || {
+        let model = model::build(problem, options)?;
+        let model = match model {
+            Ok(model) => model,
+            Err(refusal) => return Ok(Err(refusal)),
+        };
+        let answer = search::solve(&model, options);
+        crate::place::add_work(crate::place::work_of(&model.solver));
+        match answer {
+            search::Answer::Found(chosen) => Ok(Ok(collect(problem, &model, &chosen))),
+            search::Answer::None => Ok(Err(Refusal::Proved)),
+            search::Answer::GaveUp(reason) => Err(RouteError { cell: problem.cell.clone(), group: "limit".into(), message: format!("solver gave up: {reason}") }),
+        }
+    })
+}
+
+/// The routing that a model's answer chose: its atoms, less pieces that
+/// reach no terminal, its pads, pins and diffusion licons.
+fn collect(problem: &Problem, model: &model::Model, chosen: &z3::Model) -> Routing {
+    let is_true = |b: &z3::ast::Bool| chosen.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false);
+    let nets = problem.nets.len();
+    let mut kept: Vec<BTreeSet<model::Vertex>> = vec![BTreeSet::new(); nets];
+    for net in 0..nets {
+        let Some(&root) = model.terminals[net].first() else { continue };
+        let used: Vec<&model::Link> = model.links.iter().filter(|l| l.uses[net].as_ref().map(is_true).unwrap_or(false)).collect();
+        kept[net] = search::reached(&used, root);
+    }
+    let mut wires = Vec::new();
+    for (i, atom) in model.atoms.iter().enumerate() {
+        for net in 0..nets {
+            let Some(v) = &model.vars[i][net] else { continue };
+            if !is_true(v) {
+                continue;
+            }
+            let on_tree = |vertex: model::Vertex| kept[net].contains(&vertex);
+            let keep = match atom.kind {
+                AtomKind::Li1Node(h, r) => on_tree(model::Vertex::Li1(h, r)),
+                AtomKind::Met1Node(h, r) | AtomKind::Met1Pad(h, r) | AtomKind::Mcon(h, r) => on_tree(model::Vertex::Met1(h, r)),
+                AtomKind::Li1Edge(a, r, ..) => on_tree(model::Vertex::Li1(a, r)),
+                AtomKind::Met1Edge(a, r, ..) => on_tree(model::Vertex::Met1(a, r)),
+                _ => true,
+            };
+            if keep {
+                wires.push((atom.clone(), net));
+            }
+        }
+    }
+    let pads = model
+        .pad_choices
+        .iter()
+        .filter(|c| is_true(&c.choice))
+        .map(|c| Pad { terminal: c.terminal, column: c.column, row: c.row })
+        .collect();
+    let pins = model.pin_choices.iter().filter(|c| is_true(&c.3)).map(|c| (c.0, c.1, c.2)).collect();
+
+    // Licons under each contact: the first always, further ones where the bar reaches
+    let taken: BTreeSet<(AtomKind, usize)> = wires.iter().map(|(a, n)| (a.kind, *n)).collect();
+    let mut diffusion_licons = Vec::new();
+    for contact in &problem.contacts {
+        let rows = contact_rows(contact);
+        diffusion_licons.push((contact.column, contact.licon_y[0]));
+        for (k, pair) in rows.windows(2).enumerate() {
+            let (a, b) = (pair[0].min(pair[1]), pair[0].max(pair[1]));
+            if taken.contains(&(AtomKind::Li1Edge(contact.column, a, contact.column, b), contact.net)) {
+                diffusion_licons.push((contact.column, contact.licon_y[k + 1]));
+            } else {
+                break;
+            }
+        }
+    }
+    Routing { nets: problem.nets.clone(), wires, pads, pins, diffusion_licons }
+}
