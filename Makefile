@@ -7,10 +7,12 @@ PYTHON ?= python3
 export PIP_ROOT_USER_ACTION := ignore
 Z3_WHEEL := 5.5.0.0
 Z3_DIR := build/z3-solver
-CELLS := pesto_inv_1 pesto_mux2i_1
+CELLS := pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
+# Cells with Liberty; the tri-state pair waits for three-state arcs
+CHARACTERISED := pesto_inv_1 pesto_mux2i_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views block signoff test misses studies
+.PHONY: all setup cells extract lib views block signoff test misses studies bench pictures
 
 all: setup cells lib block
 
@@ -26,17 +28,17 @@ cells: setup
 
 # Flat netlists with parasitics, which characterisation and signoff both simulate
 extract: cells
-	signoff extract signoff/pesto.toml $(CELLS)
+	signoff extract signoff/pesto.toml $(CHARACTERISED)
 
 lib: extract
-	cargo run --release --quiet -- characterise --corners $(CORNERS) $(CELLS)
+	cargo run --release --quiet -- characterise --corners $(CORNERS) $(CHARACTERISED)
 
 # Committed views; signoff's rebuilt check holds them equal to a fresh build.
 views: lib
 	mkdir -p views/lef views/lib views/verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) views/lef/
 	cp build/lib/pesto__*.lib views/lib/
-	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) views/verilog/
+	cp $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v) views/verilog/
 
 # The routed block: ORFS on sky130hd with our LEF, Liberty and GDS added (flow/block/config.mk).
 # Its log goes to build/block/flow.log, and its final ODB and GDS to build/block.
@@ -72,6 +74,16 @@ test: setup lib block
 misses:
 	cargo test --release -- --ignored > build/misses.out 2>&1 || true
 	grep -E '^test .* (ok|FAILED)$$' build/misses.out || { tail -n 20 build/misses.out; echo "make misses: no listed miss ran"; }
+
+# Generator benchmark: every cell on one core, written to runs/generator.md
+bench: setup
+	cargo build --release --quiet
+	benches/generator/run $(CELLS) > runs/generator.md
+	cat runs/generator.md
+
+# Layout pictures of the generator document, from the built GDS
+pictures: cells
+	$${PYTHON_EXE:?PYTHON_EXE is not set} scripts/cell_pictures.py doc/pictures $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 # Schematic-level studies behind the design review; not part of CI
 studies: setup

@@ -89,18 +89,18 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
    * - G2. The width search offers near copies of one placement
      - With G1 fixed, pesto_einv_1 tried 216 placements from 7 to 24 sites in 463 s without a routable one. Each width's twelve attempts are flips of one gate order, and placement knows nothing of the single poly contact row.
      - High
-     - Block repeats by slot assignment only, add the poly pad spacing to the placement model, and stop widening at a fixed margin over the smallest width.
-     - Not yet covered. The tri-state pair will cover it, with both cells routed in the first width's attempts.
+     - Block repeats by gate columns only, add the poly pad spacing to the placement model, and stop widening at a fixed margin over the smallest width. Placements are now drawn up to 48 at a width, scored on how hard they look to route, and the best twelve offered. A gate that the router finds without any poly contact bars that N and P pair from its offset for the rest of the search.
+     - ``make bench`` (runs/generator.md), where both tri-state cells are drawn on one core in well under the 463 s that found none. tests/generator.rs (the_width_search_starts_where_the_poly_contacts_fit, the_router_refuses_a_split_column_without_room_for_its_contacts).
    * - G3. pesto_einv_1 cannot meet 5 sites with one gate net per column
      - The C2MOS stack puts TE in the N row and TE_B in the P row of one column. With one net per column the slot model's smallest width is 7 sites (8.7584 um2) and the generator gives 8 (10.0096 um2), against 6.256 um2.
      - High
      - Split gate columns with separate N and P poly contacts, a second poly level for straps outside the channel row, and N and P gates off a common x where needed. With split columns the slot model gives 5 sites.
-     - Not yet covered. The tri-state pair will cover it through einv_area and signoff drc and lvs.
+     - Partly covered. Split columns, straps and free gate columns are drawn (tests/generator.rs, a_split_column_carries_two_gate_nets_only_beside_narrow_devices), and pesto_einv_1 passes signoff drc, lvs and abutment in ``make test``. It takes 8 sites, not 5. With A outside, TE stands on both sides of A in the nmos row, so the cell needs four poly contacts, and the middle contact row holds them only three half-columns apart. einv_area stays in signoff/pending with its figure.
    * - G4. pesto_einvtg_1 takes 8 sites
      - Its gate pattern is that of G3, so the slot model gives 7 sites and the generator 8. The locked limits hold no area row for this cell.
      - Medium
      - The fix of G3. Its area is compared with einvp_1 in doc/cells.rst.
-     - Not yet covered. The tri-state pair will cover it.
+     - Partly covered. pesto_einvtg_1 is drawn in 8 sites and passes signoff drc, lvs and abutment in ``make test``. Its TE net meets the same four poly contacts as pesto_einv_1. The comparison in doc/cells.rst comes with the three-state models.
    * - G5. pesto_mux4i_1 cannot be generated
      - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
      - High
@@ -109,13 +109,13 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
    * - G6. The 0.18 um gate length limit blocks the fixes of R9 and C1
      - The einv stack balances best near L = 0.4 um (12 to 14 % at the worse corner), and the write-0 study passes only with a 0.5 um restorer gate. At 0.42/0.18 writing 0 from nand4_1 fails at ss and fs.
      - High
-     - A long-gate slot with its gate on an even half-column and contacts two half-columns away (L up to 0.64 um), and stack nodes without a contact.
-     - Not yet covered. The sizing study and the MUX4 will cover it.
+     - A long-gate slot with its gate on an even half-column and contacts two half-columns away (L up to 0.64 um), and stack nodes without a contact. As built, a gate up to 0.5 um has its contacts two half-columns away on any half-column.
+     - tests/schematic.rs (lengths_at_the_limits, length_outside_row) and tests/generator.rs (a_long_gate_takes_a_wider_pitch, a_private_stack_node_has_no_contact). pesto_einv_1 draws its 0.4 um stack nfets without a contact between them and passes signoff drc and lvs in ``make test``. The write-0 study of the MUX4 will cover the restorer.
    * - G7. Two-finger pfets for the tri-state outgrow its area
      - The generator gives 11 sites (13.7632 um2), and the slot model with G1 fixed 8 sites.
      - Medium
      - None beyond G1 to G3. This sizing cannot meet einv_area, and R9's longer stack nfets are the way.
-     - Not yet covered. The tri-state pair will cover it.
+     - pesto_einv_1 is drawn with single-finger pfets and 0.4 um stack nfets (cells/pesto_einv_1.spice, runs/generator.md). It misses einv_area for the reason of G3, not for its pfets.
    * - G8. Buffers and inverters come out a site wider than the kit's
      - A 2N 2P buffer takes 5 sites against buf_2's 4, and inv_2 takes 4 against 3. Two neighbouring gates both need pads, and the internal net must cross the channel between them.
      - Medium

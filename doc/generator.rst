@@ -3,11 +3,11 @@ Cell generator
 
 A Pesto cell is a row cell of the kit's height. The NMOS devices sit in one diffusion row above the VGND rail and the PMOS devices in one row below the VPWR rail. Each gate is a vertical poly stripe on the site grid. The nets are wired in li1 between and over the diffusions, and met1 inside the cell is priced high to keep it for what li1 cannot close. Signal pins are li1 on the kit's pin grid. The rails, wells and implants follow the kit's row template, which lets our cells abut sky130_fd_sc_hd cells in a row.
 
-``pesto cell NAME`` reads cells/NAME.spice and splits the devices into single fingers. It starts at the narrowest width that could hold the larger of the two rows and asks z3 for a short list of placements at that width, best first. The router takes each placement in turn, and the first one that routes is drawn and written to build/gds/NAME.gds and build/lef/NAME.lef. When no placement at a width routes, the cell grows by one site. Before any of this, ``pesto`` checks that the libz3 it loaded is the pinned 5.5.0 of the z3-solver wheel, because z3's work counts differ between versions and a different library could change a layout.
+``pesto cell NAME`` reads cells/NAME.spice and splits the devices into single fingers. It starts at a lower bound on the width, found from each row's gate pitches, its stack nodes and the breaks its diffusion graph forces, and asks z3 for placements at that width. The easiest-looking of them go to the router in turn, and the first one that routes is drawn and written to build/gds/NAME.gds and build/lef/NAME.lef. When no placement at a width routes, the cell grows by one site, up to three sites past the first width that had a placement. Before any of this, ``pesto`` checks that the libz3 it loaded is the pinned 5.5.0 of the z3-solver wheel, because z3's work counts differ between versions and a different library could change a layout.
 
-Pin directions come from the cell's Verilog model (cells/NAME.v), because a data pin on a pass diffusion, such as A0 of pesto_mux2i_1, is an input that the schematic alone cannot tell from an output.
+Pin directions come from the cell's Verilog model (cells/NAME.v), because a data pin on a pass diffusion, such as A0 of pesto_mux2i_1, is an input that the schematic alone cannot tell from an output. Only the port declarations are read there, so a model may use any primitive, such as the ``notif1`` of the tri-state cells.
 
-``make cells`` installs the wheel when it is missing and builds build/gds and build/lef for both cells, and ``make views`` copies the LEF to views/lef, where signoff's rebuilt check holds it equal to a fresh build.
+``make cells`` installs the wheel when it is missing and builds build/gds and build/lef for every cell, and ``make views`` copies the LEF to views/lef, where signoff's rebuilt check holds it equal to a fresh build. ``make pictures`` renders the pictures below from the built GDS with scripts/cell_pictures.py, and ``make bench`` times the generator (runs/generator.md).
 
 Row template
 ------------
@@ -23,38 +23,66 @@ Rail mcons          one on every odd half-column (x = 0.23 + 0.46 k)
 N-well              y = 1.305 to 2.91, 0.19 past both sides of the cell
 nsdm, psdm          y = -0.19 to 1.015 and y = 1.355 to 2.91, full width
 hvtp                y = 1.25 to 2.72, full width, drawn when every pfet of the cell is hvt
-npc                 y = 0.975 to 1.345, full width, drawn when the cell has a poly contact
+npc                 y = 0.975 to 1.345, full width, drawn when the cell has a poly contact, with a 0.37 um square around each low or high poly licon
 NMOS diffusion      from y = 0.235 upwards, 0.42 to 0.65 a finger (top at most 0.885)
 PMOS diffusion      from y = 2.485 downwards, 0.42 to 1.0 a finger (bottom at least 1.485)
-Gate length         0.15 to 0.18
+Gate length         0.15 to 0.5
 Routing columns     half-columns of 0.23, x = 0.23 h for h = 1 to 2 sites - 1
 Routing rows        y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21, the kit's pin grid y = 0.17 + 0.34 j (j = 1 to 6)
 Rows by use         0.51 and 0.85 over NMOS, 1.19 in the channel, 1.53 to 2.21 over PMOS
 Diffusion licons    NMOS y = 0.42 and 0.76, PMOS y = 2.29, 1.95 and 1.61, rail side first
-Poly contact row    licon at y = 1.16, inside a poly pad of 0.27 x 0.33
+Poly contact rows   licons at y = 1.16 in a poly pad of 0.27 x 0.33, and at y = 0.93 and 1.42 in pads of 0.33 x 0.27 where the devices beside them are narrow
 ==================  ==========================================================================
 
-Even half-columns hold diffusion contacts and odd ones hold gates and pins. A contact only gets the licons that its narrower diffusion encloses (licon.5a). A 0.65 um nfet has room for both NMOS licons and a 1.0 um pfet for all three.
+Gates and diffusion contacts stand on half-columns, and pins on odd ones. A contact only gets the licons that its narrower diffusion encloses (licon.5a). A 0.65 um nfet has room for both NMOS licons and a 1.0 um pfet for all three.
 
 Placement
 ---------
 
-Every transistor takes one slot. Slot k puts the gate on half-column 2k + 1 and the two contacts on half-columns 2k and 2k + 2. Two devices in neighbouring slots of one row therefore share a contact. z3 chooses each device's slot and orientation, and a shared contact must carry one net on both sides. Slots run from 1 to sites - 2, which keeps the outer contacts one site in from each side. An NMOS and a PMOS device may stand in the same slot only if their gates are the same net, since they share one poly stripe.
+Each transistor's gate stands on a half-column. The pitches follow from the rules, in whole half-columns.
 
-Two devices of one row that stand two slots apart must have a third device in the slot between them. A single empty slot would leave the diffusion ends 0.17 um apart, under difftap.3 (0.27 um), so a break costs two empty slots. A chain of three devices sharing two contacts takes three slots (an inverter driving a two-finger inverter fits five sites). z3 minimises a weighted sum of 10 for each pair of same-row devices that are not neighbours and 1 for every slot a device stands right of slot 1. The first term counts breaks and the second packs the devices to the left. Width is not part of the objective. The generator starts at the larger row's transistor count plus two sites and may widen the cell up to 24 sites. At each width z3 returns up to twelve distinct placements (``ATTEMPTS`` in src/cell.rs), each answer blocked before the next is asked for.
+=====================================  ==============================================================  ==================================
+Neighbours in a row                    Gate to gate                                                    Half-columns
+=====================================  ==============================================================  ==================================
+Shared contact                         half of each gate, licon.11's 0.055 um and half a licon each   2 for gates up to 0.18 um, 3 or 4 for longer ones
+Shared contact, widths differ          the wider diffusion runs 0.25 um past its gate (poly.7) first   3 for two short gates
+Stack node without a contact           half of each gate and poly.7's 0.25 um                         2 for two 0.15 um gates, 3 for two 0.4 um gates
+Stack node, widths differ              also poly.4's 0.075 um from the step to the narrower gate      3 for two short gates
+Break                                  0.29 um of contact ends and difftap.3's 0.27 um                 3 between the facing contacts
+=====================================  ==============================================================  ==================================
 
-pesto_mux2i_1 shows a break. Its select and output inverters share VGND and VPWR, its pass devices share X, and the two groups have no net in common. Each row holds two pairs, in slots 1 and 2 and in slots 5 and 6, and eight sites is the narrowest cell that the slot model allows. Every gate column carries one net, so a TG pair cannot cross its gates in poly as Lecture 6: Pass-transistor logic, section 2.3 draws it. Instead the pfets of the pair stand in the reverse order of the nfets, the gates stay straight, and A0 and A1 change sides in met1.
+A gate of up to 0.18 um has its contacts one half-column away, and a longer one, up to 0.5 um, two. A net that joins two diffusions of one row and nothing else (no gate, port or third terminal) is a stack node. Its two devices stand side by side and share diffusion without a licon, and the node may stretch by up to three half-columns so that the other row's gates can stand clear. The first and last contacts keep 0.28 um from the cell sides, which is half of difftap.3 beyond the diffusion end.
+
+An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. Different nets one half-column apart are never allowed, since no contact fits between the two stripes. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
+
+z3 solves the placement as pure booleans, one per device and column, on its SAT engine. At each width it first asks for the fewest breaks (a lower bound from the diffusion graph, one trail per pair of odd nets in each connected group) and for every gate net to share as many columns between the rows as it can, and eases each bound by a step at a time, up to two. Identical devices keep the order of their names, and some device must stand at the leftmost column, which removes copies of one placement shifted or swapped. Each answer is blocked by its gate columns, whatever its orientations, so the router never sees two placements that differ only by a flip. Up to 48 answers are drawn, scored and the twelve easiest offered to the router (``ATTEMPTS`` in src/cell.rs). The score counts 20 for each pair of neighbouring gates of one net with another net's gate between them, which a poly bridge cannot pass, and 1 for each half-column that each net spans.
+
+When the router finds that a gate has no way to any poly contact, it names the nmos and pmos that crowd it, and the placement never puts that pair at that offset again, at this width or a wider one.
+
+pesto_mux2i_1 shows a break. Its select and output inverters share VGND and VPWR, its pass devices share X, and the two groups have no net in common. The TG pairs cannot share a column, because their N and P gates are S and S_B and the devices are too wide for a split column. The pfets of the pair therefore stand in the reverse order of the nfets, the gates stay straight, and A0 and A1 change sides in met1.
 
 Routing
 -------
 
-The router chooses from a fixed menu of shapes. Every piece of wire it may draw is an atom with a fixed rectangle. Free atoms are the li1 nodes (0.17 um squares) at the grid points and the li1 edges between neighbouring nodes, the same in met1 (0.14 um wide), an mcon with its met1 pad (0.29 x 0.23 um) at each grid point, li1 from a rail to the nearest row on even half-columns, and the poly pads, jogs and bridges described below. The rails, the rail mcons, the gate stripes and the li1 tail from each contact's first licon to its node are fixed to their nets. z3 gives an atom at most one net. A net's free atoms stay within three half-columns of its outermost contact or gate, and VPWR and VGND take only their own contact columns and rail edges, which keeps the model small.
+The router chooses from a fixed menu of shapes. Every piece of wire it may draw is an atom with a fixed rectangle. Free atoms are the li1 nodes (0.17 um squares) at the grid points and the li1 edges between neighbouring nodes, the same in met1 (0.14 um wide), an mcon with its met1 pad (0.29 x 0.23 um) at each grid point, li1 from a rail to the nearest row on even half-columns, and the poly pads, jogs and bridges described below. The rails, the rail mcons, the gate stripes and the li1 tail from each contact's first licon to its node are fixed to their nets. z3 gives an atom at most one net. A net's free atoms stay within two half-columns of its outermost contact or gate, and VPWR and VGND take only their own contact columns and rail edges, which keeps the model small.
 
 Spacing is kept by forbidding pairs. For two atoms of one layer that are closer than the layer's minimum space, touching atoms must carry the same net. Atoms that do not touch may both be used only if they carry the same net and a third atom of that net covers the gap between them, which closes the gap in the drawn metal. Free atoms also keep half of each spacing rule clear of the cell sides, to avoid spacing errors against a neighbour that does the same. A routed cell is therefore clean in poly, li1, mcon and met1 by construction.
 
-Each gate column can take one poly pad in the channel row, at the gate's half-column or up to four half-columns either side, where a poly jog 0.15 um tall joins it to the stripe. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of the channel row. Two gate columns of one net can instead be joined by a poly bridge along the same row, and then only one of them needs a pad. In pesto_mux2i_1 the two gate columns of S (x = 1.15 and 2.53 um) are bridged across the break, and S has a single pad, on a jog.
+Poly in the channel is built from the gate terminals. A terminal is one device's stripe, from 0.13 um beyond its diffusion on the rail side to its endcap, or an N and a P stripe of one net in one column with a fixed neck between them. A terminal reaches a poly contact in one of two ways. A pad on its own column is reached by a rise, poly from a cut stripe's endcap up or down to the pad. A pad up to four half-columns away is reached along a level, a horizontal piece of poly 0.15 um tall. Two terminals of one net can instead be joined by a bridge along a level, and then only one of them needs a pad.
 
-Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.29 x 0.23 um box over the pin, which leaves room for a block router's mcon and pad. This holds for the pin's own net too, because the LEF lists that net's met1 as OBS. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
+==========  ==========  ==============================================  =======================
+Level       Centre (um)  Runs along                                     Meets the pads of row
+==========  ==========  ==============================================  =======================
+low         0.93        narrow nfets, from an nmos stripe               low (licon at 0.93)
+nmos strap  1.07        nfets up to 0.65 um, from an nmos stripe        middle (licon at 1.16)
+middle      1.16        any channel, from any terminal                  middle
+pmos strap  1.25        from a pmos stripe                              middle
+high        1.42        pfets up to 0.79 um, from a pmos stripe         high (licon at 1.42)
+==========  ==========  ==============================================  =======================
+
+A joined column uses the middle level only. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
+
+Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
 
 ==========================================  ======
 Item                                        Weight
@@ -65,20 +93,22 @@ met1 node                                   4
 met1 edge                                   12
 mcon                                        10
 poly pad away from its gate (jog)           4
+poly pad in the low or high row             1
+poly bridge                                 2
 pin outside the channel row                 1
 licon left out of a contact                 2
 ==========================================  ======
 
 The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
 
-The router first asks for an answer in li1 and poly alone, with met1 and mcon forbidden by an assumption, on at most 100 solver calls. Only when that fails is met1 allowed. That first answer is accepted at any cost. Three cost steps follow, each asking for an answer at least a twentieth cheaper than the best so far, on a twelfth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
+The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when that fails is met1 allowed. That first answer is accepted at any cost. Three cost steps follow, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
 
-Every solve is bounded by z3's rlimit, a count of the solver's work and not a time, with random seed 7. Placement gets 20,000,000, routing 60,000,000 and the cost steps a twelfth of that (5,000,000). Each placement and each routing runs in a fresh z3 context, because an answer must not depend on what the process solved before. With the GDS dates fixed to 1 January 1970, a rebuild is byte-identical.
+Every solve is bounded by z3's rlimit, a count of the solver's work and not a time, with random seed 7. Placement gets 20,000,000, routing 60,000,000 and the cost steps a fortieth of that (1,500,000). Each placement and each routing runs in a fresh z3 context, because an answer must not depend on what the process solved before. With the GDS dates fixed to 1 January 1970, a rebuild is byte-identical.
 
 Drawing and views
 -----------------
 
-src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or abuts its neighbour's at a shared contact. Each gate is poly of its drawn length. It ends 0.13 um past its diffusion on the rail side (poly.8) and runs through the channel to the poly contact row or to the other device of its slot. Wells, implants, hvtp and npc are the full-width bands of the template. The GDS uses the kit's layer numbers.
+src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or meets its neighbour's. Equal neighbours meet at the shared contact or in the middle of a stack node. Where widths differ, the step stands at the contact, with the wider gate one half-column further off, or in a stack 0.25 um from the wider gate, so that poly.7 holds for the wider gate and poly.4 for the narrower one's endcap. Each gate is poly of its drawn length, with the rises, levels, bridges and pads that the router chose. Wells, implants and hvtp are the full-width bands of the template, and npc is the band with a square around each low or high licon. The GDS uses the kit's layer numbers.
 
 ==========  =====  ==========  =====  ==========  =====
 Layer       GDS    Layer       GDS    Layer       GDS
@@ -106,31 +136,47 @@ All other li1 and met1 goes into OBS, which holds the li1 of internal nets and s
 Bad input and errors
 --------------------
 
-The schematic reader refuses a cell with its file and line. It accepts X and M instances of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, with the body on VNB for NMOS and on VPB for PMOS, and the parameters w, l, nf and m, where w is the total over nf fingers. Bare w and l values are micrometres, as written in our schematics, and ``n`` marks nanometres. It refuses a finger width or length off the 5 nm grid or outside the template's range, a missing VPWR, VGND, VPB or VNB port, a port that no device uses, net names that differ only in case (LVS folds case) and a second ``.subckt``. The subcircuit must carry the file's name.
+The schematic reader refuses a cell with its file and line. It accepts X and M instances of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, with the body on VNB for NMOS and on VPB for PMOS, and the parameters w, l, nf and m, where w is the total over nf fingers. Bare w and l values are micrometres, as written in our schematics, and ``n`` marks nanometres. It refuses a finger width or length off the 5 nm grid or outside the template's range (lengths 0.15 to 0.5 um), a missing VPWR, VGND, VPB or VNB port, a port that no device uses, net names that differ only in case (LVS folds case) and a second ``.subckt``. The subcircuit must carry the file's name.
 
 The generator refuses a cell that mixes hvt and standard-threshold pfets. A routing that z3 proves impossible or gives up on is passed over for the next placement, but a placement that z3 gives up on ends the run. When no placement at any width routes, the message gives the number tried and how many the solver gave up on. Placement and routing errors read ``pesto: CELL: placement (group): message`` or the same with routing, and any error exits non-zero without writing that cell's views.
 
 Cells
 -----
 
-Both cells pass signoff's drc, abutment, lvs, pex, lef and original checks in ``make test`` (build/signoff.out). Sizes are from build/lef, written by ``make cells``, and times are for ``pesto cell NAME`` on one core. The areas equal those of the kit's inv_1 and mux2i_1.
+Every cell passes signoff's drc, abutment, lvs, pex, lef and original checks in ``make test`` (build/signoff.out). Sizes are from build/lef, written by ``make cells``, and times and z3 work are from ``make bench`` (runs/generator.md), each cell alone on one core.
 
-=============  ====================  =======  =====  ============  ==========  ===========
-Cell           Function              Devices  Sites  Size (um)     Area (um2)  Generation
-=============  ====================  =======  =====  ============  ==========  ===========
-pesto_inv_1    Y = !A                1N 1P    3      1.38 x 2.72   3.7536      under 1 s
-pesto_mux2i_1  Y = !(S ? A1 : A0)    4N 4P    8      3.68 x 2.72   10.0096     about 35 s
-=============  ====================  =======  =====  ============  ==========  ===========
+==============  =================================  =======  =====  ============  ==========  ==========  ===========
+Cell            Function                           Devices  Sites  Size (um)     Area (um2)  Kit cell    Kit sites
+==============  =================================  =======  =====  ============  ==========  ==========  ===========
+pesto_inv_1     Y = !A                             1N 1P    3      1.38 x 2.72   3.7536      inv_1       3
+pesto_mux2i_1   Y = !(S ? A1 : A0)                 4N 4P    8      3.68 x 2.72   10.0096     mux2i_1     8
+pesto_einv_1    Z = !A while TE, else floating     3N 3P    8      3.68 x 2.72   10.0096     einvp_1     5
+pesto_einvtg_1  Z = !A while TE, else floating     3N 3P    8      3.68 x 2.72   10.0096     einvp_1     5
+==============  =================================  =======  =====  ============  ==========  ==========  ===========
 
 pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor logic, section 2.3, with a select inverter for S_B and an output inverter after the merge node X.
+
+.. image:: pictures/pesto_mux2i_1.png
+
+pesto_einv_1 is the clocked (C2MOS) tri-state inverter of the same section, with A on the outer devices and TE and TE_B on the inner ones next to Z, and its own TE inverter. Its stack nfets are 0.4 um long, so they stand three half-columns apart with no contact on the node between them.
+
+.. image:: pictures/pesto_einv_1.png
+
+pesto_einvtg_1 is the other topology of that comparison, an inverter from A to X followed by a transmission gate from X to Z.
+
+.. image:: pictures/pesto_einvtg_1.png
+
+pesto_inv_1 is drawn as in the kit's inv_1, with one gate column through both rows.
+
+.. image:: pictures/pesto_inv_1.png
 
 Known limits
 ------------
 
+The tri-state pair takes 8 sites against the 5 of einvp_1. With A outside, as Lecture 6 draws the C2MOS stack, TE stands on both sides of A in the nmos row (the TE inverter at one end, the stack's TE device next to Z at the other), so TE needs two poly contacts and the cell four. The middle contact row holds its pads only three half-columns apart, and the low and high rows need narrow devices, so four contacts and the crossings of Z and TE_B do not route in fewer sites. The kit's einvp_1 puts TE outside instead, which lets one poly strap join both TE gates.
+
 The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. Rings through two mcons can also remain, because only loops within one layer are forbidden.
 
-All poly contacts sit in one row in the channel (y = 1.16 um), and the channel holds only one li1 routing row, which pads, pins and crossing nets share.
-
-Gate length is limited to 0.18 um. At that length, half the gate, licon.11's 0.055 um and half a licon add up to the 0.23 um between gate and contact centres. A longer gate would need a wider contact pitch than the slots have.
+The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 
 Every pfet of a cell must be in one threshold class, because hvtp is a full band or absent. The MUX4's pfet_01v8 restorer needs a cut in the band, which the drawing cannot make yet. The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.

@@ -418,7 +418,24 @@ pub fn least_sites(transistors: &[Transistor], ports: &[String]) -> i64 {
             sites += 1;
         }
     }
+
+    // Every gate net needs a poly contact of its own
+    let gate_nets = transistors.iter().map(|t| t.gate.as_str()).collect::<BTreeSet<_>>().len() as i64;
+    while pad_capacity(transistors, sites) < gate_nets {
+        sites += 1;
+    }
     sites
+}
+
+/// Most poly contacts a cell of `sites` can hold: the middle row's pads
+/// stand three half-columns apart (poly.2 between 0.27 um pads) from the
+/// second half-column to the last but one, and the low and high rows add as
+/// many where some device is narrow enough for them.
+pub fn pad_capacity(transistors: &[Transistor], sites: i64) -> i64 {
+    let row = (2 * sites - 4) / 3 + 1;
+    let low = transistors.iter().any(|t| t.kind == Kind::Nmos && t.width <= SPLIT_NMOS_WIDTH);
+    let high = transistors.iter().any(|t| t.kind == Kind::Pmos && t.width <= SPLIT_PMOS_WIDTH);
+    row * (1 + low as i64 + high as i64)
 }
 
 /// Placements in the fewest sites from `sites` up, up to `attempts` of them,

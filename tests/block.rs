@@ -57,6 +57,14 @@ fn simulate(test: &str, netlist: &str) -> String {
     std::fs::create_dir_all(&folder).unwrap();
     let compiled = folder.join("tb.vvp");
     let mut models: Vec<PathBuf> = std::fs::read_dir("views/verilog").unwrap().map(|entry| entry.unwrap().path()).collect();
+    // Cells without a timed model yet simulate from their functional one
+    for entry in std::fs::read_dir("cells").unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_owned();
+        if path.extension().is_some_and(|e| e == "v") && !Path::new("views/verilog").join(&name).exists() {
+            models.push(path);
+        }
+    }
     models.sort();
     let status = Command::new("iverilog")
         .args(["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "pesto_block_tb", "-o"])

@@ -188,6 +188,23 @@ fn the_router_refuses_a_split_column_without_room_for_its_contacts() {
 }
 
 #[test]
+fn the_width_search_starts_where_the_poly_contacts_fit() {
+    // Three sites hold one middle-row pad (half-columns 2 to 4) and four
+    // sites two (half-columns 2 and 5). An nmos and a pmos with different
+    // gates fit three sites by their rows, but their two poly contacts need
+    // four, unless both are narrow enough for the low and high rows.
+    let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
+    assert_eq!(place::pad_capacity(&pair(650, 1000), 3), 1);
+    assert_eq!(place::pad_capacity(&pair(650, 1000), 4), 2);
+    assert_eq!(place::pad_capacity(&pair(420, 790), 3), 3);
+    assert_eq!(place::pad_capacity(&pair(425, 795), 3), 1);
+    let ports = ["Y".to_string()];
+    assert_eq!(place::least_sites(&pair(650, 1000), &ports), 4);
+    assert_eq!(place::least_sites(&pair(420, 790), &ports), 3);
+    assert_eq!(place::least_sites(&pair(650, 1000)[..1], &ports), 3);
+}
+
+#[test]
 fn unequal_widths_step_clear_of_both_gates() {
     // Where neighbours differ in width, the wider diffusion runs poly.7's
     // 0.25 um past its gate and stops poly.4's 0.075 um short of the other.
@@ -262,7 +279,7 @@ fn pins_leave_room_for_a_met1_access() {
     let rails = |rect: &pesto::layout::Rect| rect.x0 == 0 && rect.x1 == layout.width;
     for pin in layout.pins.iter().filter(|p| p.layer == pesto::layout::PinLayer::Li1) {
         let mark = pin.marks[0];
-        let access = pesto::layout::Rect::centred((mark.x0 + mark.x1) / 2, (mark.y0 + mark.y1) / 2, 290, 230);
+        let access = pesto::layout::Rect::centred((mark.x0 + mark.x1) / 2, (mark.y0 + mark.y1) / 2, 370, 260);
         for (layer, rect) in &layout.shapes {
             if *layer == pesto::layout::Layer::Met1 && !rails(rect) {
                 let (dx, dy) = rect.gaps(&access);

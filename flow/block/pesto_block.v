@@ -1,8 +1,9 @@
 // pesto_block: operand select and one rotate stage of the slice, built from every Pesto row cell.
 //
 // y = rotr(sel ? b : a, sh), registered at both ends by kit flip-flops, so y follows a, b, sel and sh
-// two clock edges later. Each bit takes two pesto_mux2i_1, each followed by a pesto_inv_1 that
-// restores the polarity.
+// two clock edges later. Each bit takes two pesto_mux2i_1, each followed by an inverter that
+// restores the polarity: a pesto_inv_1, or in bits 0 and 1 after the select a tri-state cell
+// with its enable tied high.
 
 `default_nettype none
 
@@ -30,7 +31,13 @@ module pesto_block (
 
             // Operand select: op = sel ? b : a
             pesto_mux2i_1 select (.A0(a_q[i]), .A1(b_q[i]), .S(sel_q), .Y(op_b[i]));
-            pesto_inv_1 select_inv (.A(op_b[i]), .Y(op[i]));
+            if (i == 0) begin : c2mos
+                pesto_einv_1 select_inv (.A(op_b[i]), .TE(1'b1), .Z(op[i]));
+            end else if (i == 1) begin : inverter_tg
+                pesto_einvtg_1 select_inv (.A(op_b[i]), .TE(1'b1), .Z(op[i]));
+            end else begin : inverter
+                pesto_inv_1 select_inv (.A(op_b[i]), .Y(op[i]));
+            end
 
             // Rotate right by one when sh is high
             pesto_mux2i_1 rotate (.A0(op[i]), .A1(op[(i + 1) % 8]), .S(sh_q), .Y(rot_b[i]));

@@ -378,6 +378,10 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
 
 pub const MET1_WIRE: i64 = 140;
 pub const MET1_PAD: (i64, i64) = (290, 230);
+/// Met1 that a block router puts over a pin: the larger of the kit's via
+/// from met1 to met2 (0.32 x 0.26 um) and an mcon pad grown to met1's
+/// minimum area (0.37 x 0.23 um).
+pub const PIN_ACCESS: (i64, i64) = (370, 260);
 const WIDE_PAD: (i64, i64) = (330, 170);
 const TALL_PAD: (i64, i64) = (170, 330);
 const POLY_PAD: (i64, i64) = (270, 330);

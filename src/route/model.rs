@@ -10,7 +10,7 @@ use crate::layout::{Layer, Rect};
 use crate::tech::{self, column_x, ROWS};
 
 use super::atoms::{atoms, Atom, AtomKind, PadStyle, JOG_REACH};
-use super::{contact_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, LEVELS, MET1_PAD};
+use super::{contact_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, LEVELS, PIN_ACCESS};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Vertex {
@@ -176,13 +176,11 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
         }
     }
 
-    // Metal 1 only where li1 and poly cannot close the cell
+    // Metal 1 only where li1 and poly cannot close the cell: first no mcon
+    let mcons: Vec<(&Bool, i32)> =
+        atoms.iter().enumerate().filter(|(_, a)| matches!(a.kind, AtomKind::Mcon(..))).map(|(i, _)| (&used[i], 1)).collect();
     let li1_only = Bool::new_const("li1_only");
-    for (i, atom) in atoms.iter().enumerate() {
-        if atom.fixed.is_none() && matches!(atom.layer, Layer::Met1 | Layer::Mcon) {
-            solver.assert(&li1_only.implies(&used[i].not()));
-        }
-    }
+    solver.assert(&li1_only.implies(&Bool::pb_le(&mcons, 0)));
 
     Ok(Ok(Model { solver, atoms, vars, links, terminals, costs, pad_choices, pin_choices, li1_only }))
 }
@@ -516,8 +514,10 @@ fn wire_links(problem: &Problem, atoms: &[Atom], var: &dyn Fn(&AtomKind, usize) 
 }
 
 /// Each signal port takes one li1 node on an odd half-column as its pin,
-/// with room around it for a router's mcon and met1 pad. Met1 of the pin's
-/// own net is kept away too, since the LEF lists it as OBS.
+/// with room around it for a block router's met1 over an mcon and a clear
+/// met1 track from there to one side of the cell, along which the block
+/// router leaves. Met1 of the pin's own net is kept away too, since the LEF
+/// lists it as OBS.
 fn pins(
     problem: &Problem,
     solver: &Solver,
@@ -536,16 +536,30 @@ fn pins(
                 let Some(node) = var(&AtomKind::Li1Node(h, row), port) else { continue };
                 let choice = Bool::new_const(format!("pin_n{port}_h{h}_r{row}"));
                 solver.assert(&choice.implies(&node));
-                let access = Rect::centred(column_x(h), ROWS[row], MET1_PAD.0, MET1_PAD.1);
-                for (i, atom) in atoms.iter().enumerate() {
-                    if atom.layer != Layer::Met1 || atom.fixed.is_some() {
-                        continue;
-                    }
-                    let (dx, dy) = atom.rect.gaps(&access);
-                    if dx * dx + dy * dy < tech::M1_2_SPACE * tech::M1_2_SPACE {
-                        solver.assert(&choice.implies(&used[i].not()));
-                    }
+                // The via's met1, and a met1 track out of the cell on one side
+                let access = Rect::centred(column_x(h), ROWS[row], PIN_ACCESS.0, PIN_ACCESS.1);
+                let west = Rect::new(0, access.y0, access.x1, access.y1);
+                let east = Rect::new(access.x0, access.y0, problem.width, access.y1);
+                let crowding = |area: &Rect| -> Vec<Bool> {
+                    atoms
+                        .iter()
+                        .enumerate()
+                        .filter(|(_, atom)| atom.layer == Layer::Met1 && atom.fixed.is_none())
+                        .filter(|(_, atom)| {
+                            let (dx, dy) = atom.rect.gaps(area);
+                            dx * dx + dy * dy < tech::M1_2_SPACE * tech::M1_2_SPACE
+                        })
+                        .map(|(i, _)| used[i].clone())
+                        .collect()
+                };
+                for near in crowding(&access) {
+                    solver.assert(&choice.implies(&near.not()));
                 }
+                let open = |area: &Rect| -> Bool {
+                    let near = crowding(area);
+                    if near.is_empty() { Bool::from_bool(true) } else { Bool::or(&near).not() }
+                };
+                solver.assert(&choice.implies(&Bool::or(&[open(&west), open(&east)])));
                 if row != tech::CHANNEL_ROW {
                     costs.push((choice.clone(), 1));
                 }

@@ -35,7 +35,7 @@ pub enum Answer {
 /// assumption, so they stay throughout.
 pub fn solve(model: &Model, options: &Options) -> Answer {
     let mut held = vec![model.li1_only.clone()];
-    let mut best = match connected_answer(model, &held, ROUND_LIMIT / 2) {
+    let mut best = match connected_answer(model, &held, ROUND_LIMIT / 4) {
         Answer::Found(answer) => answer,
         Answer::None | Answer::GaveUp(_) => {
             held.clear();

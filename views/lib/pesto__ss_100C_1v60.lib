@@ -181,9 +181,9 @@ library ("pesto__ss_100C_1v60") {
 
     cell ("pesto_mux2i_1") {
         area : 10.0096;
-        cell_leakage_power : 0.0247261;
+        cell_leakage_power : 0.0247262;
         leakage_power () {
-            value : 0.0364688;
+            value : 0.036469;
             when : "!A0&!A1&!S";
         }
         leakage_power () {
@@ -191,15 +191,15 @@ library ("pesto__ss_100C_1v60") {
             when : "!A0&!A1&S";
         }
         leakage_power () {
-            value : 0.0306709;
+            value : 0.030671;
             when : "!A0&A1&!S";
         }
         leakage_power () {
-            value : 0.0187813;
+            value : 0.0187815;
             when : "!A0&A1&S";
         }
         leakage_power () {
-            value : 0.0216108;
+            value : 0.0216109;
             when : "A0&!A1&!S";
         }
         leakage_power () {
@@ -211,7 +211,7 @@ library ("pesto__ss_100C_1v60") {
             when : "A0&A1&!S";
         }
         leakage_power () {
-            value : 0.0129833;
+            value : 0.0129834;
             when : "A0&A1&S";
         }
         pg_pin ("VGND") {
@@ -236,52 +236,52 @@ library ("pesto__ss_100C_1v60") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.00790713;
-            rise_capacitance : 0.00790806;
-            fall_capacitance : 0.00790619;
+            capacitance : 0.00764966;
+            rise_capacitance : 0.00764994;
+            fall_capacitance : 0.00764937;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00149119");
+                    values ("-0.00183531");
                 }
                 fall_power ("scalar") {
-                    values ("0.00148968");
+                    values ("0.00183379");
                 }
             }
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.00789741;
-            rise_capacitance : 0.00789763;
-            fall_capacitance : 0.00789719;
+            capacitance : 0.00740444;
+            rise_capacitance : 0.00740419;
+            fall_capacitance : 0.00740469;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00224561");
+                    values ("-0.00231663");
                 }
                 fall_power ("scalar") {
-                    values ("0.00225269");
+                    values ("0.00232465");
                 }
             }
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.00497272;
-            rise_capacitance : 0.00497449;
-            fall_capacitance : 0.00497095;
+            capacitance : 0.00505383;
+            rise_capacitance : 0.00505647;
+            fall_capacitance : 0.00505119;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.000450671");
+                    values ("-0.000508885");
                 }
                 fall_power ("scalar") {
-                    values ("0.0121953");
+                    values ("0.012138");
                 }
             }
         }
@@ -296,64 +296,64 @@ library ("pesto__ss_100C_1v60") {
             internal_power () {
                 related_pin : "A0";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.0129098, 0.0129861, 0.0131167, 0.0132771, 0.0134058, 0.0134715, 0.0134768", \
-                    "0.0129081, 0.0129783, 0.0130962, 0.0132483, 0.0133828, 0.0134603, 0.0134739", \
-                    "0.0128777, 0.0129321, 0.0130217, 0.0131508, 0.0132988, 0.0134097, 0.0134503", \
-                    "0.0128015, 0.0128407, 0.0129062, 0.0129997, 0.0131404, 0.0132952, 0.0133871", \
-                    "0.012763, 0.0127863, 0.0128267, 0.0128906, 0.0129806, 0.0131356, 0.0132813", \
-                    "0.0128161, 0.0128211, 0.0128329, 0.012858, 0.0129017, 0.0129945, 0.0131522", \
-                    "0.0131148, 0.0130919, 0.013058, 0.0130166, 0.0129822, 0.0129778, 0.0130554");
+                    values ("0.0124941, 0.0125717, 0.0126999, 0.0128507, 0.0129664, 0.0130236, 0.0130238", \
+                    "0.0124895, 0.0125592, 0.0126735, 0.012817, 0.0129418, 0.0130121, 0.0130211", \
+                    "0.0124458, 0.0124983, 0.0125839, 0.0127093, 0.0128529, 0.0129598, 0.0129973", \
+                    "0.0123645, 0.0124026, 0.0124656, 0.0125556, 0.0126946, 0.0128464, 0.0129342", \
+                    "0.0123261, 0.0123488, 0.0123874, 0.0124485, 0.0125366, 0.0126891, 0.012833", \
+                    "0.0123808, 0.0123853, 0.0123961, 0.0124192, 0.0124604, 0.0125516, 0.012706", \
+                    "0.0126871, 0.012663, 0.0126272, 0.012583, 0.0125456, 0.0125387, 0.0126139");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("-0.00795206, -0.00786062, -0.0077253, -0.00759775, -0.00751583, -0.00747548, -0.00745768", \
-                    "-0.00802361, -0.00793483, -0.00779472, -0.00764598, -0.00754337, -0.00748949, -0.00746487", \
-                    "-0.00816542, -0.0080863, -0.00794255, -0.00775619, -0.00760612, -0.0075197, -0.00747807", \
-                    "-0.00826394, -0.00821839, -0.0081118, -0.00792366, -0.00771728, -0.00757614, -0.00750281", \
-                    "-0.00820099, -0.00819563, -0.00816248, -0.0080547, -0.0078592, -0.00766628, -0.00754644", \
-                    "-0.00785501, -0.00789628, -0.00795113, -0.00798136, -0.0079214, -0.0077655, -0.00761512", \
-                    "-0.00698053, -0.00709792, -0.00727736, -0.00748835, -0.00766078, -0.00771306, -0.00764482");
+                    values ("-0.00754511, -0.00745492, -0.00732782, -0.00720866, -0.00713483, -0.00709823, -0.00708215", \
+                    "-0.00762828, -0.00753984, -0.00740342, -0.00726097, -0.00716403, -0.00711353, -0.00709045", \
+                    "-0.00777709, -0.00769921, -0.00755683, -0.00737443, -0.00722673, -0.00714242, -0.00710288", \
+                    "-0.00787611, -0.0078302, -0.00772364, -0.00753635, -0.0073345, -0.00719758, -0.00712692", \
+                    "-0.00781308, -0.00780766, -0.00777421, -0.00766668, -0.00747332, -0.0072867, -0.00717063", \
+                    "-0.00747525, -0.00751618, -0.00756991, -0.0075985, -0.00753756, -0.00738422, -0.00723732", \
+                    "-0.00661984, -0.00673728, -0.00691546, -0.00712276, -0.00728928, -0.00733762, -0.00726885");
                 }
             }
             internal_power () {
                 related_pin : "A1";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.00993281, 0.010015, 0.0101479, 0.0102991, 0.0104122, 0.0104667, 0.0104664", \
-                    "0.00992224, 0.00999459, 0.0101118, 0.0102576, 0.010383, 0.0104532, 0.0104629", \
-                    "0.00986647, 0.00992095, 0.0100104, 0.0101413, 0.0102895, 0.0103991, 0.0104374", \
-                    "0.00978401, 0.00982324, 0.00988935, 0.00998458, 0.0101294, 0.0102852, 0.0103758", \
-                    "0.00974467, 0.00976805, 0.00980885, 0.00987291, 0.00996567, 0.0101224, 0.0102696", \
-                    "0.00979983, 0.00980463, 0.0098157, 0.00984064, 0.00988452, 0.00997939, 0.0101379", \
-                    "0.0101034, 0.0100799, 0.0100447, 0.0100017, 0.00996621, 0.00996173, 0.01004");
+                    values ("0.00938603, 0.00946846, 0.00959758, 0.00973863, 0.00984123, 0.00988884, 0.00988574", \
+                    "0.00936811, 0.00943923, 0.00955263, 0.00969127, 0.0098092, 0.00987395, 0.00988061", \
+                    "0.00929924, 0.0093523, 0.00943964, 0.0095676, 0.00971269, 0.00981868, 0.00985486", \
+                    "0.00921532, 0.009253, 0.00931741, 0.00941082, 0.00955299, 0.00970591, 0.00979393", \
+                    "0.00917523, 0.00919801, 0.00923799, 0.00930032, 0.00939218, 0.00954628, 0.00969113", \
+                    "0.00923172, 0.00923618, 0.00924679, 0.00927036, 0.00931273, 0.00940591, 0.00956219", \
+                    "0.00954119, 0.00951664, 0.00947958, 0.00943523, 0.00939756, 0.00939119, 0.0094674");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("-0.0050078, -0.00491433, -0.00476907, -0.00461914, -0.00451779, -0.00446635, -0.00444332", \
-                    "-0.00505219, -0.00496472, -0.00481968, -0.00465751, -0.00454101, -0.00447846, -0.00444977", \
-                    "-0.00516022, -0.00508742, -0.00494565, -0.00475788, -0.00459955, -0.00450733, -0.00446263", \
-                    "-0.00525466, -0.00521009, -0.00510578, -0.00491848, -0.0047098, -0.00456434, -0.00448809", \
-                    "-0.00518866, -0.00518352, -0.00515104, -0.00504372, -0.00484611, -0.00465186, -0.0045302", \
-                    "-0.00484124, -0.0048824, -0.00493701, -0.00496706, -0.00490644, -0.00474963, -0.00459832", \
-                    "-0.00396988, -0.00408712, -0.0042664, -0.0044766, -0.00464764, -0.00469815, -0.0046284");
+                    values ("-0.00447163, -0.00437968, -0.00423968, -0.0040989, -0.00400677, -0.00395977, -0.0039389", \
+                    "-0.00452464, -0.00443785, -0.00429624, -0.00414085, -0.00403075, -0.00397206, -0.003945", \
+                    "-0.00464509, -0.00457026, -0.00443066, -0.00424583, -0.00409191, -0.00400073, -0.00395763", \
+                    "-0.00473722, -0.00469297, -0.00458983, -0.00440383, -0.00419806, -0.00405625, -0.00398235", \
+                    "-0.00466958, -0.00466458, -0.00463253, -0.00452619, -0.0043328, -0.00414289, -0.00402437", \
+                    "-0.00432667, -0.00436787, -0.00442208, -0.00445183, -0.00439166, -0.00423815, -0.00409011", \
+                    "-0.00346964, -0.00358728, -0.00376627, -0.00397395, -0.00414132, -0.00418998, -0.00412071");
                 }
             }
             internal_power () {
                 related_pin : "S";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.0233084, 0.0233595, 0.0234432, 0.0235529, 0.023674, 0.0237825, 0.0238338", \
-                    "0.0231435, 0.0231941, 0.0232764, 0.0233871, 0.0235083, 0.0236159, 0.0236677", \
-                    "0.0229425, 0.0229927, 0.0230706, 0.0231805, 0.0233031, 0.0234086, 0.0234589", \
-                    "0.0227855, 0.0228356, 0.0229178, 0.0230254, 0.0231469, 0.02325, 0.0232992", \
-                    "0.0227145, 0.0227651, 0.0228514, 0.022969, 0.0231174, 0.0232195, 0.023264", \
-                    "0.0227634, 0.0228114, 0.0228952, 0.0230143, 0.0231512, 0.0232817, 0.023345", \
-                    "0.0231047, 0.0231474, 0.0232258, 0.0233438, 0.0234828, 0.0236364, 0.0237232");
+                    values ("0.0224206, 0.022471, 0.0225538, 0.0226644, 0.0227938, 0.0229145, 0.022975", \
+                    "0.0222456, 0.0222958, 0.0223774, 0.0224888, 0.0226179, 0.0227376, 0.0227978", \
+                    "0.0220328, 0.0220827, 0.0221603, 0.0222709, 0.0224003, 0.0225174, 0.0225778", \
+                    "0.0218652, 0.0219152, 0.0219972, 0.0221062, 0.0222327, 0.0223457, 0.0224037", \
+                    "0.021787, 0.0218383, 0.0219249, 0.0220425, 0.0221994, 0.0223015, 0.0223629", \
+                    "0.021837, 0.0218859, 0.0219702, 0.0220874, 0.0222334, 0.0223975, 0.0224674", \
+                    "0.0221822, 0.0222264, 0.0223059, 0.022423, 0.0225606, 0.0226566, 0.0227459");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("0.00640124, 0.00650167, 0.00665743, 0.00680779, 0.0068963, 0.00693493, 0.00695029", \
-                    "0.00621842, 0.00631948, 0.00647597, 0.00662916, 0.00671799, 0.00675539, 0.00676981", \
-                    "0.0060101, 0.00610915, 0.00626181, 0.00641449, 0.00651015, 0.00655054, 0.00656571", \
-                    "0.00581762, 0.00590249, 0.00604246, 0.00620504, 0.00632599, 0.006388, 0.00641385", \
-                    "0.0056521, 0.005723, 0.00584965, 0.00602427, 0.00620001, 0.00631245, 0.00636499", \
-                    "0.00567197, 0.00572256, 0.00582401, 0.00598376, 0.00617784, 0.00632347, 0.00641311", \
-                    "0.00607838, 0.00610684, 0.00617199, 0.00629885, 0.00648117, 0.00666804, 0.0067974");
+                    values ("0.00725268, 0.00735145, 0.00749493, 0.0076264, 0.007697, 0.00772543, 0.00773582", \
+                    "0.00706161, 0.00716007, 0.00730549, 0.00743856, 0.00751043, 0.00753716, 0.00754625", \
+                    "0.00684066, 0.00693503, 0.00707542, 0.00721419, 0.00729094, 0.00732069, 0.00733052", \
+                    "0.00662685, 0.00670843, 0.0068407, 0.00698636, 0.0070978, 0.00714983, 0.00716892", \
+                    "0.00645069, 0.00651776, 0.00664026, 0.00680883, 0.0069667, 0.00706623, 0.00711035", \
+                    "0.00646086, 0.00651033, 0.00660888, 0.00676397, 0.00694305, 0.00707893, 0.00715897", \
+                    "0.00685777, 0.00688582, 0.0069498, 0.0070717, 0.00724836, 0.00742196, 0.00754241");
                 }
             }
             timing () {
@@ -361,40 +361,40 @@ library ("pesto__ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0855347, 0.0940833, 0.113458, 0.158019, 0.263518, 0.517585, 1.13384", \
-                    "0.0889125, 0.0974174, 0.116707, 0.161207, 0.266747, 0.520893, 1.1372", \
-                    "0.0993865, 0.107776, 0.126871, 0.171208, 0.27683, 0.531212, 1.14771", \
-                    "0.129415, 0.137731, 0.156675, 0.200781, 0.306342, 0.56102, 1.17787", \
-                    "0.198004, 0.209425, 0.23253, 0.277883, 0.383079, 0.637667, 1.25487", \
-                    "0.311963, 0.331734, 0.371584, 0.444651, 0.567631, 0.821683, 1.43874", \
-                    "0.493438, 0.527648, 0.596786, 0.722857, 0.930431, 1.25008, 1.86647");
+                    values ("0.0792762, 0.0876739, 0.106841, 0.151221, 0.256605, 0.510606, 1.12682", \
+                    "0.0827847, 0.0911286, 0.110202, 0.154529, 0.259974, 0.514066, 1.13034", \
+                    "0.0936649, 0.101886, 0.120766, 0.164959, 0.270527, 0.524876, 1.14135", \
+                    "0.124305, 0.132478, 0.151223, 0.195187, 0.300703, 0.555359, 1.17219", \
+                    "0.19189, 0.203616, 0.227302, 0.272974, 0.378113, 0.632683, 1.24985", \
+                    "0.303239, 0.32356, 0.364402, 0.438825, 0.563054, 0.81707, 1.4341", \
+                    "0.480345, 0.515461, 0.586212, 0.714437, 0.924132, 1.2455, 1.86192");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0341806, 0.0438368, 0.0677035, 0.127115, 0.273479, 0.629932, 1.49643", \
-                    "0.0341749, 0.0438376, 0.0677123, 0.127117, 0.273479, 0.629932, 1.49643", \
-                    "0.0341795, 0.0438579, 0.0677509, 0.127127, 0.273482, 0.629934, 1.49643", \
-                    "0.034692, 0.0442403, 0.0679534, 0.127185, 0.273495, 0.629935, 1.49643", \
-                    "0.0501844, 0.0593388, 0.079125, 0.131425, 0.273775, 0.629947, 1.49644", \
-                    "0.0876967, 0.102502, 0.132531, 0.187263, 0.300444, 0.630601, 1.49646", \
-                    "0.157831, 0.183126, 0.233154, 0.320045, 0.457276, 0.714335, 1.49893");
+                    values ("0.0330683, 0.0428008, 0.0668703, 0.126575, 0.273123, 0.629615, 1.49611", \
+                    "0.0330604, 0.0428004, 0.0668787, 0.126577, 0.273123, 0.629615, 1.49611", \
+                    "0.0330911, 0.0428435, 0.0669201, 0.126591, 0.273126, 0.629615, 1.49611", \
+                    "0.0338451, 0.04338, 0.0671802, 0.12666, 0.273135, 0.62962, 1.49611", \
+                    "0.0509384, 0.0603769, 0.0801865, 0.131777, 0.273409, 0.629689, 1.49614", \
+                    "0.0892697, 0.104472, 0.134956, 0.189801, 0.301675, 0.630417, 1.49613", \
+                    "0.160848, 0.186719, 0.237361, 0.324284, 0.460759, 0.715993, 1.49877");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0746423, 0.08098, 0.0939116, 0.119634, 0.173273, 0.295797, 0.591281", \
-                    "0.0768179, 0.0831811, 0.0961825, 0.122005, 0.175718, 0.298281, 0.593783", \
-                    "0.0879179, 0.0943266, 0.107464, 0.133515, 0.187419, 0.310086, 0.605638", \
-                    "0.120904, 0.127489, 0.14092, 0.167389, 0.221676, 0.344544, 0.640193", \
-                    "0.18554, 0.195223, 0.213277, 0.244346, 0.300678, 0.423889, 0.719564", \
-                    "0.278071, 0.296058, 0.327608, 0.378359, 0.459899, 0.597362, 0.892722", \
-                    "0.362581, 0.404249, 0.473326, 0.570117, 0.706448, 0.921715, 1.27555");
+                    values ("0.0690859, 0.0750787, 0.0873986, 0.112247, 0.165031, 0.287229, 0.582694", \
+                    "0.0716296, 0.0776595, 0.0900624, 0.115019, 0.167878, 0.290115, 0.5856", \
+                    "0.0834759, 0.0895668, 0.102126, 0.127324, 0.180378, 0.302718, 0.598252", \
+                    "0.116783, 0.123098, 0.136002, 0.161641, 0.215064, 0.33759, 0.633216", \
+                    "0.179662, 0.18923, 0.207101, 0.238028, 0.293715, 0.416506, 0.71213", \
+                    "0.268737, 0.28664, 0.31795, 0.368463, 0.450366, 0.588795, 0.884032", \
+                    "0.346501, 0.388462, 0.457658, 0.554138, 0.690864, 0.908372, 1.26515");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0257105, 0.0307124, 0.04207, 0.0680401, 0.130824, 0.289148, 0.682007", \
-                    "0.0258765, 0.0308692, 0.042179, 0.0680874, 0.130829, 0.289147, 0.682007", \
-                    "0.0263559, 0.0313118, 0.042545, 0.0682553, 0.130871, 0.28915, 0.682009", \
-                    "0.0290648, 0.0335767, 0.0442107, 0.0693762, 0.131307, 0.289241, 0.682022", \
-                    "0.0503605, 0.0535672, 0.061251, 0.0804915, 0.135682, 0.290017, 0.682064", \
-                    "0.114493, 0.114318, 0.11751, 0.13455, 0.183704, 0.310621, 0.682987", \
-                    "0.287673, 0.288641, 0.28274, 0.276012, 0.316049, 0.45356, 0.756067");
+                    values ("0.0240699, 0.0289783, 0.0401758, 0.0660719, 0.129297, 0.288501, 0.681761", \
+                    "0.0242479, 0.0291283, 0.0402865, 0.0661184, 0.129301, 0.2885, 0.681761", \
+                    "0.0247582, 0.0295939, 0.0406629, 0.0663152, 0.129351, 0.288507, 0.681763", \
+                    "0.0279083, 0.0321681, 0.0424802, 0.0674821, 0.129754, 0.288584, 0.681775", \
+                    "0.0496735, 0.0528286, 0.0605696, 0.0796945, 0.134722, 0.289356, 0.681845", \
+                    "0.114544, 0.113925, 0.116713, 0.134098, 0.184732, 0.31168, 0.682561", \
+                    "0.286212, 0.287579, 0.281944, 0.275385, 0.317451, 0.457626, 0.759179");
                 }
             }
             timing () {
@@ -402,40 +402,40 @@ library ("pesto__ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0756078, 0.0840565, 0.103263, 0.147617, 0.252981, 0.506977, 1.12319", \
-                    "0.0798347, 0.0882176, 0.107322, 0.151636, 0.257084, 0.511188, 1.12747", \
-                    "0.0918178, 0.100082, 0.119009, 0.163214, 0.26881, 0.523191, 1.13968", \
-                    "0.123833, 0.132072, 0.150886, 0.194869, 0.300421, 0.555115, 1.17196", \
-                    "0.192673, 0.204449, 0.228199, 0.273963, 0.379127, 0.633743, 1.25094", \
-                    "0.306028, 0.326257, 0.366913, 0.441047, 0.564992, 0.819035, 1.4361", \
-                    "0.486843, 0.521578, 0.591638, 0.718909, 0.927629, 1.24817, 1.86458");
+                    values ("0.0710862, 0.0794143, 0.0984586, 0.142681, 0.247957, 0.501897, 1.11808", \
+                    "0.0754032, 0.0836552, 0.102597, 0.146799, 0.252179, 0.506238, 1.1225", \
+                    "0.0876465, 0.0957783, 0.11455, 0.158669, 0.26423, 0.518579, 1.13505", \
+                    "0.120055, 0.128186, 0.146849, 0.190741, 0.296263, 0.550927, 1.16775", \
+                    "0.187836, 0.199872, 0.224101, 0.270167, 0.375289, 0.629873, 1.24704", \
+                    "0.29889, 0.31959, 0.361081, 0.436316, 0.561267, 0.815282, 1.43233", \
+                    "0.475778, 0.511301, 0.582746, 0.711837, 0.922348, 1.24433, 1.86076");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0333657, 0.0430841, 0.0671101, 0.126785, 0.273395, 0.629929, 1.49643", \
-                    "0.0333915, 0.0431148, 0.0671351, 0.126791, 0.273395, 0.629929, 1.49643", \
-                    "0.0334856, 0.0432033, 0.0672105, 0.12681, 0.2734, 0.629931, 1.49643", \
-                    "0.0344351, 0.0439023, 0.067568, 0.126922, 0.27341, 0.629934, 1.49643", \
-                    "0.0516256, 0.060989, 0.0806979, 0.132183, 0.273687, 0.629993, 1.49645", \
-                    "0.0896867, 0.104718, 0.134949, 0.189588, 0.301619, 0.630641, 1.49645", \
-                    "0.160422, 0.185951, 0.23616, 0.322856, 0.45938, 0.715378, 1.49901");
+                    values ("0.03245, 0.0422419, 0.0664496, 0.126354, 0.27307, 0.629613, 1.49611", \
+                    "0.0324787, 0.0422752, 0.0664698, 0.126359, 0.273071, 0.629613, 1.49611", \
+                    "0.0325772, 0.0423649, 0.0665381, 0.126379, 0.273073, 0.629615, 1.49611", \
+                    "0.0338305, 0.0432269, 0.0669424, 0.126458, 0.273094, 0.629625, 1.49612", \
+                    "0.0521926, 0.0617676, 0.0815472, 0.132455, 0.273394, 0.629684, 1.49614", \
+                    "0.0908969, 0.106258, 0.136853, 0.191554, 0.302563, 0.63051, 1.49615", \
+                    "0.162794, 0.188825, 0.239558, 0.326255, 0.462253, 0.716722, 1.49886");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0838146, 0.0902349, 0.103323, 0.12924, 0.183022, 0.305592, 0.601091", \
-                    "0.0849103, 0.0913449, 0.104479, 0.130477, 0.184324, 0.306929, 0.602444", \
-                    "0.0936336, 0.100098, 0.113337, 0.139538, 0.193569, 0.316273, 0.611837", \
-                    "0.124165, 0.13079, 0.144301, 0.170888, 0.225295, 0.348196, 0.643852", \
-                    "0.187849, 0.197446, 0.215347, 0.246187, 0.302538, 0.42577, 0.721457", \
-                    "0.279033, 0.297048, 0.328618, 0.379308, 0.460636, 0.597838, 0.893197", \
-                    "0.360561, 0.402387, 0.471841, 0.569103, 0.705684, 0.920936, 1.27475");
+                    values ("0.0778274, 0.0838978, 0.0963607, 0.121388, 0.174304, 0.296547, 0.592025", \
+                    "0.0793293, 0.0854208, 0.0979416, 0.123056, 0.17604, 0.298318, 0.593815", \
+                    "0.0890455, 0.0951775, 0.10782, 0.133145, 0.186312, 0.308691, 0.604235", \
+                    "0.1204, 0.126722, 0.139665, 0.165389, 0.218915, 0.341473, 0.637106", \
+                    "0.182913, 0.192332, 0.209953, 0.240524, 0.296151, 0.418963, 0.714596", \
+                    "0.271648, 0.289413, 0.320501, 0.370718, 0.452184, 0.59016, 0.885399", \
+                    "0.348373, 0.390259, 0.459338, 0.555673, 0.692107, 0.909186, 1.2656");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0261001, 0.0310692, 0.042355, 0.0682447, 0.130922, 0.289161, 0.682006", \
-                    "0.0262456, 0.0312128, 0.042475, 0.0683047, 0.13094, 0.289163, 0.682005", \
-                    "0.026715, 0.0316582, 0.0428598, 0.0685336, 0.131014, 0.289176, 0.682007", \
-                    "0.0290691, 0.0336992, 0.0444102, 0.0695595, 0.131437, 0.28925, 0.682014", \
-                    "0.0497324, 0.0529761, 0.0606736, 0.0801416, 0.135715, 0.290002, 0.68205", \
-                    "0.114338, 0.114232, 0.117435, 0.13435, 0.18327, 0.310315, 0.682982", \
-                    "0.287099, 0.288545, 0.28336, 0.277016, 0.316596, 0.4536, 0.756069");
+                    values ("0.0244002, 0.0292702, 0.0404174, 0.0662509, 0.12939, 0.288519, 0.681761", \
+                    "0.024558, 0.0294192, 0.0405328, 0.0663113, 0.129406, 0.288521, 0.681761", \
+                    "0.0250357, 0.0298718, 0.0409235, 0.0665326, 0.129472, 0.288532, 0.681762", \
+                    "0.0276706, 0.0320968, 0.0425866, 0.0675708, 0.129898, 0.288589, 0.681766", \
+                    "0.0487017, 0.0519237, 0.0597201, 0.0791179, 0.134497, 0.289362, 0.681846", \
+                    "0.113437, 0.11293, 0.115857, 0.133295, 0.183852, 0.311148, 0.682562", \
+                    "0.285897, 0.287223, 0.281566, 0.275017, 0.316846, 0.456893, 0.758765");
                 }
             }
             timing () {
@@ -443,40 +443,40 @@ library ("pesto__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0808447, 0.0893586, 0.108694, 0.153116, 0.258349, 0.512159, 1.12825", \
-                    "0.0860881, 0.0945866, 0.113915, 0.158379, 0.263659, 0.517467, 1.13354", \
-                    "0.0983537, 0.106767, 0.125985, 0.170459, 0.27592, 0.529859, 1.14598", \
-                    "0.125967, 0.13431, 0.153431, 0.197921, 0.30365, 0.557913, 1.17421", \
-                    "0.171697, 0.18048, 0.200113, 0.245069, 0.350969, 0.605502, 1.22206", \
-                    "0.236188, 0.245991, 0.266857, 0.312363, 0.41871, 0.673948, 1.29067", \
-                    "0.31405, 0.326575, 0.351212, 0.399671, 0.506356, 0.761477, 1.37916");
+                    values ("0.0769962, 0.0853742, 0.104516, 0.148743, 0.253818, 0.507528, 1.12357", \
+                    "0.0822069, 0.0905673, 0.109702, 0.153983, 0.25911, 0.512815, 1.12883", \
+                    "0.0944047, 0.102675, 0.121704, 0.166026, 0.271357, 0.525198, 1.14126", \
+                    "0.121542, 0.129755, 0.148703, 0.193061, 0.298684, 0.552846, 1.16907", \
+                    "0.165305, 0.173905, 0.193289, 0.238071, 0.343914, 0.598376, 1.21484", \
+                    "0.226733, 0.236234, 0.25663, 0.301729, 0.407953, 0.663141, 1.27976", \
+                    "0.299721, 0.31179, 0.335566, 0.383021, 0.489289, 0.744343, 1.36194");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0328562, 0.0426755, 0.0668769, 0.126726, 0.273392, 0.629929, 1.49643", \
-                    "0.0328661, 0.0426835, 0.06688, 0.126725, 0.273392, 0.629929, 1.49643", \
-                    "0.0329003, 0.0427205, 0.0669158, 0.12674, 0.273397, 0.629929, 1.49643", \
-                    "0.03332, 0.0430332, 0.0670781, 0.126812, 0.273423, 0.629942, 1.49643", \
-                    "0.0365574, 0.0459508, 0.0693455, 0.127938, 0.27375, 0.629993, 1.49645", \
-                    "0.0434616, 0.0522314, 0.0740737, 0.130612, 0.275362, 0.630874, 1.49648", \
-                    "0.0590557, 0.0674495, 0.0871159, 0.13841, 0.277727, 0.6323, 1.4978");
+                    values ("0.0320314, 0.0419129, 0.0662696, 0.126313, 0.273069, 0.629613, 1.49611", \
+                    "0.0320416, 0.0419215, 0.0662743, 0.126313, 0.27307, 0.629613, 1.49611", \
+                    "0.0320805, 0.0419581, 0.0663052, 0.126318, 0.273074, 0.629615, 1.49611", \
+                    "0.0325662, 0.042299, 0.0664628, 0.12639, 0.273101, 0.629625, 1.49612", \
+                    "0.0354998, 0.0449264, 0.0684712, 0.127498, 0.273409, 0.629661, 1.49613", \
+                    "0.0419174, 0.0506308, 0.072598, 0.129643, 0.274908, 0.630567, 1.49615", \
+                    "0.0571111, 0.0651445, 0.0845234, 0.136343, 0.276906, 0.631901, 1.49747");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.102706, 0.108913, 0.12164, 0.147032, 0.200351, 0.322831, 0.618357", \
-                    "0.108164, 0.114372, 0.127108, 0.152515, 0.205842, 0.328322, 0.623845", \
-                    "0.12196, 0.128148, 0.140864, 0.166285, 0.219637, 0.342128, 0.637654", \
-                    "0.155663, 0.161806, 0.174497, 0.199972, 0.253422, 0.375979, 0.67154", \
-                    "0.231154, 0.237662, 0.250854, 0.276844, 0.330691, 0.453405, 0.749039", \
-                    "0.360634, 0.368765, 0.384666, 0.414273, 0.471662, 0.596294, 0.89181", \
-                    "0.568303, 0.579385, 0.600572, 0.637596, 0.702086, 0.830448, 1.12772");
+                    values ("0.0974204, 0.103357, 0.115573, 0.140185, 0.192709, 0.314871, 0.610364", \
+                    "0.102826, 0.108763, 0.120987, 0.145616, 0.198148, 0.320308, 0.615798", \
+                    "0.116604, 0.122521, 0.134728, 0.159374, 0.211933, 0.334103, 0.629595", \
+                    "0.150327, 0.156204, 0.168398, 0.193119, 0.245781, 0.368019, 0.663544", \
+                    "0.22474, 0.231024, 0.243867, 0.269215, 0.322326, 0.444702, 0.740278", \
+                    "0.350914, 0.358763, 0.374085, 0.402755, 0.459065, 0.583292, 0.878743", \
+                    "0.553005, 0.563795, 0.584295, 0.619944, 0.682467, 0.809419, 1.1065");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0241413, 0.0291062, 0.0404355, 0.0665756, 0.129941, 0.288927, 0.681999", \
-                    "0.0241442, 0.0291132, 0.040449, 0.066584, 0.129945, 0.288928, 0.681999", \
-                    "0.0241684, 0.029148, 0.040506, 0.0666212, 0.129963, 0.288932, 0.682001", \
-                    "0.0242926, 0.0292835, 0.0406423, 0.0667828, 0.130047, 0.288958, 0.682012", \
-                    "0.0269674, 0.0317369, 0.042604, 0.0678908, 0.130793, 0.28906, 0.682022", \
-                    "0.0366693, 0.0416231, 0.052442, 0.0770719, 0.137284, 0.291851, 0.682283", \
-                    "0.0542939, 0.0601738, 0.0720622, 0.0960571, 0.151794, 0.299804, 0.685936");
+                    values ("0.0228937, 0.0277511, 0.0389044, 0.0649131, 0.128597, 0.288336, 0.681757", \
+                    "0.0229041, 0.0277604, 0.0389153, 0.0649153, 0.1286, 0.288337, 0.681757", \
+                    "0.0229217, 0.0277963, 0.0389845, 0.0649618, 0.128616, 0.28834, 0.681759", \
+                    "0.0230601, 0.0279429, 0.039111, 0.0651288, 0.128662, 0.288365, 0.681769", \
+                    "0.0259683, 0.0306799, 0.0413616, 0.0665285, 0.129485, 0.288564, 0.68183", \
+                    "0.0354334, 0.0401652, 0.0506327, 0.0749318, 0.135626, 0.291294, 0.682041", \
+                    "0.0529669, 0.0585424, 0.069786, 0.0928245, 0.148611, 0.297754, 0.685598");
                 }
             }
             timing () {
@@ -484,40 +484,40 @@ library ("pesto__ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.171962, 0.180424, 0.199579, 0.243841, 0.349297, 0.603675, 1.22027", \
-                    "0.177351, 0.185812, 0.204968, 0.249235, 0.35469, 0.609059, 1.22565", \
-                    "0.191153, 0.199615, 0.218775, 0.263048, 0.368505, 0.622856, 1.23944", \
-                    "0.225241, 0.233704, 0.252877, 0.297192, 0.402664, 0.65698, 1.27354", \
-                    "0.305054, 0.313526, 0.332719, 0.377087, 0.482754, 0.737108, 1.35364", \
-                    "0.451415, 0.459987, 0.479285, 0.523676, 0.629316, 0.883907, 1.50044", \
-                    "0.687608, 0.696523, 0.716251, 0.761012, 0.866795, 1.12107, 1.73754");
+                    values ("0.163708, 0.172011, 0.190962, 0.235107, 0.340596, 0.595062, 1.21172", \
+                    "0.169024, 0.177327, 0.196278, 0.240427, 0.345912, 0.600369, 1.21702", \
+                    "0.18274, 0.191043, 0.21, 0.254157, 0.359637, 0.614069, 1.23072", \
+                    "0.216755, 0.225061, 0.244031, 0.28823, 0.393717, 0.648107, 1.26473", \
+                    "0.296341, 0.30466, 0.323657, 0.367901, 0.473671, 0.728069, 1.34466", \
+                    "0.440219, 0.448624, 0.467702, 0.511941, 0.617528, 0.872027, 1.48863", \
+                    "0.67161, 0.680302, 0.699722, 0.744255, 0.84996, 1.10421, 1.72068");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0349132, 0.044482, 0.0681553, 0.127302, 0.273511, 0.629933, 1.49643", \
-                    "0.034916, 0.0444801, 0.0681551, 0.127301, 0.273512, 0.629933, 1.49643", \
-                    "0.0349086, 0.0444753, 0.068156, 0.127311, 0.273515, 0.629933, 1.49643", \
-                    "0.0349091, 0.0444736, 0.0681523, 0.127343, 0.27354, 0.629944, 1.49643", \
-                    "0.0349364, 0.044495, 0.0681757, 0.127337, 0.273542, 0.629951, 1.49644", \
-                    "0.0356891, 0.0451411, 0.0686041, 0.127479, 0.273652, 0.630047, 1.49647", \
-                    "0.0380185, 0.0472268, 0.0702157, 0.128466, 0.273823, 0.629731, 1.49631");
+                    values ("0.0338029, 0.0434306, 0.0672923, 0.126739, 0.273151, 0.629616, 1.49611", \
+                    "0.0338036, 0.0434313, 0.0672924, 0.126737, 0.273151, 0.629616, 1.49611", \
+                    "0.0338006, 0.0434258, 0.0672993, 0.126745, 0.273155, 0.629617, 1.49611", \
+                    "0.0337971, 0.0434243, 0.0672968, 0.126778, 0.273165, 0.629625, 1.49611", \
+                    "0.0338287, 0.043447, 0.0673053, 0.126787, 0.273268, 0.629684, 1.49614", \
+                    "0.0345097, 0.0440251, 0.0676648, 0.126847, 0.273261, 0.629768, 1.49617", \
+                    "0.0365505, 0.0458209, 0.0690246, 0.127682, 0.273432, 0.629381, 1.49597");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.124823, 0.131228, 0.144362, 0.170441, 0.224395, 0.347063, 0.642609", \
-                    "0.130145, 0.136549, 0.149675, 0.175745, 0.229696, 0.352365, 0.647912", \
-                    "0.142776, 0.149177, 0.16229, 0.188338, 0.242276, 0.364942, 0.66049", \
-                    "0.173114, 0.179508, 0.192604, 0.21864, 0.272575, 0.39524, 0.690793", \
-                    "0.232992, 0.239365, 0.252484, 0.278622, 0.332829, 0.455573, 0.751152", \
-                    "0.312139, 0.318608, 0.331845, 0.35809, 0.412301, 0.534876, 0.830321", \
-                    "0.409635, 0.416316, 0.429902, 0.456624, 0.511326, 0.634299, 0.929303");
+                    values ("0.117206, 0.123297, 0.135865, 0.161104, 0.214219, 0.336577, 0.632114", \
+                    "0.122499, 0.128587, 0.141145, 0.166375, 0.219488, 0.341848, 0.637388", \
+                    "0.135092, 0.141176, 0.153716, 0.178923, 0.232025, 0.354386, 0.649928", \
+                    "0.165445, 0.171514, 0.184033, 0.209239, 0.262347, 0.384716, 0.680271", \
+                    "0.223685, 0.229736, 0.242227, 0.267491, 0.320896, 0.443366, 0.738952", \
+                    "0.300586, 0.306729, 0.319379, 0.344768, 0.398138, 0.520441, 0.815835", \
+                    "0.395052, 0.401406, 0.414399, 0.440248, 0.494062, 0.616665, 0.911691");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0265495, 0.0315329, 0.0427766, 0.0685117, 0.131023, 0.289177, 0.682006", \
-                    "0.0265365, 0.0315224, 0.0427733, 0.0685132, 0.131024, 0.289178, 0.682006", \
-                    "0.0265219, 0.0315035, 0.0427664, 0.068536, 0.131033, 0.289181, 0.682006", \
-                    "0.0264802, 0.031466, 0.0427664, 0.0686546, 0.13111, 0.289202, 0.682016", \
-                    "0.0263926, 0.0314034, 0.0427532, 0.0686997, 0.131459, 0.289292, 0.682051", \
-                    "0.0269024, 0.0318858, 0.0431361, 0.0688437, 0.131014, 0.28873, 0.681913", \
-                    "0.0282494, 0.0332041, 0.044392, 0.0700267, 0.132202, 0.289286, 0.680875");
+                    values ("0.0248537, 0.0297137, 0.0407834, 0.0664576, 0.129453, 0.288527, 0.681761", \
+                    "0.0248463, 0.0297085, 0.0407866, 0.0664619, 0.129455, 0.288527, 0.681761", \
+                    "0.0248243, 0.0296872, 0.0408075, 0.0664779, 0.129461, 0.288531, 0.681762", \
+                    "0.0247839, 0.0296595, 0.0407765, 0.0666151, 0.129521, 0.288537, 0.681766", \
+                    "0.0246808, 0.0295451, 0.0406974, 0.0665088, 0.129874, 0.288673, 0.681826", \
+                    "0.0251914, 0.0300554, 0.0411341, 0.0668178, 0.129504, 0.28805, 0.681633", \
+                    "0.0265306, 0.0313671, 0.0423834, 0.0679142, 0.130399, 0.288557, 0.680579");
                 }
             }
         }

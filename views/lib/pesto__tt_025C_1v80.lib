@@ -193,9 +193,9 @@ library ("pesto__tt_025C_1v80") {
 
     cell ("pesto_mux2i_1") {
         area : 10.0096;
-        cell_leakage_power : 0.0185726;
+        cell_leakage_power : 0.0185727;
         leakage_power () {
-            value : 0.0252495;
+            value : 0.0252498;
             when : "!A0&!A1&!S";
         }
         leakage_power () {
@@ -203,11 +203,11 @@ library ("pesto__tt_025C_1v80") {
             when : "!A0&!A1&S";
         }
         leakage_power () {
-            value : 0.0193099;
+            value : 0.0193101;
             when : "!A0&A1&!S";
         }
         leakage_power () {
-            value : 0.0178353;
+            value : 0.0178352;
             when : "!A0&A1&S";
         }
         leakage_power () {
@@ -219,7 +219,7 @@ library ("pesto__tt_025C_1v80") {
             when : "A0&!A1&S";
         }
         leakage_power () {
-            value : 0.0093929;
+            value : 0.00939292;
             when : "A0&A1&!S";
         }
         leakage_power () {
@@ -248,52 +248,52 @@ library ("pesto__tt_025C_1v80") {
         }
         pin ("A0") {
             direction : "input";
-            capacitance : 0.00775517;
-            rise_capacitance : 0.00775561;
-            fall_capacitance : 0.00775472;
+            capacitance : 0.00749739;
+            rise_capacitance : 0.00749761;
+            fall_capacitance : 0.00749717;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00172789");
+                    values ("-0.00216357");
                 }
                 fall_power ("scalar") {
-                    values ("0.00172679");
+                    values ("0.00216246");
                 }
             }
         }
         pin ("A1") {
             direction : "input";
-            capacitance : 0.00774497;
-            rise_capacitance : 0.00774517;
-            fall_capacitance : 0.00774478;
+            capacitance : 0.00725169;
+            rise_capacitance : 0.00725172;
+            fall_capacitance : 0.00725167;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00268872");
+                    values ("-0.00277849");
                 }
                 fall_power ("scalar") {
-                    values ("0.00269611");
+                    values ("0.00278708");
                 }
             }
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.00507578;
-            rise_capacitance : 0.0050781;
-            fall_capacitance : 0.00507347;
+            capacitance : 0.00515518;
+            rise_capacitance : 0.00515593;
+            fall_capacitance : 0.00515443;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.000861343");
+                    values ("-0.000939753");
                 }
                 fall_power ("scalar") {
-                    values ("0.0152806");
+                    values ("0.0151963");
                 }
             }
         }
@@ -308,64 +308,64 @@ library ("pesto__tt_025C_1v80") {
             internal_power () {
                 related_pin : "A0";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.0158376, 0.0159438, 0.0161351, 0.0163774, 0.0165714, 0.0166669, 0.0166635", \
-                    "0.0158319, 0.0159255, 0.0160883, 0.0163087, 0.016517, 0.0166392, 0.0166556", \
-                    "0.0157642, 0.0158323, 0.015952, 0.0161313, 0.0163592, 0.0165454, 0.0166109", \
-                    "0.0157002, 0.0157427, 0.0158232, 0.0159471, 0.0161365, 0.0163729, 0.0165172", \
-                    "0.0157331, 0.0157466, 0.0157784, 0.0158443, 0.01595, 0.0161487, 0.0163614", \
-                    "0.0160154, 0.0159868, 0.0159512, 0.0159231, 0.0159277, 0.0160021, 0.0161895", \
-                    "0.0172031, 0.0170632, 0.0168534, 0.0166064, 0.016369, 0.016192, 0.0161633");
+                    values ("0.0153118, 0.0154212, 0.0156109, 0.0158395, 0.0160157, 0.0161002, 0.0160895", \
+                    "0.0152986, 0.0153913, 0.0155493, 0.01576, 0.0159569, 0.016071, 0.016082", \
+                    "0.0152143, 0.0152813, 0.0153967, 0.0155693, 0.0157927, 0.0159726, 0.0160344", \
+                    "0.0151485, 0.01519, 0.0152688, 0.0153882, 0.0155742, 0.0158063, 0.015947", \
+                    "0.0151814, 0.0151944, 0.0152248, 0.015288, 0.0153901, 0.0155833, 0.0157924", \
+                    "0.0154739, 0.0154433, 0.0154051, 0.0153733, 0.0153737, 0.0154444, 0.0156283", \
+                    "0.0167093, 0.0165628, 0.0163435, 0.0160853, 0.0158362, 0.0156489, 0.0156112");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("-0.00996628, -0.00984012, -0.00965963, -0.00949157, -0.00939302, -0.00934706, -0.00932739", \
-                    "-0.0101174, -0.0099946, -0.00979235, -0.00957988, -0.00943718, -0.00936738, -0.00933702", \
-                    "-0.0102649, -0.0101746, -0.00998626, -0.0097294, -0.00951956, -0.00940426, -0.00935228", \
-                    "-0.0102478, -0.0102155, -0.0101141, -0.00989792, -0.00964075, -0.00946541, -0.00937655", \
-                    "-0.00994185, -0.00998895, -0.0100182, -0.00995467, -0.00976092, -0.00955008, -0.00941832", \
-                    "-0.0090165, -0.00919555, -0.0094486, -0.00966001, -0.0097081, -0.00959287, -0.0094575", \
-                    "-0.00684869, -0.00713992, -0.00769847, -0.00843624, -0.00902648, -0.00931847, -0.00936914");
+                    values ("-0.00945793, -0.00933713, -0.00916131, -0.00900502, -0.00891361, -0.00887128, -0.00885339", \
+                    "-0.00962369, -0.00950415, -0.00930419, -0.00909453, -0.00895898, -0.00889292, -0.00886431", \
+                    "-0.00977136, -0.00968136, -0.00949643, -0.00924228, -0.00903883, -0.00892818, -0.00887878", \
+                    "-0.00975792, -0.00972527, -0.00962384, -0.00941094, -0.00915681, -0.00898751, -0.00890237", \
+                    "-0.00946318, -0.00950953, -0.00953703, -0.00947089, -0.00927859, -0.00907208, -0.00894388", \
+                    "-0.00855711, -0.00873459, -0.00898443, -0.0091912, -0.00923461, -0.00911899, -0.00898483", \
+                    "-0.00642794, -0.00671349, -0.00726318, -0.00798988, -0.00856958, -0.00885467, -0.00890223");
                 }
             }
             internal_power () {
                 related_pin : "A1";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.0119704, 0.0120859, 0.0122822, 0.0125126, 0.0126869, 0.0127677, 0.012759", \
-                    "0.0119471, 0.0120432, 0.0122066, 0.0124228, 0.0126232, 0.0127394, 0.0127506", \
-                    "0.0118546, 0.0119239, 0.0120452, 0.0122264, 0.0124565, 0.0126407, 0.0127024", \
-                    "0.0117885, 0.0118314, 0.0119127, 0.0120385, 0.0122327, 0.0124706, 0.012613", \
-                    "0.011821, 0.0118341, 0.0118672, 0.0119333, 0.012041, 0.0122412, 0.0124557", \
-                    "0.0121135, 0.0120834, 0.0120452, 0.0120151, 0.0120184, 0.012093, 0.0122822", \
-                    "0.0133257, 0.0131825, 0.0129673, 0.0127138, 0.0124699, 0.0122875, 0.0122569");
+                    values ("0.0112782, 0.0113952, 0.0115877, 0.0118051, 0.0119645, 0.0120363, 0.0120221", \
+                    "0.0112405, 0.0113353, 0.0114948, 0.011704, 0.0118957, 0.0120045, 0.0120119", \
+                    "0.0111368, 0.0112053, 0.0113245, 0.0115019, 0.0117276, 0.0119062, 0.0119662", \
+                    "0.0110696, 0.0111115, 0.0111913, 0.0113136, 0.0115056, 0.0117395, 0.0118783", \
+                    "0.0111021, 0.0111148, 0.0111468, 0.0112109, 0.0113162, 0.011514, 0.0117231", \
+                    "0.0114028, 0.0113709, 0.0113302, 0.0112982, 0.0112983, 0.0113704, 0.0115542", \
+                    "0.0126551, 0.0125063, 0.0122828, 0.0120204, 0.011767, 0.0115757, 0.011538");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("-0.00613455, -0.00600899, -0.00581061, -0.00561728, -0.00549687, -0.00544014, -0.00541612", \
-                    "-0.00624128, -0.00612467, -0.00591989, -0.0056936, -0.00553738, -0.00545946, -0.00542556", \
-                    "-0.00637351, -0.0062879, -0.00610486, -0.00583908, -0.00561946, -0.0054971, -0.00544147", \
-                    "-0.00633873, -0.00630914, -0.00621164, -0.00599667, -0.00573727, -0.00555591, -0.00546482", \
-                    "-0.00602203, -0.00606973, -0.00610131, -0.006041, -0.00584861, -0.00563756, -0.00550533", \
-                    "-0.00509896, -0.00527837, -0.00553179, -0.00574404, -0.00579346, -0.00567971, -0.00554466", \
-                    "-0.00293729, -0.0032295, -0.00378886, -0.00452626, -0.00511583, -0.00540753, -0.00545761");
+                    values ("-0.00546515, -0.00533832, -0.00514888, -0.0049646, -0.00485323, -0.00480081, -0.00477851", \
+                    "-0.00558818, -0.00546866, -0.00526685, -0.00504531, -0.00489495, -0.00481981, -0.00478726", \
+                    "-0.00571903, -0.00563275, -0.00545006, -0.00519108, -0.00497729, -0.00485587, -0.00480243", \
+                    "-0.00568163, -0.00565232, -0.00555604, -0.00534311, -0.00508906, -0.00491351, -0.00482496", \
+                    "-0.00537214, -0.0054199, -0.00545072, -0.00538981, -0.00520077, -0.0049945, -0.00486544", \
+                    "-0.00446363, -0.00464281, -0.00489536, -0.00510428, -0.00515102, -0.00503838, -0.00490496", \
+                    "-0.00233517, -0.00262275, -0.00317572, -0.00390515, -0.00448675, -0.00477337, -0.00482138");
                 }
             }
             internal_power () {
                 related_pin : "S";
                 rise_power ("pesto_mux2i_1_energy") {
-                    values ("0.0289539, 0.0290221, 0.0291452, 0.029315, 0.0295041, 0.0296639, 0.0297234", \
-                    "0.0286818, 0.02875, 0.0288711, 0.0290431, 0.0292329, 0.0293922, 0.0294499", \
-                    "0.0284421, 0.0285109, 0.0286296, 0.0287985, 0.028991, 0.0291458, 0.0292039", \
-                    "0.0283238, 0.0283929, 0.0285178, 0.0286902, 0.0288765, 0.0290279, 0.029082", \
-                    "0.0283665, 0.028434, 0.0285579, 0.0287369, 0.0289783, 0.0289302, 0.0289949", \
-                    "0.0287488, 0.0288096, 0.0289256, 0.0291039, 0.029307, 0.0292864, 0.0293748", \
-                    "0.0300544, 0.0301029, 0.0302037, 0.0303734, 0.0305929, 0.0306878, 0.0308133");
+                    values ("0.027821, 0.0278905, 0.0280137, 0.0281841, 0.0283829, 0.0285592, 0.0286277", \
+                    "0.0275342, 0.0276036, 0.0277253, 0.0278973, 0.0280964, 0.0282697, 0.02834", \
+                    "0.0272808, 0.0273506, 0.02747, 0.0276396, 0.0278398, 0.0280089, 0.0280778", \
+                    "0.0271518, 0.0272226, 0.0273488, 0.0275205, 0.0277243, 0.0278851, 0.0279519", \
+                    "0.0271937, 0.0272625, 0.0273889, 0.0275707, 0.0278435, 0.0277505, 0.0278235", \
+                    "0.0275808, 0.0276436, 0.0277628, 0.0279436, 0.0282022, 0.0280994, 0.0281977", \
+                    "0.0288922, 0.0289443, 0.0290495, 0.0292222, 0.0294438, 0.029705, 0.0298325");
                 }
                 fall_power ("pesto_mux2i_1_energy") {
-                    values ("0.00781433, 0.00795356, 0.00817095, 0.00836865, 0.00847853, 0.00852309, 0.0085402", \
-                    "0.0075398, 0.00767537, 0.00789119, 0.00809359, 0.00820626, 0.00825156, 0.00826897", \
-                    "0.00730218, 0.00742058, 0.00762135, 0.00783015, 0.00796612, 0.00802425, 0.00804653", \
-                    "0.00709102, 0.00719718, 0.00738756, 0.00761459, 0.007803, 0.00789983, 0.00794155", \
-                    "0.00708134, 0.00715971, 0.00732081, 0.00755702, 0.00779241, 0.00793377, 0.00800663", \
-                    "0.00752517, 0.00757287, 0.00768619, 0.0078952, 0.00815607, 0.00835845, 0.00847166", \
-                    "0.00905808, 0.00906805, 0.00912246, 0.00926779, 0.00950743, 0.00974538, 0.00990539");
+                    values ("0.00888495, 0.00901886, 0.0092202, 0.00939221, 0.00947937, 0.00951193, 0.00952373", \
+                    "0.00859452, 0.00872574, 0.00892363, 0.00910291, 0.00919279, 0.00922582, 0.00923766", \
+                    "0.00832927, 0.00845095, 0.00864109, 0.00883195, 0.00894055, 0.00898441, 0.00900029", \
+                    "0.00810053, 0.00820358, 0.00838512, 0.00859908, 0.00876777, 0.00885221, 0.00888547", \
+                    "0.00807753, 0.00815434, 0.00831078, 0.00853962, 0.00875638, 0.00887931, 0.00894122", \
+                    "0.0085095, 0.00855628, 0.008668, 0.00886938, 0.00911959, 0.00930514, 0.00940343", \
+                    "0.0100227, 0.0100327, 0.0100871, 0.0102299, 0.010459, 0.0106826, 0.0108307");
                 }
             }
             timing () {
@@ -373,40 +373,40 @@ library ("pesto__tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0550774, 0.0616552, 0.0774926, 0.116219, 0.213111, 0.459231, 1.08788", \
-                    "0.0587345, 0.0652628, 0.0809887, 0.119625, 0.216571, 0.462798, 1.09152", \
-                    "0.0696561, 0.0760805, 0.0916333, 0.130097, 0.227108, 0.473583, 1.10251", \
-                    "0.0977054, 0.104919, 0.120755, 0.158991, 0.255805, 0.502443, 1.13167", \
-                    "0.146524, 0.158543, 0.183677, 0.2314, 0.328395, 0.574696, 1.20409", \
-                    "0.223686, 0.24385, 0.285926, 0.364251, 0.497425, 0.7464, 1.37526", \
-                    "0.350282, 0.38231, 0.450272, 0.57861, 0.795298, 1.13922, 1.77338");
+                    values ("0.0512334, 0.0577271, 0.0734626, 0.112097, 0.208914, 0.454985, 1.08361", \
+                    "0.0550412, 0.0614709, 0.0770828, 0.115639, 0.212535, 0.458728, 1.08743", \
+                    "0.0662335, 0.0725593, 0.0880002, 0.1264, 0.223384, 0.469839, 1.09875", \
+                    "0.0942543, 0.101674, 0.117619, 0.155782, 0.252559, 0.499184, 1.12839", \
+                    "0.142067, 0.1544, 0.180082, 0.228489, 0.325581, 0.571859, 1.20123", \
+                    "0.217771, 0.238397, 0.281264, 0.360563, 0.494633, 0.7438, 1.37262", \
+                    "0.343112, 0.375619, 0.444412, 0.57387, 0.791682, 1.13652, 1.77085");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0231408, 0.0308541, 0.0511054, 0.104084, 0.240748, 0.590824, 1.48652", \
-                    "0.0231354, 0.0308565, 0.0511066, 0.104085, 0.240748, 0.590824, 1.48652", \
-                    "0.0231981, 0.0309103, 0.0511354, 0.104089, 0.240753, 0.590826, 1.48652", \
-                    "0.0281166, 0.0347473, 0.0529772, 0.104344, 0.240776, 0.590835, 1.48653", \
-                    "0.0474759, 0.0570306, 0.0773237, 0.119457, 0.242766, 0.590865, 1.48655", \
-                    "0.0832712, 0.0988758, 0.130447, 0.187209, 0.290505, 0.596884, 1.48653", \
-                    "0.148498, 0.173374, 0.224381, 0.314131, 0.457775, 0.712446, 1.49744");
+                    values ("0.0224295, 0.0302199, 0.0506292, 0.103782, 0.240518, 0.590605, 1.48631", \
+                    "0.0224278, 0.0302257, 0.0506371, 0.103782, 0.240518, 0.590605, 1.48631", \
+                    "0.0225292, 0.0303029, 0.0506729, 0.103797, 0.240518, 0.590605, 1.48631", \
+                    "0.0285293, 0.0350853, 0.0530629, 0.104082, 0.240551, 0.590616, 1.48631", \
+                    "0.0482512, 0.057998, 0.078477, 0.120302, 0.2427, 0.590638, 1.48633", \
+                    "0.084641, 0.100482, 0.132239, 0.188874, 0.291606, 0.596944, 1.48633", \
+                    "0.150655, 0.175631, 0.226707, 0.316342, 0.459653, 0.713509, 1.49747");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0445217, 0.0492921, 0.0592804, 0.0796968, 0.12415, 0.231836, 0.506093", \
-                    "0.0473152, 0.0521349, 0.062228, 0.0827658, 0.12729, 0.235008, 0.50928", \
-                    "0.0586194, 0.063631, 0.0740283, 0.0949177, 0.139666, 0.247458, 0.521757", \
-                    "0.0815396, 0.088795, 0.102064, 0.124897, 0.17047, 0.278365, 0.552657", \
-                    "0.104749, 0.118799, 0.143127, 0.179826, 0.236829, 0.34625, 0.620247", \
-                    "0.100404, 0.126278, 0.175605, 0.247532, 0.342279, 0.490658, 0.768921", \
-                    "0.0458651, 0.0792224, 0.149975, 0.282089, 0.465603, 0.706034, 1.09167");
+                    values ("0.0415589, 0.0460548, 0.0555444, 0.0752484, 0.119044, 0.226545, 0.500804", \
+                    "0.0447408, 0.0492972, 0.0589077, 0.0787415, 0.122611, 0.230144, 0.504417", \
+                    "0.0564102, 0.0611912, 0.0711377, 0.0913349, 0.135419, 0.243018, 0.517316", \
+                    "0.0787429, 0.0859096, 0.0989658, 0.121337, 0.166199, 0.27386, 0.548145", \
+                    "0.10055, 0.114632, 0.138789, 0.175099, 0.232043, 0.341232, 0.615222", \
+                    "0.0945335, 0.120268, 0.169474, 0.240889, 0.335264, 0.484518, 0.76313", \
+                    "0.0398403, 0.0729285, 0.142943, 0.273708, 0.455635, 0.6967, 1.08443");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0171989, 0.0208534, 0.0293976, 0.0496926, 0.101488, 0.239808, 0.600054", \
-                    "0.0174812, 0.0210991, 0.0295614, 0.0497509, 0.101494, 0.239807, 0.600054", \
-                    "0.0193558, 0.02263, 0.0306456, 0.0503334, 0.101694, 0.239832, 0.600056", \
-                    "0.0336241, 0.0353295, 0.0398374, 0.0551022, 0.103231, 0.240034, 0.600071", \
-                    "0.0730658, 0.0751188, 0.0776317, 0.0864211, 0.120988, 0.24316, 0.600169", \
-                    "0.134153, 0.146826, 0.162715, 0.17299, 0.198636, 0.295011, 0.607478", \
-                    "0.197192, 0.222335, 0.271975, 0.334522, 0.3809, 0.477527, 0.740228");
+                    values ("0.0160567, 0.0195956, 0.0279923, 0.0482174, 0.100422, 0.239441, 0.599905", \
+                    "0.0163596, 0.0198573, 0.0281691, 0.0482876, 0.100433, 0.239441, 0.599905", \
+                    "0.0184662, 0.0215441, 0.0293216, 0.0489171, 0.100634, 0.239465, 0.599906", \
+                    "0.0332289, 0.0348055, 0.0390795, 0.0539314, 0.102098, 0.239637, 0.599921", \
+                    "0.0726666, 0.074643, 0.0768674, 0.0856243, 0.120582, 0.242684, 0.599965", \
+                    "0.131708, 0.144683, 0.160861, 0.17137, 0.198148, 0.296209, 0.607817", \
+                    "0.193378, 0.218277, 0.267643, 0.330061, 0.377994, 0.478683, 0.742747");
                 }
             }
             timing () {
@@ -414,40 +414,40 @@ library ("pesto__tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0491983, 0.0557235, 0.0714734, 0.110085, 0.206898, 0.452969, 1.0816", \
-                    "0.053484, 0.0599372, 0.0755605, 0.114108, 0.211019, 0.457224, 1.08593", \
-                    "0.0653312, 0.0716849, 0.0871432, 0.125547, 0.222564, 0.469035, 1.09795", \
-                    "0.0941555, 0.101655, 0.11771, 0.155896, 0.2527, 0.49935, 1.12857", \
-                    "0.142882, 0.155226, 0.180912, 0.229305, 0.326417, 0.572723, 1.20211", \
-                    "0.22004, 0.240545, 0.283197, 0.362208, 0.495995, 0.745102, 1.37395", \
-                    "0.347247, 0.379502, 0.447853, 0.576708, 0.793907, 1.13824, 1.77247");
+                    values ("0.0464346, 0.0528949, 0.0685694, 0.107117, 0.203868, 0.449898, 1.0785", \
+                    "0.0508178, 0.0571958, 0.0727385, 0.111244, 0.208119, 0.454295, 1.08299", \
+                    "0.0628526, 0.0691327, 0.084514, 0.122882, 0.219878, 0.466327, 1.09523", \
+                    "0.0915101, 0.0991598, 0.115369, 0.153492, 0.250286, 0.49691, 1.12611", \
+                    "0.139338, 0.151944, 0.178073, 0.226996, 0.324189, 0.570478, 1.19985", \
+                    "0.215166, 0.23606, 0.279366, 0.359175, 0.49368, 0.742952, 1.37177", \
+                    "0.341144, 0.373811, 0.442874, 0.572684, 0.790841, 1.13595, 1.77032");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0226344, 0.0304054, 0.0507736, 0.103924, 0.24072, 0.590824, 1.48652", \
-                    "0.0226624, 0.0304326, 0.0507913, 0.103928, 0.240721, 0.590824, 1.48652", \
-                    "0.0228381, 0.030564, 0.0508625, 0.103946, 0.240725, 0.590825, 1.48652", \
-                    "0.029125, 0.035644, 0.0534705, 0.104303, 0.240753, 0.590834, 1.48653", \
-                    "0.0487781, 0.0584494, 0.0788074, 0.120532, 0.242941, 0.590838, 1.48655", \
-                    "0.0848927, 0.100592, 0.13217, 0.188679, 0.291431, 0.597075, 1.48654", \
-                    "0.150259, 0.175104, 0.226012, 0.315543, 0.458877, 0.713062, 1.49756");
+                    values ("0.0220456, 0.0298883, 0.0503981, 0.103676, 0.240501, 0.590605, 1.48631", \
+                    "0.0220808, 0.029919, 0.0504138, 0.103679, 0.240501, 0.590605, 1.48631", \
+                    "0.022301, 0.0300691, 0.050479, 0.103692, 0.240506, 0.590607, 1.48631", \
+                    "0.0294607, 0.0359374, 0.0535656, 0.10404, 0.240518, 0.590618, 1.48631", \
+                    "0.0493588, 0.0591799, 0.0796612, 0.121069, 0.242812, 0.590657, 1.48632", \
+                    "0.0859257, 0.101819, 0.133544, 0.189937, 0.29226, 0.597068, 1.48634", \
+                    "0.151904, 0.176844, 0.227828, 0.317281, 0.460361, 0.713899, 1.49754");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0505454, 0.0553632, 0.0654342, 0.0859368, 0.130429, 0.238122, 0.512386", \
-                    "0.0522834, 0.0571399, 0.0672977, 0.0879129, 0.13248, 0.240205, 0.514483", \
-                    "0.0619677, 0.0669699, 0.0773737, 0.0982985, 0.143079, 0.250881, 0.525188", \
-                    "0.0843443, 0.0913473, 0.10423, 0.126879, 0.172421, 0.280325, 0.554628", \
-                    "0.107093, 0.120964, 0.144956, 0.181218, 0.237797, 0.347137, 0.621137", \
-                    "0.101418, 0.127298, 0.176565, 0.248291, 0.342712, 0.490763, 0.768943", \
-                    "0.0457304, 0.0790888, 0.149781, 0.281655, 0.465043, 0.70536, 1.09097");
+                    values ("0.0472193, 0.0517581, 0.0613241, 0.0811128, 0.124956, 0.23247, 0.506734", \
+                    "0.0494497, 0.0540346, 0.0636995, 0.0836056, 0.127523, 0.23507, 0.509348", \
+                    "0.0598368, 0.0645859, 0.0745144, 0.0947332, 0.138852, 0.246469, 0.520774", \
+                    "0.082007, 0.0888872, 0.101526, 0.123609, 0.16845, 0.276116, 0.550413", \
+                    "0.103796, 0.117639, 0.141346, 0.1771, 0.233536, 0.342612, 0.616603", \
+                    "0.0966137, 0.122465, 0.171679, 0.242734, 0.336557, 0.485352, 0.76382", \
+                    "0.0405112, 0.0736845, 0.143871, 0.274806, 0.456528, 0.697187, 1.08463");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0175372, 0.0211238, 0.0295609, 0.049756, 0.101487, 0.239795, 0.600053", \
-                    "0.0177927, 0.021357, 0.029739, 0.0498446, 0.101511, 0.239798, 0.600053", \
-                    "0.0192075, 0.0225672, 0.0306442, 0.0503711, 0.101696, 0.239825, 0.600054", \
-                    "0.0322986, 0.0340627, 0.0388581, 0.0546068, 0.103135, 0.240032, 0.600069", \
-                    "0.072386, 0.0742423, 0.0766012, 0.0854848, 0.120406, 0.243011, 0.600168", \
-                    "0.134297, 0.146851, 0.162479, 0.172463, 0.198026, 0.294588, 0.607379", \
-                    "0.197115, 0.222162, 0.271619, 0.334084, 0.380562, 0.477395, 0.74022");
+                    values ("0.0163323, 0.0198258, 0.0281316, 0.0482868, 0.10044, 0.239439, 0.599905", \
+                    "0.0166074, 0.020064, 0.0283082, 0.0483723, 0.100461, 0.239442, 0.599905", \
+                    "0.0181685, 0.021379, 0.0292594, 0.0489153, 0.100628, 0.239464, 0.599907", \
+                    "0.0318204, 0.0334458, 0.0379862, 0.0533865, 0.101978, 0.239622, 0.599911", \
+                    "0.072172, 0.0737887, 0.0756868, 0.0845212, 0.119884, 0.242578, 0.599982", \
+                    "0.13277, 0.145495, 0.161071, 0.170769, 0.197325, 0.295524, 0.60766", \
+                    "0.194115, 0.219051, 0.268397, 0.330472, 0.377677, 0.478116, 0.742393");
                 }
             }
             timing () {
@@ -455,40 +455,40 @@ library ("pesto__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.0528172, 0.0594304, 0.0753495, 0.114056, 0.210745, 0.456647, 1.08517", \
-                    "0.0574847, 0.0640599, 0.079921, 0.118646, 0.215415, 0.461352, 1.08988", \
-                    "0.0683141, 0.0747911, 0.0905252, 0.129256, 0.226244, 0.472372, 1.10098", \
-                    "0.0873191, 0.0939192, 0.109776, 0.148462, 0.245601, 0.491986, 1.12075", \
-                    "0.111363, 0.118376, 0.134541, 0.173386, 0.270917, 0.517444, 1.14638", \
-                    "0.133856, 0.142189, 0.159857, 0.199171, 0.296391, 0.543558, 1.17262", \
-                    "0.132205, 0.143269, 0.16543, 0.208216, 0.305474, 0.552153, 1.18179");
+                    values ("0.0504396, 0.0569723, 0.0727852, 0.111369, 0.207938, 0.453766, 1.08225", \
+                    "0.0550771, 0.0615661, 0.0773188, 0.115935, 0.212596, 0.458459, 1.08695", \
+                    "0.0657771, 0.0721733, 0.0878119, 0.126459, 0.223358, 0.469411, 1.09798", \
+                    "0.0838213, 0.0903171, 0.106073, 0.144706, 0.241781, 0.488082, 1.11679", \
+                    "0.106342, 0.113178, 0.129111, 0.167829, 0.265282, 0.511793, 1.14068", \
+                    "0.126559, 0.134596, 0.151774, 0.190726, 0.287856, 0.534984, 1.164", \
+                    "0.121431, 0.132211, 0.153623, 0.195377, 0.29234, 0.538981, 1.16857");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0223373, 0.0301853, 0.0506712, 0.10391, 0.24072, 0.590824, 1.48652", \
-                    "0.0223425, 0.0301933, 0.0506758, 0.103912, 0.240721, 0.590824, 1.48652", \
-                    "0.0224239, 0.0302551, 0.0507169, 0.103927, 0.240723, 0.590824, 1.48652", \
-                    "0.0237943, 0.0314456, 0.0513915, 0.104076, 0.240738, 0.590838, 1.48653", \
-                    "0.0270241, 0.0341067, 0.053163, 0.10509, 0.241314, 0.590854, 1.48655", \
-                    "0.034496, 0.0410522, 0.0582082, 0.107091, 0.241978, 0.59168, 1.48662", \
-                    "0.0481266, 0.0553557, 0.071623, 0.114925, 0.243785, 0.592325, 1.48747");
+                    values ("0.0218019, 0.0297115, 0.050325, 0.103668, 0.240501, 0.590605, 1.48631", \
+                    "0.0218155, 0.0297247, 0.0503304, 0.103669, 0.240501, 0.590606, 1.48631", \
+                    "0.0219081, 0.029789, 0.0503624, 0.103683, 0.240501, 0.590606, 1.48631", \
+                    "0.0231618, 0.0308805, 0.0509976, 0.103867, 0.240535, 0.590611, 1.48631", \
+                    "0.0261167, 0.0332127, 0.052442, 0.104707, 0.241029, 0.590675, 1.48631", \
+                    "0.0332813, 0.0396696, 0.0568545, 0.106307, 0.241638, 0.59144, 1.48644", \
+                    "0.0469501, 0.0538027, 0.0694963, 0.113092, 0.243122, 0.592121, 1.48727");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0686655, 0.0733081, 0.0831082, 0.103229, 0.147426, 0.25511, 0.529405", \
-                    "0.073764, 0.0783988, 0.0881941, 0.108323, 0.152528, 0.260215, 0.53451", \
-                    "0.0869464, 0.091556, 0.101331, 0.121475, 0.165711, 0.273416, 0.547719", \
-                    "0.118628, 0.123239, 0.13305, 0.153313, 0.197662, 0.305431, 0.579764", \
-                    "0.17796, 0.183465, 0.194676, 0.216636, 0.262399, 0.370334, 0.644648", \
-                    "0.27366, 0.280833, 0.295066, 0.321008, 0.370186, 0.480027, 0.754632", \
-                    "0.431385, 0.440902, 0.459651, 0.49286, 0.549927, 0.663222, 0.938242");
+                    values ("0.0652301, 0.0696661, 0.0790613, 0.0985618, 0.142162, 0.249668, 0.523953", \
+                    "0.070308, 0.0747357, 0.0841259, 0.103636, 0.147244, 0.254751, 0.529037", \
+                    "0.0835113, 0.0879133, 0.0972881, 0.116821, 0.160462, 0.267987, 0.54228", \
+                    "0.115081, 0.119505, 0.128944, 0.148615, 0.192372, 0.299953, 0.574273", \
+                    "0.172915, 0.178233, 0.189043, 0.210372, 0.255559, 0.363284, 0.637549", \
+                    "0.266118, 0.273102, 0.286876, 0.311889, 0.35992, 0.469196, 0.743871", \
+                    "0.420143, 0.429451, 0.447715, 0.479846, 0.53497, 0.64679, 0.921664");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0160859, 0.0196505, 0.0281321, 0.0485527, 0.100858, 0.239691, 0.600052", \
-                    "0.0160915, 0.0196668, 0.0281521, 0.048557, 0.100859, 0.239693, 0.600052", \
-                    "0.0161239, 0.0197147, 0.0282026, 0.0486209, 0.100869, 0.239696, 0.600055", \
-                    "0.0165529, 0.0200971, 0.0285033, 0.0488932, 0.100998, 0.239734, 0.600064", \
-                    "0.021515, 0.0250311, 0.0331091, 0.0526386, 0.103359, 0.240101, 0.600117", \
-                    "0.0304164, 0.0345094, 0.0431151, 0.0618288, 0.109706, 0.24353, 0.600893", \
-                    "0.0438805, 0.04906, 0.0594752, 0.0796767, 0.124287, 0.24968, 0.603337");
+                    values ("0.0152094, 0.0186858, 0.0270249, 0.0473277, 0.0999341, 0.239359, 0.599904", \
+                    "0.0152125, 0.0186986, 0.0270378, 0.0473368, 0.0999379, 0.23936, 0.599905", \
+                    "0.0152555, 0.0187553, 0.0271078, 0.0473797, 0.0999467, 0.239365, 0.599907", \
+                    "0.0158094, 0.0192309, 0.027464, 0.0476811, 0.100069, 0.239398, 0.599914", \
+                    "0.0207692, 0.0241302, 0.0319967, 0.0513237, 0.102186, 0.239831, 0.599985", \
+                    "0.029629, 0.0335286, 0.0417159, 0.0598933, 0.107868, 0.242938, 0.600865", \
+                    "0.0429227, 0.0479298, 0.0579105, 0.0771163, 0.121079, 0.247755, 0.603036");
                 }
             }
             timing () {
@@ -496,40 +496,40 @@ library ("pesto__tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("pesto_mux2i_1_timing") {
-                    values ("0.114429, 0.120939, 0.136578, 0.17503, 0.271889, 0.518275, 1.14719", \
-                    "0.119479, 0.12599, 0.141629, 0.180087, 0.276949, 0.523326, 1.15224", \
-                    "0.132761, 0.139273, 0.15492, 0.193395, 0.29026, 0.536618, 1.16552", \
-                    "0.165281, 0.171794, 0.187454, 0.225986, 0.322888, 0.569203, 1.19808", \
-                    "0.233127, 0.239657, 0.255349, 0.293924, 0.391023, 0.637403, 1.26629", \
-                    "0.343818, 0.350505, 0.366324, 0.404934, 0.50194, 0.748412, 1.37729", \
-                    "0.52319, 0.530279, 0.546496, 0.585329, 0.682534, 0.929116, 1.55787");
+                    values ("0.109017, 0.115431, 0.13096, 0.169369, 0.266266, 0.512716, 1.14167", \
+                    "0.114005, 0.120418, 0.13595, 0.174365, 0.271261, 0.5177, 1.14665", \
+                    "0.127231, 0.133644, 0.149185, 0.187618, 0.284511, 0.530926, 1.15987", \
+                    "0.159717, 0.166135, 0.181689, 0.220185, 0.317108, 0.563467, 1.19239", \
+                    "0.226583, 0.233019, 0.24858, 0.287103, 0.384175, 0.630635, 1.25953", \
+                    "0.334893, 0.341453, 0.357125, 0.395668, 0.492684, 0.739414, 1.36832", \
+                    "0.510286, 0.51716, 0.53311, 0.571793, 0.66894, 0.915438, 1.54423");
                 }
                 rise_transition ("pesto_mux2i_1_timing") {
-                    values ("0.023767, 0.0313641, 0.0514101, 0.104184, 0.240761, 0.590824, 1.48652", \
-                    "0.0237622, 0.0313642, 0.0514096, 0.104184, 0.240761, 0.590824, 1.48652", \
-                    "0.0237551, 0.0313608, 0.0514121, 0.104192, 0.240765, 0.590825, 1.48652", \
-                    "0.0237544, 0.0313564, 0.0514124, 0.104216, 0.240785, 0.590831, 1.48653", \
-                    "0.0239743, 0.0315413, 0.0515447, 0.104286, 0.240814, 0.590893, 1.48654", \
-                    "0.0251172, 0.0324688, 0.0521021, 0.104459, 0.24077, 0.590918, 1.48655", \
-                    "0.0278828, 0.0347925, 0.053639, 0.105287, 0.241122, 0.590632, 1.4864");
+                    values ("0.0230293, 0.0306984, 0.0509034, 0.10387, 0.24053, 0.590605, 1.48631", \
+                    "0.0230234, 0.0306957, 0.0509051, 0.103869, 0.24053, 0.590605, 1.48631", \
+                    "0.0230192, 0.0306916, 0.0509089, 0.103881, 0.24053, 0.590606, 1.48631", \
+                    "0.0230193, 0.0306896, 0.050907, 0.103874, 0.240552, 0.590615, 1.48631", \
+                    "0.023216, 0.0308348, 0.0510031, 0.103957, 0.240646, 0.590636, 1.48633", \
+                    "0.0242322, 0.0316527, 0.0514876, 0.104082, 0.240486, 0.590566, 1.48636", \
+                    "0.026558, 0.0335624, 0.0526895, 0.104739, 0.240882, 0.590461, 1.48617");
                 }
                 cell_fall ("pesto_mux2i_1_timing") {
-                    values ("0.0773801, 0.0822011, 0.0923255, 0.11295, 0.157546, 0.265286, 0.53957", \
-                    "0.0821581, 0.0869772, 0.0970933, 0.117707, 0.162299, 0.270039, 0.544324", \
-                    "0.0937335, 0.0985452, 0.108642, 0.129229, 0.173814, 0.281553, 0.555839", \
-                    "0.120531, 0.125351, 0.13548, 0.156151, 0.200814, 0.308575, 0.582874", \
-                    "0.15554, 0.160358, 0.170493, 0.191165, 0.235885, 0.343748, 0.618064", \
-                    "0.188882, 0.193802, 0.204106, 0.225013, 0.270013, 0.377983, 0.651761", \
-                    "0.203793, 0.209051, 0.219875, 0.241393, 0.286909, 0.39506, 0.668991");
+                    values ("0.0728878, 0.077453, 0.0871106, 0.107047, 0.151004, 0.258574, 0.532864", \
+                    "0.0776439, 0.0822053, 0.0918519, 0.111778, 0.155733, 0.263304, 0.537595", \
+                    "0.0892095, 0.0937634, 0.103386, 0.123287, 0.167237, 0.274813, 0.549107", \
+                    "0.115511, 0.120066, 0.12972, 0.149715, 0.193751, 0.301352, 0.575669", \
+                    "0.14884, 0.153399, 0.163061, 0.183046, 0.227163, 0.334805, 0.609126", \
+                    "0.180567, 0.18523, 0.195056, 0.215268, 0.259626, 0.367445, 0.641283", \
+                    "0.192839, 0.197838, 0.20817, 0.228978, 0.273806, 0.381763, 0.65573");
                 }
                 fall_transition ("pesto_mux2i_1_timing") {
-                    values ("0.0178722, 0.0214575, 0.0298487, 0.0499263, 0.101544, 0.239803, 0.600053", \
-                    "0.0178641, 0.0214462, 0.0298507, 0.0499305, 0.101546, 0.239802, 0.600053", \
-                    "0.0178411, 0.0214168, 0.0298571, 0.0499499, 0.101555, 0.239806, 0.600055", \
-                    "0.0178851, 0.0214675, 0.0298991, 0.050044, 0.10166, 0.239821, 0.600067", \
-                    "0.0178815, 0.021459, 0.02986, 0.0499029, 0.101555, 0.239843, 0.60013", \
-                    "0.0184667, 0.0220294, 0.0303903, 0.0504478, 0.101732, 0.239442, 0.599589", \
-                    "0.0204199, 0.023923, 0.0321024, 0.0518341, 0.102969, 0.240067, 0.599471");
+                    values ("0.016671, 0.0201402, 0.0283827, 0.0484166, 0.100475, 0.239443, 0.599905", \
+                    "0.0166616, 0.0201259, 0.0283859, 0.0484143, 0.100477, 0.239442, 0.599905", \
+                    "0.016634, 0.0201093, 0.0283799, 0.0484574, 0.100493, 0.239448, 0.599905", \
+                    "0.0166206, 0.0201138, 0.0284131, 0.0485872, 0.100546, 0.239463, 0.599914", \
+                    "0.0166577, 0.0201357, 0.0283872, 0.0484288, 0.100509, 0.239464, 0.599985", \
+                    "0.0172597, 0.0207132, 0.0289324, 0.0488807, 0.10072, 0.239246, 0.599541", \
+                    "0.0192095, 0.0225899, 0.0306055, 0.0502631, 0.101676, 0.239818, 0.599296");
                 }
             }
         }
