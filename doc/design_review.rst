@@ -90,7 +90,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - With G1 fixed, pesto_einv_1 tried 216 placements from 7 to 24 sites in 463 s without a routable one. Each width's twelve attempts are flips of one gate order, and placement knows nothing of the single poly contact row.
      - High
      - Block repeats by gate columns only, add the poly pad spacing to the placement model, and stop widening at a fixed margin over the smallest width. Placements are now drawn up to 48 at a width, scored on how hard they look to route, and the best twelve offered. A gate that the router finds without any poly contact bars that N and P pair from its offset for the rest of the search.
-     - ``make bench`` (runs/generator.md), where both tri-state cells are drawn on one core in well under the 463 s that found none. tests/generator.rs (the_width_search_starts_where_the_poly_contacts_fit, the_router_refuses_a_split_column_without_room_for_its_contacts).
+     - ``make bench`` (runs/generator.md), where both tri-state cells are drawn in 8 sites on one core in under 30 s, against the slot model's 568 and 580 s without a routable placement. tests/generator.rs (the_width_search_starts_where_the_poly_contacts_fit, the_router_refuses_a_split_column_without_room_for_its_contacts).
    * - G3. pesto_einv_1 cannot meet 5 sites with one gate net per column
      - The C2MOS stack puts TE in the N row and TE_B in the P row of one column. With one net per column the slot model's smallest width is 7 sites (8.7584 um2) and the generator gives 8 (10.0096 um2), against 6.256 um2.
      - High
@@ -140,4 +140,4 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The plan allows one minute for all cell layouts. pesto_mux2i_1 takes about 35 s, and a trial two-finger tri-state took 64 s.
      - Low
      - Each cell keeps a work limit, and .ci/run prints the time of the step that builds the cells and runs the tests.
-     - Every CI run, through the step times.
+     - Every CI run, through the step times, and ``make bench`` (runs/generator.md), where the four drawn cells take about 36 s together on one core.

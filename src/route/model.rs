@@ -204,16 +204,7 @@ fn variables(problem: &Problem, atoms: &[Atom]) -> Vec<Vec<Option<Bool>>> {
             (low - WINDOW, high + WINDOW)
         })
         .collect();
-    let contact_nodes: Vec<BTreeSet<(i64, usize)>> = (0..nets)
-        .map(|net| {
-            problem
-                .contacts
-                .iter()
-                .filter(|c| c.net == net)
-                .flat_map(|c| contact_rows(c).into_iter().map(move |r| (c.column, r)))
-                .collect()
-        })
-        .collect();
+    let contact_nodes = contact_nodes(problem);
     let supply = |net: usize| Some(net) == problem.supply_low || Some(net) == problem.supply_high;
     let gate_net = |net: usize| problem.terminals.iter().any(|g| g.net == net);
     let of_terminal = |t: usize, net: usize| problem.terminals[t].net == net;
@@ -606,16 +597,7 @@ fn degrees(
     var: &dyn Fn(&AtomKind, usize) -> Option<Bool>,
     nets: usize,
 ) {
-    let contact_nodes: Vec<BTreeSet<(i64, usize)>> = (0..nets)
-        .map(|net| {
-            problem
-                .contacts
-                .iter()
-                .filter(|c| c.net == net)
-                .flat_map(|c| contact_rows(c).into_iter().map(move |r| (c.column, r)))
-                .collect()
-        })
-        .collect();
+    let contact_nodes = contact_nodes(problem);
     let vertex_used = |vertex: &Vertex, net: usize| -> Option<Bool> {
         match vertex {
             Vertex::Li1(h, r) => var(&AtomKind::Li1Node(*h, *r), net),
@@ -642,6 +624,20 @@ fn degrees(
             solver.assert(&Bool::pb_ge(&terms, needed));
         }
     }
+}
+
+/// The li1 nodes of each net's diffusion contacts, one per licon.
+fn contact_nodes(problem: &Problem) -> Vec<BTreeSet<(i64, usize)>> {
+    (0..problem.nets.len())
+        .map(|net| {
+            problem
+                .contacts
+                .iter()
+                .filter(|c| c.net == net)
+                .flat_map(|c| contact_rows(c).into_iter().map(move |r| (c.column, r)))
+                .collect()
+        })
+        .collect()
 }
 
 /// The space between two rectangles that a filling wire must cover.
