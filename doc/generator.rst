@@ -41,15 +41,15 @@ Placement
 
 Each transistor's gate stands on a half-column. The pitches follow from the rules, in whole half-columns.
 
-=====================================  ==============================================================  ==================================
-Neighbours in a row                    Gate to gate                                                    Half-columns
-=====================================  ==============================================================  ==================================
-Shared contact                         half of each gate, licon.11's 0.055 um and half a licon each   2 for gates up to 0.18 um, 3 or 4 for longer ones
-Shared contact, widths differ          the wider diffusion runs 0.25 um past its gate (poly.7) first   3 for two short gates
-Stack node without a contact           half of each gate and poly.7's 0.25 um                         2 for two 0.15 um gates, 3 for two 0.4 um gates
-Stack node, widths differ              also poly.4's 0.075 um from the step to the narrower gate      3 for two short gates
-Break                                  0.29 um of contact ends and difftap.3's 0.27 um                 3 between the facing contacts
-=====================================  ==============================================================  ==================================
+=============================  =============================================================  =================================================
+Neighbours in a row            Gate to gate                                                   Half-columns
+=============================  =============================================================  =================================================
+Shared contact                 half of each gate, licon.11's 0.055 um and half a licon each   2 for gates up to 0.18 um, 3 or 4 for longer ones
+Shared contact, widths differ  the wider diffusion runs 0.25 um past its gate (poly.7) first  3 for two short gates
+Stack node without a contact   half of each gate and poly.7's 0.25 um                         2 for two 0.15 um gates, 3 for two 0.4 um gates
+Stack node, widths differ      also poly.4's 0.075 um from the step to the narrower gate      3 for two short gates
+Break                          0.29 um of contact ends and difftap.3's 0.27 um                3 between the facing contacts
+=============================  =============================================================  =================================================
 
 A gate of up to 0.18 um has its contacts one half-column away, and a longer one, up to 0.5 um, two. A net that joins two diffusions of one row and nothing else (no gate, port or third terminal) is a stack node. Its two devices stand side by side and share diffusion without a licon, and the node may stretch by up to three half-columns so that the other row's gates can stand clear. The first and last contacts keep 0.28 um from the cell sides, which is half of difftap.3 beyond the diffusion end.
 
@@ -70,15 +70,15 @@ Spacing is kept by forbidding pairs. For two atoms of one layer that are closer 
 
 Poly in the channel is built from the gate terminals. A terminal is one device's stripe, from 0.13 um beyond its diffusion on the rail side to its endcap, or an N and a P stripe of one net in one column with a fixed neck between them. A terminal reaches a poly contact in one of two ways. A pad on its own column is reached by a rise, poly from a cut stripe's endcap up or down to the pad. A pad up to four half-columns away is reached along a level, a horizontal piece of poly 0.15 um tall. Two terminals of one net can instead be joined by a bridge along a level, and then only one of them needs a pad.
 
-==========  ==========  ==============================================  =======================
-Level       Centre (um)  Runs along                                     Meets the pads of row
-==========  ==========  ==============================================  =======================
-low         0.93        narrow nfets, from an nmos stripe               low (licon at 0.93)
-nmos strap  1.07        nfets up to 0.65 um, from an nmos stripe        middle (licon at 1.16)
-middle      1.16        any channel, from any terminal                  middle
-pmos strap  1.25        from a pmos stripe                              middle
-high        1.42        pfets up to 0.79 um, from a pmos stripe         high (licon at 1.42)
-==========  ==========  ==============================================  =======================
+==========  ===========  ========================================  ======================
+Level       Centre (um)  Runs along                                Meets the pads of row
+==========  ===========  ========================================  ======================
+low         0.93         narrow nfets, from an nmos stripe         low (licon at 0.93)
+nmos strap  1.07         nfets up to 0.65 um, from an nmos stripe  middle (licon at 1.16)
+middle      1.16         any channel, from any terminal            middle
+pmos strap  1.25         from a pmos stripe                        middle
+high        1.42         pfets up to 0.79 um, from a pmos stripe   high (licon at 1.42)
+==========  ===========  ========================================  ======================
 
 A joined column uses the middle level only. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
 
