@@ -188,6 +188,23 @@ fn the_router_refuses_a_split_column_without_room_for_its_contacts() {
 }
 
 #[test]
+#[ignore = "listed miss: the router proves the wide split unroutable instead of naming the pair"]
+fn a_wide_split_is_named_for_the_placement_to_keep_apart() {
+    // Neither stripe part of a wide split column has a way to any poly
+    // contact that the other leaves free, but each has some way alone, so
+    // the router's check for a gate without any contact does not fire.
+    let placement = place::Placement {
+        sites: 3,
+        transistors: vec![nmos("XN0", "Y", "A", "VGND"), pmos("XP0", "Y", "B", "VPWR")],
+        placed: vec![place::Placed { transistor: 0, column: 3, flipped: false }, place::Placed { transistor: 1, column: 3, flipped: false }],
+        private: Vec::new(),
+    };
+    let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
+    let problem = route::problem("split", &placement, &ports).unwrap();
+    assert_eq!(route::route(&problem, &route::Options::default()).unwrap().unwrap_err(), route::Refusal::Crowded(0, 1, 0));
+}
+
+#[test]
 fn the_width_search_starts_where_the_poly_contacts_fit() {
     // Three sites hold one middle-row pad (half-columns 2 to 4) and four
     // sites two (half-columns 2 and 5). An nmos and a pmos with different

@@ -5,3 +5,4 @@ Test cases that fail today. Each is marked `#[ignore]` with the reason, so it do
 | Test | What it asks | Why it fails |
 |---|---|---|
 | tests/outline.rs `repeated_size_fails` | a LEF whose macro has two SIZE statements is refused | lef21 reads both and keeps the last, with no error, and `outline::lef_size` takes its macro from lef21 |
+| tests/generator.rs `a_wide_split_is_named_for_the_placement_to_keep_apart` | the router names the nmos and pmos of a wide split column, so that the placement keeps them apart | each stripe part has a poly contact when taken alone, so only z3's proof refuses the placement, and the placement learns nothing from it; it still never offers a wide split, which its own rule forbids |
