@@ -72,7 +72,7 @@ test: setup lib block
 
 # Test cases listed in tests/misses.md, which fail today; the list is printed and never fails the build.
 misses:
-	cargo test --release -- --ignored > build/misses.out 2>&1 || true
+	cargo test --release --no-fail-fast -- --ignored > build/misses.out 2>&1 || true
 	grep -E '^test .* (ok|FAILED)$$' build/misses.out || { tail -n 20 build/misses.out; echo "make misses: no listed miss ran"; }
 
 # Generator benchmark: every cell on one core, written to runs/generator.md
