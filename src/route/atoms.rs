@@ -5,7 +5,7 @@ use crate::schematic::Kind;
 use crate::tech::{self, column_x, ROWS};
 
 use super::{
-    contact_tail, level_rect, node_rect, pad_li1_rect, pad_licon_rect, poly_pad_rect, rise_rect, Level, Part, PadRow,
+    contact_tail, level_rect, node_rect, pad_li1_rect, pad_licon_rect, poly_pad_rect, rise_rect, Level, PadRow,
     Problem, MET1_PAD, PAD_ROWS,
 };
 
@@ -172,8 +172,8 @@ pub fn atoms(problem: &Problem) -> Vec<Atom> {
     };
     for (t, terminal) in problem.terminals.iter().enumerate() {
         for &level in terminal.part.levels() {
-            if terminal.part != Part::Through {
-                free_poly(&mut list, AtomKind::Rise(t, level), rise_rect(terminal, level));
+            if let Some(rect) = rise_rect(terminal, level) {
+                free_poly(&mut list, AtomKind::Rise(t, level), rect);
             }
             for offset in (-JOG_REACH..=JOG_REACH).filter(|o| *o != 0) {
                 let pad = terminal.column + offset;

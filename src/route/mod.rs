@@ -42,8 +42,6 @@ pub enum Level {
     High,
 }
 
-pub const LEVELS: [Level; 5] = [Level::Low, Level::StrapN, Level::Mid, Level::StrapP, Level::High];
-
 /// Rows of poly contacts: low and high ones fit only beside narrow devices.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum PadRow {
@@ -417,20 +415,21 @@ pub fn level_rect(a: i64, b: i64, level: Level) -> Rect {
     Rect::new(x0 - POLY_WIRE / 2, level.y() - POLY_WIRE / 2, x1 + POLY_WIRE / 2, level.y() + POLY_WIRE / 2)
 }
 
-/// Poly from a cut stripe's endcap to a level, in its own column.
-pub fn rise_rect(terminal: &Terminal, level: Level) -> Rect {
+/// Poly from a cut stripe's endcap to a level, in its own column; a joined
+/// column's neck already spans the channel, so it has none.
+pub fn rise_rect(terminal: &Terminal, level: Level) -> Option<Rect> {
     let x = column_x(terminal.column);
     let (top, bottom) = (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2);
     match terminal.part {
         Part::Nmos => {
-            let start = terminal.n_top.unwrap_or(top) - 10;
-            Rect::new(x - POLY_WIRE / 2, start.min(bottom), x + POLY_WIRE / 2, top)
+            let start = terminal.n_top? - 10;
+            Some(Rect::new(x - POLY_WIRE / 2, start.min(bottom), x + POLY_WIRE / 2, top))
         }
         Part::Pmos => {
-            let start = terminal.p_bottom.unwrap_or(bottom) + 10;
-            Rect::new(x - POLY_WIRE / 2, bottom, x + POLY_WIRE / 2, start.max(top))
+            let start = terminal.p_bottom? + 10;
+            Some(Rect::new(x - POLY_WIRE / 2, bottom, x + POLY_WIRE / 2, start.max(top)))
         }
-        Part::Through => Rect::new(x, level.y(), x, level.y()),
+        Part::Through => None,
     }
 }
 

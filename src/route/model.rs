@@ -10,7 +10,7 @@ use crate::layout::{Layer, Rect};
 use crate::tech::{self, column_x, ROWS};
 
 use super::atoms::{atoms, Atom, AtomKind, PadStyle, JOG_REACH};
-use super::{contact_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, LEVELS, PIN_ACCESS};
+use super::{contact_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, PIN_ACCESS};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Vertex {
@@ -262,7 +262,7 @@ fn pad_choices(
         let mut choices = Vec::new();
         for offset in -JOG_REACH..=JOG_REACH {
             let column = terminal.column + offset;
-            for level in LEVELS {
+            for &level in terminal.part.levels() {
                 let row = level.pad_row();
                 if offset == 0 && level != row.level() {
                     continue;
@@ -300,7 +300,7 @@ fn pad_choices(
             .terminals
             .iter()
             .enumerate()
-            .any(|(u, other)| u != t && other.net == net && LEVELS.iter().any(|&l| var(&AtomKind::Bridge(t.min(u), t.max(u), l), net).is_some()));
+            .any(|(u, other)| u != t && other.net == net && terminal.part.levels().iter().any(|&l| var(&AtomKind::Bridge(t.min(u), t.max(u), l), net).is_some()));
         if choices.is_empty() && !bridged {
             return Err(crowded(problem, t));
         }
