@@ -8,11 +8,9 @@ export PIP_ROOT_USER_ACTION := ignore
 Z3_WHEEL := 5.5.0.0
 Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
-# Cells with Liberty; the tri-state pair waits for three-state arcs
-CHARACTERISED := pesto_inv_1 pesto_mux2i_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views block signoff test misses studies bench pictures
+.PHONY: all setup cells extract lib views block signoff test misses studies tristate bench pictures
 
 all: setup cells lib block
 
@@ -28,17 +26,17 @@ cells: setup
 
 # Flat netlists with parasitics, which characterisation and signoff both simulate
 extract: cells
-	signoff extract signoff/pesto.toml $(CHARACTERISED)
+	signoff extract signoff/pesto.toml $(CELLS)
 
 lib: extract
-	cargo run --release --quiet -- characterise --corners $(CORNERS) $(CHARACTERISED)
+	cargo run --release --quiet -- characterise --corners $(CORNERS) $(CELLS)
 
 # Committed views; signoff's rebuilt check holds them equal to a fresh build.
 views: lib
 	mkdir -p views/lef views/lib views/verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) views/lef/
 	cp build/lib/pesto__*.lib views/lib/
-	cp $(foreach cell,$(CHARACTERISED),build/verilog/$(cell).v) views/verilog/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) views/verilog/
 
 # The routed block: ORFS on sky130hd with our LEF, Liberty and GDS added (flow/block/config.mk).
 # Its log goes to build/block/flow.log, and its final ODB and GDS to build/block.
@@ -67,6 +65,7 @@ signoff:
 
 test: setup lib block
 	cargo test --release
+	benches/tristate/test
 	signoff run signoff/pesto.toml | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || { echo "make test: sign-off verdict is not PASS or OPEN"; exit 1; }
 
@@ -89,3 +88,9 @@ pictures: cells
 studies: setup
 	benches/studies/run mux4_write0_driver "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" "sf 1.6 100" | tee build/studies_mux4_write0_driver.txt
 	benches/studies/run mux2_balance_inputs "tt 1.8 25" "ss 1.6 100" | tee build/studies_mux2_balance_inputs.txt
+
+# Tri-state pair against the kit's einvp_1 on one testbench, written to runs/tristate.md
+tristate: extract
+	signoff extract signoff/pesto.toml sky130_fd_sc_hd__einvp_1 --to build/kit/extracted --out build/signoff/extract_kit
+	benches/tristate/test
+	benches/tristate/run runs/tristate.md

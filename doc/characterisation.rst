@@ -7,7 +7,7 @@ Characterisation
 
 ::
 
-    pesto characterise --corners tt_025C_1v80,ss_100C_1v60 pesto_inv_1 pesto_mux2i_1
+    pesto characterise --corners tt_025C_1v80,ss_100C_1v60 pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
 
 writes build/lib/pesto__CORNER.lib, one library for each corner, and build/verilog/NAME.v. ``make views`` copies both to views/lib and views/verilog, where signoff's rebuilt check holds them equal to a fresh build. A corner is named in the kit's way, so tt_025C_1v80 is the tt models at 25 C and 1.80 V. VPWR and VPB are tied to that supply and VGND and VNB to ground.
 
@@ -16,7 +16,7 @@ Processes and run folders
 
 Loading the models takes about 8 s in each ngspice process, so every cell and corner gets one process that stays up for all its runs. ngspice runs in pipe mode with commands fed to its standard input in batches, so the characteriser can look at one batch's results before it decides on the next. Each process is single-threaded (OMP_NUM_THREADS=1) and works in its own folder, build/characterise/CORNER/NAME, which keeps its deck (deck.sp), every command sent (commands.txt) and everything ngspice printed (ngspice.log). Workers take cell and corner pairs from a shared list, as many at once as the machine has cores unless ``--jobs`` says otherwise.
 
-The deck instantiates the cell once, with a PWL voltage source on every input and a capacitor on every output. A run alters the capacitor and the sources, runs a transient and prints its measurements as ``pesto RUN NAME VALUE`` lines. The characteriser reads those lines only, and a run that printed no value for a measurement, printed it twice or printed something unreadable stops the command with the run number and the measurement's name.
+The deck instantiates the cell once, with a PWL voltage source on every input and a capacitor on every output. Each output can also be held or swept through a behavioural conductance to a target voltage, which is off unless a three-state run sets it. A run alters the capacitor and the sources, runs a transient and prints its measurements as ``pesto RUN NAME VALUE`` lines. The characteriser reads those lines only, and a run that printed no value for a measurement, printed it twice or printed something unreadable stops the command with the run number and the measurement's name.
 
 Measurements
 ------------
@@ -51,12 +51,38 @@ A table bends where linear interpolation between two grid points would miss the 
 
 Pin capacitance is taken at the middle grid point as the largest charge over every state of the other inputs, including states in which no output moves. For pesto_mux2i_1 that makes A0 and A1 carry the merge node X when their transmission gate is on. An input that can move without moving any output (A0 while S is high) also gets scalar rise and fall energies for that case.
 
+Three-state outputs
+-------------------
+
+A model output driven by bufif0, bufif1, notif0 or notif1 is a three-state pin, such as Z of pesto_einv_1 and pesto_einvtg_1 (``notif1 (Z, A, TE)``). Its Liberty pin has the function and a ``three_state`` condition under which it is not driven (``!TE``). An input that passes to the output only while it is driven gets combinational groups as before, with only those states (A with TE high). An input that turns the output on and off gets a three_state_enable group, whose sense is the edge that turns it on, and a three_state_disable group of the opposite sense, as the kit writes einvp_1.
+
+=====================  ==================================================================================
+Figure                 Definition
+=====================  ==================================================================================
+Enable delay           the output starts at the rail opposite its new level, held there by 1 mS that is
+                       released before the ramp, and the delay and transition are measured as for any
+                       arc under the table's load
+Disable delay          the output is loaded by 100 kOhm to the rail opposite its enabled level and
+                       by nothing else, and the delay runs from 50 % of the input to the last time the
+                       output crosses 10 % of the supply beyond its level just before the input moved,
+                       towards the resistor's rail
+Off capacitance        the input state holds the output off, a 0.1 S source sweeps it from rail to rail
+                       with the table's middle slew, and the charge it delivers is divided by the supply,
+                       largest over every such state
+=====================  ==================================================================================
+
+The disable delay belongs to the cell and not to the net, so the table has the same value in every load column. Its cell_rise is the delay from a low output and cell_fall from a high one, as Liberty reads a disable group, and each is the largest over the states that leave the output at that level. The group carries scalar transitions of zero, since OpenSTA asks for a transition in every group and an output that lets go has none.
+
+Note that the disable delay is not the time at which the stack stops conducting. A fast fall of TE pushes channel and overlap charge from the inner nfet of pesto_einv_1 onto Z, which first pulls a low Z from 0.10 V to -0.46 V, and the 100 kOhm load then takes most of the delay to bring Z back and past the level. The last crossing keeps such a kick from ending the delay early where it reaches the level and Z then returns.
+
 Verilog models
 --------------
 
-The characteriser copies each hand-written model from cells/NAME.v and adds a ``specify`` block with one path for each input and output. Its rise and fall delays are the cell_rise and cell_fall of the first corner's Liberty at the middle grid point, read from the same tables the Liberty file prints. Where an input has two timing groups the larger value is taken. Both generated files begin with a line that names the command that wrote them.
+The characteriser copies each hand-written model from cells/NAME.v and adds a ``specify`` block with one path for each input and output. Its rise and fall delays are the cell_rise and cell_fall of the first corner's Liberty at the middle grid point, read from the same tables the Liberty file prints. Where an input has two timing groups the larger value is taken. A path that turns its output off, such as TE to Z, has all six delays of Verilog's order (01, 10, 0z, z1, 1z, z0): z1 and z0 from the enable group, 0z and 1z from the disable group, and 01 and 10 repeat the enable's. Both generated files begin with a line that names the command that wrote them.
 
 Checks
 ------
 
 signoff's logic, liberty and arcs checks judge the results in ``make test`` (build/signoff.out). The characteriser's own tests are in tests/characterise.rs. tests/crosscheck.rs runs a separate batch deck of its own on pesto_inv_1 at tt. It compares the delay and transition of both edges at the middle grid point with the tables, and it checks that the slower output edge at max_capacitance, driven by a 1.5 ns ramp, takes a transition of 1.5 ns, since signoff does not simulate max_capacitance.
+
+signoff simulates neither the disable delay nor a three-state pin's off capacitance, so the same file checks both on pesto_einv_1 at tt. Z's off capacitance (2.068 fF) is held within 10 % of the sum of the junction and overlap capacitances of the devices on Z, from their drawn AD, PD, AS and PS in the extracted netlist and the model card of their bin, and the extracted wire capacitors on Z (2.064 fF). A separate deck of its own measures the disable delay of both edges at the 0.01 and 0.122 ns slews (0.0686 and 0.1359 ns, 0.0558 and 0.1801 ns) and holds each edge within 3 % of its own table. A hand RC estimate of the 0 to Z delay from the stack's on-resistance and Z's capacitance is also written, and is a listed miss in tests/misses.md, because it leaves out the charge kick above and gives 25 ps against 69 ps.

@@ -27,9 +27,9 @@ impl Default for Options {
 /// Verilog model. A data pin on a pass diffusion is an input there, which no
 /// rule on the schematic can tell.
 pub fn verilog_directions(text: &str) -> Result<BTreeMap<String, Direction>, String> {
-    let (inputs, outputs) = function::read_directions(text)?;
-    let inputs = inputs.into_iter().map(|name| (name, Direction::Input));
-    let outputs = outputs.into_iter().map(|name| (name, Direction::Output));
+    let model = function::read_model(text)?;
+    let inputs = model.inputs.into_iter().map(|name| (name, Direction::Input));
+    let outputs = model.outputs.into_iter().map(|(name, _)| (name, Direction::Output));
     Ok(inputs.chain(outputs).collect())
 }
 

@@ -111,12 +111,26 @@ pub struct Model {
     pub name: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<(String, Expr)>,
+    /// Three-state outputs and the condition under which each is driven
+    pub enables: BTreeMap<String, Expr>,
+}
+
+impl Model {
+    /// Whether `output` is driven in `state`.
+    pub fn driven(&self, output: &str, state: &BTreeMap<String, bool>) -> Result<bool, String> {
+        match self.enables.get(output) {
+            Some(enable) => enable.eval(state),
+            None => Ok(true),
+        }
+    }
 }
 
 /// Reads a cell's Verilog model and returns the function of every output in
 /// terms of the inputs. Only single-bit inputs, outputs and wires driven by
 /// `assign` statements and the gate primitives are understood, and anything
-/// else is refused with an error that gives its line.
+/// else is refused with an error that gives its line. An output may also be
+/// driven by one of the three-state primitives (bufif0, bufif1, notif0,
+/// notif1), and nothing in the model may read it.
 pub fn read_model(text: &str) -> Result<Model, String> {
     let tokens = lex(text)?;
     check_parentheses(&tokens)?;
@@ -126,98 +140,6 @@ pub fn read_model(text: &str) -> Result<Model, String> {
     let mut parser = Parser { tokens, position: 0, source: Source::default() };
     parser.module()?;
     parser.source.resolve()
-}
-
-/// Inputs and outputs declared in a model, in order, without reading its
-/// logic. The cell generator needs only the directions, and this also reads
-/// models whose logic `read_model` does not understand yet, such as a
-/// three-state primitive. The ports must match the module's port list, each
-/// once, and every output must be driven by an `assign` or as the first
-/// terminal of an instance.
-pub fn read_directions(text: &str) -> Result<(Vec<String>, Vec<String>), String> {
-    let tokens = lex(text)?;
-    check_parentheses(&tokens)?;
-    let word = |i: usize| match tokens.get(i).map(|t| &t.0) {
-        Some(Token::Word(w)) => Some(w.as_str()),
-        _ => None,
-    };
-    let symbol = |i: usize, s: &str| matches!(tokens.get(i).map(|t| &t.0), Some(Token::Symbol(x)) if *x == s);
-    let line = |i: usize| tokens.get(i).map_or(0, |t| t.1);
-    let start = (0..tokens.len()).find(|&i| word(i) == Some("module")).ok_or("no module found")?;
-
-    // The port list in the module header
-    let mut header = Vec::new();
-    let mut index = start + 2;
-    if symbol(index, "(") {
-        index += 1;
-        while !symbol(index, ")") {
-            match word(index) {
-                Some(name) if !is_keyword(name) => header.push(name.to_string()),
-                _ if symbol(index, ",") => {}
-                _ => return Err(format!("line {}: {} in the port list", line(index), describe(&tokens[index.min(tokens.len() - 1)].0))),
-            }
-            index += 1;
-        }
-    }
-
-    let (mut inputs, mut outputs): (Vec<String>, Vec<String>) = (Vec::new(), Vec::new());
-    let mut driven = Vec::new();
-    while index < tokens.len() {
-        match word(index) {
-            Some(direction @ ("input" | "output")) => {
-                index += 1;
-                let mut names = 0;
-                loop {
-                    match word(index) {
-                        Some("wire" | "reg") => {}
-                        Some(name) if !is_keyword(name) => {
-                            if inputs.iter().chain(&outputs).any(|n| n == name) {
-                                return Err(format!("line {}: port {name} is declared twice", line(index)));
-                            }
-                            if direction == "input" { inputs.push(name.to_string()) } else { outputs.push(name.to_string()) }
-                            names += 1;
-                        }
-                        _ if symbol(index, ",") => {}
-                        _ if symbol(index, ";") => break,
-                        _ if index >= tokens.len() || tokens[index].0 == Token::End => return Err("the file ends in a port declaration".to_string()),
-                        _ => return Err(format!("line {}: {} in a port declaration", line(index), describe(&tokens[index].0))),
-                    }
-                    index += 1;
-                }
-                if names == 0 {
-                    return Err(format!("line {}: a declaration without a port", line(index)));
-                }
-            }
-            Some("inout") => return Err(format!("line {}: inout ports are not understood", line(index))),
-            Some("assign") => {
-                if let Some(name) = word(index + 1) {
-                    driven.push(name.to_string());
-                }
-                index += 1;
-            }
-            Some(_) if symbol(index + 1, "(") || (word(index + 1).is_some() && symbol(index + 2, "(")) => {
-                // An instance: its first terminal is its output
-                let open = if symbol(index + 1, "(") { index + 1 } else { index + 2 };
-                if let Some(name) = word(open + 1) {
-                    driven.push(name.to_string());
-                }
-                index = open + 1;
-            }
-            _ => index += 1,
-        }
-    }
-    for name in inputs.iter().chain(&outputs) {
-        if !header.contains(name) {
-            return Err(format!("port {name} is declared but not in the module's port list"));
-        }
-    }
-    if let Some(name) = header.iter().find(|n| !inputs.contains(n) && !outputs.contains(n)) {
-        return Err(format!("port {name} has no direction"));
-    }
-    if let Some(name) = outputs.iter().find(|n| !driven.contains(n)) {
-        return Err(format!("output {name} is never driven"));
-    }
-    Ok((inputs, outputs))
 }
 
 // Tokens
@@ -239,8 +161,10 @@ const OTHER_OPERATORS: &[&str] = &["~&", "~|", "==", "!=", "<=", ">=", "<<", ">>
 
 const GATES: &[&str] = &["not", "buf", "and", "or", "nand", "nor", "xor", "xnor"];
 
+const THREE_STATE: &[&str] = &["bufif0", "bufif1", "notif0", "notif1"];
+
 const OTHER_PRIMITIVES: &[&str] = &[
-    "bufif0", "bufif1", "notif0", "notif1", "nmos", "pmos", "cmos", "rnmos", "rpmos", "rcmos", "tran", "tranif0",
+    "nmos", "pmos", "cmos", "rnmos", "rpmos", "rcmos", "tran", "tranif0",
     "tranif1", "rtran", "rtranif0", "rtranif1", "pullup", "pulldown",
 ];
 
@@ -256,7 +180,7 @@ const KEYWORDS: &[&str] = &[
 ];
 
 fn is_keyword(word: &str) -> bool {
-    KEYWORDS.contains(&word) || GATES.contains(&word) || OTHER_PRIMITIVES.contains(&word)
+    KEYWORDS.contains(&word) || GATES.contains(&word) || THREE_STATE.contains(&word) || OTHER_PRIMITIVES.contains(&word)
 }
 
 fn describe(token: &Token) -> String {
@@ -414,6 +338,7 @@ struct Source {
     inputs: Vec<String>,
     outputs: Vec<String>,
     drivers: BTreeMap<String, (Expr, usize)>,
+    enables: BTreeMap<String, Expr>,
     reads: Vec<(String, usize)>,
 }
 
@@ -483,6 +408,17 @@ impl Source {
             }
         }
 
+        // Three-state nets
+        for (name, _) in &self.enables {
+            let line = self.drivers[name].1;
+            if self.nets[name].kind != Kind::Output {
+                return Err(format!("line {line}: three-state net `{name}` is not an output"));
+            }
+            if let Some((_, read)) = self.reads.iter().find(|(read, _)| read == name) {
+                return Err(format!("line {read}: three-state output `{name}` is read inside the model"));
+            }
+        }
+
         // Drivers
         if self.outputs.is_empty() {
             return Err(format!("module {} has no outputs", self.name));
@@ -504,7 +440,11 @@ impl Source {
             self.net(name, &mut done, &mut Vec::new())?;
         }
         let outputs = self.outputs.iter().map(|name| (name.clone(), done[name].clone())).collect();
-        Ok(Model { name: self.name, inputs: self.inputs, outputs })
+        let mut enables = BTreeMap::new();
+        for (name, enable) in &self.enables {
+            enables.insert(name.clone(), self.substitute(enable, &mut done, &mut Vec::new())?);
+        }
+        Ok(Model { name: self.name, inputs: self.inputs, outputs, enables })
     }
 
     fn net(&self, name: &str, done: &mut BTreeMap<String, Expr>, path: &mut Vec<String>) -> Result<Expr, String> {
@@ -671,7 +611,7 @@ impl Parser {
                 "output" => self.ports(Kind::Output)?,
                 "wire" => self.wires()?,
                 "assign" => self.assign()?,
-                gate if GATES.contains(&gate) => self.gates()?,
+                gate if GATES.contains(&gate) || THREE_STATE.contains(&gate) => self.gates()?,
                 "module" | "macromodule" => return Err(self.error("a second module starts before `endmodule`")),
                 "inout" => {
                     return Err(self.error("`inout` ports are not understood; a model has inputs and outputs only"))
@@ -800,6 +740,21 @@ impl Parser {
                 inputs.push(self.expression()?);
             }
             self.expect(")")?;
+
+            if THREE_STATE.contains(&gate.as_str()) {
+                let [data, control]: [Expr; 2] = inputs
+                    .try_into()
+                    .map_err(|_| format!("line {line}: `{gate}` takes one output, one data input and one control input"))?;
+                let expr = if gate.starts_with("not") { Expr::Not(Box::new(data)) } else { data };
+                let enable = if gate.ends_with('0') { Expr::Not(Box::new(control)) } else { control };
+                self.source.enables.insert(output.clone(), enable);
+                self.source.drive(output, expr, line)?;
+                if self.accept(";") {
+                    return Ok(());
+                }
+                self.expect(",")?;
+                continue;
+            }
 
             let single = gate == "not" || gate == "buf";
             if single && inputs.len() != 1 {

@@ -164,6 +164,14 @@ fn write_cell(out: &mut String, cell: &CellModel) {
         let _ = writeln!(out, "        pin (\"{}\") {{", pin.name);
         let _ = writeln!(out, "            direction : \"output\";");
         let _ = writeln!(out, "            function : \"{}\";", pin.function);
+        if let Some(off) = &pin.three_state {
+            let _ = writeln!(out, "            three_state : \"{off}\";");
+        }
+        if let Some((rise, fall)) = pin.off_capacitance {
+            let _ = writeln!(out, "            capacitance : {};", number((rise + fall) / 2.0));
+            let _ = writeln!(out, "            rise_capacitance : {};", number(rise));
+            let _ = writeln!(out, "            fall_capacitance : {};", number(fall));
+        }
         let _ = writeln!(out, "            max_capacitance : {};", number(pin.max_capacitance));
         let _ = writeln!(out, "            max_transition : {};", number(MAX_TRANSITION));
         let _ = writeln!(out, "            power_down_function : \"(!VPWR + VGND)\";");
@@ -172,8 +180,9 @@ fn write_cell(out: &mut String, cell: &CellModel) {
         // One energy group a related pin, the larger of its two senses where it has both
         let mut energies: BTreeMap<&str, (Table, Table)> = BTreeMap::new();
         for timing in cell.timings.iter().filter(|t| t.arc.output == pin.name) {
-            let entry = energies.entry(timing.arc.input.as_str()).or_insert_with(|| (timing.rise_power.clone(), timing.fall_power.clone()));
-            *entry = (largest(&entry.0, &timing.rise_power), largest(&entry.1, &timing.fall_power));
+            let (Some(rise), Some(fall)) = (&timing.rise_power, &timing.fall_power) else { continue };
+            let entry = energies.entry(timing.arc.input.as_str()).or_insert_with(|| (rise.clone(), fall.clone()));
+            *entry = (largest(&entry.0, rise), largest(&entry.1, fall));
         }
         for (related, (rise, fall)) in &energies {
             let _ = writeln!(out, "            internal_power () {{");
@@ -187,11 +196,20 @@ fn write_cell(out: &mut String, cell: &CellModel) {
             let _ = writeln!(out, "            timing () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", timing.arc.input);
             let _ = writeln!(out, "                timing_sense : \"{}\";", timing.arc.sense.liberty());
-            let _ = writeln!(out, "                timing_type : \"combinational\";");
-            table(out, "                ", "cell_rise", &timing_template, &timing.cell_rise);
-            table(out, "                ", "rise_transition", &timing_template, &timing.rise_transition);
-            table(out, "                ", "cell_fall", &timing_template, &timing.cell_fall);
-            table(out, "                ", "fall_transition", &timing_template, &timing.fall_transition);
+            let _ = writeln!(out, "                timing_type : \"{}\";", timing.arc.kind.liberty());
+            // An output going to high impedance has no transition, but OpenSTA wants
+            // one in every group, so a disable group has a scalar zero as in the kit.
+            for (delay, kind, transition) in
+                [(&timing.cell_rise, "rise", &timing.rise_transition), (&timing.cell_fall, "fall", &timing.fall_transition)]
+            {
+                table(out, "                ", &format!("cell_{kind}"), &timing_template, delay);
+                match transition {
+                    Some(transition) => table(out, "                ", &format!("{kind}_transition"), &timing_template, transition),
+                    None => {
+                        let _ = writeln!(out, "                {kind}_transition (\"scalar\") {{\n                    values (\"0\");\n                }}");
+                    }
+                }
+            }
             let _ = writeln!(out, "            }}");
         }
         let _ = writeln!(out, "        }}");

@@ -2,6 +2,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::characterise::arcs::Kind;
 use crate::characterise::{CellModel, Corner};
 use crate::liberty;
 
@@ -10,17 +11,51 @@ fn printed(value: f64) -> f64 {
     liberty::number(value).parse().unwrap_or(value)
 }
 
-/// Rise and fall delay of every path, largest over the timing groups of one pin pair.
-pub fn path_delays(model: &CellModel) -> BTreeMap<(String, String), (f64, f64)> {
+/// Rise and fall delay of a path, largest over the timing groups of one pin
+/// pair, and the delays into high impedance from low and from high where the
+/// pair has a disable group.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PathDelay {
+    pub rise: f64,
+    pub fall: f64,
+    pub to_z: Option<(f64, f64)>,
+}
+
+impl PathDelay {
+    /// The delays of a specify path: rise and fall, or all six transitions
+    /// (01, 10, 0z, z1, 1z, z0) of a path that also turns its output off.
+    fn specify(&self) -> String {
+        match self.to_z {
+            None => format!("({:.3}, {:.3})", self.rise, self.fall),
+            Some((from_low, from_high)) => format!(
+                "({:.3}, {:.3}, {:.3}, {:.3}, {:.3}, {:.3})",
+                self.rise, self.fall, from_low, self.rise, from_high, self.fall
+            ),
+        }
+    }
+}
+
+pub fn path_delays(model: &CellModel) -> Result<BTreeMap<(String, String), PathDelay>, String> {
     let (i, j) = model.grid.middle();
-    let mut paths: BTreeMap<(String, String), (f64, f64)> = BTreeMap::new();
+    let mut levels: BTreeMap<(String, String), (f64, f64)> = BTreeMap::new();
+    let mut off: BTreeMap<(String, String), (f64, f64)> = BTreeMap::new();
     for timing in &model.timings {
         let key = (timing.arc.input.clone(), timing.arc.output.clone());
         let (rise, fall) = (printed(timing.cell_rise[i][j]), printed(timing.cell_fall[i][j]));
+        let paths = if timing.arc.kind == Kind::Disable { &mut off } else { &mut levels };
         let entry = paths.entry(key).or_insert((rise, fall));
         *entry = (entry.0.max(rise), entry.1.max(fall));
     }
-    paths
+    if let Some((input, output)) = off.keys().find(|key| !levels.contains_key(key)) {
+        return Err(format!("{}: {input} turns {output} off but never on", model.name));
+    }
+    Ok(levels
+        .into_iter()
+        .map(|(key, (rise, fall))| {
+            let to_z = off.get(&key).copied();
+            (key, PathDelay { rise, fall, to_z })
+        })
+        .collect())
 }
 
 /// The hand-written model `source` with a specify block before `endmodule`.
@@ -34,8 +69,8 @@ pub fn timed_model(source: &str, model: &CellModel, corner: &Corner) -> Result<S
     };
     let (i, j) = model.grid.middle();
     let mut block = String::from("    specify\n");
-    for ((input, output), (rise, fall)) in path_delays(model) {
-        block += &format!("        ({input} => {output}) = ({rise:.3}, {fall:.3});\n");
+    for ((input, output), delay) in path_delays(model)? {
+        block += &format!("        ({input} => {output}) = {};\n", delay.specify());
     }
     block += "    endspecify\n\n";
     let header = format!(

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use pesto::characterise::arcs::{self, Sense};
+use pesto::characterise::arcs::{self, Kind, Sense};
 use pesto::characterise::ngspice::{self, Stimulus};
 use pesto::characterise::tables::{self, Grid};
 use pesto::characterise::{CellModel, Corner, InputPin, OutputPin, Timing};
@@ -82,6 +82,7 @@ fn falling_output(load: f64) -> Stimulus {
         slew: 0.06,
         load,
         output: Some(("Y".into(), false)),
+        kind: Kind::Combinational,
     }
 }
 
@@ -276,10 +277,10 @@ fn toy_model() -> CellModel {
             arc,
             cell_rise: table(10.0 * k as f64 + 0.1),
             cell_fall: table(10.0 * k as f64 + 0.2),
-            rise_transition: table(10.0 * k as f64 + 0.3),
-            fall_transition: table(10.0 * k as f64 + 0.4),
-            rise_power: table(10.0 * k as f64 + 0.5),
-            fall_power: table(10.0 * k as f64 + 0.6),
+            rise_transition: Some(table(10.0 * k as f64 + 0.3)),
+            fall_transition: Some(table(10.0 * k as f64 + 0.4)),
+            rise_power: Some(table(10.0 * k as f64 + 0.5)),
+            fall_power: Some(table(10.0 * k as f64 + 0.6)),
         })
         .collect();
     let inputs = model
@@ -292,7 +293,13 @@ fn toy_model() -> CellModel {
         area: 10.0096,
         grid,
         inputs,
-        outputs: vec![OutputPin { name: "Y".into(), function: "(S&!A1)|(!S&!A0)".into(), max_capacitance: 0.05 }],
+        outputs: vec![OutputPin {
+            name: "Y".into(),
+            function: "(S&!A1)|(!S&!A0)".into(),
+            three_state: None,
+            off_capacitance: None,
+            max_capacitance: 0.05,
+        }],
         timings,
         leakage: arcs::states(&model.inputs).into_iter().zip([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]).collect(),
     }
@@ -413,6 +420,12 @@ fn a_missing_outline_is_an_error() {
     assert!((area - 3.7536).abs() < 1e-9, "{area}");
 }
 
+fn path(model: &CellModel, input: &str, output: &str) -> (f64, f64) {
+    let delay = verilog::path_delays(model).unwrap()[&(input.to_string(), output.to_string())];
+    assert_eq!(delay.to_z, None);
+    (delay.rise, delay.fall)
+}
+
 #[test]
 fn the_larger_of_two_groups_is_taken_in_either_order() {
     let model = toy_model();
@@ -426,13 +439,13 @@ fn the_larger_of_two_groups_is_taken_in_either_order() {
     assert!(energy(&first).contains("30.5, 30.51"), "{}", energy(&first));
     assert_eq!(energy(&first), energy(&second));
 
-    assert_eq!(verilog::path_delays(&model), verilog::path_delays(&swapped));
-    assert_eq!(verilog::path_delays(&model)[&("S".to_string(), "Y".to_string())], (33.13, 33.23));
+    assert_eq!(verilog::path_delays(&model).unwrap(), verilog::path_delays(&swapped).unwrap());
+    assert_eq!(path(&model, "S", "Y"), (33.13, 33.23));
 
     // The smaller group on top
     let mut smaller = toy_model();
     for timing in smaller.timings.iter_mut().filter(|t| t.arc.sense == Sense::Negative && t.arc.input == "S") {
-        for table in [&mut timing.cell_rise, &mut timing.cell_fall, &mut timing.rise_power] {
+        for table in [&mut timing.cell_rise, &mut timing.cell_fall, timing.rise_power.as_mut().unwrap()] {
             for row in table.iter_mut() {
                 for value in row.iter_mut() {
                     *value -= 20.0;
@@ -440,6 +453,241 @@ fn the_larger_of_two_groups_is_taken_in_either_order() {
             }
         }
     }
-    assert_eq!(verilog::path_delays(&smaller)[&("S".to_string(), "Y".to_string())], (23.13, 23.23));
+    assert_eq!(path(&smaller, "S", "Y"), (23.13, 23.23));
     assert!(energy(&liberty::library(&tt(), &[smaller])).contains("20.5, 20.51"));
+}
+
+// Three-state outputs
+
+fn einv() -> pesto::function::Model {
+    read_model(&std::fs::read_to_string("cells/pesto_einv_1.v").unwrap()).unwrap()
+}
+
+#[test]
+fn a_tri_state_inverter_has_a_data_arc_and_enable_and_disable_arcs() {
+    let found = arcs::arcs(&einv()).unwrap();
+    let summary: Vec<(&str, Kind, Sense)> = found.iter().map(|a| (a.input.as_str(), a.kind, a.sense)).collect();
+    assert_eq!(
+        summary,
+        [("A", Kind::Combinational, Sense::Negative), ("TE", Kind::Enable, Sense::Positive), ("TE", Kind::Disable, Sense::Negative)]
+    );
+
+    // A passes only while TE is high, and makes both edges there
+    assert_eq!(found[0].states.len(), 1);
+    assert!(found[0].states[0]["TE"]);
+    assert_eq!((found[0].states_for(true), found[0].states_for(false)), (vec![0], vec![0]));
+
+    // TE turns Z on towards !A, so a low A makes it rise
+    let enable = &found[1];
+    let rising = enable.states_for(true);
+    assert_eq!(rising.len(), 1);
+    assert!(!enable.states[rising[0]]["A"]);
+    assert!(enable.states[enable.states_for(false)[0]]["A"]);
+    assert!(enable.input_rises(true) && enable.input_rises(false));
+
+    // and off from !A, where Liberty's cell_rise is the low Z of a high A
+    let disable = &found[2];
+    assert!(disable.states[disable.states_for(true)[0]]["A"]);
+    assert!(!disable.states[disable.states_for(false)[0]]["A"]);
+    assert!(!disable.input_rises(true) && !disable.input_rises(false));
+}
+
+#[test]
+fn an_active_low_enable_turns_the_input_edges_round() {
+    let model = read_model("module t (Z, A, OE_B);\n  output Z;\n  input A, OE_B;\n  bufif0 (Z, A, OE_B);\nendmodule\n").unwrap();
+    let found = arcs::arcs(&model).unwrap();
+    let enable = found.iter().find(|a| a.kind == Kind::Enable).unwrap();
+    assert_eq!(enable.sense, Sense::Negative);
+    assert!(!enable.input_rises(true));
+    assert!(enable.states[enable.states_for(true)[0]]["A"]);
+    let disable = found.iter().find(|a| a.kind == Kind::Disable).unwrap();
+    assert_eq!(disable.sense, Sense::Positive);
+    assert!(disable.input_rises(false));
+    assert!(!disable.states[disable.states_for(true)[0]]["A"]);
+}
+
+#[test]
+fn a_data_pin_is_quiet_while_its_output_is_off() {
+    let quiet = arcs::quiet_states(&einv(), "A").unwrap();
+    assert_eq!(quiet.len(), 1);
+    assert!(!quiet[0]["TE"]);
+    assert!(arcs::quiet_states(&einv(), "TE").unwrap().is_empty());
+}
+
+fn toy_tristate() -> CellModel {
+    let model = einv();
+    let table = |base: f64| -> Vec<Vec<f64>> {
+        (0..7).map(|i| (0..7).map(|j| base + i as f64 + 0.01 * j as f64).collect()).collect()
+    };
+    let timings = arcs::arcs(&model)
+        .unwrap()
+        .into_iter()
+        .enumerate()
+        .map(|(k, arc)| {
+            let loaded = arc.kind != Kind::Disable;
+            let base = 10.0 * k as f64;
+            Timing {
+                arc,
+                cell_rise: table(base + 0.1),
+                cell_fall: table(base + 0.2),
+                rise_transition: loaded.then(|| table(base + 0.3)),
+                fall_transition: loaded.then(|| table(base + 0.4)),
+                rise_power: loaded.then(|| table(base + 0.5)),
+                fall_power: loaded.then(|| table(base + 0.6)),
+            }
+        })
+        .collect();
+    let inputs = model
+        .inputs
+        .iter()
+        .map(|name| InputPin { name: name.clone(), rise_capacitance: 0.002, fall_capacitance: 0.004, quiet_energy: None })
+        .collect();
+    CellModel {
+        name: "pesto_einv_1".into(),
+        area: 10.0096,
+        grid: Grid::new(0.05),
+        inputs,
+        outputs: vec![OutputPin {
+            name: "Z".into(),
+            function: "!A".into(),
+            three_state: Some("!TE".into()),
+            off_capacitance: Some((0.002, 0.0024)),
+            max_capacitance: 0.05,
+        }],
+        timings,
+        leakage: arcs::states(&model.inputs).into_iter().zip([1.0, 2.0, 3.0, 4.0]).collect(),
+    }
+}
+
+/// The text of the timing group of `kind`.
+fn timing_group<'a>(text: &'a str, kind: &str) -> &'a str {
+    let at = text.find(&format!("timing_type : \"{kind}\";")).expect(kind);
+    let start = text[..at].rfind("timing () {").unwrap();
+    let end = start + text[start..].find("\n            }\n").unwrap();
+    &text[start..end]
+}
+
+#[test]
+fn a_three_state_pin_has_its_condition_capacitance_and_three_kinds_of_group() {
+    let text = liberty::library(&tt(), &[toy_tristate()]);
+    assert!(text.contains("function : \"!A\";\n            three_state : \"!TE\";"), "{text}");
+    assert!(text.contains("capacitance : 0.0022;\n            rise_capacitance : 0.002;\n            fall_capacitance : 0.0024;"));
+    assert_eq!(text.matches("timing () {").count(), 3);
+
+    let enable = timing_group(&text, "three_state_enable");
+    assert!(enable.contains("timing_sense : \"positive_unate\";"));
+    assert!(enable.contains("rise_transition") && enable.contains("fall_transition"));
+    assert!(enable.contains("values (\"10.1, 10.11,"));
+
+    // A disable group holds delays, and transitions of zero for OpenSTA
+    let disable = timing_group(&text, "three_state_disable");
+    assert!(disable.contains("timing_sense : \"negative_unate\";"));
+    assert!(disable.contains("cell_rise") && disable.contains("cell_fall"));
+    for kind in ["rise", "fall"] {
+        assert!(disable.contains(&format!("{kind}_transition (\"scalar\") {{\n                    values (\"0\");")), "{disable}");
+    }
+    assert!(disable.contains("values (\"20.1, 20.11,"));
+
+    // TE's energy comes from the enable group alone
+    assert_eq!(text.matches("related_pin : \"TE\";").count(), 3);
+    let energy = &text[text.find("internal_power () {\n                related_pin : \"TE\"").unwrap()..];
+    assert!(energy.lines().nth(3).unwrap().contains("10.5, 10.51"), "{energy}");
+    assert_eq!(text.matches('{').count(), text.matches('}').count());
+}
+
+#[test]
+fn a_path_that_turns_its_output_off_has_six_delays() {
+    let model = toy_tristate();
+    let source = std::fs::read_to_string("cells/pesto_einv_1.v").unwrap();
+    let text = verilog::timed_model(&source, &model, &tt()).unwrap();
+    // 01 and 10 from the enable group, then 0z, z1, 1z, z0
+    assert!(text.contains("(A => Z) = (3.130, 3.230);"), "{text}");
+    assert!(text.contains("(TE => Z) = (13.130, 13.230, 23.130, 13.130, 23.230, 13.230);"), "{text}");
+
+    // The same in either group order, and an error for a disable without an enable
+    let mut swapped = toy_tristate();
+    swapped.timings.swap(1, 2);
+    assert_eq!(verilog::path_delays(&swapped).unwrap(), verilog::path_delays(&model).unwrap());
+    let mut lone = toy_tristate();
+    lone.timings.remove(1);
+    assert!(verilog::path_delays(&lone).is_err());
+    assert!(verilog::timed_model(&source, &lone, &tt()).is_err());
+}
+
+fn tristate_deck() -> ngspice::Deck {
+    ngspice::Deck {
+        cell: "pesto_einv_1".into(),
+        netlist: "pesto_einv_1.spice".into(),
+        ports: names(&["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"]),
+        inputs: names(&["A", "TE"]),
+        outputs: names(&["Z"]),
+    }
+}
+
+fn three_state_run(kind: Kind, output_rises: bool) -> Stimulus {
+    let input_rises = kind == Kind::Enable;
+    Stimulus {
+        pin: "TE".into(),
+        rising: input_rises,
+        state: BTreeMap::from([("A".to_string(), !output_rises ^ (kind == Kind::Disable))]),
+        slew: 0.06,
+        load: if kind == Kind::Disable { 0.0 } else { 0.01 },
+        output: Some(("Z".into(), output_rises)),
+        kind,
+    }
+}
+
+#[test]
+fn an_enable_run_holds_the_output_at_the_other_rail_until_the_ramp() {
+    let (text, names) = ngspice::transient_commands(3, &three_state_run(Kind::Enable, true), &tristate_deck(), &tt(), 1.0, 0.1);
+    assert_eq!(names, ["qvpwr", "qvpb", "qin", "ivpwr", "ivpb", "delay", "slew", "vend"]);
+    assert!(text.contains("alter @v_gain_Z[pwl] = [ 0 0.001 0.03n 0.001 0.04n 0 ]"), "{text}");
+    assert!(text.contains("alter @v_target_Z[pwl] = [ 0 0 1 0 ]"));
+    assert!(text.contains("alter @v_TE[pwl] = [ 0 0 0.05n 0 0.15n 1.8 ]"));
+    assert!(text.contains("meas tran delay trig v(te) val=0.9 rise=1 targ v(z) val=0.9 rise=last"));
+
+    let (text, _) = ngspice::transient_commands(3, &three_state_run(Kind::Enable, false), &tristate_deck(), &tt(), 1.0, 0.1);
+    assert!(text.contains("alter @v_target_Z[pwl] = [ 0 1.8 1 1.8 ]"), "{text}");
+
+    // A driven run leaves the hold off
+    let (text, _) = ngspice::transient_commands(3, &falling_output(0.01), &tristate_deck(), &tt(), 1.0, 0.1);
+    assert!(text.contains("alter @v_gain_Z[pwl] = [ 0 0 1 0 ]"), "{text}");
+}
+
+#[test]
+fn a_disable_run_ends_when_the_output_has_moved_a_tenth_of_the_supply() {
+    let (text, names) = ngspice::transient_commands(4, &three_state_run(Kind::Disable, true), &tristate_deck(), &tt(), 1.0, 0.1);
+    assert_eq!(names, ["qvpwr", "qvpb", "qin", "ivpwr", "ivpb", "vstart", "delay", "vend"]);
+    assert!(text.contains("alter c_Z 0p"), "{text}");
+    assert!(text.contains("alter @v_gain_Z[pwl] = [ 0 0.00001 1 0.00001 ]"));
+    assert!(text.contains("alter @v_target_Z[pwl] = [ 0 1.8 1 1.8 ]"));
+    assert!(text.contains("let moved = vstart + 0.18"));
+    assert!(text.contains("meas tran delay trig v(te) val=0.9 fall=1 targ v(z) val=$&moved rise=last"));
+
+    let (text, _) = ngspice::transient_commands(4, &three_state_run(Kind::Disable, false), &tristate_deck(), &tt(), 1.0, 0.1);
+    assert!(text.contains("alter @v_target_Z[pwl] = [ 0 0 1 0 ]"), "{text}");
+    assert!(text.contains("let moved = vstart - 0.18"));
+
+    let values = |end: f64| {
+        raw(&[("qvpwr", 0.0), ("qvpb", 0.0), ("qin", 1e-15), ("ivpwr", 0.0), ("ivpb", 0.0), ("vstart", 0.1), ("delay", 5e-11), ("vend", end)])
+    };
+    let run = three_state_run(Kind::Disable, true);
+    let found = ngspice::measured(&values(0.281), 0, &run, &tt(), 1.0).unwrap().unwrap();
+    assert!((found.delay - 0.05).abs() < 1e-12);
+    assert!(ngspice::measured(&values(0.279), 0, &run, &tt(), 1.0).is_err());
+    assert!(ngspice::measured(&raw(&[("vstart", 0.1)]), 0, &run, &tt(), 1.0).is_err());
+}
+
+#[test]
+fn an_off_output_is_swept_through_a_stiff_source_without_its_load() {
+    let state = BTreeMap::from([("A".to_string(), true), ("TE".to_string(), false)]);
+    let text = ngspice::sweep_commands(5, "Z", &state, true, 0.06, &tristate_deck(), &tt());
+    assert!(text.contains("alter c_Z 0\n"), "{text}");
+    assert!(text.contains("alter @v_A[pwl] = [ 0 1.8 1 1.8 ]"));
+    assert!(text.contains("alter @v_TE[pwl] = [ 0 0 1 0 ]"));
+    assert!(text.contains("alter @v_gain_Z[pwl] = [ 0 0.1 1 0.1 ]"));
+    assert!(text.contains("alter @v_target_Z[pwl] = [ 0 0 0.05n 0 0.15n 1.8 ]"));
+    assert!(text.contains("meas tran qsweep integ i(v_sense_Z) from=0.05n"));
+    let falling = ngspice::sweep_commands(5, "Z", &state, false, 0.06, &tristate_deck(), &tt());
+    assert!(falling.contains("alter @v_target_Z[pwl] = [ 0 1.8 0.05n 1.8 0.15n 0 ]"), "{falling}");
 }

@@ -254,8 +254,8 @@ fn refuses_always_block() {
 #[test]
 fn refuses_unknown_primitives_and_instances() {
     refused(
-        "module t (Y, A, E);\n  output Y;\n  input A, E;\n  bufif1 b0 (Y, A, E);\nendmodule\n",
-        "primitive `bufif1`",
+        "module t (Y, A, E);\n  output Y;\n  input A, E;\n  tranif1 t0 (Y, A, E);\nendmodule\n",
+        "primitive `tranif1`",
     );
     refused(
         "module t (Y, A);\n  output Y;\n  input A;\n  sky130_fd_sc_hd__inv_1 u0 (.Y(Y), .A(A));\nendmodule\n",
@@ -407,4 +407,42 @@ fn errors_give_the_line() {
     let error =
         read_model("module t (Y, A);\n  output Y;\n  input A;\n\n  always @(*) Y = A;\nendmodule\n").unwrap_err();
     assert!(error.starts_with("line 5:"), "{error}");
+}
+
+// Three-state outputs
+
+#[test]
+fn three_state_primitives_give_a_function_and_an_enable() {
+    let text = std::fs::read_to_string("cells/pesto_einv_1.v").unwrap();
+    let model = read_model(&text).unwrap();
+    assert_eq!(model.inputs, ["A", "TE"]);
+    assert_eq!(model.outputs, [("Z".to_string(), Expr::Not(pin("A")))]);
+    assert_eq!(model.enables[&"Z".to_string()], Expr::Pin("TE".into()));
+
+    let body = |gate: &str| format!("module t (y, a, e);\n  output y;\n  input a, e;\n  wire n;\n  assign n = ~e;\n  {gate} g (y, a, n);\nendmodule\n");
+    for (gate, inverted, active_high) in [("bufif1", false, true), ("bufif0", false, false), ("notif1", true, true), ("notif0", true, false)] {
+        let model = read_model(&body(gate)).unwrap();
+        let function = &model.outputs[0].1;
+        let enable = &model.enables[&"y".to_string()];
+        for (a, e) in [(false, false), (false, true), (true, false), (true, true)] {
+            let state = BTreeMap::from([("a".to_string(), a), ("e".to_string(), e)]);
+            assert_eq!(function.eval(&state).unwrap(), a ^ inverted, "{gate}");
+            // The control input is n = !e
+            assert_eq!(enable.eval(&state).unwrap(), !e == active_high, "{gate}");
+            assert_eq!(model.driven("y", &state).unwrap(), !e == active_high, "{gate}");
+        }
+    }
+
+    let plain = read_model(&std::fs::read_to_string("cells/pesto_inv_1.v").unwrap()).unwrap();
+    assert!(plain.enables.is_empty());
+}
+
+#[test]
+fn a_three_state_net_must_be_an_output_read_by_nothing() {
+    let head = "module t (y, z, a, e);\n  output y, z;\n  input a, e;\n";
+    refused(&format!("{head}  wire w;\n  bufif1 (w, a, e);\n  assign y = w;\n  assign z = a;\nendmodule\n"), "is not an output");
+    refused(&format!("{head}  bufif1 (y, a, e);\n  assign z = ~y;\nendmodule\n"), "is read inside the model");
+    refused(&format!("{head}  bufif1 (y, a);\n  assign z = a;\nendmodule\n"), "one data input and one control input");
+    refused(&format!("{head}  notif1 (y, a, e, a);\n  assign z = a;\nendmodule\n"), "one data input and one control input");
+    refused(&format!("{head}  bufif1 (y, a, e);\n  bufif0 (y, a, e);\n  assign z = a;\nendmodule\n"), "driven twice");
 }

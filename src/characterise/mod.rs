@@ -10,10 +10,10 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::time::Instant;
 
-use crate::function::{self, Model};
+use crate::function::{self, Expr, Model};
 use crate::gds::replace_file;
 use crate::{liberty, outline, tech, verilog};
-use arcs::Arc;
+use arcs::{Arc, Kind};
 use ngspice::{Deck, Measured, Session, State, Stimulus};
 use tables::{Grid, Table};
 
@@ -50,16 +50,17 @@ impl Corner {
     }
 }
 
-/// One timing group's tables, each indexed [slew][load].
+/// One timing group's tables, each indexed [slew][load]. A disable arc has
+/// delays only, from a low output (cell_rise) and from a high one (cell_fall).
 #[derive(Clone, Debug)]
 pub struct Timing {
     pub arc: Arc,
     pub cell_rise: Table,
     pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
-    pub rise_power: Table,
-    pub fall_power: Table,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
+    pub rise_power: Option<Table>,
+    pub fall_power: Option<Table>,
 }
 
 #[derive(Clone, Debug)]
@@ -76,6 +77,10 @@ pub struct InputPin {
 pub struct OutputPin {
     pub name: String,
     pub function: String,
+    /// Liberty's three_state: the condition under which the output is not driven
+    pub three_state: Option<String>,
+    /// pF, rise and fall, of a three-state output while it is not driven
+    pub off_capacitance: Option<(f64, f64)>,
     /// pF
     pub max_capacitance: f64,
 }
@@ -99,8 +104,11 @@ pub const MAX_TRANSITION: f64 = 1.5;
 /// Refinement rounds where a table bends.
 const BEND_ROUNDS: usize = 2;
 
-/// Key of one measurement: arc, input edge, side state, slew and load.
+/// Key of one measurement: arc, output edge (true where it rises), side state, slew and load.
 type Key = (usize, bool, usize, u64, u64);
+
+/// Load key of the disable runs, whose load is their own resistor.
+const DISABLE_LOAD: f64 = 0.0;
 
 struct Work<'a> {
     session: Session,
@@ -111,15 +119,16 @@ struct Work<'a> {
 }
 
 impl Work<'_> {
-    fn stimulus(&self, arc: usize, rising: bool, state: usize, slew: f64, load: f64) -> Stimulus {
+    fn stimulus(&self, arc: usize, rises: bool, state: usize, slew: f64, load: f64) -> Stimulus {
         let arc = &self.arcs[arc];
         Stimulus {
             pin: arc.input.clone(),
-            rising,
+            rising: arc.input_rises(rises),
             state: arc.states[state].clone(),
             slew,
             load,
-            output: Some((arc.output.clone(), arc.sense.output_rises(rising))),
+            output: Some((arc.output.clone(), rises)),
+            kind: arc.kind,
         }
     }
 
@@ -139,8 +148,13 @@ impl Work<'_> {
         Ok(())
     }
 
-    fn get(&self, arc: usize, rising: bool, state: usize, slew: f64, load: f64) -> Measured {
-        self.results[&(arc, rising, state, slew.to_bits(), load.to_bits())]
+    fn get(&self, arc: usize, rises: bool, state: usize, slew: f64, load: f64) -> Measured {
+        self.results[&(arc, rises, state, slew.to_bits(), load.to_bits())]
+    }
+
+    /// Arcs that drive their output to a level, and so have loaded tables.
+    fn loaded(&self) -> impl Iterator<Item = (usize, &Arc)> {
+        self.arcs.iter().enumerate().filter(|(_, arc)| arc.kind != Kind::Disable)
     }
 }
 
@@ -151,10 +165,10 @@ fn largest_load(work: &mut Work) -> Result<f64, String> {
     let slew = *tables::SLEWS.last().unwrap();
     let (small, large) = (0.01, 0.1);
     let mut runs = Vec::new();
-    for (arc, found) in work.arcs.iter().enumerate() {
-        for state in 0..found.states.len() {
-            for rising in [true, false] {
-                runs.push((arc, rising, state));
+    for (arc, found) in work.loaded() {
+        for rises in [true, false] {
+            for state in found.states_for(rises) {
+                runs.push((arc, rises, state));
             }
         }
     }
@@ -195,52 +209,69 @@ fn largest_load(work: &mut Work) -> Result<f64, String> {
     Ok(tables::round_down(least))
 }
 
-/// Chosen states of each arc and input edge, for delay and for transition.
+/// Chosen states of each loaded arc and output edge, for delay and for transition.
 fn choose_states(work: &mut Work, grid: &Grid) -> Result<BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>, String> {
     let points = grid.search_points();
+    let mut candidates = BTreeMap::new();
+    for (arc, found) in work.loaded() {
+        for rises in [true, false] {
+            let states = found.states_for(rises);
+            if states.is_empty() {
+                return Err(format!("{} to {}: no state makes the output {}", found.input, found.output, if rises { "rise" } else { "fall" }));
+            }
+            candidates.insert((arc, rises), states);
+        }
+    }
     let mut keys = Vec::new();
-    for (arc, found) in work.arcs.iter().enumerate() {
-        if found.states.len() < 2 {
+    for (&(arc, rises), states) in &candidates {
+        if states.len() < 2 {
             continue;
         }
-        for rising in [true, false] {
-            for state in 0..found.states.len() {
-                for &(i, j) in &points {
-                    keys.push((arc, rising, state, grid.slews[i].to_bits(), grid.loads[j].to_bits()));
-                }
+        for &state in states {
+            for &(i, j) in &points {
+                keys.push((arc, rises, state, grid.slews[i].to_bits(), grid.loads[j].to_bits()));
             }
         }
     }
     work.measure(&keys)?;
 
     let mut chosen = BTreeMap::new();
-    for arc in 0..work.arcs.len() {
-        for rising in [true, false] {
-            let count = work.arcs[arc].states.len();
-            if count < 2 {
-                chosen.insert((arc, rising), (vec![0], vec![0]));
-                continue;
-            }
-            let values = |pick: fn(&Measured) -> f64| -> Vec<Vec<f64>> {
-                (0..count)
-                    .map(|s| points.iter().map(|&(i, j)| pick(&work.get(arc, rising, s, grid.slews[i], grid.loads[j]))).collect())
-                    .collect()
-            };
-            let delay = arcs::slowest(&values(|m| m.delay))?;
-            let transition = arcs::slowest(&values(|m| m.transition))?;
-            chosen.insert((arc, rising), (delay, transition));
+    for ((arc, rises), states) in candidates {
+        if states.len() < 2 {
+            chosen.insert((arc, rises), (states.clone(), states));
+            continue;
         }
+        let values = |pick: fn(&Measured) -> f64| -> Vec<Vec<f64>> {
+            states
+                .iter()
+                .map(|&s| points.iter().map(|&(i, j)| pick(&work.get(arc, rises, s, grid.slews[i], grid.loads[j]))).collect())
+                .collect()
+        };
+        let delay = arcs::slowest(&values(|m| m.delay))?.into_iter().map(|k| states[k]).collect();
+        let transition = arcs::slowest(&values(|m| m.transition))?.into_iter().map(|k| states[k]).collect();
+        chosen.insert((arc, rises), (delay, transition));
     }
     Ok(chosen)
 }
 
-fn fill_keys(grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>) -> Vec<Key> {
+/// Every run of the tables: the chosen states at every grid point, and each
+/// disable arc's states at every slew under its own load.
+fn fill_keys(work: &Work, grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>) -> Vec<Key> {
     let mut keys = Vec::new();
-    for (&(arc, rising), (delay, transition)) in chosen {
+    for (&(arc, rises), (delay, transition)) in chosen {
         for &state in delay.iter().chain(transition) {
             for &slew in &grid.slews {
                 for &load in &grid.loads {
-                    keys.push((arc, rising, state, slew.to_bits(), load.to_bits()));
+                    keys.push((arc, rises, state, slew.to_bits(), load.to_bits()));
+                }
+            }
+        }
+    }
+    for (arc, found) in work.arcs.iter().enumerate().filter(|(_, arc)| arc.kind == Kind::Disable) {
+        for rises in [true, false] {
+            for state in found.states_for(rises) {
+                for &slew in &grid.slews {
+                    keys.push((arc, rises, state, slew.to_bits(), DISABLE_LOAD.to_bits()));
                 }
             }
         }
@@ -249,14 +280,26 @@ fn fill_keys(grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usiz
 }
 
 /// The largest value over `states` at every grid point.
-fn table(work: &Work, grid: &Grid, arc: usize, rising: bool, states: &[usize], pick: fn(&Measured) -> f64) -> Table {
+fn table(work: &Work, grid: &Grid, arc: usize, rises: bool, states: &[usize], pick: fn(&Measured) -> f64) -> Table {
     grid.slews
         .iter()
         .map(|&slew| {
             grid.loads
                 .iter()
-                .map(|&load| states.iter().map(|&s| pick(&work.get(arc, rising, s, slew, load))).fold(f64::MIN, f64::max))
+                .map(|&load| states.iter().map(|&s| pick(&work.get(arc, rises, s, slew, load))).fold(f64::MIN, f64::max))
                 .collect()
+        })
+        .collect()
+}
+
+/// A disable delay, largest over the arc's states, at every slew and the same for every load.
+fn disable_table(work: &Work, grid: &Grid, arc: usize, rises: bool) -> Table {
+    let states = work.arcs[arc].states_for(rises);
+    grid.slews
+        .iter()
+        .map(|&slew| {
+            let delay = states.iter().map(|&s| work.get(arc, rises, s, slew, DISABLE_LOAD).delay).fold(f64::MIN, f64::max);
+            vec![delay; grid.loads.len()]
         })
         .collect()
 }
@@ -264,18 +307,28 @@ fn table(work: &Work, grid: &Grid, arc: usize, rising: bool, states: &[usize], p
 fn timings(work: &Work, grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize>, Vec<usize>)>) -> Vec<Timing> {
     let mut timings = Vec::new();
     for (arc, found) in work.arcs.iter().enumerate() {
-        // The input edge that makes the output rise, and the one that makes it fall
-        let up = found.sense.output_rises(true);
-        let (rise_states, rise_slew_states) = &chosen[&(arc, up)];
-        let (fall_states, fall_slew_states) = &chosen[&(arc, !up)];
+        if found.kind == Kind::Disable {
+            timings.push(Timing {
+                arc: found.clone(),
+                cell_rise: disable_table(work, grid, arc, true),
+                cell_fall: disable_table(work, grid, arc, false),
+                rise_transition: None,
+                fall_transition: None,
+                rise_power: None,
+                fall_power: None,
+            });
+            continue;
+        }
+        let (rise_states, rise_slew_states) = &chosen[&(arc, true)];
+        let (fall_states, fall_slew_states) = &chosen[&(arc, false)];
         timings.push(Timing {
             arc: found.clone(),
-            cell_rise: table(work, grid, arc, up, rise_states, |m| m.delay),
-            cell_fall: table(work, grid, arc, !up, fall_states, |m| m.delay),
-            rise_transition: table(work, grid, arc, up, rise_slew_states, |m| m.transition),
-            fall_transition: table(work, grid, arc, !up, fall_slew_states, |m| m.transition),
-            rise_power: table(work, grid, arc, up, rise_states, |m| m.energy),
-            fall_power: table(work, grid, arc, !up, fall_states, |m| m.energy),
+            cell_rise: table(work, grid, arc, true, rise_states, |m| m.delay),
+            cell_fall: table(work, grid, arc, false, fall_states, |m| m.delay),
+            rise_transition: Some(table(work, grid, arc, true, rise_slew_states, |m| m.transition)),
+            fall_transition: Some(table(work, grid, arc, false, fall_slew_states, |m| m.transition)),
+            rise_power: Some(table(work, grid, arc, true, rise_states, |m| m.energy)),
+            fall_power: Some(table(work, grid, arc, false, fall_states, |m| m.energy)),
         });
     }
     timings
@@ -301,6 +354,7 @@ fn input_pins(work: &mut Work, grid: &Grid) -> Result<Vec<InputPin>, String> {
                     slew,
                     load,
                     output: None,
+                    kind: Kind::Combinational,
                 })
             })
             .collect();
@@ -310,9 +364,12 @@ fn input_pins(work: &mut Work, grid: &Grid) -> Result<Vec<InputPin>, String> {
         for (stimulus, result) in stimuli.iter().zip(&measured) {
             charges.entry(stimulus.rising).or_default().push(result.charge);
         }
-        for (&(arc, rising, _, s, l), result) in &work.results {
-            if work.arcs[arc].input == *input && s == slew.to_bits() && l == load.to_bits() {
-                charges.entry(rising).or_default().push(result.charge);
+        // A disable run's load is its own, and the input hardly sees it
+        for (&(arc, rises, _, s, l), result) in &work.results {
+            let found = &work.arcs[arc];
+            let at_load = l == load.to_bits() || found.kind == Kind::Disable;
+            if found.input == *input && s == slew.to_bits() && at_load {
+                charges.entry(found.input_rises(rises)).or_default().push(result.charge);
             }
         }
         let capacitance = |rising: bool| -> Result<f64, String> {
@@ -366,28 +423,48 @@ pub fn characterise_cell(root: &Path, cell: &str, corner: &Corner, folder: &Path
     work.max_load = max_load;
     let mut grid = Grid::new(max_load);
     let chosen = choose_states(&mut work, &grid)?;
-    work.measure(&fill_keys(&grid, &chosen))?;
+    work.measure(&fill_keys(&work, &grid, &chosen))?;
     let mut groups = timings(&work, &grid, &chosen);
 
     for _ in 0..BEND_ROUNDS {
         let mut checked: Vec<&Table> = Vec::new();
         for timing in &groups {
-            checked.extend([&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition]);
+            checked.extend([&timing.cell_rise, &timing.cell_fall]);
+            checked.extend(timing.rise_transition.iter().chain(&timing.fall_transition));
         }
         let Some(finer) = grid.refined(&checked) else { break };
         grid = finer;
-        work.measure(&fill_keys(&grid, &chosen))?;
+        work.measure(&fill_keys(&work, &grid, &chosen))?;
         groups = timings(&work, &grid, &chosen);
     }
 
     let inputs = input_pins(&mut work, &grid)?;
     let states = arcs::states(&model.inputs);
     let leakage = work.session.leakage(&states)?;
-    let output_pins = model
-        .outputs
-        .iter()
-        .map(|(name, function)| OutputPin { name: name.clone(), function: function.liberty(), max_capacitance: max_load })
-        .collect();
+    let mut output_pins = Vec::new();
+    for (name, function) in &model.outputs {
+        let (three_state, off_capacitance) = match model.enables.get(name) {
+            Some(enable) => {
+                let mut off = Vec::new();
+                for state in &states {
+                    if !model.driven(name, state)? {
+                        off.push(state.clone());
+                    }
+                }
+                let slew = grid.slews[grid.middle().0];
+                let swept = work.session.off_capacitance(name, &off, slew)?;
+                (Some(Expr::Not(Box::new(enable.clone())).liberty()), Some(swept))
+            }
+            None => (None, None),
+        };
+        output_pins.push(OutputPin {
+            name: name.clone(),
+            function: function.liberty(),
+            three_state,
+            off_capacitance,
+            max_capacitance: max_load,
+        });
+    }
     work.session.finish()?;
     Ok(CellModel {
         name: cell.to_string(),

@@ -5,6 +5,7 @@ use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdout, Command, Stdio};
 
+use super::arcs::Kind;
 use super::{Corner, MAX_TRANSITION};
 
 /// Input levels of one simulation, by pin.
@@ -22,6 +23,8 @@ pub struct Stimulus {
     pub load: f64,
     /// output that must switch, and whether it rises; None for a quiet run
     pub output: Option<(String, bool)>,
+    /// how the output switches: between levels, out of high impedance or into it
+    pub kind: Kind,
 }
 
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -44,6 +47,22 @@ const START: f64 = 0.05;
 
 /// A run counts as settled once its switching output is this close to its rail.
 const SETTLED: f64 = 0.02;
+
+/// Conductance, S, that holds a three-state output at the rail opposite its
+/// new level before an enable run, released before the input ramp starts.
+const PRECHARGE: f64 = 1e-3;
+
+/// The disable load: a resistor to the rail opposite the enabled level, ohms.
+/// The disable delay ends once the output has moved this share of the supply.
+pub const DISABLE_OHMS: f64 = 100e3;
+pub const DISABLE_MOVE: f64 = 0.1;
+
+/// Time after the input ramp for a disabled output to move, ns; several times
+/// the disable resistor with any output's own capacitance.
+const DISABLE_WINDOW: f64 = 2.0;
+
+/// Conductance, S, of the source that sweeps a disabled output to measure its capacitance.
+const SWEEP: f64 = 0.1;
 
 pub struct Deck {
     pub cell: String,
@@ -96,8 +115,15 @@ impl Deck {
         for pin in &self.inputs {
             deck += &format!("v_{pin} {} 0 pwl(0 0)\n", node(pin));
         }
+        // Every output can be held or swept through a conductance to a target,
+        // which is off unless a run sets it.
         for pin in &self.outputs {
-            deck += &format!("c_{pin} {} 0 1f\n", node(pin));
+            let out = node(pin);
+            deck += &format!("c_{pin} {out} 0 1f\n");
+            deck += &format!("v_sense_{pin} {out} {out}_drive 0\n");
+            deck += &format!("b_drive_{pin} {out}_drive 0 i=v({out}_gain)*(v({out}_drive)-v({out}_target))\n");
+            deck += &format!("v_gain_{pin} {out}_gain 0 pwl(0 0)\n");
+            deck += &format!("v_target_{pin} {out}_target 0 pwl(0 0)\n");
         }
         let nodes: Vec<String> = self.ports.iter().map(|port| node(port)).collect();
         deck += &format!("xdut {} {}\n.end\n", nodes.join(" "), self.cell);
@@ -142,6 +168,25 @@ pub fn transient_commands(
 
     for pin in &deck.outputs {
         lines.push(format!("alter c_{pin} {}p", num(stimulus.load)));
+        let (gain, target) = match &stimulus.output {
+            Some((output, rises)) if output == pin => {
+                let opposite = level(corner, !rises);
+                match stimulus.kind {
+                    Kind::Combinational => ("0 0 1 0".to_string(), 0.0),
+                    Kind::Enable => {
+                        let g = num(PRECHARGE);
+                        (format!("0 {g} {}n {g} {}n 0", num(0.6 * START), num(0.8 * START)), opposite)
+                    }
+                    Kind::Disable => {
+                        let g = num(1.0 / DISABLE_OHMS);
+                        (format!("0 {g} 1 {g}"), level(corner, *rises))
+                    }
+                }
+            }
+            _ => ("0 0 1 0".to_string(), 0.0),
+        };
+        lines.push(format!("alter @v_gain_{pin}[pwl] = [ {gain} ]"));
+        lines.push(format!("alter @v_target_{pin}[pwl] = [ 0 {target} 1 {target} ]"));
     }
     for pin in &deck.inputs {
         if *pin == stimulus.pin {
@@ -166,15 +211,31 @@ pub fn transient_commands(
     lines.push(format!("meas tran qin integ i(v_{}) from={START}n to={stop}n", stimulus.pin));
     lines.push(format!("meas tran ivpwr find i(v_VPWR) at={START}n"));
     lines.push(format!("meas tran ivpb find i(v_VPB) at={START}n"));
-    if let Some((output, rises)) = &stimulus.output {
-        let out = node(output);
-        let edge = if *rises { "rise" } else { "fall" };
-        let (first, second) = if *rises { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
-        let (first, second, middle) = (num(first), num(second), num(vdd / 2.0));
-        lines.push(format!("meas tran delay trig v({input}) val={middle} {input_edge}=1 targ v({out}) val={middle} {edge}=last"));
-        lines.push(format!("meas tran slew trig v({out}) val={first} {edge}=last targ v({out}) val={second} {edge}=last"));
-        lines.push(format!("meas tran vend find v({out}) at={stop}n"));
-        names.extend(["delay", "slew", "vend"]);
+    match &stimulus.output {
+        Some((output, rises)) if stimulus.kind == Kind::Disable => {
+            // From a low output the disable load pulls it up, and from a high one
+            // down. TE's own edge can kick Z across the level and back, so the
+            // delay ends at the last crossing.
+            let out = node(output);
+            let (edge, sign) = if *rises { ("rise", "+") } else { ("fall", "-") };
+            let middle = num(vdd / 2.0);
+            lines.push(format!("meas tran vstart find v({out}) at={START}n"));
+            lines.push(format!("let moved = vstart {sign} {}", num(DISABLE_MOVE * vdd)));
+            lines.push(format!("meas tran delay trig v({input}) val={middle} {input_edge}=1 targ v({out}) val=$&moved {edge}=last"));
+            lines.push(format!("meas tran vend find v({out}) at={stop}n"));
+            names.extend(["vstart", "delay", "vend"]);
+        }
+        Some((output, rises)) => {
+            let out = node(output);
+            let edge = if *rises { "rise" } else { "fall" };
+            let (first, second) = if *rises { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
+            let (first, second, middle) = (num(first), num(second), num(vdd / 2.0));
+            lines.push(format!("meas tran delay trig v({input}) val={middle} {input_edge}=1 targ v({out}) val={middle} {edge}=last"));
+            lines.push(format!("meas tran slew trig v({out}) val={first} {edge}=last targ v({out}) val={second} {edge}=last"));
+            lines.push(format!("meas tran vend find v({out}) at={stop}n"));
+            names.extend(["delay", "slew", "vend"]);
+        }
+        None => {}
     }
     for name in &names {
         lines.push(format!("echo \"pesto {id} {name} $&{name}\""));
@@ -190,11 +251,39 @@ pub fn leakage_commands(id: usize, state: &State, deck: &Deck, corner: &Corner) 
         let held = *state.get(pin).unwrap_or(&false);
         lines.push(format!("alter @v_{pin}[pwl] = [ 0 {} 1 {} ]", level(corner, held), level(corner, held)));
     }
+    for pin in &deck.outputs {
+        lines.push(format!("alter @v_gain_{pin}[pwl] = [ 0 0 1 0 ]"));
+    }
     lines.push("op".into());
     lines.push("let ivpwr = v_vpwr#branch".into());
     lines.push("let ivpb = v_vpb#branch".into());
     lines.push(format!("echo \"pesto {id} ivpwr $&ivpwr\""));
     lines.push(format!("echo \"pesto {id} ivpb $&ivpb\""));
+    lines.push("destroy all".into());
+    lines.join("\n") + "\n"
+}
+
+/// Commands of one run that sweeps `output`, undriven in `state`, from one
+/// rail to the other through a stiff source and prints the charge it takes.
+pub fn sweep_commands(id: usize, output: &str, state: &State, rising: bool, slew: f64, deck: &Deck, corner: &Corner) -> String {
+    let mut lines = Vec::new();
+    for pin in &deck.inputs {
+        let held = level(corner, *state.get(pin).unwrap_or(&false));
+        lines.push(format!("alter @v_{pin}[pwl] = [ 0 {held} 1 {held} ]"));
+    }
+    for pin in &deck.outputs {
+        let gain = if pin == output { num(SWEEP) } else { "0".into() };
+        lines.push(format!("alter c_{pin} 0"));
+        lines.push(format!("alter @v_gain_{pin}[pwl] = [ 0 {gain} 1 {gain} ]"));
+    }
+    let ramp = slew / 0.6;
+    let stop = num(START + ramp + 0.3);
+    let (from, to) = (level(corner, !rising), level(corner, rising));
+    lines.push(format!("alter @v_target_{output}[pwl] = [ 0 {from} {START}n {from} {}n {to} ]", num(START + ramp)));
+    let step = num((slew / 20.0).clamp(0.001, 0.02));
+    lines.push(format!("tran {step}n {stop}n 0 {step}n"));
+    lines.push(format!("meas tran qsweep integ i(v_sense_{output}) from={START}n to={stop}n"));
+    lines.push(format!("echo \"pesto {id} qsweep $&qsweep\""));
     lines.push("destroy all".into());
     lines.join("\n") + "\n"
 }
@@ -255,6 +344,14 @@ pub fn measured(
     let charge = get("qin")?.abs() * 1e12;
 
     let mut result = Measured { energy, charge, ..Measured::default() };
+    if stimulus.kind == Kind::Disable {
+        let moved = (get("vend")? - get("vstart")?).abs();
+        if moved < DISABLE_MOVE * vdd {
+            return Err(format!("run {id}: the disabled output moved only {moved} V"));
+        }
+        result.delay = get("delay")? * 1e9;
+        return Ok(Some(result));
+    }
     if let Some((_, rises)) = &stimulus.output {
         let end = get("vend")?;
         if (end - level(corner, *rises)).abs() > SETTLED * vdd {
@@ -271,7 +368,8 @@ pub fn measured(
 
 /// Settling time after the input ramp, ns, from the output's expected edge.
 fn window(stimulus: &Stimulus, max_load: f64) -> f64 {
-    0.3 + 0.5 * stimulus.slew + 4.0 * MAX_TRANSITION * stimulus.load / max_load
+    let settle = if stimulus.kind == Kind::Disable { DISABLE_WINDOW } else { 4.0 * MAX_TRANSITION * stimulus.load / max_load };
+    0.3 + 0.5 * stimulus.slew + settle
 }
 
 /// A live ngspice process with the deck loaded.
@@ -417,6 +515,34 @@ impl Session {
         Ok((0..states.len())
             .map(|k| -(raw[&(first + k, "ivpwr".to_string())] + raw[&(first + k, "ivpb".to_string())]) * self.corner.vdd * 1e9)
             .collect())
+    }
+
+    /// Capacitance, pF, of a three-state output while it is not driven, for a
+    /// rising and a falling sweep, largest over `states`.
+    pub fn off_capacitance(&mut self, output: &str, states: &[State], slew: f64) -> Result<(f64, f64), String> {
+        let mut commands = String::new();
+        let mut expected = BTreeMap::new();
+        let mut runs = Vec::new();
+        for state in states {
+            for rising in [true, false] {
+                commands += &sweep_commands(self.runs, output, state, rising, slew, &self.deck, &self.corner);
+                expected.insert(self.runs, vec!["qsweep"]);
+                runs.push((self.runs, rising));
+                self.runs += 1;
+            }
+        }
+        if runs.is_empty() {
+            return Err(format!("{}: {output} is driven in every state", self.deck.cell));
+        }
+        let output_text = self.batch(&commands)?;
+        let raw = parse(&output_text, &expected)?;
+        let mut most = (0.0f64, 0.0f64);
+        for (id, rising) in runs {
+            let farads = raw[&(id, "qsweep".to_string())].abs() / self.corner.vdd;
+            let found = if rising { &mut most.0 } else { &mut most.1 };
+            *found = found.max(farads * 1e12);
+        }
+        Ok(most)
     }
 
     pub fn finish(mut self) -> Result<(), String> {

@@ -1,0 +1,24 @@
+// Written by pesto characterise from cells/pesto_einv_1.v, with path delays from the tt_025C_1v80 Liberty at 0.122475 ns and 0.005807 pF; not to be edited
+// pesto_einv_1: tri-state inverter, Z = !A while TE is high, else high impedance
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module pesto_einv_1 (Z, A, TE);
+
+    output Z;
+    input  A;
+    input  TE;
+
+    notif1 notif10 (Z, A, TE);
+
+    specify
+        (A => Z) = (0.256, 0.168);
+        (TE => Z) = (0.197, 0.131, 0.056, 0.197, 0.180, 0.131);
+    endspecify
+
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -11,7 +11,9 @@ make
 make test
 ```
 
-`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 are drawn but not yet characterised, so they have LEF only, and their functional models in cells/ stand in for the others. `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 have three-state outputs, with enable and disable arcs and Z's capacitance while it is off (doc/characterisation.rst). `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+
+`make tristate` simulates the tri-state pair and the kit's sky130_fd_sc_hd__einvp_1 on one testbench (benches/tristate) from their extracted netlists and writes runs/tristate.md, whose figures doc/cells.rst compares.
 
 Two more targets serve the generator's document. `make bench` generates every cell alone on one core and writes runs/generator.md (sites, time and z3 work), and `make pictures` renders each cell's layout from build/gds into doc/pictures with KLayout (scripts/cell_pictures.py, run by $PYTHON_EXE).
 
@@ -46,10 +48,10 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | cells | schematics (NAME.spice) and Verilog models of the cells |
 | views | committed views: LEF (views/lef), Liberty (views/lib) and Verilog with delays (views/verilog), all generated |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design notes: the generator (generator.rst), characterisation (characterisation.rst) and the design review table (design_review.rst) |
+| doc | design notes: the generator (generator.rst), characterisation (characterisation.rst), the cells beside the kit's (cells.rst) and the design review table (design_review.rst) |
 | flow | the routed block: its structural Verilog, constraints and ORFS configuration (flow/block) |
-| runs | reports of flow runs and benchmarks (block.md, generator.md) |
-| benches | the generator benchmark (benches/generator) and the design review's schematic studies (benches/studies) |
+| runs | reports of flow runs and benchmarks (block.md, generator.md, tristate.md) |
+| benches | the generator benchmark (benches/generator), the tri-state comparison (benches/tristate) and the design review's schematic studies (benches/studies) |
 | scripts | the KLayout script that draws the layout pictures |
 | tests | unit tests, their input cases and the list of misses |
 | src | the `pesto` generator |
