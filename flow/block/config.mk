@@ -7,7 +7,7 @@ export DESIGN_NAME = pesto_block
 export DESIGN_NICKNAME = pesto_block
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PESTO_ROOT)/flow/block/pesto_block.v $(PESTO_ROOT)/flow/block/tristate_cells.v
+export VERILOG_FILES = $(PESTO_ROOT)/flow/block/pesto_block.v
 export SDC_FILE = $(PESTO_ROOT)/flow/block/constraint.sdc
 
 # The Pesto views: committed LEF and typical Liberty, and the GDS that `make cells` draws

@@ -2,9 +2,9 @@
 
 pesto_block (flow/block/pesto_block.v) is the operand select and one rotate stage of the slice, eight bits wide. Each bit has two pesto_mux2i_1, each followed by an inverter that restores the polarity, and kit flip-flops (sky130_fd_sc_hd__dfxtp_1) register every input and output. The inverter is a pesto_inv_1, except after the select of bit 0 (a pesto_einv_1) and of bit 1 (a pesto_einvtg_1), whose TE is tied high through the kit's conb_1. The block computes y = rotr(sel ? b : a, sh) two clock edges after its inputs.
 
-The tri-state cells have no Liberty yet. Synthesis takes them as black boxes (flow/block/tristate_cells.v), and the timing figures below leave out the paths through them.
+Synthesis reads the tri-state cells from our Liberty like the others, and the timing below covers the paths through them.
 
-OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (views/lef), tt Liberty (views/lib) and GDS (build/gds) added. `make block` runs the flow into build/block/work, copies 6_final.odb and 6_final.gds to build/block for signoff's routed check, and writes the figures below to build/block/figures.txt with flow/block/figures.tcl. Every figure in this report comes from that target and that file, from a run on 2 cores (`taskset -c 0,1 make block NUM_CORES=2`). A run on 8 cores places a little differently, with 1072 um of signal wire where this one has 1049 um.
+OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (views/lef), tt Liberty (views/lib) and GDS (build/gds) added. `make block` runs the flow into build/block/work, copies 6_final.odb and 6_final.gds to build/block for signoff's routed check, and writes the figures below to build/block/figures.txt with flow/block/figures.tcl. Every figure in this report comes from that target and that file, from a run on 2 cores (`taskset -c 0,1 make block NUM_CORES=2`). A run on 8 cores places a little differently, with 1072 um of signal wire where this one has 1049 um. The placement and wiring are the same as when the tri-state cells were black boxes in synthesis, and only the slack through our cells moved.
 
 ## Constraints
 
@@ -41,16 +41,16 @@ OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (
 | Utilisation | 62.2 % |
 | Signal wire length | 1049.3 um (met1 403.8, met2 540.7, met3 89.9, met4 15.0) |
 | Signal vias | 485 |
-| Flow run time, 2 cores | 98 s (the `routed block:` line that `make block` prints) |
+| Flow run time, 2 cores | 69 s (the `routed block:` line that `make block` prints) |
 
 Slack is timed by OpenSTA in figures.tcl on the flow's extracted parasitics (6_final.spef), with the kit's and our Liberty of each corner. The parasitics were extracted once, at the platform's typical RC, and serve both corners.
 
 | Corner | Setup slack | Hold slack | Setup slack through our cells | Hold slack through our cells |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.733 ns | 0.544 ns | 3.67 ns | 0.54 ns |
-| ss_100C_1v60 | 1.783 ns | 1.068 ns | 2.73 ns | 1.07 ns |
+| tt_025C_1v80 | 2.733 ns | 0.544 ns | 3.34 ns | 0.54 ns |
+| ss_100C_1v60 | 1.783 ns | 1.068 ns | 2.17 ns | 1.07 ns |
 
-The worst setup path at both corners runs from an output flip-flop through its port buffer to y. The worst path through our cells starts at the sel register, whose output drives the S pins of all eight select multiplexers, and passes the select multiplexer and its inverter of bit 7 and the rotate multiplexer and its inverter of bit 6 to that bit's output flip-flop. Those four cells take 0.52 ns of the path's 1.49 ns at tt and 0.84 ns of 2.60 ns at ss.
+The worst setup path at both corners runs from an output flip-flop through its port buffer to y. The worst path through our cells starts at the sel register, whose output drives the S pins of all eight select multiplexers, and passes the select multiplexer of bit 0, its pesto_einv_1, and the rotate multiplexer and inverter of bit 0 to that bit's output flip-flop. Those four cells take 0.83 ns of the path's 1.51 ns at tt and 1.39 ns of 2.61 ns at ss. pesto_einv_1 alone takes 0.41 ns at tt and 0.62 ns at ss with Z rising, since it drives the A0 and A1 pins of two rotate multiplexers, which see the multiplexers' inner nodes through their transmission gates.
 
 tests/block.rs holds these figures against the flow's own reports of the same run. The wire length and via count agree with the detailed router's last totals (1052 um and 485 vias in 5_2_route.log) within 1 %, the tt setup slack with the flow's finish report (2.73 ns) within 0.006 ns, and the utilisation with its `report_design_area` line (62 %). The ss slack has no second measurement. The same file simulates the block's source and the routed netlist (6_final.v) in Icarus Verilog against y = rotr(sel ? b : a, sh) on 198 random vectors.
 
