@@ -12,7 +12,7 @@ The order of the devices decides which nodes swing. With A next to Z, as in einv
 Comparison
 ----------
 
-One testbench simulates all three cells from their extracted netlists in the same way, at tt_025C_1v80 and ss_100C_1v60. The input ramps have a 20 % to 80 % time of 53.1 ps, and Z drives four pesto_inv_1 inputs (9.3 fF at tt). Delays run from 50 % to 50 % and transitions from 20 % to 80 %. The disable delay follows our own definition. Z has 100 kOhm to the opposite rail and no other load, and the delay runs from TE at 50 % until Z has moved 10 % of the supply. The switching energy per transition contains the load's C V², and the internal energy is the same figure without it.
+One testbench simulates all three cells from their extracted netlists in the same way, at tt_025C_1v80 and ss_100C_1v60. The input ramps have a 20 % to 80 % time of 53.1 ps, and Z drives four pesto_inv_1 inputs (9.3 fF at tt). Delays run from 50 % to 50 % and transitions from 20 % to 80 %. The disable delay follows our own definition. Z has 100 kOhm to the opposite rail and no other load, and the delay runs from TE at 50 % to the last time Z crosses 10 % of the supply beyond its enabled level, towards the resistor's rail (Characterisation, Three-state outputs). The switching energy per transition contains the load's C V², and the internal energy is the same figure without it.
 
 Every figure in the table is made by ``make tristate``, which writes it to runs/tristate.md together with the full definitions, the side states of each capacitance and the Liberty figures of both libraries beside each one.
 

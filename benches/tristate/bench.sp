@@ -148,13 +148,14 @@ let enable_fall_ps = enable_fall * 1e12
 echo enable_rise_ps = $&enable_rise_ps
 echo enable_fall_ps = $&enable_fall_ps
 
-* disable, Z 10 % of the supply away from where it stood when TE began to fall
+* disable, Z 10 % of the supply away from where it stood when TE began to fall, crossed
+* for the last time, since TE's own edge can kick Z across that level and back
 meas tran level_z0 find v(z_disable_z0) at=1n
 meas tran level_z1 find v(z_disable_z1) at=1n
 let target_z0 = level_z0 + 0.1 * vdd
 let target_z1 = level_z1 - 0.1 * vdd
-meas tran disable_rise trig v(te_disable) val=$&half fall=1 targ v(z_disable_z0) val=$&target_z0 rise=1
-meas tran disable_fall trig v(te_disable) val=$&half fall=1 targ v(z_disable_z1) val=$&target_z1 fall=1
+meas tran disable_rise trig v(te_disable) val=$&half fall=1 targ v(z_disable_z0) val=$&target_z0 rise=last
+meas tran disable_fall trig v(te_disable) val=$&half fall=1 targ v(z_disable_z1) val=$&target_z1 fall=last
 let disable_rise_ps = disable_rise * 1e12
 let disable_fall_ps = disable_fall * 1e12
 echo disable_rise_ps = $&disable_rise_ps

@@ -1,6 +1,6 @@
 # Tri-state comparison
 
-pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 24 s, 3 at a time on one thread each.
+pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 25 s, 3 at a time on one thread each.
 
 ## Definitions
 
@@ -11,7 +11,7 @@ Every input edge is a straight ramp with a 20 % to 80 % time of 53.1329 ps, so i
 | A to Z delay | TE high, 50 % of A to 50 % of Z |
 | Transition | 20 % to 80 % of Z, 80 % to 20 % when it falls |
 | Enable delay | TE rises with A held, 50 % of TE to 50 % of Z. Z starts at the rail opposite its new level, held there by a conductance that is released 0.4 ns before the TE ramp starts |
-| Disable delay | Our own definition. Z has a 100 kOhm resistor to the rail opposite its enabled level and no other load. TE falls, and the delay runs from 50 % of TE until Z has moved 10 % of the supply from where it stood when TE began to fall. 0 to Z starts from Z low (A = 1, resistor to VPWR), 1 to Z from Z high (A = 0, resistor to ground) |
+| Disable delay | Our own definition. Z has a 100 kOhm resistor to the rail opposite its enabled level and no other load. TE falls, and the delay runs from 50 % of TE to the last time Z crosses 10 % of the supply beyond where it stood when TE began to fall, towards the resistor's rail. 0 to Z starts from Z low (A = 1, resistor to VPWR), 1 to Z from Z high (A = 0, resistor to ground) |
 | Z off capacitance | TE low, Z ramped from 0 V to the supply by a source, the charge it delivers divided by the supply, the larger over A = 0 and A = 1 |
 | Pin capacitance | charge from the pin's source over a rise and a fall, divided by twice the supply. A is taken with TE high and Z on the load. TE is taken with A held and Z on the load, as the larger over A = 0 and A = 1, so Z keeps the level it was driven to while TE is low and does not move when TE rises again |
 | Switching energy | energy drawn from VPWR and VPB over one rise and one fall of Z driven by A with TE high, less the enabled state's leakage over the same 6.5 ns, divided by two. It contains the load's C V² (half of it per transition) |
