@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 have three-state outputs, with enable and disable arcs and Z's capacitance while it is off (doc/characterisation.rst). `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 have three-state outputs, with enable and disable arcs and Z's capacitance while it is off (doc/characterisation.rst). `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and the tri-state bench's own tests (benches/tristate/test), and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
 
 `make tristate` simulates the tri-state pair and the kit's sky130_fd_sc_hd__einvp_1 on one testbench (benches/tristate) from their extracted netlists and writes runs/tristate.md, whose figures doc/cells.rst compares.
 
