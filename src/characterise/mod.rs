@@ -279,27 +279,20 @@ fn fill_keys(work: &Work, grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usi
     keys
 }
 
-/// The largest value over `states` at every grid point.
+/// The largest value over `states` at every grid point. A disable arc is
+/// measured under its own load, so its value repeats along the load axis.
 fn table(work: &Work, grid: &Grid, arc: usize, rises: bool, states: &[usize], pick: fn(&Measured) -> f64) -> Table {
+    let own_load = work.arcs[arc].kind == Kind::Disable;
     grid.slews
         .iter()
         .map(|&slew| {
             grid.loads
                 .iter()
-                .map(|&load| states.iter().map(|&s| pick(&work.get(arc, rises, s, slew, load))).fold(f64::MIN, f64::max))
+                .map(|&load| {
+                    let load = if own_load { DISABLE_LOAD } else { load };
+                    states.iter().map(|&s| pick(&work.get(arc, rises, s, slew, load))).fold(f64::MIN, f64::max)
+                })
                 .collect()
-        })
-        .collect()
-}
-
-/// A disable delay, largest over the arc's states, at every slew and the same for every load.
-fn disable_table(work: &Work, grid: &Grid, arc: usize, rises: bool) -> Table {
-    let states = work.arcs[arc].states_for(rises);
-    grid.slews
-        .iter()
-        .map(|&slew| {
-            let delay = states.iter().map(|&s| work.get(arc, rises, s, slew, DISABLE_LOAD).delay).fold(f64::MIN, f64::max);
-            vec![delay; grid.loads.len()]
         })
         .collect()
 }
@@ -310,8 +303,8 @@ fn timings(work: &Work, grid: &Grid, chosen: &BTreeMap<(usize, bool), (Vec<usize
         if found.kind == Kind::Disable {
             timings.push(Timing {
                 arc: found.clone(),
-                cell_rise: disable_table(work, grid, arc, true),
-                cell_fall: disable_table(work, grid, arc, false),
+                cell_rise: table(work, grid, arc, true, &found.states_for(true), |m| m.delay),
+                cell_fall: table(work, grid, arc, false, &found.states_for(false), |m| m.delay),
                 rise_transition: None,
                 fall_transition: None,
                 rise_power: None,

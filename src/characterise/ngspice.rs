@@ -61,6 +61,9 @@ pub const DISABLE_MOVE: f64 = 0.1;
 /// the disable resistor with any output's own capacitance.
 const DISABLE_WINDOW: f64 = 2.0;
 
+/// PWL of an output's conductance while no run holds it.
+const GAIN_OFF: &str = "0 0 1 0";
+
 /// Conductance, S, of the source that sweeps a disabled output to measure its capacitance.
 const SWEEP: f64 = 0.1;
 
@@ -168,22 +171,17 @@ pub fn transient_commands(
 
     for pin in &deck.outputs {
         lines.push(format!("alter c_{pin} {}p", num(stimulus.load)));
-        let (gain, target) = match &stimulus.output {
-            Some((output, rises)) if output == pin => {
-                let opposite = level(corner, !rises);
-                match stimulus.kind {
-                    Kind::Combinational => ("0 0 1 0".to_string(), 0.0),
-                    Kind::Enable => {
-                        let g = num(PRECHARGE);
-                        (format!("0 {g} {}n {g} {}n 0", num(0.6 * START), num(0.8 * START)), opposite)
-                    }
-                    Kind::Disable => {
-                        let g = num(1.0 / DISABLE_OHMS);
-                        (format!("0 {g} 1 {g}"), level(corner, *rises))
-                    }
-                }
+        let switching = stimulus.output.as_ref().filter(|(output, _)| output == pin);
+        let (gain, target) = match (switching, stimulus.kind) {
+            (Some((_, rises)), Kind::Enable) => {
+                let g = num(PRECHARGE);
+                (format!("0 {g} {}n {g} {}n 0", num(0.6 * START), num(0.8 * START)), level(corner, !rises))
             }
-            _ => ("0 0 1 0".to_string(), 0.0),
+            (Some((_, rises)), Kind::Disable) => {
+                let g = num(1.0 / DISABLE_OHMS);
+                (format!("0 {g} 1 {g}"), level(corner, *rises))
+            }
+            _ => (GAIN_OFF.to_string(), 0.0),
         };
         lines.push(format!("alter @v_gain_{pin}[pwl] = [ {gain} ]"));
         lines.push(format!("alter @v_target_{pin}[pwl] = [ 0 {target} 1 {target} ]"));
@@ -252,7 +250,7 @@ pub fn leakage_commands(id: usize, state: &State, deck: &Deck, corner: &Corner) 
         lines.push(format!("alter @v_{pin}[pwl] = [ 0 {} 1 {} ]", level(corner, held), level(corner, held)));
     }
     for pin in &deck.outputs {
-        lines.push(format!("alter @v_gain_{pin}[pwl] = [ 0 0 1 0 ]"));
+        lines.push(format!("alter @v_gain_{pin}[pwl] = [ {GAIN_OFF} ]"));
     }
     lines.push("op".into());
     lines.push("let ivpwr = v_vpwr#branch".into());
