@@ -10,7 +10,7 @@ Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views block signoff test misses studies tristate bench pictures
+.PHONY: all setup cells extract lib views block signoff test misses studies tristate mux4 restorer bench pictures
 
 all: setup cells lib block
 
@@ -66,6 +66,8 @@ signoff:
 test: setup lib block
 	cargo test --release
 	benches/tristate/test
+	benches/mux4/test
+	benches/restorer/test
 	signoff run signoff/pesto.toml | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || { echo "make test: sign-off verdict is not PASS or OPEN"; exit 1; }
 
@@ -94,3 +96,17 @@ tristate: extract
 	signoff extract signoff/pesto.toml sky130_fd_sc_hd__einvp_1 --to build/kit/extracted --out build/signoff/extract_kit
 	benches/tristate/test
 	benches/tristate/run runs/tristate.md
+
+# pesto_mux4i_1 is not drawn yet, so its benches read its schematic in place of the extracted netlist
+MUX4I_NETLIST ?= cells/pesto_mux4i_1.spice
+
+# pesto_mux4i_1 against the kit's mux4_1 on one testbench, written to runs/mux4.md
+mux4: extract
+	signoff extract signoff/pesto.toml sky130_fd_sc_hd__mux4_1 --to build/kit/extracted --out build/signoff/extract_kit
+	benches/mux4/test
+	PESTO_MUX4I_NETLIST=$(MUX4I_NETLIST) benches/mux4/run runs/mux4.md
+
+# The MUX4's restorer at tt, ss and fs, as drawn and twice as wide, written to runs/restorer.md
+restorer: extract
+	benches/restorer/test
+	benches/restorer/run runs/restorer.md $(MUX4I_NETLIST)

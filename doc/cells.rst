@@ -168,3 +168,257 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
 On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is within 2 % of einvp_1 at tt and 4 % at ss, its slower edge (Z rising) is 5 % faster at tt and 3 % at ss, and its enable is the fastest of the three, 39 % ahead of einvp_1 with Z rising. pesto_einv_1 is 60 % slower than einvp_1 at tt and 69 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 32 % (pesto_einv_1) and 38 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 60 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks more than twice as much at both corners.
 
 The same testbench puts einvp_1's A to Z delay at tt at 1.28 times the kit's own Liberty with Z rising and 1.03 times with Z falling, at the same slew and load. Against these models the kit's rise tables are optimistic. The kit's Liberty leakage differs from the testbench by more than a factor of 10 at both corners (0.0004 against 0.0058 nW at tt, 0.68 against 0.010 nW at ss), so leakage is compared on the testbench alone. With these models leakage grows only about twofold from tt to ss, as our Liberty of pesto_inv_1 also shows (0.0034 and 0.0059 nW at tt, 0.0093 and 0.0065 nW at ss), where the kit's Liberty of einvp_1 grows about 1500 times.
+
+Four-input multiplexer
+======================
+
+pesto_mux4i_1 is the NMOS pass multiplexer of Lecture 6: Pass-transistor logic, sections 3.1 and 3.2, with Y = !(S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)). A two-level tree of pass nfets brings the selected input to one merge node X, S0 choosing in the first level and S1 in the second, so every path has two devices in series. The output inverter drives Y from X, and one weak sky130_fd_pr__pfet_01v8 restorer from VPWR to X, gated by Y, completes the weak 1 that the pass devices leave once Y has fallen. Two small inverters make S0_B and S1_B.
+
+=========================  ============================  ===========  ===========
+Devices                    Model                         W (um)       L (um)
+=========================  ============================  ===========  ===========
+Pass tree (6)              nfet_01v8                     0.65         0.15
+Output inverter, nfet      nfet_01v8                     0.65         0.15
+Output inverter, pfet      pfet_01v8_hvt                 0.42         0.25
+Restorer                   pfet_01v8                     0.42         0.5
+Select inverters (2 + 2)   nfet_01v8, pfet_01v8_hvt      0.42         0.15
+=========================  ============================  ===========  ===========
+
+The sizes were chosen by simulation of the schematic at tt, ss and fs, as design review rows R2 and C1 ask. The weak 1 at ss is the hazard, so the output inverter has the widest single nfet and a narrow, long hvt pfet, which pulls its trip point down below the plateau of X. The restorer is a ratioed device and must lose to the pass path when a 0 is written, even at twice its width and from a weak driver. It keeps the generator's longest gate, because any shorter one stopped the doubled restorer's write at ss or fs. Wider pass devices would carry the weak 1 no higher, and at 0.55 um the doubled restorer's write failed at fs.
+
+The cell is not drawn yet. The generator places it in 17 to 21 sites, but no placement routes, because its nine nmos gates of six nets on 0.65 um devices leave the channel too few poly contacts (Cell generator, Known limits). Its area, Liberty and timed Verilog wait for the layout, and every figure below comes from the schematic, which has no wiring or diffusion capacitance.
+
+Restorer
+--------
+
+``make restorer`` runs benches/restorer.sp at three corners on one netlist and on a copy whose restorer is twice as wide, and writes runs/restorer.md. The testbench selects A0. The plateau of X is read with Y held at VPWR, so the restorer is off, 1 ns after A0 rises. The trip is the A0 level at which Y falls through half the supply on a 10 us ramp. The write is timed from the input of sky130_fd_sc_hd__nand4_1, which pulls A0 low through a 20 fF net, to Y rising through half the supply.
+
+.. list-table:: Figures from ``make restorer`` (runs/restorer.md) on the schematic
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt
+     - tt, doubled
+     - ss
+     - ss, doubled
+     - fs
+     - fs, doubled
+   * - X plateau, restorer off (mV)
+     - 1033
+     - 1032
+     - 856
+     - 854
+     - 821
+     - 819
+   * - Trip of Y (mV)
+     - 716
+     - 716
+     - 654
+     - 654
+     - 737
+     - 738
+   * - Plateau less trip (mV)
+     - 318
+     - 316
+     - 202
+     - 200
+     - 83
+     - 80
+   * - X at the end of a 1 (% of VPWR)
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+   * - Write 0 from nand4_1 (ps)
+     - 977
+     - 1222
+     - 1739
+     - 2569
+     - 1470
+     - 3809
+
+A 0 is written in every case, and at ss the weak 1 clears the trip by 202 mV against the 150 mV of row R2. signoff runs the same testbench at tt and ss through the ``restorer`` bench of signoff/pesto.toml, and its rows mux4i_restored_level (at least 95 %), mux4i_weak1_margin (at least 150 mV at ss) and mux4i_write0 (at most 2.5 ns) hold the schematic until the layout exists. Note that X has no true plateau. Once the pass device is subthreshold X keeps climbing by about 100 mV over the next 9 ns, so the figure is the level at 1 ns, which is what the delay of the slice can use. At fs the margin is 83 mV, because the fast pfet lifts the trip, but fs is not a corner of the specification.
+
+The plateau at ss was compared with a hand calculation in tests/plateau.rs: VX = VDD - Vth(VSB = VX), solved by iteration, with Vth = VTH0 + DELVTO + K1 (sqrt(PHIs + VSB) - sqrt(PHIs)) - K2 VSB + (KT1 - KT2 VSB)(T / TNOM - 1) from the binned card of the pass device. It gives 750 mV (a threshold of 850 mV with body effect) against the testbench's 856 mV, and the test allows 150 mV, which a threshold off by a factor of 2 exceeds. The hand figure is lower because it stops at the threshold, while the testbench reads X after 1 ns of subthreshold charging.
+
+Beside mux4_1
+-------------
+
+One testbench simulates pesto_mux4i_1 and the kit's sky130_fd_sc_hd__mux4_1 in the same way, at tt_025C_1v80 and ss_100C_1v60. The input ramps have a 20 % to 80 % time of 53.1 ps, and the output drives four pesto_inv_1 inputs (9.4 fF at tt). Delays run from 50 % to 50 % and transitions from 20 % to 80 %. Because pesto_mux4i_1 inverts and mux4_1 does not, our output rises when A0 falls, while the output of mux4_1 rises when A0 rises. A0 is taken with S0 = S1 = 0. S0 is taken with S1 = 0 and S1 with S0 = 0, each between two data inputs held at opposite levels, so every select edge is seen with the output rising and with it falling. The switching energy per transition contains the load's C V², and the internal energy is the same figure without it.
+
+Our figures come from the schematic netlist (cells/pesto_mux4i_1.spice) until the layout is drawn. That netlist has no wiring capacitors and no diffusion areas, so its delays, pin capacitances and energies are optimistic and will be taken again from the extracted netlist.
+
+Every figure in the table is made by ``make mux4``, which writes it to runs/mux4.md together with the full definitions, the side states of the select capacitances and the Liberty figures beside each one.
+
+.. list-table:: Figures from ``make mux4`` (runs/mux4.md), pesto_mux4i_1 from its schematic netlist, with the kit's Liberty of mux4_1 read at the same slew and load
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10
+
+   * - Figure
+     - pesto_mux4i_1, tt
+     - mux4_1, tt
+     - mux4_1 Liberty, tt
+     - pesto_mux4i_1, ss
+     - mux4_1, ss
+     - mux4_1 Liberty, ss
+   * - Area (um2)
+     - not drawn
+     - 26.2752
+     - 26.2752
+     - not drawn
+     - 26.2752
+     - 26.2752
+   * - A0 to output delay, output rising (ps)
+     - 378.2
+     - 279.9
+     - 261.3
+     - 587.8
+     - 472.1
+     - 507.4
+   * - A0 to output delay, output falling (ps)
+     - 329.9
+     - 585.5
+     - 540.2
+     - 1064.4
+     - 1051.7
+     - 1189.8
+   * - Output rise transition (ps)
+     - 383.8
+     - 139.8
+     - 112.7
+     - 608.1
+     - 200.9
+     - 182.7
+   * - Output fall transition (ps)
+     - 402.5
+     - 151.1
+     - 123.6
+     - 1023.8
+     - 209.2
+     - 230.0
+   * - S0 rising, output rising (ps)
+     - 367.2
+     - 256.6
+     - 255.5
+     - 578.6
+     - 426.1
+     - 486.4
+   * - S0 rising, output falling (ps)
+     - 396.2
+     - 630.9
+     - 594.7
+     - 1163.7
+     - 1135.8
+     - 1306.2
+   * - S0 falling, output rising (ps)
+     - 427.2
+     - 412.2
+     - 374.2
+     - 668.3
+     - 686.5
+     - 730.4
+   * - S0 falling, output falling (ps)
+     - 455.8
+     - 477.2
+     - 500.3
+     - 1255.5
+     - 871.8
+     - 1114.3
+   * - S1 rising, output rising (ps)
+     - 358.7
+     - 190.2
+     - 188.4
+     - 560.5
+     - 299.7
+     - 338.7
+   * - S1 rising, output falling (ps)
+     - 388.7
+     - 311.8
+     - 320.6
+     - 1157.6
+     - 567.0
+     - 729.5
+   * - S1 falling, output rising (ps)
+     - 401.9
+     - 279.3
+     - 254.5
+     - 626.0
+     - 447.6
+     - 470.7
+   * - S1 falling, output falling (ps)
+     - 415.4
+     - 282.7
+     - 277.8
+     - 1192.9
+     - 501.5
+     - 635.6
+   * - A0 capacitance (fF)
+     - 4.64
+     - 1.66
+     - 1.52
+     - 4.76
+     - 1.61
+     - 1.46
+   * - A1 capacitance (fF)
+     - 4.63
+     - 1.57
+     - 1.44
+     - 4.75
+     - 1.52
+     - 1.37
+   * - A2 capacitance (fF)
+     - 4.62
+     - 1.63
+     - 1.46
+     - 4.74
+     - 1.58
+     - 1.40
+   * - A3 capacitance (fF)
+     - 4.62
+     - 1.62
+     - 1.48
+     - 4.73
+     - 1.57
+     - 1.42
+   * - S0 capacitance (fF)
+     - 2.84
+     - 4.78
+     - 3.90
+     - 2.73
+     - 4.68
+     - 3.75
+   * - S1 capacitance (fF)
+     - 2.07
+     - 3.27
+     - 2.67
+     - 1.99
+     - 3.18
+     - 2.57
+   * - Switching energy per transition (fJ)
+     - 23.99
+     - 34.17
+     -
+     - 19.33
+     - 26.97
+     -
+   * - Internal energy per transition (fJ)
+     - 8.82
+     - 19.00
+     - 10.06
+     - 7.61
+     - 15.25
+     - 9.13
+   * - Leakage (nW)
+     - 0.0189
+     - 0.0512
+     - 0.0078
+     - 0.0194
+     - 0.0594
+     - 10.9678
+
+On the schematic netlist pesto_mux4i_1 is faster than mux4_1 at tt and level with it at ss. The mean of its two A0 edges is 18 % below that of mux4_1 at tt and 8 % above it at ss. Its slower edge (output falling, A0 rising) is 35 % faster at tt and 1 % slower at ss. On that edge the pass tree hands the inner node a weak 1, which at ss takes 1.06 ns to the output's 50 % point. Our output transitions are 2.7 times those of mux4_1 at tt and up to 4.9 times at ss, because the output inverter has a narrow, long hvt pfet (0.42 by 0.25 um) and its input rises slowly through the pass tree. We draw 30 % less switching energy per transition at tt (28 % at ss) and about half the internal energy, and we leak 63 % less at tt and 67 % less at ss. A selected data pin drives the pass tree and the inner node directly, so it costs 2.8 times the capacitance of a data pin of mux4_1 (4.6 against 1.7 fF at tt). The selects are lighter than those of mux4_1 (2.8 against 4.8 fF for S0).
+
+The same testbench puts the A0 delay of mux4_1 at tt at 1.07 times the kit's own Liberty with X rising and 1.08 times with X falling, at the same slew and load. As with einvp_1, the kit's Liberty leakage at ss (11.0 nW) is far above the testbench's 0.059 nW, so leakage is compared on the testbench alone.

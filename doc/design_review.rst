@@ -25,7 +25,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - At ss_100C_1v60 the merge node X plateaus near 0.8 V against a threshold near 0.77 V, so Y falls in 2 to 4 ns but rises in 0.1 to 0.3 ns. The best of 60 sizings left 24 to 30 % imbalance.
      - High
      - The MUX4 is sized by simulation at both corners, with its output inverter's threshold at least 150 mV below the ss plateau of X. Wider and nfet_01v8_lvt pass devices are weighed in the sizing study. Write 0 is checked with the restorer doubled, as C1 sets out.
-     - Not yet covered. The MUX4 and the sizing study will cover it, with the restorer_wide fault on the write.
+     - Partly covered. The schematic of pesto_mux4i_1 was sized by simulation, and ``make restorer`` (runs/restorer.md) puts its weak 1 202 mV above the trip at ss. signoff's row mux4i_weak1_margin holds the schematic to 150 mV at ss until the cell is drawn. The drawn cell, the sizing study and the restorer_wide fault remain.
    * - R3. The slice's worst delay is at risk against 800 and 1600 ps
      - A schematic probe of the data path (MUX4, its inverter driving three 8 fF TG stages, a buf_2 sized output driver) gave 1.17 to 1.25 ns at tt and about 3 ns at ss. A strong driver after the MUX4 still left 0.89 and 1.99 ns.
      - High
@@ -40,7 +40,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - A cut 0.18 um around the restorer's diffusion leaves hvtp 0.055 um tall between y = 1.25 and 1.305. A restorer sharing diffusion with an hvt pfet at the usual pitch puts the two gates 0.28 to 0.31 um apart, under the 0.36 um that hvtp.3 and hvtp.4 need together.
      - Medium
      - The cut spans the restorer's column from the lower edge of the band up to the strip that C2 keeps. Placement forbids shared diffusion between the restorer and an hvt pfet unless their gates are 0.36 um apart, and the cut stays clear of the cell edges.
-     - Not yet covered. No cell has a restorer yet, and the row template keeps hvtp over the full width from y = 1.25 to 2.72 in every cell built so far. The MUX4 will cover it, with a unit test of the placement constraint.
+     - tests/generator.rs (a_restorer_stands_in_a_cut_below_the_hvtp_strip, threshold_classes_keep_their_gates_apart, the_hvtp_cut_refuses_gates_just_past_its_limits). A lowered pfet never shares diffusion with an hvt one. tests/cases/generator/keeper.spice, an inverter with a 0.42/0.5 pfet_01v8 holding its input, is drawn with its cut in 7 sites and passed signoff's drc, lvs, abutment and lef checks in a configuration of its own. The MUX4 will carry it through signoff once it is drawn.
    * - R6. The build links Debian's libz3 4.13.3, not the pinned z3-solver library
      - z3-sys asks pkg-config first, which finds Debian's Z3 4.13.3. rlimit counts differ between Z3 versions, so a layout could change or a solve could turn unknown.
      - Medium
@@ -65,12 +65,12 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - Two 0.65 um pass devices feed X, with a 0.42/0.15 restorer and a 0.65/1.0 output inverter loaded by four inverters. From an ideal source a 0 is written at tt and ss even with the restorer doubled. From a nand4_1 through 20 fF, X stays at 1.09 V against a 0.73 V threshold at ss (100 C, 1.6 V) with the drawn restorer, and at 1.48 V against 0.80 V at tt with it doubled, so Y stays at 0. In the kit's combined models the slow nfet and fast pfet corner is the fs section (nfet 180 against 235 uA in sf, pfet_01v8 77 against 47 uA). At fs even an ideal source cannot write 0 against the doubled restorer (X at 1.04 V, threshold 0.83 V).
      - High
      - Write 0 is checked with each data pin driven by sky130_fd_sc_hd__nand4_1 through a 20 fF net, with the drawn and the doubled restorer, at tt, ss and fs, and the restorer and pass devices are sized there. A 0.42/0.5 restorer writes in every one of these cases, with Y rising 0.64 to 1.65 ns after the driver's input.
-     - ``make studies`` (build/studies_mux4_write0_driver.txt), at schematic level. The MUX4 and the sizing study will cover the drawn cell.
+     - ``make studies`` (build/studies_mux4_write0_driver.txt), at schematic level, and ``make restorer`` (runs/restorer.md) on the cell's schematic, where a 0 is written from nand4_1 through 20 fF with the 0.42/0.5 restorer and with it doubled, at tt, ss and fs, in 0.98 to 3.81 ns. The drawn cell remains.
    * - C2. A full-height hvtp cut breaks DRC against a flipped neighbour one site over
      - The cut reaches y = 2.72, where the flipped row continues the hvtp. With 0.51 um cuts in both cells and the upper one a site (0.46 um) to the right, the hvtp corners are 0.05 um apart against the 0.38 um of hvtp.2. A cut one or two sites wide leaves corners touching at some offset, a 0.69 um cut leaves 0.23 um, and cells without hvtp touch at their corners. KLayout's width and space checks at the kit's 0.38 um, run on the merged shapes, give the same distances.
      - Medium
      - Every cell keeps hvtp across its full width for at least 0.38 um below y = 2.72, and standard-threshold pfet gates stay at least 0.18 um below that strip, so their top edge is at y = 2.16 or lower. A cut stops at the strip. With the strip, no offset from 0 to 4 sites breaks hvtp.1 or hvtp.2. A standard-threshold pfet finger starting at y = 1.485 may be up to 0.675 um wide, so a 0.42 um restorer fits with 0.255 um to spare, and a cell sized with pfet_01v8 throughout is held to the same finger.
-     - Not yet covered. The current template keeps the full band in every cell. The MUX4 will cover it, with a unit test of its hvtp shapes.
+     - tests/generator.rs (a_restorer_stands_in_a_cut_below_the_hvtp_strip, a_lowered_pfet_fits_below_the_strip_up_to_its_limit, the_hvtp_cut_refuses_gates_just_past_its_limits). Cells with a cut keep the strip from y = 2.34 to 2.72, and a lowered diffusion ends at y = 2.16. The abutment check on the cell above ran every flip of it against the kit's cells.
    * - C3. The slowest slice path, SEL to Y, has no budget and misses by the plan's own figures
      - SEL passes a select driver, a met2 line across the rows and the MUX4's select inverter ahead of the whole budgeted data path (700 ps at tt, 1450 ps at ss). At only the 100 and 200 ps allowed for an output driver into 5 fF, the driver and line bring it to 800 and 1650 ps before the select inverter, against 800 and 1600 ps.
      - Medium
@@ -105,12 +105,12 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
      - High
      - A hvtp cut over the restorer column at least 0.38 um in from both cell sides, with the restorer in its own P island, the fix of G3, and a placement model that the SAT engine solves quickly.
-     - Not yet covered. The MUX4 will cover it through drc (hvtp.1 to hvtp.4), abutment and lvs.
+     - Partly covered. The hvtp cut and the lowered restorer are drawn (rows R5 and C2), and pesto_mux4i_1 is placed in 17 to 21 sites, but no placement routes, because its wide gates of six nets leave the channel too few poly contacts (Cell generator, Known limits). tests/generator.rs (the_mux4_routes_in_nineteen_sites) is a listed miss.
    * - G6. The 0.18 um gate length limit blocks the fixes of R9 and C1
      - The einv stack balances best near L = 0.4 um (12 to 14 % at the worse corner), and the write-0 study passes only with a 0.5 um restorer gate. At 0.42/0.18 writing 0 from nand4_1 fails at ss and fs.
      - High
      - A long-gate slot with its gate on an even half-column and contacts two half-columns away (L up to 0.64 um), and stack nodes without a contact. As built, a gate up to 0.5 um has its contacts two half-columns away on any half-column.
-     - tests/schematic.rs (lengths_at_the_limits, length_outside_row) and tests/generator.rs (a_long_gate_takes_a_wider_pitch, a_private_stack_node_has_no_contact). pesto_einv_1 draws its 0.4 um stack nfets without a contact between them and passes signoff drc and lvs in ``make test``. The write-0 study of the MUX4 will cover the restorer.
+     - tests/schematic.rs (lengths_at_the_limits, length_outside_row) and tests/generator.rs (a_long_gate_takes_a_wider_pitch, a_private_stack_node_has_no_contact). pesto_einv_1 draws its 0.4 um stack nfets without a contact between them and passes signoff drc and lvs in ``make test``. A 0.42/0.5 pfet_01v8 restorer is drawn lowered in the test cell of tests/cases/generator/keeper.spice, and ``make restorer`` writes a 0 against it at every corner on the MUX4's schematic.
    * - G7. Two-finger pfets for the tri-state outgrow its area
      - The generator gives 11 sites (13.7632 um2), and the slot model with G1 fixed 8 sites.
      - Medium

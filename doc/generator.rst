@@ -22,7 +22,7 @@ Rails               met1 0.48 wide over li1 0.17 wide, centred on y = 0 (VGND) a
 Rail mcons          one on every odd half-column (x = 0.23 + 0.46 k)
 N-well              y = 1.305 to 2.91, 0.19 past both sides of the cell
 nsdm, psdm          y = -0.19 to 1.015 and y = 1.355 to 2.91, full width
-hvtp                y = 1.25 to 2.72, full width, drawn when every pfet of the cell is hvt
+hvtp                y = 1.25 to 2.72, full width, drawn when the cell has hvt pfets, less the cut below
 npc                 y = 0.975 to 1.345, full width, drawn when the cell has a poly contact, with a 0.37 um square around each low or high poly licon
 NMOS diffusion      from y = 0.235 upwards, 0.42 to 0.65 a finger (top at most 0.885)
 PMOS diffusion      from y = 2.485 downwards, 0.42 to 1.0 a finger (bottom at least 1.485)
@@ -108,7 +108,7 @@ Every solve is bounded by z3's rlimit, a count of the solver's work and not a ti
 Drawing and views
 -----------------
 
-src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or meets its neighbour's. Equal neighbours meet at the shared contact or in the middle of a stack node. Where widths differ, the step stands at the contact, with the wider gate one half-column further off, or in a stack 0.25 um from the wider gate, so that poly.7 holds for the wider gate and poly.4 for the narrower one's endcap. Each gate is poly of its drawn length, with the rises, levels, bridges and pads that the router chose. Wells, implants and hvtp are the full-width bands of the template, and npc is the band with a square around each low or high licon. The GDS uses the kit's layer numbers.
+src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or meets its neighbour's. Equal neighbours meet at the shared contact or in the middle of a stack node. Where widths differ, the step stands at the contact, with the wider gate one half-column further off, or in a stack 0.25 um from the wider gate, so that poly.7 holds for the wider gate and poly.4 for the narrower one's endcap. Each gate is poly of its drawn length, with the rises, levels, bridges and pads that the router chose. Wells and implants are the full-width bands of the template, hvtp is the band less any cut, and npc is the band with a square around each low or high licon. The GDS uses the kit's layer numbers.
 
 ==========  =====  ==========  =====  ==========  =====
 Layer       GDS    Layer       GDS    Layer       GDS
@@ -133,12 +133,30 @@ VNB           pwell pin 122/16 at x = 0.23 um, 64/59    the mark on pwell
 
 All other li1 and met1 goes into OBS, which holds the li1 of internal nets and supplies, the li1 rails and all met1 except the rails. The LEF is version 5.7 with CLASS CORE, SITE unithd and SYMMETRY X Y R90. Both views are written to a temporary name and renamed, and a failed run leaves the previous file in place.
 
+Standard-threshold pfets among hvt ones
+---------------------------------------
+
+A cell may hold a sky130_fd_pr__pfet_01v8 among hvt pfets, such as the MUX4's restorer. Such a device is drawn lowered, with its diffusion top at y = 2.16, and hvtp is cut away above it. The cut follows rows R5 and C2 of the design review.
+
+==========================  =====================================================================================
+Rule                        Value
+==========================  =====================================================================================
+hvtp strip                  hvtp stays across the full width from y = 2.34 to 2.72 (hvtp.1), where the flipped row above continues it
+Lowered diffusion           top at y = 2.16, hvtp.4's 0.18 um below the strip, so at most 0.675 um wide from y = 1.485
+Cut                         from the band's lower edge (y = 1.25) to the strip, over the lowered diffusions, at least 0.38 um from both cell sides (hvtp.1) and at least 0.38 um wide (hvtp.2)
+Lowered gate                at least 0.18 um inside the cut (hvtp.4), so its edges stand 0.56 um or more from a cell side
+hvt gate                    at least 0.18 um outside the cut (hvtp.3)
+Shared diffusion            never between a lowered pfet and an hvt one, and their gates keep 0.36 um apart
+==========================  =====================================================================================
+
+A lowered contact has its first licon at y = 1.95, and a supply reaches it along its column from the rail. The rise from a lowered gate is as wide as the gate, because its stripe ends within poly.2's 0.21 um of the high level and pads, and a narrower rise would leave a notch there. ``pesto cell`` refuses a lowered pfet wider than 0.675 um. tests/generator.rs holds each rule to a case just past its limit, and a three-device cell of an inverter and a weak pfet_01v8 (tests/cases/generator/keeper.spice) is drawn with its cut.
+
 Bad input and errors
 --------------------
 
 The schematic reader refuses a cell with its file and line. It accepts X and M instances of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, with the body on VNB for NMOS and on VPB for PMOS, and the parameters w, l, nf and m, where w is the total over nf fingers. Bare w and l values are micrometres, as written in our schematics, and ``n`` marks nanometres. It refuses a finger width or length off the 5 nm grid or outside the template's range (lengths 0.15 to 0.5 um), a missing VPWR, VGND, VPB or VNB port, a port that no device uses, net names that differ only in case (LVS folds case) and a second ``.subckt``. The subcircuit must carry the file's name.
 
-The generator refuses a cell that mixes hvt and standard-threshold pfets. A routing that z3 proves impossible or gives up on is passed over for the next placement, but a placement that z3 gives up on ends the run. When no placement at any width routes, the message gives the number tried and how many the solver gave up on. Placement and routing errors read ``pesto: CELL: placement (group): message`` or the same with routing, and any error exits non-zero without writing that cell's views.
+A routing that z3 proves impossible or gives up on is passed over for the next placement, and a width whose placement z3 gives up on is passed over for the next width. When no placement at any width routes, the message gives the number tried and how many the solver gave up on. Placement and routing errors read ``pesto: CELL: placement (group): message`` or the same with routing, and any error exits non-zero without writing that cell's views.
 
 Cells
 -----
@@ -179,4 +197,6 @@ The router takes the first connected answer and lowers its cost only a little, b
 
 The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 
-Every pfet of a cell must be in one threshold class, because hvtp is a full band or absent. The MUX4's pfet_01v8 restorer needs a cut in the band, which the drawing cannot make yet. The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.
+pesto_mux4i_1 cannot be routed yet. Its N row holds nine gates of six nets, and its pass devices are 0.65 um wide, so none of them has a low poly contact. Two such gates of different nets two half-columns apart leave the middle pad row no room between them, and the restorer's 0.5 um rise takes the pads of the gates beside it. z3 proves every placement it is offered unroutable, in li1 and poly alone and with met1, and ``pesto cell pesto_mux4i_1`` found none of 48 placements from 17 to 20 sites routable (tests/misses.md). A pad row over the empty part of the pmos row, or placement rules that count the channel's pads, are the ways we see.
+
+The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.

@@ -13,19 +13,59 @@ pub fn drawable(transistors: &[crate::place::Transistor]) -> Result<(), String> 
     if let Some(lvt) = transistors.iter().find(|t| t.model.ends_with("_lvt")) {
         return Err(format!("{}: {} needs an lvtn layer, which the row template does not draw yet", lvt.name, lvt.model));
     }
-    let pmos: Vec<&str> =
-        transistors.iter().filter(|t| t.kind == Kind::Pmos).map(|t| t.model.as_str()).collect();
-    let hvt = pmos.iter().filter(|m| m.ends_with("_hvt")).count();
-    if hvt != 0 && hvt != pmos.len() {
-        return Err("hvt and standard-threshold pfets are mixed in one cell".to_string());
+    let room = tech::LOWERED_PDIFF_TOP - tech::PDIFF_Y.0;
+    if let Some(wide) = transistors.iter().find(|t| t.lowered && t.width > room) {
+        return Err(format!(
+            "{}: a standard-threshold pfet among hvt ones is at most {} nm wide, below the hvtp strip, not {} nm",
+            wide.name, room, wide.width
+        ));
     }
     Ok(())
 }
 
-/// Cells whose pfets are hvt carry the full hvtp band; `drawable` has
-/// already refused a cell that mixes threshold classes.
+/// Cells with hvt pfets carry the hvtp band.
 pub fn hvt_band(placement: &Placement) -> bool {
     placement.transistors.iter().any(|t| t.kind == Kind::Pmos && t.model.ends_with("_hvt"))
+}
+
+/// The hvtp of a cell: the full band, or the band less one cut over its
+/// lowered pfets. The cut runs from the band's lower edge up to the strip
+/// kept below the top edge, covers the lowered diffusions, keeps hvtp.1's
+/// width from both sides and holds every gate hvtp.3 or hvtp.4 from its edge.
+pub fn hvtp(placement: &Placement) -> Result<Vec<Rect>, String> {
+    if !hvt_band(placement) {
+        return Ok(Vec::new());
+    }
+    let width = placement.width();
+    let (y0, y1) = tech::HVTP_Y;
+    let diffusions = placement.diffusions();
+    let lowered: Vec<usize> =
+        (0..placement.placed.len()).filter(|&i| placement.transistors[placement.placed[i].transistor].lowered).collect();
+    if lowered.is_empty() {
+        return Ok(vec![Rect::new(0, y0, width, y1)]);
+    }
+    let x0 = lowered.iter().map(|&i| diffusions[i].x0).min().unwrap().max(tech::HVTP_1_WIDTH);
+    let x1 = lowered.iter().map(|&i| diffusions[i].x1).max().unwrap().min(width - tech::HVTP_1_WIDTH);
+    if x1 - x0 < tech::HVTP_2_SPACE {
+        return Err(format!("the hvtp cut from {x0} to {x1} nm is narrower than hvtp.2's {} nm", tech::HVTP_2_SPACE));
+    }
+    for placed in &placement.placed {
+        let t = &placement.transistors[placed.transistor];
+        if t.kind != Kind::Pmos {
+            continue;
+        }
+        let (left, right) = (column_x(placed.column) - t.length / 2, column_x(placed.column) + t.length / 2);
+        let clear = if t.lowered {
+            left - x0 >= tech::HVTP_4_GATE_SPACE && x1 - right >= tech::HVTP_4_GATE_SPACE
+        } else {
+            right + tech::HVTP_3_GATE_ENCLOSURE <= x0 || left >= x1 + tech::HVTP_3_GATE_ENCLOSURE
+        };
+        if !clear {
+            return Err(format!("{}: its gate is too close to the hvtp cut from {x0} to {x1} nm", t.name));
+        }
+    }
+    let strip = y1 - tech::HVTP_STRIP;
+    Ok(vec![Rect::new(0, y0, x0, y1), Rect::new(x1, y0, width, y1), Rect::new(x0, strip, x1, y1)])
 }
 
 pub fn draw(
@@ -45,8 +85,8 @@ pub fn draw(
     shapes.push((Layer::Nwell, Rect::new(-tech::NWELL_OVERHANG, tech::NWELL_Y.0, width + tech::NWELL_OVERHANG, tech::NWELL_Y.1)));
     shapes.push((Layer::Nsdm, Rect::new(0, tech::NSDM_Y.0, width, tech::NSDM_Y.1)));
     shapes.push((Layer::Psdm, Rect::new(0, tech::PSDM_Y.0, width, tech::PSDM_Y.1)));
-    if hvt_band(placement) {
-        shapes.push((Layer::Hvtp, Rect::new(0, tech::HVTP_Y.0, width, tech::HVTP_Y.1)));
+    for rect in hvtp(placement)? {
+        shapes.push((Layer::Hvtp, rect));
     }
     // npc: the channel band under the middle pad row, widened around each
     // low and high pad by licon.15's enclosure

@@ -28,6 +28,9 @@ pub struct Transistor {
     pub source: String,
     pub width: i64,
     pub length: i64,
+    /// A standard-threshold pfet among hvt ones, drawn under a cut in hvtp
+    /// with its diffusion below the strip that the cut leaves
+    pub lowered: bool,
 }
 
 /// A transistor with its gate on half-column `column`.
@@ -97,8 +100,13 @@ pub fn transistors(schematic: &Schematic) -> Vec<Transistor> {
                 source: device.source.clone(),
                 width: device.width_nm,
                 length: device.length_nm,
+                lowered: false,
             });
         }
+    }
+    let hvt = list.iter().any(|t| t.kind == Kind::Pmos && t.model.ends_with("_hvt"));
+    for t in list.iter_mut() {
+        t.lowered = hvt && t.kind == Kind::Pmos && !t.model.ends_with("_hvt");
     }
     list
 }
@@ -116,6 +124,36 @@ impl Transistor {
     pub fn reach(&self) -> i64 {
         contact_reach(self.length)
     }
+
+    /// Top and bottom of the diffusion.
+    pub fn diffusion_y(&self) -> (i64, i64) {
+        match (self.kind, self.lowered) {
+            (Kind::Nmos, _) => (tech::NDIFF_Y.0, tech::NDIFF_Y.0 + self.width),
+            (Kind::Pmos, false) => (tech::PDIFF_Y.1 - self.width, tech::PDIFF_Y.1),
+            (Kind::Pmos, true) => (tech::LOWERED_PDIFF_TOP - self.width, tech::LOWERED_PDIFF_TOP),
+        }
+    }
+}
+
+/// Whether two devices of a row are a lowered pfet and an hvt one, which
+/// never share diffusion.
+pub fn mixed(a: &Transistor, b: &Transistor) -> bool {
+    a.kind == Kind::Pmos && b.kind == Kind::Pmos && a.lowered != b.lowered
+}
+
+/// Half-columns between the gates of an hvt and a lowered pfet: hvtp.3's
+/// enclosure of the one and hvtp.4's spacing of the other from the cut's
+/// edge between them.
+pub fn threshold_pitch(a: &Transistor, b: &Transistor) -> i64 {
+    let need = a.length / 2 + b.length / 2 + tech::HVTP_3_GATE_ENCLOSURE + tech::HVTP_4_GATE_SPACE;
+    (need + tech::HALF_SITE - 1) / tech::HALF_SITE
+}
+
+/// Half-columns that keep a lowered gate clear of the cell sides: the hvtp
+/// beside the cut stays hvtp.1 wide, and the gate hvtp.4 inside the cut.
+pub fn lowered_clearance(length: i64) -> i64 {
+    let need = tech::HVTP_1_WIDTH + tech::HVTP_4_GATE_SPACE + length / 2;
+    (need + tech::HALF_SITE - 1) / tech::HALF_SITE
 }
 
 // Pitch rules
@@ -243,7 +281,7 @@ impl Placement {
     pub fn joint(&self, left: &Placed, right: &Placed) -> Joint {
         let (a, b) = (&self.transistors[left.transistor], &self.transistors[right.transistor]);
         let gap = right.column - left.column;
-        if a.right(left.flipped) != b.left(right.flipped) {
+        if a.right(left.flipped) != b.left(right.flipped) || mixed(a, b) {
             Joint::Break
         } else if gap == contact_gap(a, b) && !self.private(a.right(left.flipped)) {
             Joint::Contact
@@ -338,10 +376,7 @@ impl Placement {
                 let reach = column_x(t.reach());
                 let x0 = (i > 0).then(|| self.meeting(row[i - 1], placed)).flatten().unwrap_or(x - reach - DIFF_END);
                 let x1 = row.get(i + 1).and_then(|next| self.meeting(placed, next)).unwrap_or(x + reach + DIFF_END);
-                let (y0, y1) = match kind {
-                    Kind::Nmos => (tech::NDIFF_Y.0, tech::NDIFF_Y.0 + t.width),
-                    Kind::Pmos => (tech::PDIFF_Y.1 - t.width, tech::PDIFF_Y.1),
-                };
+                let (y0, y1) = t.diffusion_y();
                 let index = self.placed.iter().position(|p| p == *placed).unwrap();
                 rects[index] = Rect::new(x0, y0, x1, y1);
             }
@@ -364,7 +399,13 @@ pub fn least_breaks(transistors: &[Transistor], kind: Kind) -> usize {
     if row.is_empty() {
         return 0;
     }
-    let nets: Vec<&str> = row.iter().flat_map(|t| [t.drain.as_str(), t.source.as_str()]).collect::<BTreeSet<_>>().into_iter().collect();
+    // A lowered pfet never shares diffusion with an hvt one, so its nets
+    // count apart
+    let ends = |t: &Transistor| -> [String; 2] {
+        let mark = if t.lowered { "\u{0}lowered" } else { "" };
+        [format!("{}{mark}", t.drain), format!("{}{mark}", t.source)]
+    };
+    let nets: Vec<String> = row.iter().flat_map(|t| ends(t)).collect::<BTreeSet<_>>().into_iter().collect();
     let mut group: Vec<usize> = (0..nets.len()).collect();
     fn find(group: &mut Vec<usize>, i: usize) -> usize {
         if group[i] != i {
@@ -373,10 +414,11 @@ pub fn least_breaks(transistors: &[Transistor], kind: Kind) -> usize {
         }
         group[i]
     }
-    let index = |n: &str| nets.iter().position(|m| *m == n).unwrap();
+    let index = |n: &str| nets.iter().position(|m| m == n).unwrap();
     let mut degree = vec![0usize; nets.len()];
     for t in &row {
-        let (a, b) = (index(&t.drain), index(&t.source));
+        let [drain, source] = ends(t);
+        let (a, b) = (index(&drain), index(&source));
         degree[a] += 1;
         degree[b] += 1;
         let (ra, rb) = (find(&mut group, a), find(&mut group, b));
@@ -450,18 +492,23 @@ pub fn place_from(
     attempts: usize,
     options: &Options,
 ) -> Result<Vec<Placement>, PlaceError> {
+    // A width the solver gives up on is passed over like one without a
+    // placement, since a wider cell is easier to place
+    let mut gave_up = Vec::new();
     while sites <= options.max_sites {
-        let found = place(cell, transistors, ports, sites, attempts, options)?;
-        if !found.is_empty() {
-            return Ok(found);
+        match place(cell, transistors, ports, sites, attempts, options) {
+            Ok(found) if !found.is_empty() => return Ok(found),
+            Ok(_) => {}
+            Err(error) if error.group == "limit" => gave_up.push(sites),
+            Err(error) => return Err(error),
         }
         sites += 1;
     }
-    Err(PlaceError {
-        cell: cell.to_string(),
-        group: "width".to_string(),
-        message: format!("no placement in {} sites or fewer", options.max_sites),
-    })
+    let mut message = format!("no placement in {} sites or fewer", options.max_sites);
+    if !gave_up.is_empty() {
+        message += &format!(", and the solver gave up at {gave_up:?} sites");
+    }
+    Err(PlaceError { cell: cell.to_string(), group: "width".to_string(), message })
 }
 
 /// Placements in exactly `sites` sites, fewest breaks first; empty when the
@@ -523,7 +570,14 @@ fn place_in_context(
     // at[i][c]: the gate of device i stands on half-column c
     let columns: Vec<Vec<i64>> = transistors
         .iter()
-        .map(|t| ((first + t.reach())..=(last - t.reach())).collect())
+        .map(|t| {
+            let (mut low, mut high) = (first + t.reach(), last - t.reach());
+            if t.lowered {
+                low = low.max(lowered_clearance(t.length));
+                high = high.min(2 * sites - lowered_clearance(t.length));
+            }
+            (low..=high).collect()
+        })
         .collect();
     if columns.iter().any(|c| c.is_empty()) {
         return Ok(Vec::new());
@@ -574,6 +628,20 @@ fn place_in_context(
                         continue;
                     }
                     let both = Bool::and(&[xi, xj]);
+                    if mixed(a, b) {
+                        // Never shared: a break, or another device between
+                        if gap < contact.max(threshold_pitch(a, b)) {
+                            solver.assert(&both.not());
+                        } else if gap < reaches + BREAK_COLUMNS {
+                            let between: Vec<Bool> = (0..n)
+                                .filter(|&k| k != i && k != j && transistors[k].kind == a.kind)
+                                .flat_map(|k| at[k].iter().filter(|(c, _)| c > ci && c < cj).map(|(_, b)| b.clone()).collect::<Vec<_>>())
+                                .collect();
+                            let filled = if between.is_empty() { Bool::from_bool(false) } else { Bool::or(&between) };
+                            solver.assert(&both.implies(&filled));
+                        }
+                        continue;
+                    }
                     if let Some((node, pitch)) = &stack {
                         // A private node's two devices stand side by side,
                         // their diffusion stretched a little where that helps

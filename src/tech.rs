@@ -76,6 +76,14 @@ pub const NSD_5A_DIFF_ENCLOSURE: i64 = 125;
 pub const NWELL_5_PDIFF_ENCLOSURE: i64 = 180;
 pub const HVTP_1_WIDTH: i64 = 380;
 pub const HVTP_2_SPACE: i64 = 380;
+pub const HVTP_3_GATE_ENCLOSURE: i64 = 180;
+pub const HVTP_4_GATE_SPACE: i64 = 180;
+
+/// A cell that cuts hvtp keeps it across the full width for hvtp.1's width
+/// below the top edge, where the flipped row above continues it (design
+/// review C2). A standard-threshold pfet stands hvtp.4 below that strip.
+pub const HVTP_STRIP: i64 = HVTP_1_WIDTH;
+pub const LOWERED_PDIFF_TOP: i64 = ROW_HEIGHT - HVTP_STRIP - HVTP_4_GATE_SPACE;
 
 /// Manufacturing grid.
 pub const GRID: i64 = 5;

@@ -33,6 +33,7 @@ fn nmos(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
         source: source.into(),
         width: 650,
         length: 150,
+        lowered: false,
     }
 }
 
@@ -259,7 +260,7 @@ fn unequal_widths_give_one_width_in_either_order() {
 
 #[test]
 fn undrawable_devices_are_refused_before_placement() {
-    for (case, phrase) in [("mixed_threshold", "mixed"), ("lvt_pass", "lvtn")] {
+    for (case, phrase) in [("mixed_threshold", "at most 675 nm"), ("lvt_pass", "lvtn")] {
         let schematic = read(&format!("tests/cases/generator/{case}.spice"));
         let message = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap_err();
         assert!(message.contains(phrase), "{case}: {message}");
@@ -345,4 +346,131 @@ fn ports_missing_from_either_view_are_refused() {
     let mut long = model("cells/pesto_inv_1.v");
     long.insert("B".into(), Direction::Input);
     assert!(cell::ports(&schematic, &long).unwrap_err().contains("port B"));
+}
+
+// Standard-threshold pfets among hvt ones
+
+fn restorer(name: &str, drain: &str, gate: &str, source: &str) -> Transistor {
+    Transistor { model: "sky130_fd_pr__pfet_01v8".into(), width: 420, length: 500, lowered: true, ..pmos(name, drain, gate, source) }
+}
+
+fn hvtp_of(layout: &pesto::layout::CellLayout) -> Vec<pesto::layout::Rect> {
+    layout.shapes.iter().filter(|s| s.0 == pesto::layout::Layer::Hvtp).map(|s| s.1).collect()
+}
+
+#[test]
+fn a_restorer_stands_in_a_cut_below_the_hvtp_strip() {
+    let schematic = read("tests/cases/generator/keeper.spice");
+    let (placement, layout) = cell::generate(&schematic, &inputs(&["A"], "Y"), &Options::default()).unwrap();
+    let hvtp = hvtp_of(&layout);
+    assert_eq!(hvtp.len(), 3);
+
+    // The strip spans the cell for hvtp.1's width below the top edge
+    let strip_bottom = tech::ROW_HEIGHT - tech::HVTP_1_WIDTH;
+    let mut spans: Vec<(i64, i64)> = hvtp.iter().filter(|r| r.y0 <= strip_bottom && r.y1 >= tech::ROW_HEIGHT).map(|r| (r.x0, r.x1)).collect();
+    spans.sort();
+    assert_eq!(spans.first().unwrap().0, 0);
+    assert_eq!(spans.last().unwrap().1, layout.width);
+    assert!(spans.windows(2).all(|pair| pair[1].0 <= pair[0].1));
+
+    // The cut keeps hvtp.1 from both sides and is hvtp.2 wide
+    let full: Vec<&pesto::layout::Rect> = hvtp.iter().filter(|r| r.y0 == tech::HVTP_Y.0).collect();
+    assert_eq!(full.len(), 2);
+    let (x0, x1) = (full[0].x1.min(full[1].x1), full[0].x0.max(full[1].x0));
+    assert!(x0 >= tech::HVTP_1_WIDTH && x1 <= layout.width - tech::HVTP_1_WIDTH, "cut {x0} to {x1}");
+    assert!(x1 - x0 >= tech::HVTP_2_SPACE);
+
+    // The restorer's gate sits inside with hvtp.4 to spare, the hvt gate outside with hvtp.3
+    for placed in &placement.placed {
+        let t = &placement.transistors[placed.transistor];
+        if t.kind != Kind::Pmos {
+            continue;
+        }
+        let (left, right) = (tech::column_x(placed.column) - t.length / 2, tech::column_x(placed.column) + t.length / 2);
+        if t.lowered {
+            assert!(left - x0 >= 180 && x1 - right >= 180, "{}", t.name);
+            assert!(t.diffusion_y().1 <= strip_bottom - 180);
+        } else {
+            assert!(right + 180 <= x0 || left >= x1 + 180, "{}", t.name);
+        }
+    }
+    // Never on shared diffusion with the hvt pfet
+    let row = placement.in_row(Kind::Pmos);
+    assert!(row.windows(2).all(|pair| placement.joint(pair[0], pair[1]) == place::Joint::Break));
+}
+
+#[test]
+fn a_lowered_pfet_fits_below_the_strip_up_to_its_limit() {
+    let fits = Transistor { width: 675, ..restorer("XR0", "A", "Y", "VPWR") };
+    assert!(draw::drawable(&[fits.clone()]).is_ok());
+    let wide = Transistor { width: 680, ..fits };
+    assert!(draw::drawable(&[wide]).unwrap_err().contains("at most 675 nm"));
+}
+
+#[test]
+fn threshold_classes_keep_their_gates_apart() {
+    // hvtp.3 and hvtp.4 together: 0.36 um between the gates' edges
+    let hvt = |length: i64| Transistor { length, ..pmos("XP0", "Y", "A", "VPWR") };
+    assert_eq!(place::threshold_pitch(&restorer("XR0", "X", "Y", "VPWR"), &hvt(160)), 3);
+    assert_eq!(place::threshold_pitch(&restorer("XR0", "X", "Y", "VPWR"), &hvt(170)), 4);
+    // The cut keeps hvtp.1 beside it and the gate hvtp.4 inside
+    assert_eq!(place::lowered_clearance(260), 3);
+    assert_eq!(place::lowered_clearance(270), 4);
+
+    // A restorer and an hvt pfet on VPWR never share its contact
+    let transistors = [pmos("XP0", "Y", "A", "VPWR"), restorer("XR0", "A", "Y", "VPWR"), nmos("XN0", "Y", "A", "VGND")];
+    let found = place::place_from("keeper", &transistors, &[], 1, 4, &place::Options::default()).unwrap();
+    for placement in &found {
+        let row = placement.in_row(Kind::Pmos);
+        assert_eq!(placement.joint(row[0], row[1]), place::Joint::Break);
+        assert!(row[1].column - row[0].column >= 3);
+    }
+}
+
+/// A placement drawn by hand, for the hvtp rules alone.
+fn by_hand(devices: &[(Transistor, i64)], sites: i64) -> place::Placement {
+    place::Placement {
+        sites,
+        transistors: devices.iter().map(|d| d.0.clone()).collect(),
+        placed: devices.iter().enumerate().map(|(i, d)| place::Placed { transistor: i, column: d.1, flipped: false }).collect(),
+        private: Vec::new(),
+    }
+}
+
+#[test]
+fn the_hvtp_cut_refuses_gates_just_past_its_limits() {
+    // A lowered gate whose left edge is 0.56 um from the side leaves hvtp.1
+    // beside the cut and hvtp.4 inside it; 5 nm closer does not.
+    let lowered = |length: i64| Transistor { length, ..restorer("XR0", "X", "Y", "VPWR") };
+    let hvt = pmos("XP0", "Y", "A", "VPWR");
+    assert!(draw::hvtp(&by_hand(&[(lowered(260), 3), (hvt.clone(), 12)], 8)).is_ok());
+    let error = draw::hvtp(&by_hand(&[(lowered(270), 3), (hvt.clone(), 12)], 8)).unwrap_err();
+    assert!(error.contains("XR0"), "{error}");
+
+    // The lowered diffusion starts at 1.005 um; an hvt gate keeps hvtp.3 from it
+    let near = |length: i64| Transistor { length, ..pmos("XP0", "Y", "A", "VPWR") };
+    let lowered = Transistor { length: 150, ..restorer("XR0", "X", "Y", "VPWR") };
+    assert!(draw::hvtp(&by_hand(&[(near(270), 3), (lowered.clone(), 6)], 8)).is_ok());
+    let error = draw::hvtp(&by_hand(&[(near(280), 3), (lowered, 6)], 8)).unwrap_err();
+    assert!(error.contains("XP0"), "{error}");
+
+    // A cell without a lowered pfet keeps the whole band
+    let band = draw::hvtp(&by_hand(&[(hvt, 3)], 3)).unwrap();
+    assert_eq!(band, vec![pesto::layout::Rect::new(0, tech::HVTP_Y.0, 1380, tech::HVTP_Y.1)]);
+}
+
+#[test]
+#[ignore = "listed miss: the channel has too few poly contacts for the MUX4's gates, and the router proves every placement tried so far unroutable"]
+fn the_mux4_routes_in_nineteen_sites() {
+    // mux4_1 takes 21 sites; 19 leaves the room of a break or two
+    let schematic = read("cells/pesto_mux4i_1.spice");
+    let directions = model("cells/pesto_mux4i_1.v");
+    let transistors = place::transistors(&schematic);
+    let ports = cell::ports(&schematic, &directions).unwrap();
+    let names: Vec<String> = ports.iter().map(|p| p.0.clone()).collect();
+    let found = place::place("pesto_mux4i_1", &transistors, &names, 19, 1, &place::Options::default()).unwrap();
+    assert!(!found.is_empty(), "no placement in 19 sites");
+    let problem = route::problem("pesto_mux4i_1", &found[0], &names).unwrap();
+    let routed = route::route(&problem, &route::Options::default()).unwrap();
+    assert!(routed.is_ok(), "{:?}", routed.err());
 }

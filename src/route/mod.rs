@@ -147,6 +147,10 @@ pub struct Terminal {
     pub stripes: Vec<Rect>,
     /// Transistors whose gates this is
     pub devices: Vec<usize>,
+    /// Width of the poly that rises from a cut stripe: a lowered pfet's
+    /// stripe ends close to the channel levels, so its rise is as wide as its
+    /// gate and covers the gap to a level or pad
+    pub rise: i64,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -241,7 +245,7 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
 
     // Contacts, with the licons that fit the narrower neighbour; a stack
     // node has none
-    let mut contacts: BTreeMap<(i64, bool), (usize, i64)> = BTreeMap::new();
+    let mut contacts: BTreeMap<(i64, bool), (usize, i64, i64)> = BTreeMap::new();
     for kind in [Kind::Nmos, Kind::Pmos] {
         let row = placement.in_row(kind);
         for (i, placed) in row.iter().enumerate() {
@@ -268,32 +272,22 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
             for (column, net_name) in ends {
                 let net = net_index(&mut nets, net_name);
                 let key = (column, kind == Kind::Pmos);
-                let entry = contacts.entry(key).or_insert((net, transistor.width));
+                let (bottom, top) = transistor.diffusion_y();
+                let entry = contacts.entry(key).or_insert((net, bottom, top));
                 if entry.0 != net {
                     return Err(error("contacts", format!("nets {} and {} share column {column}", nets[entry.0], net_name)));
                 }
-                entry.1 = entry.1.min(transistor.width);
+                entry.1 = entry.1.max(bottom);
+                entry.2 = entry.2.min(top);
             }
         }
     }
     let contacts: Vec<Contact> = contacts
         .into_iter()
-        .map(|((column, pmos), (net, width))| {
-            let licon_y: Vec<i64> = if pmos {
-                let bottom = tech::PDIFF_Y.1 - width;
-                tech::PMOS_LICON_Y
-                    .iter()
-                    .copied()
-                    .filter(|y| y - tech::LICON_1_SIZE / 2 - tech::LICON_5A_DIFF_ENCLOSURE >= bottom)
-                    .collect()
-            } else {
-                let top = tech::NDIFF_Y.0 + width;
-                tech::NMOS_LICON_Y
-                    .iter()
-                    .copied()
-                    .filter(|y| y + tech::LICON_1_SIZE / 2 + tech::LICON_5A_DIFF_ENCLOSURE <= top)
-                    .collect()
-            };
+        .map(|((column, pmos), (net, bottom, top))| {
+            let rows: &[i64] = if pmos { &tech::PMOS_LICON_Y } else { &tech::NMOS_LICON_Y };
+            let margin = tech::LICON_1_SIZE / 2 + tech::LICON_5A_DIFF_ENCLOSURE;
+            let licon_y: Vec<i64> = rows.iter().copied().filter(|y| y - margin >= bottom && y + margin <= top).collect();
             Contact { column, kind: if pmos { Kind::Pmos } else { Kind::Nmos }, net, licon_y }
         })
         .collect();
@@ -323,8 +317,9 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
         };
         let p_stripe = |i: usize| {
             let t = &placement.transistors[i];
-            let bottom = tech::PDIFF_Y.1 - t.width - tech::POLY_8_ENDCAP;
-            (Rect::new(x - t.length / 2, bottom, x + t.length / 2, tech::PDIFF_Y.1 + tech::POLY_8_ENDCAP), bottom)
+            let (diffusion_bottom, diffusion_top) = t.diffusion_y();
+            let bottom = diffusion_bottom - tech::POLY_8_ENDCAP;
+            (Rect::new(x - t.length / 2, bottom, x + t.length / 2, diffusion_top + tech::POLY_8_ENDCAP), bottom)
         };
         let gate_net = |i: usize, nets: &mut Vec<String>| net_index(nets, &placement.transistors[i].gate);
         match (nmos, pmos) {
@@ -334,18 +329,20 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
                 let neck = tech::POLY_1A_WIDTH.max(placement.transistors[n].length.min(placement.transistors[p].length));
                 let neck = Rect::new(x - neck / 2, top - 10, x + neck / 2, bottom + 10);
                 let net = gate_net(n, &mut nets);
-                terminals.push(Terminal { column, net, part: Part::Through, n_top: Some(top), p_bottom: Some(bottom), stripes: vec![ns, neck, ps], devices: vec![n, p] });
+                terminals.push(Terminal { column, net, part: Part::Through, n_top: Some(top), p_bottom: Some(bottom), stripes: vec![ns, neck, ps], devices: vec![n, p], rise: POLY_WIRE });
             }
             _ => {
                 if let Some(n) = nmos {
                     let (rect, top) = n_stripe(n);
                     let net = gate_net(n, &mut nets);
-                    terminals.push(Terminal { column, net, part: Part::Nmos, n_top: Some(top), p_bottom: None, stripes: vec![rect], devices: vec![n] });
+                    terminals.push(Terminal { column, net, part: Part::Nmos, n_top: Some(top), p_bottom: None, stripes: vec![rect], devices: vec![n], rise: POLY_WIRE });
                 }
                 if let Some(p) = pmos {
                     let (rect, bottom) = p_stripe(p);
                     let net = gate_net(p, &mut nets);
-                    terminals.push(Terminal { column, net, part: Part::Pmos, n_top: None, p_bottom: Some(bottom), stripes: vec![rect], devices: vec![p] });
+                    let t = &placement.transistors[p];
+                    let rise = if t.lowered { t.length.max(POLY_WIRE) } else { POLY_WIRE };
+                    terminals.push(Terminal { column, net, part: Part::Pmos, n_top: None, p_bottom: Some(bottom), stripes: vec![rect], devices: vec![p], rise });
                 }
             }
         }
@@ -423,11 +420,11 @@ pub fn rise_rect(terminal: &Terminal, level: Level) -> Option<Rect> {
     match terminal.part {
         Part::Nmos => {
             let start = terminal.n_top? - 10;
-            Some(Rect::new(x - POLY_WIRE / 2, start.min(bottom), x + POLY_WIRE / 2, top))
+            Some(Rect::new(x - terminal.rise / 2, start.min(bottom), x + terminal.rise / 2, top))
         }
         Part::Pmos => {
             let start = terminal.p_bottom? + 10;
-            Some(Rect::new(x - POLY_WIRE / 2, bottom, x + POLY_WIRE / 2, start.max(top)))
+            Some(Rect::new(x - terminal.rise / 2, bottom, x + terminal.rise / 2, start.max(top)))
         }
         Part::Through => None,
     }
@@ -445,15 +442,26 @@ pub fn contact_tail(contact: &Contact) -> Rect {
         }
         Kind::Pmos => {
             let top = contact.licon_y[0] + tech::LICON_1_SIZE / 2 + tech::LI_5_ENCLOSURE;
-            Rect::new(x - half, ROWS[tech::PMOS_ROWS[0]], x + half, top)
+            Rect::new(x - half, ROWS[contact_rows(contact)[0]], x + half, top)
         }
     }
 }
 
 /// Row of the node that holds each licon of a contact.
 pub fn contact_rows(contact: &Contact) -> Vec<usize> {
+    let (rows, licons): (&[usize], &[i64]) = match contact.kind {
+        Kind::Nmos => (&tech::NMOS_ROWS, &tech::NMOS_LICON_Y),
+        Kind::Pmos => (&tech::PMOS_ROWS, &tech::PMOS_LICON_Y),
+    };
+    contact.licon_y.iter().map(|y| rows[licons.iter().position(|l| l == y).unwrap()]).collect()
+}
+
+/// Rows between a contact's first node and its rail, which a supply net
+/// crosses to reach a lowered pfet's contact.
+pub fn rail_rows(contact: &Contact) -> Vec<usize> {
     let rows: &[usize] = if contact.kind == Kind::Nmos { &tech::NMOS_ROWS } else { &tech::PMOS_ROWS };
-    rows[..contact.licon_y.len()].to_vec()
+    let first = contact_rows(contact)[0];
+    rows.iter().copied().take_while(|r| *r != first).collect()
 }
 
 /// Routes a placement; Err(Refusal) when it cannot be routed. Each call gets

@@ -10,7 +10,7 @@ use crate::layout::{Layer, Rect};
 use crate::tech::{self, column_x, ROWS};
 
 use super::atoms::{atoms, Atom, AtomKind, PadStyle, JOG_REACH};
-use super::{contact_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, PIN_ACCESS};
+use super::{contact_rows, rail_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, PIN_ACCESS};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Vertex {
@@ -626,15 +626,23 @@ fn degrees(
     }
 }
 
-/// The li1 nodes of each net's diffusion contacts, one per licon.
+/// The li1 nodes of each net's diffusion contacts, one per licon, and for a
+/// supply also those between a lowered contact and its rail.
 fn contact_nodes(problem: &Problem) -> Vec<BTreeSet<(i64, usize)>> {
+    let supply = |net: usize| Some(net) == problem.supply_low || Some(net) == problem.supply_high;
     (0..problem.nets.len())
         .map(|net| {
             problem
                 .contacts
                 .iter()
                 .filter(|c| c.net == net)
-                .flat_map(|c| contact_rows(c).into_iter().map(move |r| (c.column, r)))
+                .flat_map(|c| {
+                    let mut rows = contact_rows(c);
+                    if supply(net) {
+                        rows.extend(rail_rows(c));
+                    }
+                    rows.into_iter().map(move |r| (c.column, r))
+                })
                 .collect()
         })
         .collect()

@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 have three-state outputs, with enable and disable arcs and Z's capacitance while it is off (doc/characterisation.rst). `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and the tri-state bench's own tests (benches/tristate/test), and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
+`make` builds every view. It first installs the z3-solver wheel into build/z3-solver if it is missing or of another version, then draws each cell (for example `cargo run --release -- cell pesto_inv_1`) into build/gds and build/lef. `make extract` writes each cell's netlist with parasitics to build/extracted with `signoff extract`, and `make lib` characterises those netlists in ngspice at tt_025C_1v80 and ss_100C_1v60 into build/lib (one Liberty file a corner) and build/verilog (each cell's model with path delays). `make views` copies the LEF, Liberty and Verilog to views/, where signoff's rebuilt check holds the committed copies equal to a fresh build. The tri-state cells pesto_einv_1 and pesto_einvtg_1 have three-state outputs, with enable and disable arcs and Z's capacitance while it is off (doc/characterisation.rst). `make block` places and routes pesto_block (flow/block), a small circuit that uses every row cell, with OpenROAD-flow-scripts on sky130hd, and leaves its final ODB and GDS in build/block for signoff's routed check. Its figures go to build/block/figures.txt, and runs/block.md reports them. `make test` builds the Liberty and the block, runs the unit tests with `cargo test --release` and the readers' tests of the tri-state, multiplexer and restorer benches (benches/tristate/test, benches/mux4/test, benches/restorer/test), and then `signoff run signoff/pesto.toml` once. CI runs .ci/run, which installs the packages it needs and calls `make test`.
 
-`make tristate` simulates the tri-state pair and the kit's sky130_fd_sc_hd__einvp_1 on one testbench (benches/tristate) from their extracted netlists and writes runs/tristate.md, whose figures doc/cells.rst compares.
+`make tristate` simulates the tri-state pair and the kit's sky130_fd_sc_hd__einvp_1 on one testbench (benches/tristate) from their extracted netlists and writes runs/tristate.md, whose figures doc/cells.rst compares. `make mux4` does the same for pesto_mux4i_1 and sky130_fd_sc_hd__mux4_1 (benches/mux4, runs/mux4.md), and `make restorer` runs the MUX4's restorer testbench (benches/restorer.sp) at tt, ss and fs with the restorer as sized and twice as wide (runs/restorer.md). pesto_mux4i_1 is not drawn yet, so both read its schematic (MUX4I_NETLIST in the Makefile), and signoff runs the restorer testbench on the schematic through the cell's spec rows.
 
 Two more targets serve the generator's document. `make bench` generates every cell alone on one core and writes runs/generator.md (sites, time and z3 work), and `make pictures` renders each cell's layout from build/gds into doc/pictures with KLayout (scripts/cell_pictures.py, run by $PYTHON_EXE).
 
@@ -50,8 +50,8 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design notes: the generator (generator.rst), characterisation (characterisation.rst), the cells beside the kit's (cells.rst) and the design review table (design_review.rst) |
 | flow | the routed block: its structural Verilog, constraints and ORFS configuration (flow/block) |
-| runs | reports of flow runs and benchmarks (block.md, generator.md, tristate.md) |
-| benches | the generator benchmark (benches/generator), the tri-state comparison (benches/tristate) and the design review's schematic studies (benches/studies) |
+| runs | reports of flow runs and benchmarks (block.md, generator.md, tristate.md, mux4.md, restorer.md) |
+| benches | the generator benchmark (benches/generator), the tri-state and multiplexer comparisons (benches/tristate, benches/mux4), the MUX4's restorer testbench (benches/restorer.sp, benches/restorer) and the design review's schematic studies (benches/studies) |
 | scripts | the KLayout script that draws the layout pictures |
 | tests | unit tests, their input cases and the list of misses |
 | src | the `pesto` generator |
