@@ -607,6 +607,16 @@ fn place_in_context(
     };
 
     // Rows: spacing, sharing and breaks
+    let between = |i: usize, j: usize, ci: i64, cj: i64| -> Vec<Bool> {
+        (0..n)
+            .filter(|&k| k != i && k != j && transistors[k].kind == transistors[i].kind)
+            .flat_map(|k| at[k].iter().filter(|(c, _)| *c > ci && *c < cj).map(|(_, b)| b.clone()).collect::<Vec<_>>())
+            .collect()
+    };
+    let filled = |i: usize, j: usize, ci: i64, cj: i64| -> Bool {
+        let list = between(i, j, ci, cj);
+        if list.is_empty() { Bool::from_bool(false) } else { Bool::or(&list) }
+    };
     let mut joined: Vec<Vec<Bool>> = vec![Vec::new(); 2];
     for i in 0..n {
         for j in 0..n {
@@ -633,12 +643,7 @@ fn place_in_context(
                         if gap < contact.max(threshold_pitch(a, b)) {
                             solver.assert(&both.not());
                         } else if gap < reaches + BREAK_COLUMNS {
-                            let between: Vec<Bool> = (0..n)
-                                .filter(|&k| k != i && k != j && transistors[k].kind == a.kind)
-                                .flat_map(|k| at[k].iter().filter(|(c, _)| c > ci && c < cj).map(|(_, b)| b.clone()).collect::<Vec<_>>())
-                                .collect();
-                            let filled = if between.is_empty() { Bool::from_bool(false) } else { Bool::or(&between) };
-                            solver.assert(&both.implies(&filled));
+                            solver.assert(&both.implies(&filled(i, j, *ci, *cj)));
                         }
                         continue;
                     }
@@ -646,10 +651,7 @@ fn place_in_context(
                         // A private node's two devices stand side by side,
                         // their diffusion stretched a little where that helps
                         if gap >= *pitch && gap <= pitch + STRETCH {
-                            let between: Vec<Bool> = (0..n)
-                                .filter(|&k| k != i && k != j && transistors[k].kind == a.kind)
-                                .flat_map(|k| at[k].iter().filter(|(c, _)| c > ci && c < cj).map(|(_, b)| b.clone()).collect::<Vec<_>>())
-                                .collect();
+                            let between = between(i, j, *ci, *cj);
                             let mut facing = vec![side_is(i, true, node), side_is(j, false, node)];
                             if !between.is_empty() {
                                 facing.push(Bool::or(&between).not());
@@ -677,12 +679,7 @@ fn place_in_context(
                         joined[row].push(both);
                     } else if gap < reaches + BREAK_COLUMNS {
                         // Too close for a break, so a third device stands between
-                        let between: Vec<Bool> = (0..n)
-                            .filter(|&k| k != i && k != j && transistors[k].kind == a.kind)
-                            .flat_map(|k| at[k].iter().filter(|(c, _)| c > ci && c < cj).map(|(_, b)| b.clone()).collect::<Vec<_>>())
-                            .collect();
-                        let filled = if between.is_empty() { Bool::from_bool(false) } else { Bool::or(&between) };
-                        solver.assert(&both.implies(&filled));
+                        solver.assert(&both.implies(&filled(i, j, *ci, *cj)));
                     }
                 }
             }
