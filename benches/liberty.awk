@@ -147,13 +147,13 @@ function lookup(table,    template, first_axis, second_axis, values, count_1, co
     return value_1 * (1 - row_fraction) + value_2 * row_fraction
 }
 
-# Largest value of a table over the timing or power groups of the output group that match; empty when
-# none has it. A timing group counts when its type is type and, unless senses is empty, its sense is one
-# of senses or non_unate.
-function worst(group_kind, related, type, senses, table_kind,    group, table, value, best, found, sense) {
+# Largest value of a table over the timing or power groups of owner that match; empty when none
+# has it. A group's related_pin must be related (empty for a pin's own power). A timing group counts
+# when its type is type and, unless senses is empty, its sense is one of senses or non_unate.
+function largest(owner, group_kind, related, type, senses, table_kind,    group, table, value, best, found, sense) {
     found = 0
-    for (group = 1; group <= groups; group++) {
-        if (parent[group] != output_group || kind[group] != group_kind || simple[group, "related_pin"] != related)
+    for (group = 1; owner && group <= groups; group++) {
+        if (parent[group] != owner || kind[group] != group_kind || simple[group, "related_pin"] != related)
             continue
         if (group_kind == "timing") {
             if (((group SUBSEP "timing_type") in simple ? simple[group, "timing_type"] : "combinational") != type)
@@ -171,6 +171,11 @@ function worst(group_kind, related, type, senses, table_kind,    group, table, v
         found = 1
     }
     return found ? best : ""
+}
+
+# the same over the output pin's groups
+function worst(group_kind, related, type, senses, table_kind) {
+    return largest(output_group, group_kind, related, type, senses, table_kind)
 }
 
 # Figures are kept until every lookup has passed, so a failure prints none.

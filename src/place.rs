@@ -395,17 +395,22 @@ pub enum Joint {
 /// Fewest breaks a row can have: each connected group of its diffusion graph
 /// needs a trail per pair of odd nets, and the groups are laid end to end.
 pub fn least_breaks(transistors: &[Transistor], kind: Kind) -> usize {
-    let row: Vec<&Transistor> = transistors.iter().filter(|t| t.kind == kind).collect();
-    if row.is_empty() {
-        return 0;
-    }
-    // A lowered pfet never shares diffusion with an hvt one, so its nets
-    // count apart
-    let ends = |t: &Transistor| -> [String; 2] {
-        let mark = if t.lowered { "\u{0}lowered" } else { "" };
-        [format!("{}{mark}", t.drain), format!("{}{mark}", t.source)]
-    };
-    let nets: Vec<String> = row.iter().flat_map(|t| ends(t)).collect::<BTreeSet<_>>().into_iter().collect();
+    // A lowered pfet never shares diffusion with an hvt one, so the two
+    // classes make their trails apart
+    let trails: usize = [false, true]
+        .iter()
+        .map(|&lowered| {
+            let devices: Vec<&Transistor> = transistors.iter().filter(|t| t.kind == kind && t.lowered == lowered).collect();
+            trails(&devices)
+        })
+        .sum();
+    trails.saturating_sub(1)
+}
+
+/// Trails that cover every device of one diffusion graph: one for each pair
+/// of odd nets in each connected group, and one for a group with none.
+fn trails(row: &[&Transistor]) -> usize {
+    let nets: Vec<&str> = row.iter().flat_map(|t| [t.drain.as_str(), t.source.as_str()]).collect::<BTreeSet<_>>().into_iter().collect();
     let mut group: Vec<usize> = (0..nets.len()).collect();
     fn find(group: &mut Vec<usize>, i: usize) -> usize {
         if group[i] != i {
@@ -414,25 +419,23 @@ pub fn least_breaks(transistors: &[Transistor], kind: Kind) -> usize {
         }
         group[i]
     }
-    let index = |n: &str| nets.iter().position(|m| m == n).unwrap();
+    let index = |n: &str| nets.iter().position(|m| *m == n).unwrap();
     let mut degree = vec![0usize; nets.len()];
-    for t in &row {
-        let [drain, source] = ends(t);
-        let (a, b) = (index(&drain), index(&source));
+    for t in row {
+        let (a, b) = (index(&t.drain), index(&t.source));
         degree[a] += 1;
         degree[b] += 1;
         let (ra, rb) = (find(&mut group, a), find(&mut group, b));
         group[ra] = rb;
     }
     let roots: BTreeSet<usize> = (0..nets.len()).map(|i| find(&mut group, i)).collect();
-    let trails: usize = roots
+    roots
         .iter()
         .map(|&root| {
             let odd = (0..nets.len()).filter(|&i| find(&mut group, i) == root && degree[i] % 2 == 1).count();
             (odd / 2).max(1)
         })
-        .sum();
-    trails - 1
+        .sum()
 }
 
 /// Narrowest width a row could take: its gates at their pitches, its
@@ -626,7 +629,14 @@ fn place_in_context(
             let (a, b) = (&transistors[i], &transistors[j]);
             let reaches = a.reach() + b.reach();
             let contact = contact_gap(a, b);
-            let stack = private.iter().find(|p| (p.1 == i && p.2 == j) || (p.1 == j && p.2 == i)).map(|p| (p.0.clone(), stack_gap(a, b)));
+            // A lowered pfet and an hvt one never share diffusion, and their
+            // gates keep hvtp.3 and hvtp.4 apart
+            let shared = !mixed(a, b);
+            let least = if shared { contact } else { contact.max(threshold_pitch(a, b)) };
+            let stack = private
+                .iter()
+                .find(|p| shared && ((p.1 == i && p.2 == j) || (p.1 == j && p.2 == i)))
+                .map(|p| (p.0.clone(), stack_gap(a, b)));
             let row = if a.kind == Kind::Nmos { 0 } else { 1 };
             // i left of j
             for (ci, xi) in &at[i] {
@@ -638,15 +648,6 @@ fn place_in_context(
                         continue;
                     }
                     let both = Bool::and(&[xi, xj]);
-                    if mixed(a, b) {
-                        // Never shared: a break, or another device between
-                        if gap < contact.max(threshold_pitch(a, b)) {
-                            solver.assert(&both.not());
-                        } else if gap < reaches + BREAK_COLUMNS {
-                            solver.assert(&both.implies(&filled(i, j, *ci, *cj)));
-                        }
-                        continue;
-                    }
                     if let Some((node, pitch)) = &stack {
                         // A private node's two devices stand side by side,
                         // their diffusion stretched a little where that helps
@@ -663,10 +664,10 @@ fn place_in_context(
                         }
                         continue;
                     }
-                    if gap < contact {
+                    if gap < least {
                         // Overlapping, or too close for the step between widths
                         solver.assert(&both.not());
-                    } else if gap == contact {
+                    } else if gap == contact && shared {
                         // A shared contact carries one net
                         let nets: BTreeSet<&str> = [a.drain.as_str(), a.source.as_str()].into_iter().collect();
                         let agree: Vec<Bool> = nets

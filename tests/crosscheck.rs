@@ -5,6 +5,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod bins;
+use bins::Bin;
+
 const CELL: &str = "pesto_inv_1";
 const LIBERTY: &str = "build/lib/pesto__tt_025C_1v80.lib";
 
@@ -571,11 +574,7 @@ impl Junction {
 /// per m (sidewall, gate edge), and gate overlap per m of width (cgdo plus cf).
 #[derive(Debug)]
 struct Card {
-    model: &'static str,
-    bin: &'static str,
-    /// Drawn length and width in um, from the lower limit up to but not including the upper
-    length: (f64, f64),
-    width: (f64, f64),
+    bin: Bin,
     area: Junction,
     sidewall: Junction,
     gate_edge: Junction,
@@ -590,20 +589,14 @@ const PSD_NW_CJ: f64 = 7.408e-4 / 7.3802e-4;
 // pesto_einv_1's Z devices fall in. A device of another size must get its own card.
 const CARDS: [Card; 2] = [
     Card {
-        model: "sky130_fd_pr__nfet_01v8",
-        bin: "nshort_model.38",
-        length: (0.25, 0.5),
-        width: (0.55, 1.0),
+        bin: Bin { model: "sky130_fd_pr__nfet_01v8", name: "nshort_model.38", length: (0.25, 0.5), width: (0.55, 1.0) },
         area: Junction { capacitance: 1.35e-3, potential: 0.729, grading: 0.44 },
         sidewall: Junction { capacitance: 3.67354204e-11, potential: 0.2, grading: 9e-4 },
         gate_edge: Junction { capacitance: 2.38232788e-10, potential: 0.95578, grading: 0.8 },
         overlap: 2.449068e-10 + 1.4067e-12,
     },
     Card {
-        model: "sky130_fd_pr__pfet_01v8_hvt",
-        bin: "phighvt_model.32",
-        length: (0.15, 0.18),
-        width: (1.0, 3.0),
+        bin: Bin { model: "sky130_fd_pr__pfet_01v8_hvt", name: "phighvt_model.32", length: (0.15, 0.18), width: (1.0, 3.0) },
         area: Junction { capacitance: 7.433e-4 * PSD_NW_CJ, potential: 0.6587, grading: 0.34629 },
         sidewall: Junction { capacitance: 9.2435e-11 * PSD_NW_CJ, potential: 0.7418, grading: 0.26859 },
         gate_edge: Junction { capacitance: 2.4701e-10 * PSD_NW_CJ, potential: 1.3925, grading: 0.70393 },
@@ -613,11 +606,7 @@ const CARDS: [Card; 2] = [
 
 /// The card of `model` whose bin holds a drawn length and width in um.
 fn card(model: &str, length: f64, width: f64) -> Result<&'static Card, String> {
-    let inside = |value: f64, (low, high): (f64, f64)| low <= value && value < high;
-    CARDS
-        .iter()
-        .find(|card| card.model == model && inside(length, card.length) && inside(width, card.width))
-        .ok_or(format!("no card for {model} at l={length} w={width}"))
+    bins::find(&CARDS, |card| &card.bin, model, length, width)
 }
 
 #[derive(Debug)]
@@ -1061,12 +1050,12 @@ fn hand_comparisons_hold_their_limits() {
 
     // Bins hold their lower limits and refuse their upper ones
     let nfet = "sky130_fd_pr__nfet_01v8";
-    assert_eq!(card(nfet, 0.25, 0.55).unwrap().bin, "nshort_model.38");
+    assert_eq!(card(nfet, 0.25, 0.55).unwrap().bin.name, "nshort_model.38");
     assert!(card(nfet, 0.4, 1.0).is_err());
     assert!(card(nfet, 0.5, 0.65).is_err());
     assert!(card(nfet, 0.24, 0.65).is_err());
     let pfet = "sky130_fd_pr__pfet_01v8_hvt";
-    assert_eq!(card(pfet, 0.15, 1.0).unwrap().bin, "phighvt_model.32");
+    assert_eq!(card(pfet, 0.15, 1.0).unwrap().bin.name, "phighvt_model.32");
     assert!(card(pfet, 0.15, 0.99).is_err());
     assert!(card("sky130_fd_pr__pfet_01v8", 0.15, 1.0).is_err());
 

@@ -3,6 +3,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod bins;
+use bins::Bin;
+
 const CELL: &str = "pesto_mux4i_1";
 const DECK: &str = "benches/restorer.sp";
 
@@ -29,11 +32,7 @@ impl Binned {
 
 #[derive(Debug)]
 struct Card {
-    model: &'static str,
-    bin: &'static str,
-    /// Drawn length and width in um, from the lower limit up to but not including the upper
-    length: (f64, f64),
-    width: (f64, f64),
+    bin: Bin,
     vth0: Binned,
     k1: Binned,
     k2: Binned,
@@ -51,10 +50,7 @@ struct Card {
 // From nshort_model.40 of the kit's combined models (continuous/models_fet.spice), which every
 // corner shares. A device of another size must get its own card.
 const CARDS: [Card; 1] = [Card {
-    model: "sky130_fd_pr__nfet_01v8",
-    bin: "nshort_model.40",
-    length: (0.15, 0.18),
-    width: (0.55, 1.0),
+    bin: Bin { model: "sky130_fd_pr__nfet_01v8", name: "nshort_model.40", length: (0.15, 0.18), width: (0.55, 1.0) },
     vth0: Binned { value: 0.561743750427059, length: -6.829505333166525e-9, width: 2.611590056024244e-8, product: -7.455921813358589e-15 },
     k1: Binned { value: 1.568401017801568, length: -8.34172090467785e-8, width: -6.324156109411386e-7, product: 7.977037550167143e-14 },
     k2: Binned { value: -0.35166619774707, length: 2.88253502822903e-8, width: 1.957714549516151e-7, product: -2.533428792655407e-14 },
@@ -87,11 +83,7 @@ const PASS_WIDTH: f64 = 0.65;
 
 /// The card of `model` whose bin holds a drawn length and width in um.
 fn card(model: &str, length: f64, width: f64) -> Result<&'static Card, String> {
-    let inside = |value: f64, (low, high): (f64, f64)| low <= value && value < high;
-    CARDS
-        .iter()
-        .find(|card| card.model == model && inside(length, card.length) && inside(width, card.width))
-        .ok_or(format!("no card for {model} at l={length} w={width}"))
+    bins::find(&CARDS, |card| &card.bin, model, length, width)
 }
 
 /// Threshold of an nfet_01v8 at a source-to-body voltage, by the long-channel body effect of
@@ -217,7 +209,7 @@ fn ss_plateau_matches_the_hand_threshold() {
 fn threshold_and_plateau_hold_their_limits() {
     // Bins hold their lower limits and refuse their upper ones
     let nfet = "sky130_fd_pr__nfet_01v8";
-    assert_eq!(card(nfet, 0.15, 0.55).unwrap().bin, "nshort_model.40");
+    assert_eq!(card(nfet, 0.15, 0.55).unwrap().bin.name, "nshort_model.40");
     assert!(card(nfet, 0.18, 0.65).is_err());
     assert!(card(nfet, 0.149, 0.65).is_err());
     assert!(card(nfet, 0.15, 1.0).is_err());

@@ -1,17 +1,4 @@
-# Testbench figures of one multiplexer and corner from its ngspice log: awk -f figures.awk -v supply=VOLTS -v invert=0|1 LOG
-
-function fail(message) {
-    printf "figures.awk: %s: %s\n", FILENAME, message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-
-# Figures are kept until every check has passed, so a failure prints none.
-function positive(name, value) {
-    if (!(value > 0))
-        fail(name " is " value ", where a positive figure was expected")
-    figures = figures sprintf("%s = %.6g\n", name, value)
-}
+# Testbench figures of one multiplexer and corner from its ngspice log: awk -f benches/figures.awk -f figures.awk -v supply=VOLTS -v invert=0|1 LOG
 
 # An output level must lie within 10 % of the supply of a rail and match the cell's function.
 function level(name, want,    value, got) {
@@ -55,39 +42,13 @@ BEGIN {
         for (j = 1; j <= 9; j++)
             names[++count] = list[i] "_" suffix[j]
     }
-    for (i = 1; i <= count; i++)
-        expected[names[i]] = 1
-    if (supply == "")
-        fail("no supply given")
+    expect_names()
     if (invert != "0" && invert != "1")
         fail("invert is \"" invert "\", not 0 or 1")
 }
 
-# Meas prints its own results padded to a column, so only echoed names match here.
-/^[a-z0-9_]+ = / {
-    name = $1
-    if (!(name in expected))
-        next
-    if (name in raw)
-        fail(name " is printed twice")
-    value = substr($0, length(name) + 4)
-    if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/)
-        fail(name " has no number: \"" value "\"")
-    raw[name] = value + 0
-}
-
 END {
-    if (failed)
-        exit 1
-    if (NR == 0)
-        fail("the log is empty")
-    for (i = 1; i <= count; i++)
-        if (!(names[i] in raw))
-            missing = missing " " names[i]
-    if (missing != "")
-        fail("no value for" missing)
-    if (raw["supply_v"] - supply > 1e-9 || supply - raw["supply_v"] > 1e-9)
-        fail("the deck ran at " raw["supply_v"] " V, not " supply " V")
+    read_whole()
 
     # Every instance's input rises in window 1 and falls in window 2.
     level("leak_a0low_level_v", invert + 0)

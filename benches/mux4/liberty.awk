@@ -32,21 +32,8 @@ function leakage(condition,    group, value, found, result) {
 }
 
 # Largest energy of an input pin's own internal_power groups, which carry no related pin
-function pin_energy(name, table_kind,    pin, group, table, value, best, found) {
-    pin = cell_group ? child(cell_group, "pin", name) : 0
-    found = 0
-    for (group = 1; pin && group <= groups; group++) {
-        if (parent[group] != pin || kind[group] != "internal_power")
-            continue
-        table = child(group, table_kind, "")
-        if (table == 0)
-            continue
-        value = lookup(table)
-        if (!found || value > best)
-            best = value
-        found = 1
-    }
-    return found ? best : ""
+function pin_energy(name, table_kind) {
+    return largest(cell_group ? child(cell_group, "pin", name) : 0, "internal_power", "", "", "", table_kind)
 }
 
 BEGIN {
@@ -61,8 +48,6 @@ END {
 
     cell_group = child(1, "cell", cell)
     output_group = cell_group ? child(cell_group, "pin", output) : 0
-    if (output_group == 0)
-        output_group = -1
 
     split("A0 A1 A2 A3 S0 S1", pins, " ")
     for (i = 1; i <= 6; i++)

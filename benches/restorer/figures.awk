@@ -1,10 +1,4 @@
-# Restorer testbench figures of one run from its ngspice log: awk -f figures.awk -v supply=VOLTS LOG
-
-function fail(message) {
-    printf "figures.awk: %s: %s\n", FILENAME, message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
+# Restorer testbench figures of one run from its ngspice log: awk -f benches/figures.awk -f figures.awk -v supply=VOLTS LOG
 
 function within(name, value, low, high) {
     if (!(value > low && value <= high))
@@ -14,10 +8,8 @@ function within(name, value, low, high) {
 
 BEGIN {
     count = split("supply_v x_plateau_mv x_creep_mv x_final_pct trip_mv margin_mv write0_ps", names, " ")
-    for (i in names)
-        expected[names[i]] = 1
-    if (supply == "")
-        fail("no supply given")
+    expect_names()
+    may_be_blank["write0_ps"] = 1
 }
 
 # A write that never lifts Y fails its measure, which ngspice reports on a line of its own.
@@ -26,37 +18,10 @@ BEGIN {
     next
 }
 
-# Meas prints its own results padded to a column, so only echoed names match here.
-/^[a-z0-9_]+ =( |$)/ {
-    name = $1
-    if (!(name in expected))
-        next
-    if (name in raw)
-        fail(name " is printed twice")
-    value = substr($0, length(name) + 4)
-    if (name == "write0_ps" && value == "") {
-        raw[name] = "blank"
-        next
-    }
-    if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/)
-        fail(name " has no number: \"" value "\"")
-    raw[name] = value + 0
-}
-
 END {
-    if (failed)
-        exit 1
-    if (NR == 0)
-        fail("the log is empty")
-    for (i = 1; i <= count; i++)
-        if (!(names[i] in raw))
-            missing = missing " " names[i]
-    if (missing != "")
-        fail("no value for" missing)
+    read_whole()
     if (raw["write0_ps"] == "blank" && !never)
         fail("write0_ps has no number, and no failed measure explains it")
-    if (raw["supply_v"] - supply > 1e-9 || supply - raw["supply_v"] > 1e-9)
-        fail("the deck ran at " raw["supply_v"] " V, not " supply " V")
 
     # X can rise past VPWR only by coupling, which settles long before the end of the run.
     within("x_plateau_mv", raw["x_plateau_mv"], 0, supply * 1000)

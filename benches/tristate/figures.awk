@@ -1,17 +1,4 @@
-# Testbench figures of one cell and corner from its ngspice log: awk -f figures.awk -v supply=VOLTS LOG
-
-function fail(message) {
-    printf "figures.awk: %s: %s\n", FILENAME, message > "/dev/stderr"
-    failed = 1
-    exit 1
-}
-
-# Figures are kept until every check has passed, so a failure prints none.
-function positive(name, value) {
-    if (!(value > 0))
-        fail(name " is " value ", where a positive figure was expected")
-    figures = figures sprintf("%s = %.6g\n", name, value)
-}
+# Testbench figures of one cell and corner from its ngspice log: awk -f benches/figures.awk -f figures.awk -v supply=VOLTS LOG
 
 BEGIN {
     count = split("supply_v leakage_on_a0_nw leakage_on_a1_nw leakage_off_a0_nw leakage_off_a1_nw " \
@@ -20,37 +7,11 @@ BEGIN {
           "disable_rise_ps disable_fall_ps disable_z0_level_v disable_z1_level_v " \
           "cap_z_off_a0_ff cap_z_off_a1_ff cap_te_rise_a0_ff cap_te_fall_a0_ff " \
           "cap_te_rise_a1_ff cap_te_fall_a1_ff", names, " ")
-    for (i in names)
-        expected[names[i]] = 1
-    if (supply == "")
-        fail("no supply given")
-}
-
-# Meas prints its own results padded to a column, so only echoed names match here.
-/^[a-z0-9_]+ = / {
-    name = $1
-    if (!(name in expected))
-        next
-    if (name in raw)
-        fail(name " is printed twice")
-    value = substr($0, length(name) + 4)
-    if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/)
-        fail(name " has no number: \"" value "\"")
-    raw[name] = value + 0
+    expect_names()
 }
 
 END {
-    if (failed)
-        exit 1
-    if (NR == 0)
-        fail("the log is empty")
-    for (i = 1; i <= count; i++)
-        if (!(names[i] in raw))
-            missing = missing " " names[i]
-    if (missing != "")
-        fail("no value for" missing)
-    if (raw["supply_v"] - supply > 1e-9 || supply - raw["supply_v"] > 1e-9)
-        fail("the deck ran at " raw["supply_v"] " V, not " supply " V")
+    read_whole()
 
     positive("tplh_ps", raw["tplh_ps"])
     positive("tphl_ps", raw["tphl_ps"])

@@ -13,8 +13,6 @@ END {
 
     cell_group = child(1, "cell", cell)
     output_group = cell_group ? child(cell_group, "pin", "Z") : 0
-    if (output_group == 0)
-        output_group = -1
 
     report("cap_a_ff", pin_capacitance("A"), 1000)
     report("cap_te_ff", pin_capacitance("TE"), 1000)

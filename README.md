@@ -51,7 +51,7 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | doc | design notes: the generator (generator.rst), characterisation (characterisation.rst), the cells beside the kit's (cells.rst) and the design review table (design_review.rst) |
 | flow | the routed block: its structural Verilog, constraints and ORFS configuration (flow/block) |
 | runs | reports of flow runs and benchmarks (block.md, generator.md, tristate.md, mux4.md, restorer.md) |
-| benches | the generator benchmark (benches/generator), the tri-state and multiplexer comparisons (benches/tristate, benches/mux4), the MUX4's restorer testbench (benches/restorer.sp, benches/restorer) and the design review's schematic studies (benches/studies) |
+| benches | the generator benchmark (benches/generator), the tri-state and multiplexer comparisons (benches/tristate, benches/mux4), the MUX4's restorer testbench (benches/restorer.sp, benches/restorer), the log and Liberty readers they share (benches/figures.awk, benches/liberty.awk) and the design review's schematic studies (benches/studies) |
 | scripts | the KLayout script that draws the layout pictures |
 | tests | unit tests, their input cases and the list of misses |
 | src | the `pesto` generator |
