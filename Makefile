@@ -10,7 +10,7 @@ Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views block signoff test misses studies tristate mux4 restorer bench pictures
+.PHONY: all setup cells extract lib views block block-sweep signoff test misses studies tristate mux4 restorer bench pictures
 
 all: setup cells lib block
 
@@ -38,27 +38,49 @@ views: lib
 	cp build/lib/pesto__*.lib views/lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) views/verilog/
 
-# The routed block: ORFS on sky130hd with our LEF, Liberty and GDS added (flow/block/config.mk).
-# Its log goes to build/block/flow.log, and its final ODB and GDS to build/block.
-BLOCK_WORK := build/block/work
-BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/pesto_block/base
+# The routed blocks: ORFS on sky130hd, pesto_block with our LEF, Liberty and GDS added (flow/block)
+# and pesto_block_kit with the kit's mux2i_1, inv_1 and einvp_1 in place of our row cells
+# (flow/block_kit). flow/route_block runs one into its folder (build/block, build/block_kit) and
+# writes its figures.txt there, and signoff reads our final ODB and GDS from build/block.
 NUM_CORES ?= $(shell nproc)
+export NUM_CORES
+KIT_BLOCK := flow/block_kit/pesto_block_kit.v flow/block_kit/constraint.sdc
+BLOCK_UTILIZATION := $(shell sed -n 's/^export CORE_UTILIZATION = //p' flow/block/config.mk)
 
-block: cells
-	test -n "$${FLOW_HOME:-}" || { echo "make block: FLOW_HOME is not set"; exit 1; }
-	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
-	mkdir -p $(BLOCK_WORK)
-	start=$$(date +%s); \
-	if ! TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
-	    WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(NUM_CORES) > build/block/flow.log 2>&1; then \
-	  tail -n 40 build/block/flow.log; echo "make block: the flow failed; its log is build/block/flow.log"; exit 1; \
-	fi; \
-	echo "routed block: $$(( $$(date +%s) - start )) s on $(NUM_CORES) cores"
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
-	PESTO_ROOT=$(CURDIR) RESULTS=$(CURDIR)/$(BLOCK_RESULTS) FIGURES=$(CURDIR)/build/block/figures.txt \
-	  openroad -no_init -no_splash -exit flow/block/figures.tcl > build/block/figures.log 2>&1 \
-	  || { tail -n 20 build/block/figures.log; echo "make block: figures.tcl failed"; exit 1; }
-	cat build/block/figures.txt
+$(KIT_BLOCK) &: flow/block/pesto_block.v flow/block/constraint.sdc flow/block_kit/generate
+	flow/block_kit/generate
+
+# The two flows run side by side, and each one's failure is reported after both have ended.
+block: cells $(KIT_BLOCK)
+	flow/route_block pesto_block flow/block/config.mk build/block & ours=$$!; \
+	flow/route_block pesto_block_kit flow/block_kit/config.mk build/block_kit & kit=$$!; \
+	failed=0; wait $$ours || failed=1; wait $$kit || failed=1; test $$failed = 0
+	tclsh flow/block_table.tcl pesto_block $(BLOCK_UTILIZATION) build/block/figures.txt \
+	  pesto_block_kit $(BLOCK_UTILIZATION) build/block_kit/figures.txt \
+	  > build/block/compare.md
+	cat build/block/compare.md
+
+# Both blocks at three core sizes, from CORE_UTILIZATION 40 (62 % after the flow's port buffers,
+# taps and clock tree) to about 85 %, written to runs/block_sweep.md; not part of make test
+SWEEP_UTILIZATION := 40 48 57
+SWEEP := build/block_sweep
+
+block-sweep: cells $(KIT_BLOCK)
+	rm -rf $(SWEEP)
+	for size in $(SWEEP_UTILIZATION); do \
+	  flow/route_block pesto_block flow/block/config.mk $(SWEEP)/pesto_block_$$size CORE_UTILIZATION=$$size & ours=$$!; \
+	  flow/route_block pesto_block_kit flow/block_kit/config.mk $(SWEEP)/pesto_block_kit_$$size CORE_UTILIZATION=$$size & kit=$$!; \
+	  failed=0; wait $$ours || failed=1; wait $$kit || failed=1; test $$failed = 0; \
+	done
+	{ echo "# Block sweep"; echo; \
+	  echo "Both routed blocks at three core sizes, one flow a row, written by \`make block-sweep\` from"; \
+	  echo "$(SWEEP)/DESIGN_SIZE/figures.txt with NUM_CORES=$(NUM_CORES)."; echo; \
+	  tclsh flow/block_table.tcl -medians \
+	    $(foreach size,$(SWEEP_UTILIZATION),pesto_block $(size) $(SWEEP)/pesto_block_$(size)/figures.txt) \
+	    $(foreach size,$(SWEEP_UTILIZATION),pesto_block_kit $(size) $(SWEEP)/pesto_block_kit_$(size)/figures.txt); \
+	} > $(SWEEP)/table.md
+	cp $(SWEEP)/table.md runs/block_sweep.md
+	cat runs/block_sweep.md
 
 signoff:
 	signoff run signoff/pesto.toml

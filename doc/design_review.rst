@@ -5,7 +5,7 @@ The architecture plan had two reviews before design work began. In the first, th
 
 After the generator and the first two cells were built, a third reader with no part in them worked through the layout style as built against the cells still to come, with the slot model, runs of the generator on trial schematics and ngspice probes. Its twelve cases are rows G1 to G12.
 
-Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
+Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. Rows T2 and T3 come from the plan's own third review, of the sizing, li1 wiring and driver pieces, and cover the li1 wiring piece. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
      - Medium
      - The z3 router has li1 tracks over the diffusions and in the channel, and met1 tracks inside the cell at a cost. Met1 inside a cell is an obstruction in the LEF and is kept off the pin access points.
-     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1).
+     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1). With li1 and poly alone, z3 proves every placement of pesto_mux2i_1 from 8 to 11 sites unroutable, the drawn one even with li1's spacing switched off, because its pfets stand in the reverse order of its nfets and A0 and A1 cross. The router now prunes met1 loops and lowers met1 step by step, which leaves 1.61 um2 where there was 1.69 um2, and the cell stays in signoff/pending with that figure (runs/generator.md, ``make bench``).
    * - R9. A balanced C2MOS tri-state needs two-finger pfets and outgrows einvp_1's area
      - Balance needs about 1.7 um for each stacked hvt pfet at tt. One 1.0 um finger leaves 47 % imbalance, and two fingers take six sites and 7.51 um2 against the locked 6.256 um2.
      - Medium
@@ -141,3 +141,13 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - Low
      - Each cell keeps a work limit, and .ci/run prints the time of the step that builds the cells and runs the tests.
      - Every CI run, through the step times, and ``make bench`` (runs/generator.md), where the four drawn cells take about 36 s together on one core.
+   * - T2. Sizing before the li1 generator would draw every cell twice and size within limits about to be lifted
+     - Sizing within split columns of at most 0.42 and 0.79 um caps pesto_einv_1's TE_B pfet at 0.79 um, about 13 % more pull-up resistance on its slow edge, and a later li1 piece that lifts the limit would redraw every cell again.
+     - High
+     - The li1 piece comes first, with full-width split columns and a 5-site C2MOS stack as its test case, and the sizing step chooses within the final generator's limits.
+     - The li1 piece came first, and its limits are final for our grid. A split column at full width does not fit the channel, because its two poly levels need 0.66 um where a 0.65 um nfet and a 1.0 um pfet leave 0.6 um (tests/generator.rs, a_full_width_split_needs_more_channel_than_the_row_has), so the split limits stay 0.42 and 0.79 um and doc/generator.rst gives them to the sizing step. The C2MOS stack with the kit's widths draws in 7 sites, not 5 (tests/misses.md, the_kit_widths_c2mos_stack_draws_in_five_sites), and split:full_width stays in signoff/pending.
+   * - T3. A block wire-length mark within 5 % of the kit's could not be met by li1 wiring and sits in placement noise
+     - Our block's wire estimate from placement was already 19 % above the kit-cell block's, and one site of core width moved the routed gap from 20 to 9 %.
+     - Medium
+     - The cells are judged on what their met1 causes in the block, the violations after the first detailed-routing iteration and the iteration count, beside the same block with the kit's cells. Wire length is reported as a median over three core sizes and is no pass mark.
+     - ``make block`` routes pesto_block and pesto_block_kit side by side, and ``make block-sweep`` both at three core sizes (runs/block.md, runs/block_sweep.md). tests/block.rs holds both blocks' figures against the flow's own logs. Our block starts with 4, 1 and 3 violations against 3, 1 and 1 and takes 2, 3 and 4 iterations against 5, 3 and 2, and block:first_iteration in signoff/pending holds the gap. runs/block.md names the select pin's place as the cause of our longer select lines.

@@ -53,7 +53,7 @@ Break                          0.29 um of contact ends and difftap.3's 0.27 um  
 
 A gate of up to 0.18 um has its contacts one half-column away, and a longer one, up to 0.5 um, two. A net that joins two diffusions of one row and nothing else (no gate, port or third terminal) is a stack node. Its two devices stand side by side and share diffusion without a licon, and the node may stretch by up to three half-columns so that the other row's gates can stand clear. The first and last contacts keep 0.28 um from the cell sides, which is half of difftap.3 beyond the diffusion end.
 
-An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. Different nets one half-column apart are never allowed, since no contact fits between the two stripes. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
+An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. These are also the limits the sizing step works within, because a split column at full width does not fit the channel. Between a 0.65 um nfet and a 1.0 um pfet the channel is 0.6 um tall, and the N stripe's poly and the P stripe's poly, each turning aside along its own level, need poly.4's 0.075 um from each diffusion, 0.15 um each and poly.2's 0.21 um between them, 0.66 um in all. Letting the two stripes meet their levels side by side, each from one edge, leaves a junction 0.055 um tall that fails poly.1a in Magic. Different nets one half-column apart are never allowed, since no contact fits between the two stripes. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
 
 z3 solves the placement as pure booleans, one per device and column, on its SAT engine. At each width it first asks for the fewest breaks (a lower bound from the diffusion graph, one trail per pair of odd nets in each connected group) and for every gate net to share as many columns between the rows as it can, and eases each bound by a step at a time, up to two. Identical devices keep the order of their names, and some device must stand at the leftmost column, which removes copies of one placement shifted or swapped. Each answer is blocked by its gate columns, whatever its orientations, so the router never sees two placements that differ only by a flip. Up to 48 answers are drawn, scored and the twelve easiest offered to the router (``ATTEMPTS`` in src/cell.rs). The score counts 20 for each pair of neighbouring gates of one net with another net's gate between them, which a poly bridge cannot pass, and 1 for each half-column that each net spans.
 
@@ -82,7 +82,7 @@ high        1.42         pfets up to 0.79 um, from a pmos stripe   high (licon a
 
 A joined column uses the middle level only. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
 
-Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
+Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. The boxes of two pins also keep met1's spacing from each other, and a pin's clear track keeps it from every other pin's box, so a block router can reach all the pins at once. Two pins two half-columns apart on one row left 0.09 um between their vias, and in the routed block the nets of A0 and A1 of pesto_mux2i_1 shorted there in the detailed router's first iteration. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
 
 ==========================================  ======
 Item                                        Weight
@@ -101,7 +101,7 @@ licon left out of a contact                 2
 
 The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
 
-The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when that fails is met1 allowed. That first answer is accepted at any cost. Three cost steps follow, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
+The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when z3 proves that none exists, or gives up, is met1 allowed. That first answer is accepted at any cost. Its met1 is then lowered step by step. Each answer is pruned first: a met1 wire or mcon whose removal leaves every terminal of its net joined, and every gap below a layer's spacing still filled by a shape of the net, is dropped, which removes rings through two mcons. The next step asks for less met1 than the pruned answer holds, counted by area (0.02 um2 a node, 0.03 an edge beyond its nodes and 0.05 a pad beyond its node), on a sixth of the budget and at most 60 solver calls. Up to ten steps run, and the first that z3 proves impossible or gives up on ends them. Three cost steps follow, with met1 held at that bound, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
 
 Every solve is bounded by z3's rlimit, a count of the solver's work and not a time, with random seed 7. Placement gets 20,000,000, routing 60,000,000 and the cost steps a fortieth of that (1,500,000). Each placement and each routing runs in a fresh z3 context, because an answer must not depend on what the process solved before. With the GDS dates fixed to 1 January 1970, a rebuild is byte-identical.
 
@@ -154,7 +154,7 @@ A lowered contact has its first licon at y = 1.95, and a supply reaches it along
 Bad input and errors
 --------------------
 
-The schematic reader refuses a cell with its file and line. It accepts X and M instances of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, with the body on VNB for NMOS and on VPB for PMOS, and the parameters w, l, nf and m, where w is the total over nf fingers. Bare w and l values are micrometres, as written in our schematics, and ``n`` marks nanometres. It refuses a finger width or length off the 5 nm grid or outside the template's range (lengths 0.15 to 0.5 um), a missing VPWR, VGND, VPB or VNB port, a port that no device uses, net names that differ only in case (LVS folds case) and a second ``.subckt``. The subcircuit must carry the file's name.
+The schematic reader refuses a cell with its file and line. It accepts X and M instances of sky130_fd_pr__nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt, with the body on VNB for NMOS and on VPB for PMOS and no other terminal on either body port, and the parameters w, l, nf and m, where w is the total over nf fingers. Bare w and l values are micrometres, as written in our schematics, and ``n`` marks nanometres. It refuses a finger width or length off the 5 nm grid or outside the template's range (lengths 0.15 to 0.5 um), a missing VPWR, VGND, VPB or VNB port, a port that no device uses, net names that differ only in case (LVS folds case) and a second ``.subckt``. A drain, gate or source on VNB or VPB is refused because the body ports have no li1 in the cell, so such a terminal would be drawn floating. The subcircuit must carry the file's name.
 
 A routing that z3 proves impossible or gives up on is passed over for the next placement, and a width whose placement z3 gives up on is passed over for the next width. When no placement at any width routes, the message gives the number tried and how many the solver gave up on. Placement and routing errors read ``pesto: CELL: placement (group): message`` or the same with routing, and any error exits non-zero without writing that cell's views.
 
@@ -193,7 +193,9 @@ Known limits
 
 The tri-state pair takes 8 sites against the 5 of einvp_1. With A outside, as Lecture 6 draws the C2MOS stack, TE stands on both sides of A in the nmos row (the TE inverter at one end, the stack's TE device next to Z at the other), so TE needs two poly contacts and the cell four. The middle contact row holds its pads only three half-columns apart, and the low and high rows need narrow devices, so four contacts and the crossings of Z and TE_B do not route in fewer sites. The kit's einvp_1 puts TE outside instead, which lets one poly strap join both TE gates.
 
-The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. Rings through two mcons can also remain, because only loops within one layer are forbidden.
+The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. Its met1 steps end at the first step z3 gives up on, so the met1 left is not proved the least.
+
+Our cells still use met1 between the rails, where the kit's inv_1, mux2i_1 and einvp_1 use none (runs/generator.md). In a one-off run of ``pesto cell`` with 40 placements a width and met1 switched off, z3 proved unroutable in li1 and poly alone every placement that the placement offered, 136 of pesto_mux2i_1 from 8 to 11 sites and 134 of pesto_einvtg_1 from 8 to 10 sites, and 125 of the 126 of pesto_einv_1 from 8 to 10 sites, where it gave up on the last. For the drawn placement of pesto_mux2i_1 the cause is a crossing and not a lack of room, since z3 finds no answer in li1 and poly even with li1's spacing rule switched off. Its TG pairs' gates stand in straight columns, so the pfets are in the reverse order of the nfets and A0 and A1 must cross. The kit's mux2i_1 keeps the pfets in the nfets' order and crosses S and S_B in poly, between N and P gates of one net that stand 0.36 um apart, off our half-column grid.
 
 The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 

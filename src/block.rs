@@ -74,3 +74,21 @@ pub fn agree(ours: f64, theirs: f64, tolerance: f64) -> Result<(), String> {
     }
     Ok(())
 }
+
+/// The violations that the detailed router lists in its DRC report (5_route_drc.rpt), which is
+/// empty when it ends clean.
+pub fn drc_report_violations(report: &str) -> Result<usize, String> {
+    let mut violations = 0;
+    for line in report.lines() {
+        if let Some(kind) = line.trim_start().strip_prefix("violation type:") {
+            if kind.trim().is_empty() {
+                return Err(format!("a violation with no type: {line}"));
+            }
+            violations += 1;
+        }
+    }
+    if violations == 0 && !report.trim().is_empty() {
+        return Err("the DRC report lists no violation and is not empty".into());
+    }
+    Ok(violations)
+}

@@ -9,6 +9,7 @@ use lef21::{
 
 use crate::gds::{check_name, replace_file};
 use crate::layout::{CellLayout, Direction, Layer, PinLayer, PinUse, Rect};
+use crate::tech;
 
 pub const LEF_VERSION: &str = "5.7";
 pub const SITE: &str = "unithd";
@@ -156,4 +157,74 @@ fn rects(shapes: &[Rect]) -> Result<Vec<LefGeometry>, String> {
         geometries.push(LefGeometry::Shape(LefShape::Rect(lower, upper)));
     }
     Ok(geometries)
+}
+
+/// Met1 of one macro between its rails: the area of the union of its met1
+/// rectangles clipped to y = 0.24 to 2.48 um, in nm2, and the number of
+/// rectangles that reach into that band. Pins and obstructions count alike.
+pub fn band_met1(text: &str, name: &str) -> Result<(i64, usize), String> {
+    let band = (tech::RAIL_MET1_HALF, tech::ROW_HEIGHT - tech::RAIL_MET1_HALF);
+    let mut inside = false;
+    let mut found = false;
+    let mut layer = String::new();
+    let mut clipped = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", macro_name] => {
+                inside = *macro_name == name;
+                found |= inside;
+            }
+            ["END", end] if *end == name => inside = false,
+            _ if !inside => {}
+            ["LAYER", layer_name, ..] => layer = layer_name.trim_end_matches(';').to_string(),
+            ["RECT", ..] | ["POLYGON", ..] if layer == "met1" => {
+                let rect = lef_rect(&words).ok_or_else(|| format!("line {}: unreadable met1 shape: {}", number + 1, line.trim()))?;
+                let (y0, y1) = (rect.y0.max(band.0), rect.y1.min(band.1));
+                if y1 > y0 {
+                    clipped.push(Rect::new(rect.x0, y0, rect.x1, y1));
+                }
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        return Err(format!("no macro {name}"));
+    }
+    Ok((union_area(&clipped), clipped.len()))
+}
+
+/// `RECT x0 y0 x1 y1 ;` in microns, as a rectangle in nanometres.
+fn lef_rect(words: &[&str]) -> Option<Rect> {
+    let [_, x0, y0, x1, y1, ";"] = words else { return None };
+    let nm = |text: &str| -> Option<i64> {
+        let value: f64 = text.parse().ok()?;
+        value.is_finite().then(|| (value * 1000.0).round() as i64)
+    };
+    let rect = Rect::new(nm(x0)?, nm(y0)?, nm(x1)?, nm(y1)?);
+    (rect.x1 > rect.x0 && rect.y1 > rect.y0).then_some(rect)
+}
+
+/// Area covered by a set of rectangles, each point counted once.
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for pair in xs.windows(2) {
+        let (left, right) = (pair[0], pair[1]);
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= left && r.x1 >= right).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut covered = 0;
+        let mut reach = i64::MIN;
+        for (y0, y1) in spans {
+            let start = y0.max(reach);
+            if y1 > start {
+                covered += y1 - start;
+            }
+            reach = reach.max(y1);
+        }
+        area += covered * (right - left);
+    }
+    area
 }

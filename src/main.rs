@@ -5,6 +5,7 @@ use pesto::characterise::{self, Corner};
 
 const USAGE: &str = "usage: pesto cell NAME [NAME ...]
        pesto characterise [--jobs N] --corners CORNER[,CORNER ...] NAME [NAME ...]
+       pesto met1 LEF MACRO
        pesto version";
 
 fn main() -> ExitCode {
@@ -22,6 +23,7 @@ fn main() -> ExitCode {
                 return ExitCode::from(2);
             }
         },
+        Some("met1") if args.len() == 3 => band_met1(&args[1], &args[2]),
         Some("version") => {
             println!("pesto {} with z3 {}", env!("CARGO_PKG_VERSION"), z3::full_version());
             Ok(())
@@ -38,6 +40,13 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+fn band_met1(path: &str, name: &str) -> Result<(), String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{path}: {error}"))?;
+    let (area, rects) = pesto::lef::band_met1(&text, name).map_err(|error| format!("{path}: {error}"))?;
+    println!("{name}: met1 {:.4} um2 in {rects} rectangles between the rails", area as f64 / 1e6);
+    Ok(())
 }
 
 fn cells(names: &[String]) -> Result<(), String> {

@@ -300,6 +300,12 @@ fn read_device(path: &str, card: &Card, limits: &Limits) -> Result<Device, Schem
         return Err(fail(path, body.line, message));
     }
 
+    // The body ports carry no li1, so a terminal there would be drawn floating
+    if let Some(terminal) = [drain, gate, source].into_iter().find(|t| t.text == "VNB" || t.text == "VPB") {
+        let message = format!("{} {name} has a terminal on the body port {}; only a body may use it", kind.label(), terminal.text);
+        return Err(fail(path, terminal.line, message));
+    }
+
     // parameters
     let mut width: Option<(String, usize)> = None;
     let mut length: Option<(String, usize)> = None;

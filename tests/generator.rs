@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use pesto::cell::{self, Options};
-use pesto::layout::Direction;
+use pesto::layout::{Direction, Layer, Rect};
 use pesto::draw;
 use pesto::lef::lef_text;
 use pesto::place::{self, Transistor};
@@ -305,6 +305,36 @@ fn pins_leave_room_for_a_met1_access() {
             }
         }
     }
+
+    // A block router must reach every pin at once, so no two vias crowd each other
+    let vias: Vec<(String, pesto::layout::Rect)> = layout
+        .pins
+        .iter()
+        .filter(|p| p.layer == pesto::layout::PinLayer::Li1)
+        .map(|p| (p.name.clone(), pesto::layout::Rect::centred((p.marks[0].x0 + p.marks[0].x1) / 2, (p.marks[0].y0 + p.marks[0].y1) / 2, 370, 260)))
+        .collect();
+    assert_eq!(vias.len(), 4);
+    for (k, (name, via)) in vias.iter().enumerate() {
+        for (other, second) in &vias[k + 1..] {
+            let (dx, dy) = via.gaps(second);
+            assert!(dx * dx + dy * dy >= 140 * 140, "the vias of {name} and {other} crowd each other");
+        }
+    }
+}
+
+#[test]
+fn two_pins_one_pitch_apart_on_a_row_crowd_their_vias() {
+    // Two half-columns leave 0.09 um between 0.37 um vias, four leave 0.55 um
+    let via = |column: i64| pesto::layout::Rect::centred(tech::column_x(column), tech::ROWS[0], 370, 260);
+    let gap = |a: i64, b: i64| via(a).gaps(&via(b)).0;
+    assert_eq!(gap(13, 15), 90);
+    assert!(gap(13, 15) < tech::M1_2_SPACE && gap(11, 15) >= tech::M1_2_SPACE);
+    // One row apart, 0.08 um between 0.26 um vias, two rows apart 0.42 um
+    let stacked = |a: usize, b: usize| {
+        let at = |row: usize| pesto::layout::Rect::centred(tech::column_x(15), tech::ROWS[row], 370, 260);
+        at(a).gaps(&at(b)).1
+    };
+    assert_eq!((stacked(0, 1), stacked(0, 2)), (80, 420));
 }
 
 // Pin directions
@@ -473,4 +503,44 @@ fn the_mux4_routes_in_nineteen_sites() {
     let problem = route::problem("pesto_mux4i_1", &found[0], &names).unwrap();
     let routed = route::route(&problem, &route::Options::default()).unwrap();
     assert!(routed.is_ok(), "{:?}", routed.err());
+}
+
+// Split columns at full width
+
+#[test]
+fn a_full_width_split_needs_more_channel_than_the_row_has() {
+    // An N and a P level of poly stacked in one column, each poly.4 from its diffusion and
+    // poly.2 apart: 0.66 um against the 0.6 um between a 0.65 um nfet and a 1.0 um pfet
+    let needed = 2 * tech::POLY_4_DIFF_SPACE + 2 * tech::POLY_1A_WIDTH + tech::POLY_2_SPACE;
+    let channel = tech::PDIFF_Y.0 - tech::NDIFF_Y.1;
+    assert_eq!((needed, channel), (660, 600));
+    // So a split stays beside devices narrow enough for the low and high contact rows
+    let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
+    let full = pair(650, 1000);
+    assert!(!place::split_allowed(&full[0], &full[1]));
+}
+
+#[test]
+#[ignore = "listed miss: a split column at full width does not fit the channel, and the kit's 5 sites rest on a pfet gate 0.36 um off its nfet's column and contacts off the half-column grid"]
+fn the_kit_widths_c2mos_stack_draws_in_five_sites() {
+    let schematic = read("tests/cases/generator/c2mos_kit.spice");
+    let (placement, _) = cell::generate(&schematic, &inputs(&["A", "TE"], "Z"), &Options::default()).unwrap();
+    assert_eq!(placement.sites, 5);
+}
+
+// Pruning met1 keeps every gap filled
+
+#[test]
+fn a_gap_below_spacing_needs_a_shape_across_it() {
+    let node = |x: i64| (Layer::Met1, Rect::centred(x, 500, 140, 140));
+    // Two met1 nodes one half-column apart leave 0.09 um, which a wire must fill
+    assert!(!route::filled(&[node(230), node(460)]));
+    assert!(route::filled(&[node(230), node(460), (Layer::Met1, Rect::new(160, 430, 530, 570))]));
+    // At met1's 0.14 um spacing they may stand apart, 5 nm less and they may not
+    assert!(route::filled(&[node(230), node(230 + 280)]));
+    assert!(!route::filled(&[node(230), node(230 + 275)]));
+    assert!(!route::filled(&[node(230 + 275), node(230)]));
+    // Touching shapes and shapes of other layers need nothing
+    assert!(route::filled(&[node(230), node(370)]));
+    assert!(route::filled(&[node(230), (Layer::Li1, Rect::centred(460, 500, 170, 170))]));
 }

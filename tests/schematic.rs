@@ -186,6 +186,21 @@ fn body_on_the_wrong_net() {
 }
 
 #[test]
+fn drain_on_a_body_port() {
+    refused("drain_on_vnb", 4, "terminal on the body port VNB");
+}
+
+#[test]
+fn source_on_a_body_port() {
+    refused("source_on_vpb", 4, "terminal on the body port VPB");
+}
+
+#[test]
+fn gate_on_a_body_port() {
+    refused("gate_on_vpb", 3, "terminal on the body port VPB");
+}
+
+#[test]
 fn nets_differing_in_case() {
     refused("case_clash", 4, "differ only in case");
 }

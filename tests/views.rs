@@ -7,7 +7,7 @@ use lef21::{
 };
 use pesto::gds::{gds_layer, gds_library, write_gds};
 use pesto::layout::{CellLayout, Direction, Layer, Pin, PinLayer, PinUse, Rect};
-use pesto::lef::{lef_text, read_lef_macro, write_lef};
+use pesto::lef::{band_met1, lef_text, read_lef_macro, union_area, write_lef};
 
 // Fresh output folder per test
 fn scratch(test: &str) -> PathBuf {
@@ -520,4 +520,40 @@ fn path_without_file_name_is_an_error() {
     let folder = scratch("path_without_file_name_is_an_error");
     assert!(write_gds(&inverter(), &folder.join("..")).is_err());
     assert!(write_lef(&inverter(), &folder.join("..")).is_err());
+}
+
+// Met1 between the rails, as runs/generator.md reports it
+
+fn lef_case(name: &str) -> String {
+    std::fs::read_to_string(format!("tests/cases/lef/{name}.lef")).unwrap()
+}
+
+#[test]
+fn band_met1_matches_a_hand_count() {
+    // 0.4 x 0.36 clipped at y = 0.24, plus 0.4 x 0.4, less their 0.2 x 0.1 overlap
+    assert_eq!(band_met1(&lef_case("band"), "band_cell").unwrap(), (144_000 + 160_000 - 20_000, 2));
+    assert_eq!(band_met1(&lef_case("band"), "other_cell").unwrap(), (40_000, 1));
+}
+
+#[test]
+fn band_met1_starts_at_the_rail_edge() {
+    // Touching y = 0.24 from below is outside, 5 nm past it is inside
+    assert_eq!(band_met1(&lef_case("edge"), "edge_cell").unwrap(), (200 * 5, 1));
+}
+
+#[test]
+fn band_met1_refuses_what_it_cannot_read() {
+    assert!(band_met1(&lef_case("polygon"), "polygon_cell").unwrap_err().contains("line 6: unreadable met1 shape"));
+    assert!(band_met1(&lef_case("garbled"), "garbled_cell").unwrap_err().contains("line 6: unreadable met1 shape"));
+    assert!(band_met1(&lef_case("band"), "missing_cell").unwrap_err().contains("no macro missing_cell"));
+}
+
+#[test]
+fn union_area_counts_an_overlap_once_in_either_order() {
+    let small = Rect::new(0, 0, 100, 100);
+    let large = Rect::new(50, 50, 250, 150);
+    assert_eq!(union_area(&[small, large]), 10_000 + 20_000 - 2_500);
+    assert_eq!(union_area(&[large, small]), 10_000 + 20_000 - 2_500);
+    assert_eq!(union_area(&[small, small]), 10_000);
+    assert_eq!(union_area(&[]), 0);
 }

@@ -16,8 +16,9 @@ export ADDITIONAL_LIBS = $(PESTO_ROOT)/views/lib/pesto__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(wildcard $(PESTO_ROOT)/build/gds/pesto_*.gds)
 
 # Our cells come only from the block's Verilog, so the tools may not insert more of them,
-# and keep.tcl marks the instances dont_touch before floorplanning.
+# and keep.tcl marks the row cells' instances dont_touch before floorplanning.
 export DONT_USE_CELLS += $(basename $(notdir $(ADDITIONAL_LEFS)))
+export KEEP_CELLS = pesto_mux2i_1 pesto_inv_1 pesto_einv_1 pesto_einvtg_1
 export PRE_FLOORPLAN_TCL = $(PESTO_ROOT)/flow/block/keep.tcl
 
 export CORE_UTILIZATION = 40

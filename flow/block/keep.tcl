@@ -1,9 +1,16 @@
-# Sourced before floorplanning (PRE_FLOORPLAN_TCL): our cells are kept as drawn,
-# so the resizer neither removes, resizes nor swaps them, and the routed block
-# holds every row cell.
-set pesto_cells [get_cells -hierarchical -filter "ref_name =~ pesto_*"]
-if { [llength $pesto_cells] == 0 } {
-  error "pesto_block holds no pesto cell"
+# Sourced before floorplanning (PRE_FLOORPLAN_TCL): the row cells named in KEEP_CELLS
+# are kept as instantiated, so the resizer neither removes, resizes nor swaps them, and
+# the routed block holds every one. flow/block and flow/block_kit both source this file.
+if { ![info exists ::env(KEEP_CELLS)] || [llength $::env(KEEP_CELLS)] == 0 } {
+  error "keep.tcl: KEEP_CELLS is not set"
+}
+set kept_cells {}
+foreach master $::env(KEEP_CELLS) {
+  set cells [get_cells -quiet -hierarchical -filter "ref_name == $master"]
+  if { [llength $cells] == 0 } {
+    error "keep.tcl: the block holds no $master"
+  }
+  lappend kept_cells {*}$cells
 }
 
 # global_connect skips dont_touch instances, so the supply pins are joined to the
@@ -11,7 +18,7 @@ if { [llength $pesto_cells] == 0 } {
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^(VPWR|VPB)$} -power
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^(VGND|VNB)$} -ground
 global_connect
-foreach cell $pesto_cells {
+foreach cell $kept_cells {
   set inst [sta::sta_to_db_inst $cell]
   foreach iterm [$inst getITerms] {
     set type [[$iterm getMTerm] getSigType]
@@ -21,5 +28,5 @@ foreach cell $pesto_cells {
   }
 }
 
-set_dont_touch $pesto_cells
-puts "pesto: kept [llength $pesto_cells] cells"
+set_dont_touch $kept_cells
+puts "keep.tcl: kept [llength $kept_cells] cells"

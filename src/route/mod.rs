@@ -369,6 +369,115 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
     })
 }
 
+/// The atoms an answer keeps once each net is pruned, as atom and net, in
+/// the order of the atoms.
+pub(crate) fn kept(model: &model::Model, chosen: &z3::Model) -> Vec<(usize, usize)> {
+    let is_true = |b: &z3::ast::Bool| chosen.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false);
+    let nets = model.terminals.len();
+    let chosen_atoms: Vec<Vec<bool>> =
+        model.vars.iter().map(|per_net| per_net.iter().map(|v| v.as_ref().map(is_true).unwrap_or(false)).collect()).collect();
+    let mut kept = Vec::new();
+    for net in 0..nets {
+        let used: BTreeSet<usize> =
+            model.links.iter().enumerate().filter(|(_, l)| l.uses[net].as_ref().map(is_true).unwrap_or(false)).map(|(i, _)| i).collect();
+        let used = prune(model, net, &chosen_atoms, used);
+        kept.extend(net_atoms(model, net, &chosen_atoms, &used).into_iter().map(|i| (i, net)));
+    }
+    kept.sort();
+    kept
+}
+
+/// The atoms of one net that its used links keep: those on the tree from the
+/// net's first terminal, with each wire and mcon only while its own link is
+/// used.
+fn net_atoms(model: &model::Model, net: usize, chosen: &[Vec<bool>], used: &BTreeSet<usize>) -> Vec<usize> {
+    let links: Vec<&model::Link> = used.iter().map(|&i| &model.links[i]).collect();
+    let tree = match model.terminals[net].first() {
+        Some(&root) => search::reached(&links, root),
+        None => BTreeSet::new(),
+    };
+    let on_tree = |vertex: model::Vertex| tree.contains(&vertex);
+    let linked = |from: model::Vertex, to: model::Vertex| links.iter().any(|l| l.from == from && l.to == to);
+    (0..model.atoms.len())
+        .filter(|&i| chosen[i][net])
+        .filter(|&i| match model.atoms[i].kind {
+            AtomKind::Li1Node(h, r) => on_tree(model::Vertex::Li1(h, r)),
+            AtomKind::Met1Node(h, r) => on_tree(model::Vertex::Met1(h, r)),
+            AtomKind::Met1Pad(h, r) | AtomKind::Mcon(h, r) => {
+                on_tree(model::Vertex::Met1(h, r)) && linked(model::Vertex::Li1(h, r), model::Vertex::Met1(h, r))
+            }
+            AtomKind::Li1Edge(a, r, b, t) => on_tree(model::Vertex::Li1(a, r)) && linked(model::Vertex::Li1(a, r), model::Vertex::Li1(b, t)),
+            AtomKind::Met1Edge(a, r, b, t) => {
+                on_tree(model::Vertex::Met1(a, r)) && linked(model::Vertex::Met1(a, r), model::Vertex::Met1(b, t))
+            }
+            _ => true,
+        })
+        .collect()
+}
+
+/// Drops each met1 wire and mcon of a net that only closes a loop, such as a
+/// ring through two mcons, as long as the net's terminals stay joined and
+/// every gap below a layer's spacing between two of its remaining shapes is
+/// still filled.
+fn prune(model: &model::Model, net: usize, chosen: &[Vec<bool>], mut used: BTreeSet<usize>) -> BTreeSet<usize> {
+    let metal: Vec<usize> = used
+        .iter()
+        .copied()
+        .filter(|&i| {
+            let link = &model.links[i];
+            link.layer == Some(Layer::Met1) || matches!((link.from, link.to), (model::Vertex::Li1(..), model::Vertex::Met1(..)))
+        })
+        .collect();
+    let terminals = &model.terminals[net];
+    let mut changed = true;
+    while changed {
+        changed = false;
+        for &link in &metal {
+            if !used.contains(&link) {
+                continue;
+            }
+            let mut fewer = used.clone();
+            fewer.remove(&link);
+            let links: Vec<&model::Link> = fewer.iter().map(|&i| &model.links[i]).collect();
+            let Some(&root) = terminals.first() else { continue };
+            let tree = search::reached(&links, root);
+            if !terminals.iter().all(|t| tree.contains(t)) {
+                continue;
+            }
+            let kept = net_atoms(model, net, chosen, &fewer);
+            let shapes: Vec<(Layer, Rect)> = kept.iter().map(|&i| (model.atoms[i].layer, model.atoms[i].rect)).collect();
+            if filled(&shapes) {
+                used = fewer;
+                changed = true;
+            }
+        }
+    }
+    used
+}
+
+/// Whether every two shapes of one net and layer that stand closer than the
+/// layer's spacing touch or have a third between them that covers the gap.
+pub fn filled(shapes: &[(Layer, Rect)]) -> bool {
+    for (k, (layer, first)) in shapes.iter().enumerate() {
+        for (other, second) in &shapes[k + 1..] {
+            if layer != other || first.touches(second) {
+                continue;
+            }
+            let space = tech::min_space(*layer);
+            let (dx, dy) = first.gaps(second);
+            if dx * dx + dy * dy >= space * space {
+                continue;
+            }
+            let region = model::gap_region(first, second);
+            let covered = shapes.iter().any(|(l, r)| l == layer && r != first && r != second && r.contains(&region));
+            if !covered {
+                return false;
+            }
+        }
+    }
+    true
+}
+
 // Shapes shared with the drawing
 
 pub const MET1_WIRE: i64 = 140;
@@ -487,33 +596,7 @@ pub fn route(problem: &Problem, options: &Options) -> Result<Result<Routing, Ref
 /// reach no terminal, its pads, pins and diffusion licons.
 fn collect(problem: &Problem, model: &model::Model, chosen: &z3::Model) -> Routing {
     let is_true = |b: &z3::ast::Bool| chosen.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false);
-    let nets = problem.nets.len();
-    let mut kept: Vec<BTreeSet<model::Vertex>> = vec![BTreeSet::new(); nets];
-    for net in 0..nets {
-        let Some(&root) = model.terminals[net].first() else { continue };
-        let used: Vec<&model::Link> = model.links.iter().filter(|l| l.uses[net].as_ref().map(is_true).unwrap_or(false)).collect();
-        kept[net] = search::reached(&used, root);
-    }
-    let mut wires = Vec::new();
-    for (i, atom) in model.atoms.iter().enumerate() {
-        for net in 0..nets {
-            let Some(v) = &model.vars[i][net] else { continue };
-            if !is_true(v) {
-                continue;
-            }
-            let on_tree = |vertex: model::Vertex| kept[net].contains(&vertex);
-            let keep = match atom.kind {
-                AtomKind::Li1Node(h, r) => on_tree(model::Vertex::Li1(h, r)),
-                AtomKind::Met1Node(h, r) | AtomKind::Met1Pad(h, r) | AtomKind::Mcon(h, r) => on_tree(model::Vertex::Met1(h, r)),
-                AtomKind::Li1Edge(a, r, ..) => on_tree(model::Vertex::Li1(a, r)),
-                AtomKind::Met1Edge(a, r, ..) => on_tree(model::Vertex::Met1(a, r)),
-                _ => true,
-            };
-            if keep {
-                wires.push((atom.clone(), net));
-            }
-        }
-    }
+    let wires: Vec<(Atom, usize)> = kept(model, chosen).into_iter().map(|(i, net)| (model.atoms[i].clone(), net)).collect();
     let pads = model
         .pad_choices
         .iter()

@@ -519,49 +519,63 @@ fn pins(
     costs: &mut Vec<(Bool, i32)>,
 ) -> Vec<(usize, i64, usize, Bool)> {
     let nets = problem.nets.len();
+    let near = |a: &Rect, b: &Rect| {
+        let (dx, dy) = a.gaps(b);
+        dx * dx + dy * dy < tech::M1_2_SPACE * tech::M1_2_SPACE
+    };
+
+    // Every place a pin may take, with the via's met1 over it
     let mut pin_choices = Vec::new();
+    let mut boxes = Vec::new();
     for &port in &problem.ports {
-        let mut choices = Vec::new();
         for h in (1..problem.columns).filter(|h| h % 2 == 1) {
             for row in 0..ROWS.len() {
                 let Some(node) = var(&AtomKind::Li1Node(h, row), port) else { continue };
                 let choice = Bool::new_const(format!("pin_n{port}_h{h}_r{row}"));
                 solver.assert(&choice.implies(&node));
-                // The via's met1, and a met1 track out of the cell on one side
-                let access = Rect::centred(column_x(h), ROWS[row], PIN_ACCESS.0, PIN_ACCESS.1);
-                let west = Rect::new(0, access.y0, access.x1, access.y1);
-                let east = Rect::new(access.x0, access.y0, problem.width, access.y1);
-                let crowding = |area: &Rect| -> Vec<Bool> {
-                    atoms
-                        .iter()
-                        .enumerate()
-                        .filter(|(_, atom)| atom.layer == Layer::Met1 && atom.fixed.is_none())
-                        .filter(|(_, atom)| {
-                            let (dx, dy) = atom.rect.gaps(area);
-                            dx * dx + dy * dy < tech::M1_2_SPACE * tech::M1_2_SPACE
-                        })
-                        .map(|(i, _)| used[i].clone())
-                        .collect()
-                };
-                for near in crowding(&access) {
-                    solver.assert(&choice.implies(&near.not()));
-                }
-                let open = |area: &Rect| -> Bool {
-                    let near = crowding(area);
-                    if near.is_empty() { Bool::from_bool(true) } else { Bool::or(&near).not() }
-                };
-                solver.assert(&choice.implies(&Bool::or(&[open(&west), open(&east)])));
-                if row != tech::CHANNEL_ROW {
-                    costs.push((choice.clone(), 1));
-                }
-                let mut uses = vec![None; nets];
-                uses[port] = Some(choice.clone());
-                links.push(Link { from: Vertex::Pin(port), to: Vertex::Li1(h, row), layer: None, uses });
-                choices.push(choice.clone());
+                boxes.push(Rect::centred(column_x(h), ROWS[row], PIN_ACCESS.0, PIN_ACCESS.1));
                 pin_choices.push((port, h, row, choice));
             }
         }
-        let list: Vec<(&Bool, i32)> = choices.iter().map(|b| (b, 1)).collect();
+    }
+
+    // The via's met1 and a met1 track out of the cell on one side stay clear
+    // of the cell's met1 and of the other pins' vias, which the block router
+    // must be able to reach at once
+    for (k, (port, h, row, choice)) in pin_choices.iter().enumerate() {
+        let access = boxes[k];
+        let west = Rect::new(0, access.y0, access.x1, access.y1);
+        let east = Rect::new(access.x0, access.y0, problem.width, access.y1);
+        let crowding = |area: &Rect| -> Vec<Bool> {
+            let metal = atoms
+                .iter()
+                .enumerate()
+                .filter(|(_, atom)| atom.layer == Layer::Met1 && atom.fixed.is_none() && near(&atom.rect, area))
+                .map(|(i, _)| used[i].clone());
+            let vias = pin_choices
+                .iter()
+                .zip(&boxes)
+                .filter(|((other, ..), via)| other != port && near(via, area))
+                .map(|((.., other_choice), _)| other_choice.clone());
+            metal.chain(vias).collect()
+        };
+        for blocker in crowding(&access) {
+            solver.assert(&choice.implies(&blocker.not()));
+        }
+        let open = |area: &Rect| -> Bool {
+            let blockers = crowding(area);
+            if blockers.is_empty() { Bool::from_bool(true) } else { Bool::or(&blockers).not() }
+        };
+        solver.assert(&choice.implies(&Bool::or(&[open(&west), open(&east)])));
+        if *row != tech::CHANNEL_ROW {
+            costs.push((choice.clone(), 1));
+        }
+        let mut uses = vec![None; nets];
+        uses[*port] = Some(choice.clone());
+        links.push(Link { from: Vertex::Pin(*port), to: Vertex::Li1(*h, *row), layer: None, uses });
+    }
+    for &port in &problem.ports {
+        let list: Vec<(&Bool, i32)> = pin_choices.iter().filter(|c| c.0 == port).map(|c| (&c.3, 1)).collect();
         solver.assert(&Bool::pb_eq(&list, 1));
     }
     pin_choices
@@ -649,7 +663,7 @@ fn contact_nodes(problem: &Problem) -> Vec<BTreeSet<(i64, usize)>> {
 }
 
 /// The space between two rectangles that a filling wire must cover.
-fn gap_region(a: &Rect, b: &Rect) -> Rect {
+pub fn gap_region(a: &Rect, b: &Rect) -> Rect {
     let (x0, x1) = if a.x1 < b.x0 {
         (a.x1, b.x0)
     } else if b.x1 < a.x0 {

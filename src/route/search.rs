@@ -9,6 +9,7 @@ use z3::{Model as Answered, Params, SatResult};
 use crate::layout::Layer;
 
 use super::model::{Link, Model, Vertex};
+use super::AtomKind;
 use super::Options;
 
 /// Solver calls spent on one placement before the cost steps.
@@ -23,16 +24,23 @@ const STEP_SHARE: u32 = 40;
 /// Solver calls allowed for each cost step.
 const STEP_ROUNDS: usize = 12;
 
+/// Steps that each ask for less met1, each step's share of the routing
+/// budget and the solver calls it may take.
+const MET1_STEPS: usize = 10;
+const MET1_SHARE: u32 = 6;
+const MET1_ROUNDS: usize = 60;
+
 pub enum Answer {
     Found(Answered),
     None,
     GaveUp(String),
 }
 
-/// First an answer in li1 and poly alone, then with met1 if that fails; then
-/// up to three steps each a twentieth cheaper, on a fortieth of the budget,
-/// ending at the first that fails. The cuts hold under every bound and
-/// assumption, so they stay throughout.
+/// First an answer in li1 and poly alone, then with met1 if that fails,
+/// lowered step by step to the least met1 that z3 can find; then up to three
+/// steps each a twentieth cheaper, on a fortieth of the budget, ending at the
+/// first that fails. The cuts hold under every bound and assumption, so they
+/// stay throughout.
 pub fn solve(model: &Model, options: &Options) -> Answer {
     let mut held = vec![model.li1_only.clone()];
     let mut best = match connected_answer(model, &held, ROUND_LIMIT / 4) {
@@ -45,6 +53,11 @@ pub fn solve(model: &Model, options: &Options) -> Answer {
             }
         }
     };
+    if held.is_empty() {
+        let (answer, bound) = least_met1(model, options, best);
+        best = answer;
+        held.push(bound);
+    }
     let cost_terms: Vec<(&Bool, i32)> = model.costs.iter().map(|(b, w)| (b, *w)).collect();
     let cost_of = |answer: &Answered| -> i32 {
         model.costs.iter().filter(|(b, _)| answer.eval(b, true).and_then(|v| v.as_bool()).unwrap_or(false)).map(|(_, w)| *w).sum()
@@ -64,6 +77,58 @@ pub fn solve(model: &Model, options: &Options) -> Answer {
         }
     }
     Answer::Found(best)
+}
+
+/// Met1 of an answer once its loops are pruned, in hundredths of a square
+/// micrometre: a node's square, an edge's length beyond its nodes and a pad
+/// beyond its node.
+fn pruned_met1(model: &Model, answer: &Answered) -> i32 {
+    super::kept(model, answer).iter().map(|&(i, _)| met1_weight(model.atoms[i].kind)).sum()
+}
+
+fn met1_weight(kind: AtomKind) -> i32 {
+    match kind {
+        AtomKind::Met1Node(..) => 2,
+        AtomKind::Met1Edge(..) => 3,
+        AtomKind::Met1Pad(..) => 5,
+        _ => 0,
+    }
+}
+
+/// Asks for less met1 than the best answer holds once pruned, step by step,
+/// until z3 proves that none uses less or a step runs out of its budget.
+/// Returns the best answer and an assumption that holds its met1 from then on.
+fn least_met1(model: &Model, options: &Options, mut best: Answered) -> (Answered, Bool) {
+    let terms: Vec<(Bool, i32)> = model
+        .atoms
+        .iter()
+        .enumerate()
+        .filter(|(_, atom)| atom.fixed.is_none() && met1_weight(atom.kind) > 0)
+        .filter_map(|(i, atom)| {
+            let list: Vec<&Bool> = model.vars[i].iter().flatten().collect();
+            (!list.is_empty()).then(|| (Bool::or(&list), met1_weight(atom.kind)))
+        })
+        .collect();
+    let terms: Vec<(&Bool, i32)> = terms.iter().map(|(b, w)| (b, *w)).collect();
+    let mut params = Params::new();
+    params.set_u32("rlimit", options.rlimit / MET1_SHARE);
+    params.set_u32("random_seed", options.seed);
+    model.solver.set_params(&params);
+    for step in 0..MET1_STEPS {
+        let used = pruned_met1(model, &best);
+        if used == 0 {
+            break;
+        }
+        let less = Bool::new_const(format!("less_met1_{step}"));
+        model.solver.assert(&less.implies(&Bool::pb_le(&terms, used - 1)));
+        match connected_answer(model, &[less], MET1_ROUNDS) {
+            Answer::Found(answer) => best = answer,
+            Answer::None | Answer::GaveUp(_) => break,
+        }
+    }
+    let at_most = Bool::new_const("at_most_met1");
+    model.solver.assert(&at_most.implies(&Bool::pb_le(&terms, pruned_met1(model, &best))));
+    (best, at_most)
 }
 
 /// Solves until every net is one tree. A piece of a net that holds a

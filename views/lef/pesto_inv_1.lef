@@ -83,6 +83,10 @@ MACRO pesto_inv_1
             RECT 0.375 0.000 0.545 0.510 ;
             RECT 0.375 0.255 0.545 0.510 ;
             RECT 0.375 0.425 0.545 0.595 ;
+            RECT 0.375 1.445 0.545 1.615 ;
+            RECT 0.375 1.445 0.545 1.955 ;
+            RECT 0.375 1.785 0.545 1.955 ;
+            RECT 0.375 1.785 0.545 2.295 ;
             RECT 0.375 2.125 0.545 2.295 ;
             RECT 0.375 2.210 0.545 2.455 ;
             RECT 0.375 2.210 0.545 2.720 ;

@@ -1,4 +1,4 @@
-// Written by pesto characterise from cells/pesto_einvtg_1.v, with path delays from the tt_025C_1v80 Liberty at 0.122475 ns and 0.005932 pF; not to be edited
+// Written by pesto characterise from cells/pesto_einvtg_1.v, with path delays from the tt_025C_1v80 Liberty at 0.122475 ns and 0.005946 pF; not to be edited
 // pesto_einvtg_1: tri-state inverter, Z = !A while TE is high, else high impedance
 
 `timescale 1ns / 1ps
@@ -14,8 +14,8 @@ module pesto_einvtg_1 (Z, A, TE);
     notif1 notif10 (Z, A, TE);
 
     specify
-        (A => Z) = (0.188, 0.108);
-        (TE => Z) = (0.131, 0.080, 0.028, 0.131, 0.165, 0.080);
+        (A => Z) = (0.183, 0.105);
+        (TE => Z) = (0.125, 0.079, 0.023, 0.125, 0.148, 0.079);
     endspecify
 
 endmodule

@@ -6,10 +6,30 @@
 
 | Cell | Sites | Time on one core (s) | Goal (s) | z3 work |
 |---|---|---|---|---|
-| pesto_inv_1 | 3 | 0.3 | 60 | 591,173 |
-| pesto_mux2i_1 | 8 | 5.7 | 10 | 14,975,511 |
-| pesto_einv_1 | 8 | 6.5 | 30 | 15,802,292 |
-| pesto_einvtg_1 | 8 | 23.8 | 60 | 52,156,531 |
+| pesto_inv_1 | 3 | 0.4 | 60 | 855,278 |
+| pesto_mux2i_1 | 8 | 6.7 | 10 | 24,873,612 |
+| pesto_einv_1 | 8 | 7.5 | 30 | 31,151,851 |
+| pesto_einvtg_1 | 8 | 21.0 | 60 | 79,040,136 |
+
+## Met1 between the rails
+
+Met1 inside the band between the rails (y = 0.24 to 2.48 um) of each cell's LEF in build/lef, pins and obstructions alike, as `pesto met1` reads it: the area of the union of the rectangles and their number. The kit cell's figure is read the same way from the kit's library LEF. The router takes met1 only for a placement on which z3 has proved that li1 and poly alone cannot close every net, or has given up (doc/generator.rst).
+
+| Cell | Met1 (um2) | Rectangles | Kit cell | Kit met1 (um2) | Kit rectangles |
+|---|---|---|---|---|---|
+| pesto_inv_1 | 0.0000 | 0 | sky130_fd_sc_hd__inv_1 | 0.0000 | 0 |
+| pesto_mux2i_1 | 1.6144 | 76 | sky130_fd_sc_hd__mux2i_1 | 0.0000 | 0 |
+| pesto_einv_1 | 0.2762 | 11 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+| pesto_einvtg_1 | 0.9985 | 45 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+
+Before the router pruned loops of met1, asked for less of it step by step and kept the vias of different pins apart, measured once the same way on the committed views of the previous generator:
+
+| Cell | Met1 (um2) | Rectangles |
+|---|---|---|
+| pesto_inv_1 | 0.0000 | 0 |
+| pesto_mux2i_1 | 1.6869 | 81 |
+| pesto_einv_1 | 1.6160 | 76 |
+| pesto_einvtg_1 | 1.9842 | 90 |
 
 ## Before, with one gate net per column
 
