@@ -7,7 +7,7 @@ pesto_einv_1 is the clocked (C2MOS) tri-state inverter. Its output stage is one 
 
 pesto_einvtg_1 splits the job in two. An inverter drives the inner node X from A, and a transmission gate passes X to Z while TE is high. Every device has the minimum length, the nfets 0.65 um and the hvt pfets 1.0 um wide. The path from a rail to Z is again two devices in series, but the second is the TG pair, whose nfet and pfet conduct in parallel.
 
-The order of the devices decides which nodes swing. With A next to Z, as in einvp_1, the stack nodes stay at their rails while TE is high and only Z moves. With A outside, the stack nodes of pesto_einv_1 follow Z on every transition, and in pesto_einvtg_1 the node X swings with A. Both our cells therefore spend more internal energy than einvp_1. Both also take 8 sites (3.68 x 2.72 um) against the 5 of einvp_1, because each needs four poly contacts, two of them on TE (Cell generator, Known limits).
+The order of the devices decides which nodes swing. With A next to Z, as in einvp_1, the stack nodes stay at their rails while TE is high and only Z moves. With A outside, the stack nodes of pesto_einv_1 follow Z on every transition, and in pesto_einvtg_1 the node X swings with A. Both our cells therefore spend more internal energy than einvp_1. Both also take 7 sites (3.22 x 2.72 um) against the 5 of einvp_1, because each needs four poly contacts, two of them on TE (Cell generator, Known limits).
 
 Comparison
 ----------
@@ -30,129 +30,129 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
      - einvp_1, ss
      - einvp_1 Liberty, ss
    * - Area (um2)
-     - 10.0096
-     - 10.0096
+     - 8.7584
+     - 8.7584
      - 6.256
      - 6.256
-     - 10.0096
-     - 10.0096
+     - 8.7584
+     - 8.7584
      - 6.256
      - 6.256
    * - A to Z delay, Z rising (ps)
-     - 280.2
-     - 192.5
-     - 202.7
-     - 158.0
-     - 386.2
-     - 267.9
-     - 274.9
-     - 253.6
+     - 273.9
+     - 177.1
+     - 203.1
+     - 158.4
+     - 377.0
+     - 245.1
+     - 275.5
+     - 254.2
    * - A to Z delay, Z falling (ps)
-     - 166.0
-     - 90.9
-     - 75.7
-     - 73.3
-     - 270.7
-     - 137.2
-     - 114.3
-     - 142.5
+     - 162.2
+     - 84.4
+     - 75.8
+     - 73.4
+     - 264.3
+     - 127.0
+     - 114.6
+     - 142.8
    * - Z rise transition (ps)
-     - 297.3
-     - 267.0
-     - 252.4
-     - 174.2
-     - 417.8
-     - 383.9
-     - 354.5
-     - 283.2
+     - 290.2
+     - 253.0
+     - 252.9
+     - 174.7
+     - 407.6
+     - 363.8
+     - 355.3
+     - 284.0
    * - Z fall transition (ps)
-     - 197.0
-     - 84.3
-     - 77.9
-     - 62.7
-     - 332.4
-     - 137.2
-     - 126.4
-     - 137.5
+     - 192.7
+     - 80.8
+     - 78.0
+     - 62.9
+     - 325.1
+     - 131.3
+     - 126.6
+     - 137.9
    * - Enable delay, Z rising (ps)
-     - 230.9
-     - 142.0
-     - 232.4
-     - 194.4
-     - 326.7
-     - 201.9
-     - 328.1
-     - 324.3
+     - 217.1
+     - 132.9
+     - 232.8
+     - 194.7
+     - 305.9
+     - 187.9
+     - 328.7
+     - 324.9
    * - Enable delay, Z falling (ps)
-     - 123.8
-     - 64.3
+     - 124.4
+     - 67.6
+     - 73.2
      - 73.0
-     - 72.9
-     - 198.2
-     - 94.5
-     - 112.4
-     - 140.2
+     - 199.2
+     - 100.3
+     - 112.7
+     - 140.6
    * - Disable delay, 0 to Z (ps)
-     - 61.3
-     - 34.8
+     - 58.9
+     - 37.6
      - 51.9
      - 13.2
-     - 72.5
-     - 38.6
+     - 68.5
+     - 41.3
      - 56.2
      - 24.2
    * - Disable delay, 1 to Z (ps)
-     - 151.5
-     - 136.3
+     - 127.8
+     - 115.7
      - 157.5
      - 115.7
-     - 180.1
-     - 160.7
+     - 153.3
+     - 142.0
      - 190.0
      - 200.1
    * - Z off capacitance (fF)
-     - 2.07
-     - 1.94
+     - 1.70
+     - 1.64
      - 2.86
      - 1.93
-     - 2.19
-     - 2.05
+     - 1.82
+     - 1.75
      - 3.03
      - 1.95
    * - A capacitance (fF)
-     - 3.47
-     - 2.48
+     - 3.38
+     - 2.43
      - 2.65
      - 2.40
-     - 3.39
-     - 2.42
+     - 3.30
+     - 2.38
      - 2.60
      - 2.40
    * - TE capacitance (fF)
-     - 4.46
-     - 2.78
+     - 4.12
+     - 3.12
      - 2.78
      - 2.52
-     - 4.35
-     - 2.70
+     - 4.01
+     - 3.04
      - 2.70
      - 2.40
    * - Switching energy per transition (fJ)
-     - 25.23
-     - 26.31
-     - 19.09
+     - 24.68
+     - 24.16
+     - 19.14
      -
-     - 19.90
-     - 20.96
-     - 15.02
+     - 19.47
+     - 19.21
+     - 15.06
      -
    * - Internal energy per transition (fJ)
-     - 10.06
-     - 11.14
+     - 9.48
+     - 8.95
      - 3.93
      - 3.45
-     - 8.18
-     - 9.24
+     - 7.72
+     - 7.45
      - 3.30
      - 3.13
    * - Off-state leakage (nW)
@@ -161,11 +161,11 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
      - 0.0058
      - 0.0004
      - 0.0100
-     - 0.0219
+     - 0.0196
      - 0.0101
      - 0.6787
 
-On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is within 2 % of einvp_1 at tt and 4 % at ss, its slower edge (Z rising) is 5 % faster at tt and 3 % at ss, and its enable is the fastest of the three, 39 % ahead of einvp_1 with Z rising. pesto_einv_1 is 60 % slower than einvp_1 at tt and 69 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 32 % (pesto_einv_1) and 38 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 60 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks more than twice as much at both corners.
+On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is 6 % faster than einvp_1's at tt and 5 % at ss, its slower edge (Z rising) is 13 % faster at tt and 11 % at ss, and its enable is the fastest of the three, 43 % ahead of einvp_1 with Z rising. pesto_einv_1 is 56 % slower than einvp_1 at tt and 64 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 29 % (pesto_einv_1) and 26 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 40 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks about twice as much at both corners.
 
 The same testbench puts einvp_1's A to Z delay at tt at 1.28 times the kit's own Liberty with Z rising and 1.03 times with Z falling, at the same slew and load. Against these models the kit's rise tables are optimistic. The kit's Liberty leakage differs from the testbench by more than a factor of 10 at both corners (0.0004 against 0.0058 nW at tt, 0.68 against 0.010 nW at ss), so leakage is compared on the testbench alone. With these models leakage grows only about twofold from tt to ss, as our Liberty of pesto_inv_1 also shows (0.0034 and 0.0059 nW at tt, 0.0093 and 0.0065 nW at ss), where the kit's Liberty of einvp_1 grows about 1500 times.
 

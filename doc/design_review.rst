@@ -5,7 +5,7 @@ The architecture plan had two reviews before design work began. In the first, th
 
 After the generator and the first two cells were built, a third reader with no part in them worked through the layout style as built against the cells still to come, with the slot model, runs of the generator on trial schematics and ngspice probes. Its twelve cases are rows G1 to G12.
 
-Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. Rows T2 and T3 come from the plan's own third review, of the sizing, li1 wiring and driver pieces, and cover the li1 wiring piece. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
+Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. Rows T2 and T3 come from the plan's own third review, of the sizing, li1 wiring and driver pieces, and cover the li1 wiring piece. Rows L1 to L5 come from a reading of that piece as first built, by a reader with no part in it, who backed each case with DRC runs of small layouts in Magic and KLayout and with runs of the generator on trial schematics. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
      - Medium
      - The z3 router has li1 tracks over the diffusions and in the channel, and met1 tracks inside the cell at a cost. Met1 inside a cell is an obstruction in the LEF and is kept off the pin access points.
-     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1). With li1 and poly alone, z3 proves every placement of pesto_mux2i_1 from 8 to 11 sites unroutable, the drawn one even with li1's spacing switched off, because its pfets stand in the reverse order of its nfets and A0 and A1 cross. The router now prunes met1 loops and lowers met1 step by step, which leaves 1.61 um2 where there was 1.69 um2, and the cell stays in signoff/pending with that figure (runs/generator.md, ``make bench``).
+     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1). With li1 and poly alone, z3 proves all 160 placements of pesto_mux2i_1 from 8 to 11 sites unroutable, the drawn one even with li1's spacing switched off, because its pfets stand in the reverse order of its nfets and A0 and A1 cross. The router now prunes met1 loops and lowers met1 step by step, which leaves 1.61 um2 where there was 1.69 um2, and the cell stays in signoff/pending with that figure (runs/generator.md, ``make bench``).
    * - R9. A balanced C2MOS tri-state needs two-finger pfets and outgrows einvp_1's area
      - Balance needs about 1.7 um for each stacked hvt pfet at tt. One 1.0 um finger leaves 47 % imbalance, and two fingers take six sites and 7.51 um2 against the locked 6.256 um2.
      - Medium
@@ -90,17 +90,17 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - With G1 fixed, pesto_einv_1 tried 216 placements from 7 to 24 sites in 463 s without a routable one. Each width's twelve attempts are flips of one gate order, and placement knows nothing of the single poly contact row.
      - High
      - Block repeats by gate columns only, add the poly pad spacing to the placement model, and stop widening at a fixed margin over the smallest width. Placements are now drawn up to 48 at a width, scored on how hard they look to route, and the best twelve offered. A gate that the router finds without any poly contact bars that N and P pair from its offset for the rest of the search.
-     - ``make bench`` (runs/generator.md), where both tri-state cells are drawn in 8 sites on one core in under 30 s, against the slot model's 568 and 580 s without a routable placement. tests/generator.rs (the_width_search_starts_where_the_poly_contacts_fit, the_router_refuses_a_split_column_without_room_for_its_contacts).
+     - ``make bench`` (runs/generator.md), where both tri-state cells are drawn in 7 sites on one core in under 30 s, against the slot model's 568 and 580 s without a routable placement. tests/generator.rs (the_width_search_starts_where_the_poly_contacts_fit, the_router_refuses_a_split_column_without_room_for_its_contacts).
    * - G3. pesto_einv_1 cannot meet 5 sites with one gate net per column
      - The C2MOS stack puts TE in the N row and TE_B in the P row of one column. With one net per column the slot model's smallest width is 7 sites (8.7584 um2) and the generator gives 8 (10.0096 um2), against 6.256 um2.
      - High
      - Split gate columns with separate N and P poly contacts, a second poly level for straps outside the channel row, and N and P gates off a common x where needed. With split columns the slot model gives 5 sites.
-     - Partly covered. Split columns, straps and free gate columns are drawn (tests/generator.rs, a_split_column_carries_two_gate_nets_only_beside_narrow_devices), and pesto_einv_1 passes signoff drc, lvs and abutment in ``make test``. It takes 8 sites, not 5. With A outside, TE stands on both sides of A in the nmos row, so the cell needs four poly contacts, and the middle contact row holds them only three half-columns apart. einv_area stays in signoff/pending with its figure.
+     - Partly covered. Split columns, straps and free gate columns are drawn (tests/generator.rs, a_split_column_carries_two_gate_nets_only_beside_narrow_devices), and pesto_einv_1 passes signoff drc, lvs and abutment in ``make test``. Since N and P gates of different nets may stand one half-column apart at any width, turned away from each other along the side levels, it takes 7 sites (8.7584 um2), not 5. With A outside, TE stands on both sides of A in the nmos row, so the cell needs four poly contacts, and the middle contact row holds them only three half-columns apart. A full-width split in one column does not fit the channel (row T2). einv_area stays in signoff/pending with its figure.
    * - G4. pesto_einvtg_1 takes 8 sites
-     - Its gate pattern is that of G3, so the slot model gives 7 sites and the generator 8. The locked limits hold no area row for this cell.
+     - Its gate pattern is that of G3, so the slot model gives 7 sites and the generator gave 8. The locked limits hold no area row for this cell.
      - Medium
      - The fix of G3. Its area is compared with einvp_1 in doc/cells.rst.
-     - Partly covered. pesto_einvtg_1 is drawn in 8 sites and passes signoff drc, lvs and abutment in ``make test``. Its TE net meets the same four poly contacts as pesto_einv_1. The comparison in doc/cells.rst comes with the three-state models.
+     - Partly covered. pesto_einvtg_1 is drawn in 7 sites and passes signoff drc, lvs and abutment in ``make test``. Its TE net meets the same four poly contacts as pesto_einv_1. The comparison in doc/cells.rst comes with the three-state models.
    * - G5. pesto_mux4i_1 cannot be generated
      - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
      - High
@@ -145,9 +145,34 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - Sizing within split columns of at most 0.42 and 0.79 um caps pesto_einv_1's TE_B pfet at 0.79 um, about 13 % more pull-up resistance on its slow edge, and a later li1 piece that lifts the limit would redraw every cell again.
      - High
      - The li1 piece comes first, with full-width split columns and a 5-site C2MOS stack as its test case, and the sizing step chooses within the final generator's limits.
-     - The li1 piece came first, and its limits are final for our grid. A split column at full width does not fit the channel, because its two poly levels need 0.66 um where a 0.65 um nfet and a 1.0 um pfet leave 0.6 um (tests/generator.rs, a_full_width_split_needs_more_channel_than_the_row_has), so the split limits stay 0.42 and 0.79 um and doc/generator.rst gives them to the sizing step. The C2MOS stack with the kit's widths draws in 7 sites, not 5 (tests/misses.md, the_kit_widths_c2mos_stack_draws_in_five_sites), and split:full_width stays in signoff/pending.
+     - The li1 piece came first, and its limits are final for our grid. A split column at full width does not fit the channel, because its two poly levels need 0.66 um where a 0.65 um nfet and a 1.0 um pfet leave 0.6 um (tests/generator.rs, a_full_width_split_needs_more_channel_than_the_row_has), so the split limits stay 0.42 and 0.79 um and doc/generator.rst gives them to the sizing step. An N and a P gate of different nets may instead stand one half-column apart at any width, each turned away from the other along a side level (tests/generator.rs, wide_gates_of_different_nets_turn_away_one_half_column_apart), which brought both tri-state cells from 8 to 7 sites. The C2MOS stack with the kit's widths draws in 7 sites in li1 and poly alone, not 5 (tests/misses.md, the_kit_widths_c2mos_stack_draws_in_five_sites), and split:full_width stays in signoff/pending.
    * - T3. A block wire-length mark within 5 % of the kit's could not be met by li1 wiring and sits in placement noise
      - Our block's wire estimate from placement was already 19 % above the kit-cell block's, and one site of core width moved the routed gap from 20 to 9 %.
      - Medium
      - The cells are judged on what their met1 causes in the block, the violations after the first detailed-routing iteration and the iteration count, beside the same block with the kit's cells. Wire length is reported as a median over three core sizes and is no pass mark.
      - ``make block`` routes pesto_block and pesto_block_kit side by side, and ``make block-sweep`` both at three core sizes (runs/block.md, runs/block_sweep.md). tests/block.rs holds both blocks' figures against the flow's own logs. Our block starts with 4, 1 and 3 violations against 3, 1 and 1 and takes 2, 3 and 4 iterations against 5, 3 and 2, and block:first_iteration in signoff/pending holds the gap. runs/block.md names the select pin's place as the cause of our longer select lines.
+   * - L1. N and P gates of different nets one half-column apart were forbidden, though they fit at full width
+     - An nfet of 0.65 um and a pfet of 1.0 um one half-column apart, each stripe turning away from the other along a level 0.075 um from its own diffusion, keep 0.212 um between the levels' corners and 0.159 um across each junction, clean in Magic and KLayout. The placement forbade the offset for different nets at any width, so the C2MOS test case and pesto_einvtg_1 could not place in fewer sites.
+     - Medium
+     - Side levels (doc/generator.rst, Routing) for every cut stripe and for joined columns of the same net, and the placement allows different nets one half-column apart at any width.
+     - tests/generator.rs (wide_gates_of_different_nets_turn_away_one_half_column_apart, with a level 5 nm longer and a stripe up to its level's top that fail). pesto_einv_1 and pesto_einvtg_1 are drawn in 7 sites instead of 8 and pass signoff drc, lvs and abutment in ``make test``. The C2MOS test case draws in 7 sites in li1 and poly alone.
+   * - L2. Pin vias of two abutting cells can crowd each other
+     - A pin on the first or last odd half-column has its 0.37 um via box 0.045 um from the cell side, so two abutting pesto_mux2i_1 put the boxes of Y and A1 0.09 um apart. The rule that keeps vias apart only compares the pins of one cell.
+     - Medium
+     - Keeping each box 0.07 um from the sides made pesto_mux2i_1 take 9 sites, so it was not taken. The LEF port of a signal pin is all the li1 of its net, so a block router need not put its via over the pin node.
+     - Not covered. The routed block holds no two such boxes side by side, but nothing keeps it so, and review:abutting_pin_vias stays in signoff/pending.
+   * - L3. Met1 is drawn at a width where another placement routes in li1 alone
+     - An AND-OR-invert gate with 0.65 and 1.0 um devices is drawn in 7 sites with 0.24 um2 of met1 on a placement that li1 cannot close, where the placement's 26th of that width routes in li1 and poly alone.
+     - Medium
+     - A pass in li1 alone over every placement of a width, with more of them, before met1 is allowed. It would cost pesto_mux2i_1 about 20 s against its 10 s goal, so it waits for a faster model.
+     - tests/generator.rs (an_a21oi_draws_without_met1_between_its_rails, a listed miss in tests/misses.md), and review:li1_every_placement in signoff/pending.
+   * - L4. Pruned met1 left li1 dead ends behind
+     - After a ring through two mcons was pruned, its li1 half stayed, so TE_B of pesto_einv_1 and pesto_einvtg_1 carried li1 that ended at no contact, pad or pin.
+     - Low
+     - The prune also drops li1 that only leads to a dead end, while the li1 between a contact's licons stays.
+     - tests/generator.rs (routed_wires_end_only_at_contacts_pads_pins_and_rails on pesto_einv_1, and a_wire_to_nowhere_is_a_dead_end for the check itself).
+   * - L5. The met1 steps stopped at a cap before the least met1
+     - A trial OR-AND-invert gate was still losing met1 after ten steps, and z3 proved its floor after fourteen, 22 % less.
+     - Low
+     - Up to twenty steps. A bisection of the bound was tried and dropped, because the steps it gives up on cost pesto_mux2i_1 93 s.
+     - ``make bench`` (runs/generator.md), where every cell keeps its time goal with twenty steps.

@@ -53,7 +53,7 @@ Break                          0.29 um of contact ends and difftap.3's 0.27 um  
 
 A gate of up to 0.18 um has its contacts one half-column away, and a longer one, up to 0.5 um, two. A net that joins two diffusions of one row and nothing else (no gate, port or third terminal) is a stack node. Its two devices stand side by side and share diffusion without a licon, and the node may stretch by up to three half-columns so that the other row's gates can stand clear. The first and last contacts keep 0.28 um from the cell sides, which is half of difftap.3 beyond the diffusion end.
 
-An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. These are also the limits the sizing step works within, because a split column at full width does not fit the channel. Between a 0.65 um nfet and a 1.0 um pfet the channel is 0.6 um tall, and the N stripe's poly and the P stripe's poly, each turning aside along its own level, need poly.4's 0.075 um from each diffusion, 0.15 um each and poly.2's 0.21 um between them, 0.66 um in all. Letting the two stripes meet their levels side by side, each from one edge, leaves a junction 0.055 um tall that fails poly.1a in Magic. Different nets one half-column apart are never allowed, since no contact fits between the two stripes. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
+An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. These are also the limits the sizing step works within, because a split column at full width does not fit the channel. Between a 0.65 um nfet and a 1.0 um pfet the channel is 0.6 um tall, and the N stripe's poly and the P stripe's poly, each turning aside along its own level, need poly.4's 0.075 um from each diffusion, 0.15 um each and poly.2's 0.21 um between them, 0.66 um in all. Letting the two stripes meet their levels side by side, each from one edge, leaves a junction 0.055 um tall that fails poly.1a in Magic. An N and a P gate of different nets one half-column apart are allowed at any width. Each stripe then turns away from the other along its side level (see Routing), which is how the kit's einvp_1 stands its TE nfet and TE_B pfet, there 0.36 um apart. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
 
 z3 solves the placement as pure booleans, one per device and column, on its SAT engine. At each width it first asks for the fewest breaks (a lower bound from the diffusion graph, one trail per pair of odd nets in each connected group) and for every gate net to share as many columns between the rows as it can, and eases each bound by a step at a time, up to two. Identical devices keep the order of their names, and some device must stand at the leftmost column, which removes copies of one placement shifted or swapped. Each answer is blocked by its gate columns, whatever its orientations, so the router never sees two placements that differ only by a flip. Up to 48 answers are drawn, scored and the twelve easiest offered to the router (``ATTEMPTS`` in src/cell.rs). The score counts 20 for each pair of neighbouring gates of one net with another net's gate between them, which a poly bridge cannot pass, and 1 for each half-column that each net spans.
 
@@ -78,9 +78,11 @@ nmos strap  1.07         nfets up to 0.65 um, from an nmos stripe  middle (licon
 middle      1.16         any channel, from any terminal            middle
 pmos strap  1.25         from a pmos stripe                        middle
 high        1.42         pfets up to 0.79 um, from a pmos stripe   high (licon at 1.42)
+nmos side   1.035        from an nmos stripe, 0.075 um above it    middle
+pmos side   1.335        from a pmos stripe, 0.075 um below it     middle
 ==========  ===========  ========================================  ======================
 
-A joined column uses the middle level only. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
+A side level leaves its stripe 0.04 um past the stripe's centre on the far side from where it runs, and its nmos stripe rises only to y = 1.07 (a pmos stripe falls only to 1.30). An nfet and a pfet of different nets one half-column apart can then each turn away from the other, the corners of their two levels 0.212 um apart, the stripes at least 0.222 um from the other net's level and 0.159 um of poly across each junction, whatever the device widths. A joined column uses the middle level, and the side levels of the cut stripes of its own net, to which it can be bridged as the kit's einvp_1 joins its TE gates. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
 
 Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. The boxes of two pins also keep met1's spacing from each other, and a pin's clear track keeps it from every other pin's box, so a block router can reach all the pins at once. Two pins two half-columns apart on one row left 0.09 um between their vias, and in the routed block the nets of A0 and A1 of pesto_mux2i_1 shorted there in the detailed router's first iteration. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
 
@@ -168,8 +170,8 @@ Cell            Function                           Devices  Sites  Size (um)    
 ==============  =================================  =======  =====  ============  ==========  ==========  ===========
 pesto_inv_1     Y = !A                             1N 1P    3      1.38 x 2.72   3.7536      inv_1       3
 pesto_mux2i_1   Y = !(S ? A1 : A0)                 4N 4P    8      3.68 x 2.72   10.0096     mux2i_1     8
-pesto_einv_1    Z = !A while TE, else floating     3N 3P    8      3.68 x 2.72   10.0096     einvp_1     5
-pesto_einvtg_1  Z = !A while TE, else floating     3N 3P    8      3.68 x 2.72   10.0096     einvp_1     5
+pesto_einv_1    Z = !A while TE, else floating     3N 3P    7      3.22 x 2.72   8.7584      einvp_1     5
+pesto_einvtg_1  Z = !A while TE, else floating     3N 3P    7      3.22 x 2.72   8.7584      einvp_1     5
 ==============  =================================  =======  =====  ============  ==========  ==========  ===========
 
 pesto_mux2i_1 is the transmission-gate multiplexer of Lecture 6: Pass-transistor logic, section 2.3, with a select inverter for S_B and an output inverter after the merge node X.
@@ -191,11 +193,11 @@ pesto_inv_1 is drawn as in the kit's inv_1, with one gate column through both ro
 Known limits
 ------------
 
-The tri-state pair takes 8 sites against the 5 of einvp_1. With A outside, as Lecture 6 draws the C2MOS stack, TE stands on both sides of A in the nmos row (the TE inverter at one end, the stack's TE device next to Z at the other), so TE needs two poly contacts and the cell four. The middle contact row holds its pads only three half-columns apart, and the low and high rows need narrow devices, so four contacts and the crossings of Z and TE_B do not route in fewer sites. The kit's einvp_1 puts TE outside instead, which lets one poly strap join both TE gates.
+The tri-state pair takes 7 sites against the 5 of einvp_1. With A outside, as Lecture 6 draws the C2MOS stack, TE stands on both sides of A in the nmos row (the TE inverter at one end, the stack's TE device next to Z at the other), so TE needs two poly contacts and the cell four. The middle contact row holds its pads only three half-columns apart, and the low and high rows need narrow devices, so four contacts and the crossings of Z and TE_B do not route in fewer sites. The kit's einvp_1 puts TE outside instead, which lets one poly strap join both TE gates. Our C2MOS test case in that order with the kit's widths (tests/cases/generator/c2mos_kit.spice) draws in 7 sites in li1 and poly alone. The kit's 5 sites also rest on contacts 0.26 um from the cell sides and on a 0.475 um gate pitch across the diffusion step beside its 0.42 um TE inverter, which the half-column grid does not place.
 
 The router takes the first connected answer and lowers its cost only a little, by three steps of 5 %, so wires come out longer than they need to be. Its met1 steps end at the first step z3 gives up on, so the met1 left is not proved the least.
 
-Our cells still use met1 between the rails, where the kit's inv_1, mux2i_1 and einvp_1 use none (runs/generator.md). In a one-off run of ``pesto cell`` with 40 placements a width and met1 switched off, z3 proved unroutable in li1 and poly alone every placement that the placement offered, 136 of pesto_mux2i_1 from 8 to 11 sites and 134 of pesto_einvtg_1 from 8 to 10 sites, and 125 of the 126 of pesto_einv_1 from 8 to 10 sites, where it gave up on the last. For the drawn placement of pesto_mux2i_1 the cause is a crossing and not a lack of room, since z3 finds no answer in li1 and poly even with li1's spacing rule switched off. Its TG pairs' gates stand in straight columns, so the pfets are in the reverse order of the nfets and A0 and A1 must cross. The kit's mux2i_1 keeps the pfets in the nfets' order and crosses S and S_B in poly, between N and P gates of one net that stand 0.36 um apart, off our half-column grid.
+Our cells still use met1 between the rails, where the kit's inv_1, mux2i_1 and einvp_1 use none (runs/generator.md). In a one-off run of ``pesto cell`` with 40 placements a width and met1 switched off, z3 proved unroutable in li1 and poly alone every placement that the placement offered, 160 of pesto_mux2i_1 from 8 to 11 sites and 128 of pesto_einvtg_1 from 7 to 9 sites, and 150 of the 160 of pesto_einv_1 from 7 to 10 sites, where it gave up on the other 10. For the drawn placement of pesto_mux2i_1 the cause is a crossing and not a lack of room, since z3 finds no answer in li1 and poly even with li1's spacing rule switched off. Its TG pairs' gates stand in straight columns, so the pfets are in the reverse order of the nfets and A0 and A1 must cross. The kit's mux2i_1 is another circuit, two clocked tri-state inverters on one output with A0 and A1 on gates, so it has no pass diffusion whose nets must cross. Its N and P gates of one net also stand up to 0.36 um apart where a column bends, off our half-column grid.
 
 The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 

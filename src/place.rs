@@ -695,7 +695,7 @@ fn place_in_context(
             for (c, x) in &at[i] {
                 for offset in -1..=1 {
                     let Some(y) = var(j, c + offset) else { continue };
-                    let allowed = a.gate == b.gate || (offset == 0 && split_allowed(a, b));
+                    let allowed = a.gate == b.gate || offset != 0 || split_allowed(a, b);
                     if !allowed || refused.contains(&offset) {
                         solver.assert(&Bool::and(&[x, y]).not());
                     }

@@ -143,7 +143,7 @@ fn a_long_gate_takes_a_wider_pitch() {
 #[test]
 fn a_split_column_carries_two_gate_nets_only_beside_narrow_devices() {
     // An nmos and a pmos with different gates: one column when both are
-    // narrow enough for their own poly contact rows, else a site apart.
+    // narrow enough for their own poly contact rows, else apart.
     let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
     assert!(place::split_allowed(&pair(420, 790)[0], &pair(420, 790)[1]));
     assert!(!place::split_allowed(&pair(425, 790)[0], &pair(425, 790)[1]));
@@ -155,7 +155,7 @@ fn a_split_column_carries_two_gate_nets_only_beside_narrow_devices() {
     for (n, p) in [(425, 790), (420, 795)] {
         let apart = placed(n, p);
         assert_eq!(apart.sites, 4, "{n} {p}");
-        assert!((apart.placed[0].column - apart.placed[1].column).abs() >= 2, "{n} {p}");
+        assert_ne!(apart.placed[0].column, apart.placed[1].column, "{n} {p}");
     }
 
     // The narrow split routes, each stripe part to its own poly contact
@@ -165,6 +165,56 @@ fn a_split_column_carries_two_gate_nets_only_beside_narrow_devices() {
     let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
     assert_eq!(routing.pads.len(), 2);
     assert!(routing.pads.iter().any(|p| p.row == route::PadRow::Low) && routing.pads.iter().any(|p| p.row == route::PadRow::High));
+}
+
+#[test]
+fn wide_gates_of_different_nets_turn_away_one_half_column_apart() {
+    // A 0.65 um nfet and a 1.0 um pfet one half-column apart, each leaving
+    // its stripe along its side level away from the other
+    let terminal = |column: i64, part: route::Part| route::Terminal {
+        column,
+        net: 0,
+        part,
+        n_top: Some(tech::NDIFF_Y.1 + tech::POLY_8_ENDCAP),
+        p_bottom: Some(tech::PDIFF_Y.0 - tech::POLY_8_ENDCAP),
+        stripes: Vec::new(),
+        devices: Vec::new(),
+        rise: tech::POLY_1A_WIDTH,
+        levels: Vec::new(),
+    };
+    let (n, p) = (terminal(4, route::Part::Nmos), terminal(5, route::Part::Pmos));
+    let n_level = route::level_rect(4, 2, route::Level::SideN, false);
+    let p_level = route::level_rect(5, 7, route::Level::SideP, false);
+    let n_poly = [route::rise_rect(&n, route::Level::SideN).unwrap(), n_level];
+    let p_poly = [route::rise_rect(&p, route::Level::SideP).unwrap(), p_level];
+    let distance = |a: &Rect, b: &Rect| {
+        let (dx, dy) = a.gaps(b);
+        ((dx * dx + dy * dy) as f64).sqrt()
+    };
+    let least = n_poly.iter().flat_map(|a| p_poly.iter().map(move |b| distance(a, b))).fold(f64::MAX, f64::min);
+    assert!(least >= tech::POLY_2_SPACE as f64 && least < 213.0, "{least}");
+    // Both levels keep poly.4 from their own row's diffusion
+    assert_eq!(n_level.y0 - tech::NDIFF_Y.1, tech::POLY_4_DIFF_SPACE);
+    assert_eq!(tech::PDIFF_Y.0 - p_level.y1, tech::POLY_4_DIFF_SPACE);
+
+    // A level 5 nm longer towards the other gate, or the nmos stripe up to its
+    // level's top, is too close
+    let longer = Rect { x1: n_level.x1 + 5, ..n_level };
+    assert!(distance(&longer, &p_level) < tech::POLY_2_SPACE as f64);
+    let taller = Rect { y1: n_level.y1, ..n_poly[0] };
+    assert!(distance(&taller, &p_level) < tech::POLY_2_SPACE as f64);
+
+    // Such a pair routes, each gate to its own contact
+    let placement = place::Placement {
+        sites: 4,
+        transistors: vec![nmos("XN0", "Y", "A", "VGND"), pmos("XP0", "Y", "B", "VPWR")],
+        placed: vec![place::Placed { transistor: 0, column: 4, flipped: false }, place::Placed { transistor: 1, column: 5, flipped: false }],
+        private: Vec::new(),
+    };
+    let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
+    let problem = route::problem("turned", &placement, &ports).unwrap();
+    let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
+    assert_eq!(routing.pads.len(), 2);
 }
 
 #[test]
@@ -521,7 +571,7 @@ fn a_full_width_split_needs_more_channel_than_the_row_has() {
 }
 
 #[test]
-#[ignore = "listed miss: a split column at full width does not fit the channel, and the kit's 5 sites rest on a pfet gate 0.36 um off its nfet's column and contacts off the half-column grid"]
+#[ignore = "listed miss: a split column at full width does not fit the channel, and the kit's 5 sites rest on contacts and a gate pitch off the half-column grid"]
 fn the_kit_widths_c2mos_stack_draws_in_five_sites() {
     let schematic = read("tests/cases/generator/c2mos_kit.spice");
     let (placement, _) = cell::generate(&schematic, &inputs(&["A", "TE"], "Z"), &Options::default()).unwrap();
@@ -543,4 +593,93 @@ fn a_gap_below_spacing_needs_a_shape_across_it() {
     // Touching shapes and shapes of other layers need nothing
     assert!(route::filled(&[node(230), node(370)]));
     assert!(route::filled(&[node(230), (Layer::Li1, Rect::centred(460, 500, 170, 170))]));
+}
+
+#[test]
+fn routed_wires_end_only_at_contacts_pads_pins_and_rails() {
+    let schematic = read("cells/pesto_einv_1.spice");
+    let directions = model("cells/pesto_einv_1.v");
+    let (placement, _) = cell::generate(&schematic, &directions, &Options::default()).unwrap();
+    let ports = cell::ports(&schematic, &directions).unwrap();
+    let names: Vec<String> = ports.iter().map(|p| p.0.clone()).collect();
+    let problem = route::problem("pesto_einv_1", &placement, &names).unwrap();
+    let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
+    assert!(dead_ends(&problem, &routing).is_empty(), "{:?}", dead_ends(&problem, &routing));
+}
+
+/// Li1 and met1 nodes of a routing with a single link that are no contact,
+/// pad or pin node of their net.
+fn dead_ends(problem: &route::Problem, routing: &route::Routing) -> Vec<(String, bool, i64, usize)> {
+    use route::AtomKind::*;
+    let mut degree: BTreeMap<(usize, bool, i64, usize), usize> = BTreeMap::new();
+    let mut link = |net: usize, metal: bool, h: i64, r: usize| *degree.entry((net, metal, h, r)).or_default() += 1;
+    for (atom, net) in &routing.wires {
+        match atom.kind {
+            Li1Edge(a, r, b, s) => {
+                link(*net, false, a, r);
+                link(*net, false, b, s);
+            }
+            Met1Edge(a, r, b, s) => {
+                link(*net, true, a, r);
+                link(*net, true, b, s);
+            }
+            Mcon(h, r) => {
+                link(*net, false, h, r);
+                link(*net, true, h, r);
+            }
+            RailEdge(h, top) => link(*net, false, h, if top { tech::ROWS.len() - 1 } else { 0 }),
+            _ => {}
+        }
+    }
+    let mut ends = std::collections::BTreeSet::new();
+    for contact in &problem.contacts {
+        for row in route::contact_rows(contact) {
+            ends.insert((contact.net, false, contact.column, row));
+        }
+    }
+    for pad in &routing.pads {
+        ends.insert((problem.terminals[pad.terminal].net, false, pad.column, pad.row.home()));
+    }
+    for &(net, column, row) in &routing.pins {
+        ends.insert((net, false, column, row));
+    }
+    degree
+        .into_iter()
+        .filter(|(key, count)| *count < 2 && !ends.contains(key))
+        .map(|((net, metal, h, r), _)| (routing.nets[net].clone(), metal, h, r))
+        .collect()
+}
+
+#[test]
+fn a_wire_to_nowhere_is_a_dead_end() {
+    // A stub of li1 off a contact node, and the same stub ending at a pin
+    let contact = route::Contact { column: 2, kind: Kind::Nmos, net: 0, licon_y: vec![tech::NMOS_LICON_Y[0]] };
+    let problem = route::Problem {
+        cell: "stub".into(),
+        width: 1380,
+        columns: 6,
+        nets: vec!["Y".into()],
+        ports: vec![0],
+        supply_low: None,
+        supply_high: None,
+        contacts: vec![contact],
+        terminals: Vec::new(),
+        diffusions: Vec::new(),
+    };
+    let edge = route::Atom { kind: route::AtomKind::Li1Edge(2, 0, 3, 0), layer: Layer::Li1, rect: Rect::new(0, 0, 1, 1), fixed: None };
+    let mut routing = route::Routing { nets: vec!["Y".into()], wires: vec![(edge, 0)], pads: Vec::new(), pins: Vec::new(), diffusion_licons: Vec::new() };
+    assert_eq!(dead_ends(&problem, &routing), vec![("Y".to_string(), false, 3, 0)]);
+    routing.pins.push((0, 3, 0));
+    assert!(dead_ends(&problem, &routing).is_empty());
+}
+
+#[test]
+#[ignore = "listed miss: met1 is allowed on the first placement that li1 alone cannot close, though a later placement of the same width routes in li1 and poly alone"]
+fn an_a21oi_draws_without_met1_between_its_rails() {
+    let schematic = read("tests/cases/generator/a21oi.spice");
+    let (placement, layout) = cell::generate(&schematic, &inputs(&["A1", "A2", "B1"], "Y"), &Options::default()).unwrap();
+    assert_eq!(placement.sites, 7);
+    let band = |r: &Rect| r.y1 > tech::RAIL_MET1_HALF && r.y0 < tech::ROW_HEIGHT - tech::RAIL_MET1_HALF;
+    let metal: Vec<&Rect> = layout.shapes.iter().filter(|(layer, rect)| *layer == Layer::Met1 && band(rect)).map(|(_, rect)| rect).collect();
+    assert!(metal.is_empty(), "{} met1 shapes between the rails", metal.len());
 }

@@ -171,19 +171,19 @@ pub fn atoms(problem: &Problem) -> Vec<Atom> {
         }
     };
     for (t, terminal) in problem.terminals.iter().enumerate() {
-        for &level in terminal.part.levels() {
+        for &level in &terminal.levels {
             if let Some(rect) = rise_rect(terminal, level) {
                 free_poly(&mut list, AtomKind::Rise(t, level), rect);
             }
             for offset in (-JOG_REACH..=JOG_REACH).filter(|o| *o != 0) {
                 let pad = terminal.column + offset;
                 if pad >= 1 && pad < problem.columns {
-                    free_poly(&mut list, AtomKind::Jog(t, level, pad), level_rect(terminal.column, pad, level));
+                    free_poly(&mut list, AtomKind::Jog(t, level, pad), level_rect(terminal.column, pad, level, false));
                 }
             }
             for (u, other) in problem.terminals.iter().enumerate() {
-                if u > t && other.net == terminal.net && other.column != terminal.column && other.part.levels().contains(&level) {
-                    free_poly(&mut list, AtomKind::Bridge(t, u, level), level_rect(terminal.column, other.column, level));
+                if u > t && other.net == terminal.net && other.column != terminal.column && other.levels.contains(&level) {
+                    free_poly(&mut list, AtomKind::Bridge(t, u, level), level_rect(terminal.column, other.column, level, true));
                 }
             }
         }

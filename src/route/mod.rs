@@ -40,6 +40,10 @@ pub enum Level {
     StrapP,
     /// Just below narrow pmos, meeting the high pad row
     High,
+    /// Poly.4's spacing above the nmos, leaving its stripe off centre
+    SideN,
+    /// Poly.4's spacing below the pmos, leaving its stripe off centre
+    SideP,
 }
 
 /// Rows of poly contacts: low and high ones fit only beside narrow devices.
@@ -60,7 +64,16 @@ impl Level {
             Level::Mid => tech::POLY_LICON_Y,
             Level::StrapP => 1250,
             Level::High => tech::POLY_LICON_HIGH_Y,
+            Level::SideN => tech::NDIFF_Y.1 + tech::POLY_4_DIFF_SPACE + POLY_WIRE / 2,
+            Level::SideP => tech::PDIFF_Y.0 - tech::POLY_4_DIFF_SPACE - POLY_WIRE / 2,
         }
+    }
+
+    /// A side level starts just short of its stripe's far edge, so that an
+    /// N and a P gate of different nets one half-column apart can turn away
+    /// from each other.
+    pub fn is_side(self) -> bool {
+        matches!(self, Level::SideN | Level::SideP)
     }
 
     pub fn pad_row(self) -> PadRow {
@@ -151,6 +164,8 @@ pub struct Terminal {
     /// stripe ends close to the channel levels, so its rise is as wide as its
     /// gate and covers the gap to a level or pad
     pub rise: i64,
+    /// Levels its jogs and bridges may run along
+    pub levels: Vec<Level>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -329,24 +344,26 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
                 let neck = tech::POLY_1A_WIDTH.max(placement.transistors[n].length.min(placement.transistors[p].length));
                 let neck = Rect::new(x - neck / 2, top - 10, x + neck / 2, bottom + 10);
                 let net = gate_net(n, &mut nets);
-                terminals.push(Terminal { column, net, part: Part::Through, n_top: Some(top), p_bottom: Some(bottom), stripes: vec![ns, neck, ps], devices: vec![n, p], rise: POLY_WIRE });
+                terminals.push(Terminal { column, net, part: Part::Through, n_top: Some(top), p_bottom: Some(bottom), stripes: vec![ns, neck, ps], devices: vec![n, p], rise: POLY_WIRE, levels: Vec::new() });
             }
             _ => {
                 if let Some(n) = nmos {
                     let (rect, top) = n_stripe(n);
                     let net = gate_net(n, &mut nets);
-                    terminals.push(Terminal { column, net, part: Part::Nmos, n_top: Some(top), p_bottom: None, stripes: vec![rect], devices: vec![n], rise: POLY_WIRE });
+                    terminals.push(Terminal { column, net, part: Part::Nmos, n_top: Some(top), p_bottom: None, stripes: vec![rect], devices: vec![n], rise: POLY_WIRE, levels: Vec::new() });
                 }
                 if let Some(p) = pmos {
                     let (rect, bottom) = p_stripe(p);
                     let net = gate_net(p, &mut nets);
                     let t = &placement.transistors[p];
                     let rise = if t.lowered { t.length.max(POLY_WIRE) } else { POLY_WIRE };
-                    terminals.push(Terminal { column, net, part: Part::Pmos, n_top: None, p_bottom: Some(bottom), stripes: vec![rect], devices: vec![p], rise });
+                    terminals.push(Terminal { column, net, part: Part::Pmos, n_top: None, p_bottom: Some(bottom), stripes: vec![rect], devices: vec![p], rise, levels: Vec::new() });
                 }
             }
         }
     }
+
+    side_levels(&mut terminals);
 
     let ports: Vec<usize> = ports
         .iter()
@@ -416,23 +433,28 @@ fn net_atoms(model: &model::Model, net: usize, chosen: &[Vec<bool>], used: &BTre
 }
 
 /// Drops each met1 wire and mcon of a net that only closes a loop, such as a
-/// ring through two mcons, as long as the net's terminals stay joined and
-/// every gap below a layer's spacing between two of its remaining shapes is
-/// still filled.
+/// ring through two mcons, and then each li1 wire that only leads to a dead
+/// end, as long as the net's terminals stay joined and every gap below a
+/// layer's spacing between two of its remaining shapes is still filled. The
+/// li1 between a contact's licons stays, since it holds them.
 fn prune(model: &model::Model, net: usize, chosen: &[Vec<bool>], mut used: BTreeSet<usize>) -> BTreeSet<usize> {
-    let metal: Vec<usize> = used
-        .iter()
-        .copied()
-        .filter(|&i| {
-            let link = &model.links[i];
-            link.layer == Some(Layer::Met1) || matches!((link.from, link.to), (model::Vertex::Li1(..), model::Vertex::Met1(..)))
-        })
-        .collect();
+    let is_metal = |link: &model::Link| {
+        link.layer == Some(Layer::Met1) || matches!((link.from, link.to), (model::Vertex::Li1(..), model::Vertex::Met1(..)))
+    };
+    let holds_licons = |link: &model::Link| match (link.from, link.to) {
+        (model::Vertex::Li1(a, r), model::Vertex::Li1(b, t)) => {
+            a == b && model.contact_nodes[net].contains(&(a, r)) && model.contact_nodes[net].contains(&(b, t))
+        }
+        _ => false,
+    };
+    let metal = used.iter().copied().filter(|&i| is_metal(&model.links[i]));
+    let li1 = used.iter().copied().filter(|&i| model.links[i].layer == Some(Layer::Li1) && !holds_licons(&model.links[i]));
+    let candidates: Vec<usize> = metal.chain(li1).collect();
     let terminals = &model.terminals[net];
     let mut changed = true;
     while changed {
         changed = false;
-        for &link in &metal {
+        for &link in &candidates {
             if !used.contains(&link) {
                 continue;
             }
@@ -478,6 +500,37 @@ pub fn filled(shapes: &[(Layer, Rect)]) -> bool {
     true
 }
 
+/// Each terminal's levels: those of its part, and the side level of its row
+/// for a cut stripe. A joined column takes the side levels of the cut
+/// stripes of its net, so that they can bridge to it, and no others, which
+/// keeps a cell of joined columns as small a problem as before.
+fn side_levels(terminals: &mut [Terminal]) {
+    let turned: Vec<Option<Level>> = terminals
+        .iter()
+        .map(|terminal| match terminal.part {
+            Part::Nmos => Some(Level::SideN),
+            Part::Pmos => Some(Level::SideP),
+            Part::Through => None,
+        })
+        .collect();
+    for k in 0..terminals.len() {
+        let mut levels = terminals[k].part.levels().to_vec();
+        match terminals[k].part {
+            Part::Through => {
+                for (other, side) in terminals.iter().zip(&turned) {
+                    if let Some(level) = side {
+                        if other.net == terminals[k].net && !levels.contains(level) {
+                            levels.push(*level);
+                        }
+                    }
+                }
+            }
+            _ => levels.extend(turned[k]),
+        }
+        terminals[k].levels = levels;
+    }
+}
+
 // Shapes shared with the drawing
 
 pub const MET1_WIRE: i64 = 140;
@@ -515,16 +568,43 @@ pub fn pad_licon_rect(column: i64, row: PadRow) -> Rect {
     Rect::centred(column_x(column), row.y(), tech::LICON_1_SIZE, tech::LICON_1_SIZE)
 }
 
-/// Horizontal poly along a level between two columns.
-pub fn level_rect(a: i64, b: i64, level: Level) -> Rect {
-    let (x0, x1) = (column_x(a.min(b)), column_x(a.max(b)));
-    Rect::new(x0 - POLY_WIRE / 2, level.y() - POLY_WIRE / 2, x1 + POLY_WIRE / 2, level.y() + POLY_WIRE / 2)
+/// How far a side level reaches past its stripe's centre towards the other
+/// gate, and where the stripes it leaves end: the N stripe below its level's
+/// top and the P stripe above its level's bottom, so that an N and a P gate
+/// one half-column apart keep poly.2 between them and poly.1a across each
+/// junction.
+pub const SIDE_REACH: i64 = 40;
+pub const SIDE_N_STRIPE_TOP: i64 = 1070;
+pub const SIDE_P_STRIPE_BOTTOM: i64 = 1300;
+
+/// Horizontal poly along a level from a terminal's column `from` to a pad's
+/// or another terminal's column `to`. A side level stops SIDE_REACH past the
+/// centre of each stripe it meets, and at the centre line of a pad's column
+/// plus half a wire, as the other levels do.
+pub fn level_rect(from: i64, to: i64, level: Level, to_terminal: bool) -> Rect {
+    let (left, right) = (from.min(to), from.max(to));
+    let half = POLY_WIRE / 2;
+    let reach = |column: i64, is_terminal: bool, outer: i64| {
+        if level.is_side() && is_terminal { column_x(column) + outer * SIDE_REACH } else { column_x(column) + outer * half }
+    };
+    let left_is_terminal = left == from || to_terminal;
+    let right_is_terminal = right == from || to_terminal;
+    Rect::new(reach(left, left_is_terminal, -1), level.y() - half, reach(right, right_is_terminal, 1), level.y() + half)
 }
 
 /// Poly from a cut stripe's endcap to a level, in its own column; a joined
 /// column's neck already spans the channel, so it has none.
 pub fn rise_rect(terminal: &Terminal, level: Level) -> Option<Rect> {
     let x = column_x(terminal.column);
+    match (terminal.part, level) {
+        (Part::Nmos, Level::SideN) => {
+            return Some(Rect::new(x - terminal.rise / 2, terminal.n_top? - 10, x + terminal.rise / 2, SIDE_N_STRIPE_TOP));
+        }
+        (Part::Pmos, Level::SideP) => {
+            return Some(Rect::new(x - terminal.rise / 2, SIDE_P_STRIPE_BOTTOM, x + terminal.rise / 2, terminal.p_bottom? + 10));
+        }
+        _ => {}
+    }
     let (top, bottom) = (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2);
     match terminal.part {
         Part::Nmos => {

@@ -54,6 +54,8 @@ pub struct Model {
     pub pin_choices: Vec<(usize, i64, usize, Bool)>,
     /// Assumed first: no met1 or mcon
     pub li1_only: Bool,
+    /// The li1 nodes of each net's diffusion licons
+    pub contact_nodes: Vec<BTreeSet<(i64, usize)>>,
 }
 
 /// Half-columns a net may stray beyond its outermost terminals.
@@ -182,7 +184,8 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
     let li1_only = Bool::new_const("li1_only");
     solver.assert(&li1_only.implies(&Bool::pb_le(&mcons, 0)));
 
-    Ok(Ok(Model { solver, atoms, vars, links, terminals, costs, pad_choices, pin_choices, li1_only }))
+    let contact_nodes = contact_nodes(problem);
+    Ok(Ok(Model { solver, atoms, vars, links, terminals, costs, pad_choices, pin_choices, li1_only, contact_nodes }))
 }
 
 /// A variable for each atom and each net it may carry. Each net stays within
@@ -262,7 +265,7 @@ fn pad_choices(
         let mut choices = Vec::new();
         for offset in -JOG_REACH..=JOG_REACH {
             let column = terminal.column + offset;
-            for &level in terminal.part.levels() {
+            for &level in &terminal.levels {
                 let row = level.pad_row();
                 if offset == 0 && level != row.level() {
                     continue;
@@ -300,7 +303,7 @@ fn pad_choices(
             .terminals
             .iter()
             .enumerate()
-            .any(|(u, other)| u != t && other.net == net && terminal.part.levels().iter().any(|&l| var(&AtomKind::Bridge(t.min(u), t.max(u), l), net).is_some()));
+            .any(|(u, other)| u != t && other.net == net && terminal.levels.iter().any(|&l| var(&AtomKind::Bridge(t.min(u), t.max(u), l), net).is_some()));
         if choices.is_empty() && !bridged {
             return Err(crowded(problem, t));
         }

@@ -26,7 +26,7 @@ const STEP_ROUNDS: usize = 12;
 
 /// Steps that each ask for less met1, each step's share of the routing
 /// budget and the solver calls it may take.
-const MET1_STEPS: usize = 10;
+const MET1_STEPS: usize = 20;
 const MET1_SHARE: u32 = 6;
 const MET1_ROUNDS: usize = 60;
 

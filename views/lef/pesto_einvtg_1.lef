@@ -6,7 +6,7 @@ MACRO pesto_einvtg_1
     CLASS CORE ;
     FOREIGN pesto_einvtg_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.680 BY 2.720 ;
+    SIZE 3.220 BY 2.720 ;
     SYMMETRY X Y R90 ;
     SITE unithd ;
     PIN A
@@ -14,16 +14,12 @@ MACRO pesto_einvtg_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.445 1.105 2.615 1.275 ;
-                RECT 2.445 1.105 2.615 1.615 ;
-                RECT 2.445 1.445 2.615 1.615 ;
-                RECT 2.445 1.445 2.845 1.615 ;
-                RECT 2.675 1.445 2.845 1.615 ;
-                RECT 2.675 1.445 3.075 1.615 ;
-                RECT 2.905 1.105 3.075 1.275 ;
-                RECT 2.905 1.105 3.075 1.615 ;
-                RECT 2.905 1.445 3.075 1.615 ;
-                RECT 2.825 1.075 3.155 1.245 ;
+                RECT 1.755 1.105 1.925 1.275 ;
+                RECT 1.755 1.105 2.155 1.275 ;
+                RECT 1.985 0.765 2.155 0.935 ;
+                RECT 1.985 0.765 2.155 1.275 ;
+                RECT 1.985 1.105 2.155 1.275 ;
+                RECT 1.675 1.075 2.005 1.245 ;
         END
     END A
     PIN TE
@@ -31,20 +27,31 @@ MACRO pesto_einvtg_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.525 1.105 1.695 1.275 ;
-                RECT 1.525 1.105 1.925 1.275 ;
-                RECT 1.755 1.105 1.925 1.275 ;
-                RECT 1.755 1.105 2.155 1.275 ;
-                RECT 1.985 1.105 2.155 1.275 ;
-                RECT 1.985 1.105 2.155 1.615 ;
+                RECT 0.375 1.105 0.545 1.275 ;
+                RECT 0.375 1.105 0.775 1.275 ;
+                RECT 0.605 1.105 0.775 1.275 ;
+                RECT 0.605 1.105 0.775 1.615 ;
+                RECT 0.605 1.445 0.775 1.615 ;
+                RECT 0.605 1.445 1.005 1.615 ;
+                RECT 0.835 1.445 1.005 1.615 ;
+                RECT 0.835 1.445 1.235 1.615 ;
+                RECT 1.065 1.445 1.235 1.615 ;
+                RECT 1.065 1.445 1.465 1.615 ;
+                RECT 1.295 1.445 1.465 1.615 ;
+                RECT 1.295 1.445 1.695 1.615 ;
+                RECT 1.525 1.445 1.695 1.615 ;
+                RECT 1.525 1.445 1.925 1.615 ;
+                RECT 1.755 1.445 1.925 1.615 ;
+                RECT 1.755 1.445 2.155 1.615 ;
                 RECT 1.985 1.445 2.155 1.615 ;
-                RECT 1.985 1.445 2.155 1.955 ;
-                RECT 1.985 1.785 2.155 1.955 ;
-                RECT 1.985 1.785 2.385 1.955 ;
-                RECT 2.215 1.785 2.385 1.955 ;
-                RECT 2.215 1.785 2.615 1.955 ;
-                RECT 2.445 1.785 2.615 1.955 ;
-                RECT 1.445 1.075 1.775 1.245 ;
+                RECT 1.985 1.445 2.385 1.615 ;
+                RECT 2.215 1.445 2.385 1.615 ;
+                RECT 2.215 1.445 2.615 1.615 ;
+                RECT 2.445 1.105 2.615 1.275 ;
+                RECT 2.445 1.105 2.615 1.615 ;
+                RECT 2.445 1.445 2.615 1.615 ;
+                RECT 0.295 1.075 0.625 1.245 ;
+                RECT 2.365 1.075 2.695 1.245 ;
         END
     END TE
     PIN VGND
@@ -53,7 +60,7 @@ MACRO pesto_einvtg_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 3.680 0.240 ;
+                RECT 0.000 -0.240 3.220 0.240 ;
         END
     END VGND
     PIN VNB
@@ -69,7 +76,7 @@ MACRO pesto_einvtg_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 3.870 2.910 ;
+                RECT -0.190 1.305 3.410 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -78,7 +85,7 @@ MACRO pesto_einvtg_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 3.680 2.960 ;
+                RECT 0.000 2.480 3.220 2.960 ;
         END
     END VPWR
     PIN Z
@@ -86,145 +93,128 @@ MACRO pesto_einvtg_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.375 2.210 0.545 2.455 ;
-                RECT 0.835 0.255 1.005 0.510 ;
+                RECT 0.375 0.255 0.545 0.510 ;
+                RECT 1.065 2.210 1.235 2.455 ;
                 RECT 0.145 0.425 0.315 0.595 ;
                 RECT 0.145 0.425 0.545 0.595 ;
-                RECT 0.145 0.425 0.315 0.935 ;
-                RECT 0.145 0.765 0.315 0.935 ;
-                RECT 0.145 0.765 0.315 1.275 ;
-                RECT 0.145 1.105 0.315 1.275 ;
-                RECT 0.145 1.105 0.315 1.615 ;
                 RECT 0.145 1.445 0.315 1.615 ;
                 RECT 0.145 1.445 0.315 1.955 ;
                 RECT 0.145 1.785 0.315 1.955 ;
-                RECT 0.145 1.785 0.315 2.295 ;
+                RECT 0.145 1.785 0.545 1.955 ;
                 RECT 0.145 2.125 0.315 2.295 ;
                 RECT 0.145 2.125 0.545 2.295 ;
                 RECT 0.375 0.425 0.545 0.595 ;
-                RECT 0.375 0.425 0.775 0.595 ;
+                RECT 0.375 1.785 0.545 1.955 ;
+                RECT 0.375 1.785 0.545 2.295 ;
                 RECT 0.375 2.125 0.545 2.295 ;
-                RECT 0.605 0.425 0.775 0.595 ;
-                RECT 0.605 0.425 1.005 0.595 ;
-                RECT 0.835 0.425 1.005 0.595 ;
+                RECT 0.375 2.125 0.775 2.295 ;
+                RECT 0.605 2.125 0.775 2.295 ;
+                RECT 0.605 2.125 1.005 2.295 ;
+                RECT 0.835 2.125 1.005 2.295 ;
+                RECT 0.835 2.125 1.235 2.295 ;
+                RECT 1.065 2.125 1.235 2.295 ;
         END
     END Z
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.085 3.680 0.085 ;
-            RECT 0.000 2.635 3.680 2.805 ;
-            RECT 0.525 1.075 0.855 1.245 ;
-            RECT 0.605 0.765 0.775 0.935 ;
-            RECT 0.605 0.765 0.775 1.275 ;
-            RECT 0.605 1.105 0.775 1.275 ;
-            RECT 0.605 1.105 0.775 1.615 ;
-            RECT 0.605 1.105 1.005 1.275 ;
-            RECT 0.605 1.445 0.775 1.615 ;
-            RECT 0.605 1.445 1.005 1.615 ;
-            RECT 0.835 1.105 1.005 1.275 ;
-            RECT 0.835 1.105 1.235 1.275 ;
-            RECT 0.835 1.445 1.005 1.615 ;
-            RECT 0.835 1.445 1.235 1.615 ;
-            RECT 0.835 2.125 1.005 2.295 ;
-            RECT 0.835 2.125 1.235 2.295 ;
-            RECT 0.835 2.210 1.005 2.455 ;
-            RECT 1.065 0.765 1.235 0.935 ;
-            RECT 1.065 0.765 1.235 1.275 ;
+            RECT 0.000 -0.085 3.220 0.085 ;
+            RECT 0.000 2.635 3.220 2.805 ;
+            RECT 0.835 0.255 1.005 0.510 ;
+            RECT 0.835 0.425 1.005 0.595 ;
+            RECT 0.835 0.425 1.235 0.595 ;
+            RECT 0.985 1.075 1.315 1.245 ;
+            RECT 1.065 0.425 1.235 0.595 ;
+            RECT 1.065 0.425 1.465 0.595 ;
             RECT 1.065 1.105 1.235 1.275 ;
-            RECT 1.065 1.445 1.235 1.615 ;
-            RECT 1.065 1.445 1.465 1.615 ;
-            RECT 1.065 1.785 1.235 1.955 ;
-            RECT 1.065 1.785 1.235 2.295 ;
-            RECT 1.065 2.125 1.235 2.295 ;
-            RECT 1.295 0.255 1.465 0.510 ;
             RECT 1.295 0.425 1.465 0.595 ;
             RECT 1.295 0.425 1.695 0.595 ;
-            RECT 1.295 1.445 1.465 1.615 ;
-            RECT 1.295 1.445 1.695 1.615 ;
+            RECT 1.525 0.255 1.695 0.510 ;
             RECT 1.525 0.425 1.695 0.595 ;
-            RECT 1.525 1.445 1.695 1.615 ;
-            RECT 1.525 1.445 1.695 1.955 ;
-            RECT 1.525 1.785 1.695 1.955 ;
-            RECT 1.525 1.785 1.695 2.295 ;
             RECT 1.525 2.125 1.695 2.295 ;
-            RECT 1.525 2.125 1.925 2.295 ;
-            RECT 1.755 2.125 1.925 2.295 ;
-            RECT 1.755 2.125 2.155 2.295 ;
-            RECT 1.985 0.255 2.155 0.510 ;
-            RECT 1.985 0.425 2.155 0.595 ;
-            RECT 1.985 0.425 2.155 0.935 ;
-            RECT 1.985 0.765 2.155 0.935 ;
-            RECT 1.985 2.125 2.155 2.295 ;
-            RECT 1.985 2.210 2.155 2.455 ;
-            RECT 2.445 0.000 2.615 0.510 ;
-            RECT 2.445 0.255 2.615 0.510 ;
-            RECT 2.445 0.425 2.615 0.595 ;
-            RECT 2.445 2.125 2.615 2.295 ;
-            RECT 2.445 2.210 2.615 2.455 ;
-            RECT 2.445 2.210 2.615 2.720 ;
-            RECT 3.135 0.255 3.305 0.510 ;
-            RECT 3.135 0.425 3.305 0.595 ;
-            RECT 3.135 0.425 3.535 0.595 ;
-            RECT 3.135 2.125 3.305 2.295 ;
-            RECT 3.135 2.125 3.535 2.295 ;
-            RECT 3.135 2.210 3.305 2.455 ;
-            RECT 3.365 0.425 3.535 0.595 ;
-            RECT 3.365 0.425 3.535 0.935 ;
-            RECT 3.365 0.765 3.535 0.935 ;
-            RECT 3.365 0.765 3.535 1.275 ;
-            RECT 3.365 1.105 3.535 1.275 ;
-            RECT 3.365 1.105 3.535 1.615 ;
-            RECT 3.365 1.445 3.535 1.615 ;
-            RECT 3.365 1.445 3.535 1.955 ;
-            RECT 3.365 1.785 3.535 1.955 ;
-            RECT 3.365 1.785 3.535 2.295 ;
-            RECT 3.365 2.125 3.535 2.295 ;
+            RECT 1.525 2.210 1.695 2.455 ;
+            RECT 1.985 1.785 2.155 1.955 ;
+            RECT 1.985 1.785 2.385 1.955 ;
+            RECT 2.215 0.000 2.385 0.510 ;
+            RECT 2.215 0.255 2.385 0.510 ;
+            RECT 2.215 0.425 2.385 0.595 ;
+            RECT 2.215 1.785 2.385 1.955 ;
+            RECT 2.215 1.785 2.615 1.955 ;
+            RECT 2.215 2.125 2.385 2.295 ;
+            RECT 2.215 2.210 2.385 2.455 ;
+            RECT 2.215 2.210 2.385 2.720 ;
+            RECT 2.445 1.785 2.615 1.955 ;
+            RECT 2.445 1.785 2.845 1.955 ;
+            RECT 2.675 0.255 2.845 0.510 ;
+            RECT 2.675 0.425 2.845 0.595 ;
+            RECT 2.675 0.425 3.075 0.595 ;
+            RECT 2.675 1.785 2.845 1.955 ;
+            RECT 2.675 1.785 3.075 1.955 ;
+            RECT 2.675 2.125 2.845 2.295 ;
+            RECT 2.675 2.125 3.075 2.295 ;
+            RECT 2.675 2.210 2.845 2.455 ;
+            RECT 2.905 0.425 3.075 0.595 ;
+            RECT 2.905 0.425 3.075 0.935 ;
+            RECT 2.905 0.765 3.075 0.935 ;
+            RECT 2.905 0.765 3.075 1.275 ;
+            RECT 2.905 1.105 3.075 1.275 ;
+            RECT 2.905 1.105 3.075 1.615 ;
+            RECT 2.905 1.445 3.075 1.615 ;
+            RECT 2.905 1.445 3.075 1.955 ;
+            RECT 2.905 1.785 3.075 1.955 ;
+            RECT 2.905 1.785 3.075 2.295 ;
+            RECT 2.905 2.125 3.075 2.295 ;
         LAYER met1 ;
-            RECT 1.005 1.755 1.295 1.985 ;
+            RECT 0.085 0.395 0.375 0.625 ;
+            RECT 0.085 1.415 0.375 1.645 ;
+            RECT 0.160 0.440 0.300 0.580 ;
+            RECT 0.160 0.440 0.300 0.920 ;
+            RECT 0.160 0.780 0.300 0.920 ;
+            RECT 0.160 0.780 0.300 1.260 ;
+            RECT 0.160 1.120 0.300 1.260 ;
+            RECT 0.160 1.120 0.300 1.600 ;
+            RECT 0.160 1.460 0.300 1.600 ;
+            RECT 0.620 0.780 0.760 0.920 ;
+            RECT 0.620 0.780 0.760 1.260 ;
+            RECT 0.620 0.780 0.990 0.920 ;
+            RECT 0.620 1.120 0.760 1.260 ;
+            RECT 0.620 1.120 0.760 1.600 ;
+            RECT 0.620 1.460 0.760 1.600 ;
+            RECT 0.620 1.460 0.760 1.940 ;
+            RECT 0.620 1.800 0.760 1.940 ;
+            RECT 0.620 1.800 0.760 2.280 ;
+            RECT 0.620 2.140 0.760 2.280 ;
+            RECT 0.620 2.140 0.990 2.280 ;
+            RECT 0.850 0.780 0.990 0.920 ;
+            RECT 0.850 0.780 1.220 0.920 ;
+            RECT 0.850 2.140 0.990 2.280 ;
+            RECT 0.850 2.140 1.220 2.280 ;
+            RECT 1.005 1.075 1.295 1.305 ;
+            RECT 1.080 0.780 1.220 0.920 ;
+            RECT 1.080 0.780 1.450 0.920 ;
             RECT 1.080 1.120 1.220 1.260 ;
-            RECT 1.080 1.120 1.220 1.600 ;
             RECT 1.080 1.120 1.450 1.260 ;
-            RECT 1.080 1.460 1.220 1.600 ;
-            RECT 1.080 1.460 1.220 1.940 ;
-            RECT 1.080 1.800 1.220 1.940 ;
+            RECT 1.080 2.140 1.220 2.280 ;
+            RECT 1.080 2.140 1.450 2.280 ;
+            RECT 1.235 0.395 1.525 0.625 ;
+            RECT 1.310 0.440 1.450 0.580 ;
+            RECT 1.310 0.440 1.450 0.920 ;
+            RECT 1.310 0.780 1.450 0.920 ;
             RECT 1.310 1.120 1.450 1.260 ;
             RECT 1.310 1.120 1.680 1.260 ;
-            RECT 1.465 0.395 1.755 0.625 ;
-            RECT 1.540 0.440 1.680 0.580 ;
-            RECT 1.540 0.440 1.680 0.920 ;
-            RECT 1.540 0.440 1.910 0.580 ;
-            RECT 1.540 0.780 1.680 0.920 ;
-            RECT 1.540 0.780 1.680 1.260 ;
+            RECT 1.310 2.140 1.450 2.280 ;
+            RECT 1.310 2.140 1.680 2.280 ;
+            RECT 1.465 2.095 1.755 2.325 ;
             RECT 1.540 1.120 1.680 1.260 ;
-            RECT 1.770 0.440 1.910 0.580 ;
-            RECT 1.770 0.440 2.140 0.580 ;
-            RECT 1.925 0.735 2.215 0.965 ;
-            RECT 1.925 2.095 2.215 2.325 ;
-            RECT 2.000 0.440 2.140 0.580 ;
-            RECT 2.000 0.440 2.370 0.580 ;
-            RECT 2.000 0.780 2.140 0.920 ;
-            RECT 2.000 0.780 2.140 1.260 ;
-            RECT 2.000 1.120 2.140 1.260 ;
-            RECT 2.000 1.120 2.140 1.600 ;
-            RECT 2.000 1.460 2.140 1.600 ;
-            RECT 2.000 1.460 2.140 1.940 ;
+            RECT 1.540 1.120 1.680 1.600 ;
+            RECT 1.540 1.460 1.680 1.600 ;
+            RECT 1.540 1.460 1.680 1.940 ;
+            RECT 1.540 1.800 1.680 1.940 ;
+            RECT 1.540 1.800 1.910 1.940 ;
+            RECT 1.540 2.140 1.680 2.280 ;
+            RECT 1.770 1.800 1.910 1.940 ;
+            RECT 1.770 1.800 2.140 1.940 ;
+            RECT 1.925 1.755 2.215 1.985 ;
             RECT 2.000 1.800 2.140 1.940 ;
-            RECT 2.000 1.800 2.140 2.280 ;
-            RECT 2.000 2.140 2.140 2.280 ;
-            RECT 2.230 0.440 2.370 0.580 ;
-            RECT 2.230 0.440 2.600 0.580 ;
-            RECT 2.460 0.440 2.600 0.580 ;
-            RECT 2.460 0.440 2.600 0.920 ;
-            RECT 2.460 0.780 2.600 0.920 ;
-            RECT 2.460 0.780 2.830 0.920 ;
-            RECT 2.690 0.780 2.830 0.920 ;
-            RECT 2.690 0.780 3.060 0.920 ;
-            RECT 2.920 0.780 3.060 0.920 ;
-            RECT 2.920 0.780 3.290 0.920 ;
-            RECT 3.075 0.395 3.365 0.625 ;
-            RECT 3.150 0.440 3.290 0.580 ;
-            RECT 3.150 0.440 3.290 0.920 ;
-            RECT 3.150 0.780 3.290 0.920 ;
     END
 END pesto_einvtg_1
 END LIBRARY

@@ -128,16 +128,12 @@ MACRO pesto_mux2i_1
                 RECT 0.145 1.105 0.315 1.275 ;
                 RECT 0.145 1.105 0.315 1.615 ;
                 RECT 0.145 1.445 0.315 1.615 ;
-                RECT 0.145 1.445 0.545 1.615 ;
                 RECT 0.145 1.445 0.315 1.955 ;
                 RECT 0.145 1.785 0.315 1.955 ;
-                RECT 0.145 1.785 0.545 1.955 ;
                 RECT 0.145 1.785 0.315 2.295 ;
                 RECT 0.145 2.125 0.315 2.295 ;
                 RECT 0.145 2.125 0.545 2.295 ;
                 RECT 0.375 0.425 0.545 0.595 ;
-                RECT 0.375 1.445 0.545 1.615 ;
-                RECT 0.375 1.785 0.545 1.955 ;
                 RECT 0.375 2.125 0.545 2.295 ;
         END
     END Y

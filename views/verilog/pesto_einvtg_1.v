@@ -14,8 +14,8 @@ module pesto_einvtg_1 (Z, A, TE);
     notif1 notif10 (Z, A, TE);
 
     specify
-        (A => Z) = (0.183, 0.105);
-        (TE => Z) = (0.125, 0.079, 0.023, 0.125, 0.148, 0.079);
+        (A => Z) = (0.173, 0.100);
+        (TE => Z) = (0.124, 0.083, 0.027, 0.124, 0.144, 0.083);
     endspecify
 
 endmodule

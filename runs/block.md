@@ -27,32 +27,33 @@ OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (
 | sky130_fd_sc_hd__dfxtp_1 | 26 |
 | sky130_fd_sc_hd__clkdlybuf4s50_1 (port buffers) | 26 |
 | sky130_fd_sc_hd__clkbuf_4 (clock tree) | 3 |
+| sky130_fd_sc_hd__bufinv_16 (inserted by the resizer) | 1 |
 | sky130_fd_sc_hd__conb_1 (TE tie) | 1 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 25 |
-| sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8 | 35, 40, 38, 34 |
-| all instances | 260 |
+| sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8 | 43, 43, 35, 31 |
+| all instances | 266 |
 
 ## Figures
 
 | Figure | Value |
 |---|---|
 | Core area | 1745.4 um2 |
-| Cell area, fill cells excluded | 1071.0 um2 |
-| Utilisation | 61.4 % |
-| Signal wire length | 1030.1 um (met1 409.5, met2 501.9, met3 106.5, met4 12.2) |
-| Signal vias | 477 |
-| Flow run time, 2 cores | 61 s (the `routed pesto_block:` line that `make block` prints) |
+| Cell area, fill cells excluded | 1098.6 um2 |
+| Utilisation | 62.9 % |
+| Signal wire length | 1070.9 um (met1 424.9, met2 504.6, met3 123.1, met4 18.4) |
+| Signal vias | 485 |
+| Flow run time, 2 cores | 71 s (the `routed pesto_block:` line that `make block` prints) |
 
 Slack is timed by OpenSTA in figures.tcl on the flow's extracted parasitics (6_final.spef), with the kit's and our Liberty of each corner. The parasitics were extracted once, at the platform's typical RC, and serve both corners. The slack through our cells is taken over the paths through the outputs of the cells that keep.tcl kept (the figures ending in through_kept).
 
 | Corner | Setup slack | Hold slack | Setup slack through our cells | Hold slack through our cells |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2.740 ns | 0.539 ns | 3.32 ns | 0.54 ns |
-| ss_100C_1v60 | 1.796 ns | 1.059 ns | 2.14 ns | 1.06 ns |
+| tt_025C_1v80 | 2.731 ns | 0.556 ns | 3.38 ns | 0.56 ns |
+| ss_100C_1v60 | 1.781 ns | 1.089 ns | 2.22 ns | 1.09 ns |
 
-The worst setup path at both corners runs from an output flip-flop through its port buffer to y. The worst path through our cells starts at the sel register, whose output drives the S pins of all eight select multiplexers, and passes the select multiplexer of bit 0, its pesto_einv_1, and the rotate multiplexer and inverter of bit 0 to that bit's output flip-flop. Those four cells take 0.85 ns of the path's 1.53 ns from the clock pin of the sel register at tt and 1.42 ns of 2.63 ns at ss. pesto_einv_1 alone takes 0.41 ns at tt and 0.62 ns at ss with Z rising, since it drives the A0 and A1 pins of two rotate multiplexers, which see the multiplexers' inner nodes through their transmission gates.
+The worst setup path at both corners runs from an output flip-flop through its port buffer to y. The worst path through our cells starts at the sel register, whose output drives the S pins of all eight select multiplexers, and passes the select multiplexer of bit 0 and its pesto_einv_1, then the rotate multiplexer and inverter of bit 7, which take bit 0 as A1, to the output flip-flop of bit 7. Those four cells take 0.83 ns of the path's 1.48 ns from the clock pin of the sel register at tt and 1.38 ns of 2.57 ns at ss. pesto_einv_1 alone takes 0.40 ns at tt and 0.60 ns at ss with Z rising, since it drives the A0 and A1 pins of two rotate multiplexers, which see the multiplexers' inner nodes through their transmission gates.
 
-tests/block.rs holds these figures, and the kit block's, against the flow's own reports of the same run. The wire length and via count agree with the detailed router's last totals (1033 um and 477 vias in 5_2_route.log) within 1 %, the tt setup slack with the flow's finish report (2.74 ns) within 0.006 ns, and the utilisation with its `report_design_area` line (61 %). The final violation count agrees with the router's DRC report (5_route_drc.rpt). The ss slack has no second measurement. The same file simulates the block's source and the routed netlist (6_final.v) in Icarus Verilog against y = rotr(sel ? b : a, sh) on 198 random vectors.
+tests/block.rs holds these figures, and the kit block's, against the flow's own reports of the same run. The wire length and via count agree with the detailed router's last totals (1074 um and 485 vias in 5_2_route.log) within 1 %, the tt setup slack with the flow's finish report (2.73 ns) within 0.006 ns, and the utilisation with its `report_design_area` line (63 %). The final violation count agrees with the router's DRC report (5_route_drc.rpt). The ss slack has no second measurement. The same file simulates the block's source and the routed netlist (6_final.v) in Icarus Verilog against y = rotr(sel ? b : a, sh) on 198 random vectors.
 
 ## Our cells beside the kit's
 
@@ -62,24 +63,24 @@ pesto_block_kit (flow/block_kit) is the same block with the kit's sky130_fd_sc_h
 
 | Figure | pesto_block | pesto_block_kit | Target, file and figure |
 |---|---|---|---|
-| Violations after the first iteration | 4 | 3 | `make block`, figures.txt, detailed_route.first_violations |
-| Detailed-routing iterations | 2 | 5 | `make block`, figures.txt, detailed_route.iterations |
+| Violations after the first iteration | 0 | 3 | `make block`, figures.txt, detailed_route.first_violations |
+| Detailed-routing iterations | 1 | 5 | `make block`, figures.txt, detailed_route.iterations |
 | Final violations | 0 | 0 | `make block`, figures.txt, detailed_route.final_violations |
-| Signal wire length, base run | 1030.1 um | 894.0 um | `make block`, figures.txt, wire_length_um |
-| Signal wire length, median of three core sizes | 1030.1 um | 894.0 um | `make block-sweep`, runs/block_sweep.md, median table |
-| met1 wire, base run | 409.5 um | 468.7 um | `make block`, figures.txt, wire_length_um.met1 |
-| Signal vias | 477 | 427 | `make block`, figures.txt, signal_vias |
-| tt setup slack | 2.740 ns | 2.743 ns | `make block`, figures.txt, setup_slack_ns.tt_025C_1v80 |
-| tt setup slack through the row cells | 3.32 ns | 3.66 ns | `make block`, figures.txt, setup_slack_ns.tt_025C_1v80.through_kept |
-| Wire on the S nets, over their pins' half-perimeter | 171.3 um over 80.9 um | 127.8 um over 86.6 um | `make block`, figures.txt, kept_pin_wire_um.S and kept_pin_half_perimeter_um.S |
+| Signal wire length, base run | 1070.9 um | 894.0 um | `make block`, figures.txt, wire_length_um |
+| Signal wire length, median of three core sizes | 1070.9 um | 894.0 um | `make block-sweep`, runs/block_sweep.md, median table |
+| met1 wire, base run | 424.9 um | 468.7 um | `make block`, figures.txt, wire_length_um.met1 |
+| Signal vias | 485 | 427 | `make block`, figures.txt, signal_vias |
+| tt setup slack | 2.731 ns | 2.743 ns | `make block`, figures.txt, setup_slack_ns.tt_025C_1v80 |
+| tt setup slack through the row cells | 3.38 ns | 3.66 ns | `make block`, figures.txt, setup_slack_ns.tt_025C_1v80.through_kept |
+| Wire on the S nets, over their pins' half-perimeter | 142.8 um over 83.6 um | 127.8 um over 86.6 um | `make block`, figures.txt, kept_pin_wire_um.S and kept_pin_half_perimeter_um.S |
 
-Signal wire length is reported here and is not a pass mark, because placement moves it more than cell met1 does. The kit block alone runs from 819.0 um to 1061.7 um over the three core sizes, and our block's lead over it is 136.1 um, 193.2 um and 0.7 um at 40, 48 and 57 (runs/block_sweep.md). Both blocks end detailed routing with no violation at every size.
+Signal wire length is reported here and is not a pass mark, because placement moves it more than cell met1 does. The kit block alone runs from 819.0 um to 1061.7 um over the three core sizes, and our block's lead over it is 176.9 um, 227.2 um and 10.1 um at 40, 48 and 57 (runs/block_sweep.md). Both blocks end detailed routing with no violation at every size.
 
-After the first iteration our block has 4, 1 and 3 violations at 40, 48 and 57 against the kit block's 3, 1 and 1, and it takes 2, 3 and 4 iterations against 5, 3 and 2. In the base run its four are met1 and met2 spacing and none is a short (5_2_route.log). Before the cell router kept the vias of different pins apart and pruned its met1, our block had 8, 5 and 8 after the first iteration, mostly met1 shorts between the nets of the A0 and A1 pins of one pesto_mux2i_1, which stood two half-columns apart on one row with room for only one via between them. The gap left at 40 and 57 is listed in signoff/pending.
+After the first iteration our block has 0, 4 and 2 violations at 40, 48 and 57 against the kit block's 3, 1 and 1, and it takes 1, 2 and 3 iterations against 5, 3 and 2. Before the cell router kept the vias of different pins apart, pruned its met1 and the tri-state cells shrank to 7 sites, our block had 8, 5 and 8 after the first iteration, mostly met1 shorts between the nets of the A0 and A1 pins of one pesto_mux2i_1, which stood two half-columns apart on one row with room for only one via between them. The gap left at 48 and 57 is listed in signoff/pending.
 
-Our block has 29 to 50 more vias than the kit's at every size. The kit's cells have no met1 but their supply rails, while our LEF lists the cells' met1 as obstruction (1.61 um2 in each pesto_mux2i_1, runs/generator.md), so our wire climbs to met2 more often. The tt setup slack of the two blocks differs by 0.033 ns at most, because the worst path runs through a port buffer and no row cell. Through the row cells the kit's block has 0.34 ns more slack at tt.
+Our block has 28 to 58 more vias than the kit's at every size. The kit's cells have no met1 but their supply rails, while our LEF lists the cells' met1 as obstruction (1.61 um2 in each pesto_mux2i_1, runs/generator.md), so our wire climbs to met2 more often. The tt setup slack of the two blocks differs by 0.030 ns at most, because the worst path runs through a port buffer and no row cell. Through the row cells the kit's block has 0.28 ns more slack at tt.
 
-Where the wire goes beyond the half-perimeter of its pins shows the cells rather than the placement. The select lines sel_q and sh_q reach the S pins of eight multiplexers each. Their pins spread about as far in both blocks, but ours take 171.3, 156.0 and 141.9 um of wire over half-perimeters of 80.9, 78.6 and 73.7 um, and the kit's take 127.8, 117.7 and 86.8 um over 86.6, 82.5 and 68.6 um (runs/block_sweep.md). That is 38 to 55 um more wire on the select lines in our block at every size. We put this down to pin order. pesto_mux2i_1 has Y at its left edge, S at x = 1.15 um, a third of the way into the 3.68 um cell, and A0 and A1 one above the other at its right edge, and the cell router keeps the S pin's met1 track clear to one cell edge only. The kit's mux2i_1 has A0, Y and A1 on the left and S at its right edge (3.26 um to 3.60 um), so a select line can reach it from the neighbouring cell. A select line must cross part of our multiplexer to reach our S, on met1 from the clear side or from met2 above.
+Where the wire goes beyond the half-perimeter of its pins shows the cells rather than the placement. The select lines sel_q and sh_q reach the S pins of eight multiplexers each. Their pins spread about as far in both blocks, but ours take 142.8, 147.2 and 138.5 um of wire over half-perimeters of 83.6, 74.2 and 74.5 um, and the kit's take 127.8, 117.7 and 86.8 um over 86.6, 82.5 and 68.6 um (runs/block_sweep.md). That is 15 to 52 um more wire on the select lines in our block at every size. We put this down to pin order. pesto_mux2i_1 has Y at its left edge, S at x = 1.15 um, a third of the way into the 3.68 um cell, and A0 and A1 one above the other at its right edge, and the cell router keeps the S pin's met1 track clear to one cell edge only. The kit's mux2i_1 has A0, Y and A1 on the left and S at its right edge (3.26 um to 3.60 um), so a select line can reach it from the neighbouring cell. A select line must cross part of our multiplexer to reach our S, on met1 from the clear side or from met2 above.
 
 ## Settings our cells needed
 

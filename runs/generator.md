@@ -6,10 +6,10 @@
 
 | Cell | Sites | Time on one core (s) | Goal (s) | z3 work |
 |---|---|---|---|---|
-| pesto_inv_1 | 3 | 0.4 | 60 | 855,278 |
-| pesto_mux2i_1 | 8 | 6.7 | 10 | 24,873,612 |
-| pesto_einv_1 | 8 | 7.5 | 30 | 31,151,851 |
-| pesto_einvtg_1 | 8 | 21.0 | 60 | 79,040,136 |
+| pesto_inv_1 | 3 | 0.3 | 60 | 855,278 |
+| pesto_mux2i_1 | 8 | 9.2 | 10 | 24,832,456 |
+| pesto_einv_1 | 7 | 11.6 | 30 | 26,448,976 |
+| pesto_einvtg_1 | 7 | 25.9 | 60 | 73,862,608 |
 
 ## Met1 between the rails
 
@@ -19,8 +19,8 @@ Met1 inside the band between the rails (y = 0.24 to 2.48 um) of each cell's LEF 
 |---|---|---|---|---|---|
 | pesto_inv_1 | 0.0000 | 0 | sky130_fd_sc_hd__inv_1 | 0.0000 | 0 |
 | pesto_mux2i_1 | 1.6144 | 76 | sky130_fd_sc_hd__mux2i_1 | 0.0000 | 0 |
-| pesto_einv_1 | 0.2762 | 11 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
-| pesto_einvtg_1 | 0.9985 | 45 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+| pesto_einv_1 | 0.8380 | 40 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+| pesto_einvtg_1 | 1.1212 | 51 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
 
 Before the router pruned loops of met1, asked for less of it step by step and kept the vias of different pins apart, measured once the same way on the committed views of the previous generator:
 

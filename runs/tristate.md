@@ -1,10 +1,10 @@
 # Tri-state comparison
 
-pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 25 s, 3 at a time on one thread each.
+pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 27 s, 3 at a time on one thread each.
 
 ## Definitions
 
-Every input edge is a straight ramp with a 20 % to 80 % time of 53.1329 ps, so it takes 88.55 ps from rail to rail. VPWR and VPB are at the supply, and VGND and VNB at 0 V. The load on Z is four extracted pesto_inv_1 whose supply is a separate source, so their own current is not counted. The Liberty figures are read at the same slew and at four times the A capacitance of pesto_inv_1 in our Liberty of the corner (0.00934412 pF at tt, 0.00913924 pF at ss).
+Every input edge is a straight ramp with a 20 % to 80 % time of 53.1329 ps, so it takes 88.55 ps from rail to rail. VPWR and VPB are at the supply, and VGND and VNB at 0 V. The load on Z is four extracted pesto_inv_1 whose supply is a separate source, so their own current is not counted. The Liberty figures are read at the same slew and at four times the A capacitance of pesto_inv_1 in our Liberty of the corner (0.00937108 pF at tt, 0.0091662 pF at ss).
 
 | Figure | Definition |
 |---|---|
@@ -24,55 +24,55 @@ The kit's Liberty is sky130_fd_sc_hd__CORNER.lib and ours views/lib/pesto__CORNE
 
 | Cell | Area from the LEF (um2) |
 |---|---|
-| pesto_einv_1 | 10.0096 |
-| pesto_einvtg_1 | 10.0096 |
+| pesto_einv_1 | 8.7584 |
+| pesto_einvtg_1 | 8.7584 |
 | sky130_fd_sc_hd__einvp_1 | 6.2560 |
 
 ## Figures at tt_025C_1v80
 
 | Figure | pesto_einv_1 | Liberty | pesto_einvtg_1 | Liberty | sky130_fd_sc_hd__einvp_1 | Liberty |
 |---|---|---|---|---|---|---|
-| A to Z delay, Z rising (ps) | 280.2 | 283.5 | 192.5 | 189.4 | 202.7 | 158.0 |
-| A to Z delay, Z falling (ps) | 166.0 | 184.1 | 90.9 | 99.6 | 75.7 | 73.3 |
-| Z rise transition (ps) | 297.3 | 279.2 | 267.0 | 248.0 | 252.4 | 174.2 |
-| Z fall transition (ps) | 197.0 | 178.9 | 84.3 | 85.0 | 77.9 | 62.7 |
-| Enable delay, Z rising with A = 0 (ps) | 230.9 | 230.7 | 142.0 | 138.7 | 232.4 | 194.4 |
-| Enable delay, Z falling with A = 1 (ps) | 123.8 | 141.9 | 64.3 | 73.8 | 73.0 | 72.9 |
-| Disable delay, 0 to Z (ps) | 61.3 | 61.3 | 34.8 | 34.8 | 51.9 | 13.2 |
-| Disable delay, 1 to Z (ps) | 151.5 | 151.5 | 136.3 | 136.3 | 157.5 | 115.7 |
-| Z off capacitance (fF) | 2.07 (A = 0) | 2.07 | 1.94 (A = 0) | 1.95 | 2.86 (A = 0) | 1.93 |
-| A capacitance (fF) | 3.47 | 3.47 | 2.48 | 2.47 | 2.65 | 2.40 |
-| TE capacitance (fF) | 4.46 (A = 1) | 4.63 | 2.78 (A = 1) | 2.93 | 2.78 (A = 1) | 2.52 |
-| Switching energy per transition, load included (fJ) | 25.23 | | 26.31 | | 19.09 | |
-| Internal energy per transition (fJ) | 10.06 | 10.01 | 11.14 | 11.14 | 3.93 | 3.45 |
+| A to Z delay, Z rising (ps) | 273.9 | 277.6 | 177.1 | 174.8 | 203.1 | 158.4 |
+| A to Z delay, Z falling (ps) | 162.2 | 180.3 | 84.4 | 93.1 | 75.8 | 73.4 |
+| Z rise transition (ps) | 290.2 | 272.1 | 253.0 | 233.6 | 252.9 | 174.7 |
+| Z fall transition (ps) | 192.7 | 174.6 | 80.8 | 82.0 | 78.0 | 62.9 |
+| Enable delay, Z rising with A = 0 (ps) | 217.1 | 217.2 | 132.9 | 130.2 | 232.8 | 194.7 |
+| Enable delay, Z falling with A = 1 (ps) | 124.4 | 142.6 | 67.6 | 76.7 | 73.2 | 73.0 |
+| Disable delay, 0 to Z (ps) | 58.9 | 58.9 | 37.6 | 37.6 | 51.9 | 13.2 |
+| Disable delay, 1 to Z (ps) | 127.8 | 127.8 | 115.7 | 115.7 | 157.5 | 115.7 |
+| Z off capacitance (fF) | 1.70 (A = 0) | 1.70 | 1.64 (A = 0) | 1.65 | 2.86 (A = 0) | 1.93 |
+| A capacitance (fF) | 3.38 | 3.37 | 2.43 | 2.42 | 2.65 | 2.40 |
+| TE capacitance (fF) | 4.12 (A = 1) | 4.30 | 3.12 (A = 1) | 3.36 | 2.78 (A = 1) | 2.52 |
+| Switching energy per transition, load included (fJ) | 24.68 | | 24.16 | | 19.14 | |
+| Internal energy per transition (fJ) | 9.48 | 9.44 | 8.95 | 8.95 | 3.93 | 3.45 |
 | Off-state leakage (nW) | 0.0050 | 0.0050 | 0.0142 | 0.0142 | 0.0058 | 0.0004 |
-| Load on Z (fF) | 9.36 | 9.34 | 9.36 | 9.34 | 9.36 | 9.34 |
+| Load on Z (fF) | 9.39 | 9.37 | 9.39 | 9.37 | 9.39 | 9.37 |
 
 ## Figures at ss_100C_1v60
 
 | Figure | pesto_einv_1 | Liberty | pesto_einvtg_1 | Liberty | sky130_fd_sc_hd__einvp_1 | Liberty |
 |---|---|---|---|---|---|---|
-| A to Z delay, Z rising (ps) | 386.2 | 404.1 | 267.9 | 273.6 | 274.9 | 253.6 |
-| A to Z delay, Z falling (ps) | 270.7 | 300.5 | 137.2 | 151.2 | 114.3 | 142.5 |
-| Z rise transition (ps) | 417.8 | 393.5 | 383.9 | 356.5 | 354.5 | 283.2 |
-| Z fall transition (ps) | 332.4 | 301.8 | 137.2 | 139.8 | 126.4 | 137.5 |
-| Enable delay, Z rising with A = 0 (ps) | 326.7 | 337.9 | 201.9 | 206.9 | 328.1 | 324.3 |
-| Enable delay, Z falling with A = 1 (ps) | 198.2 | 227.9 | 94.5 | 110.1 | 112.4 | 140.2 |
-| Disable delay, 0 to Z (ps) | 72.5 | 72.5 | 38.6 | 38.6 | 56.2 | 24.2 |
-| Disable delay, 1 to Z (ps) | 180.1 | 180.1 | 160.7 | 160.7 | 190.0 | 200.1 |
-| Z off capacitance (fF) | 2.19 (A = 0) | 2.19 | 2.05 (A = 0) | 2.05 | 3.03 (A = 0) | 1.95 |
-| A capacitance (fF) | 3.39 | 3.39 | 2.42 | 2.42 | 2.60 | 2.40 |
-| TE capacitance (fF) | 4.35 (A = 1) | 4.49 | 2.70 (A = 1) | 2.84 | 2.70 (A = 1) | 2.40 |
-| Switching energy per transition, load included (fJ) | 19.90 | | 20.96 | | 15.02 | |
-| Internal energy per transition (fJ) | 8.18 | 8.16 | 9.24 | 9.24 | 3.30 | 3.13 |
-| Off-state leakage (nW) | 0.0100 | 0.0100 | 0.0219 | 0.0219 | 0.0101 | 0.6787 |
-| Load on Z (fF) | 9.15 | 9.14 | 9.16 | 9.14 | 9.16 | 9.14 |
+| A to Z delay, Z rising (ps) | 377.0 | 395.4 | 245.1 | 251.4 | 275.5 | 254.2 |
+| A to Z delay, Z falling (ps) | 264.3 | 294.1 | 127.0 | 141.1 | 114.6 | 142.8 |
+| Z rise transition (ps) | 407.6 | 383.1 | 363.8 | 335.9 | 355.3 | 284.0 |
+| Z fall transition (ps) | 325.1 | 294.5 | 131.3 | 134.9 | 126.6 | 137.9 |
+| Enable delay, Z rising with A = 0 (ps) | 305.9 | 317.4 | 187.9 | 193.3 | 328.7 | 324.9 |
+| Enable delay, Z falling with A = 1 (ps) | 199.2 | 229.0 | 100.3 | 115.6 | 112.7 | 140.6 |
+| Disable delay, 0 to Z (ps) | 68.5 | 68.5 | 41.3 | 41.3 | 56.2 | 24.2 |
+| Disable delay, 1 to Z (ps) | 153.3 | 153.3 | 142.0 | 141.9 | 190.0 | 200.1 |
+| Z off capacitance (fF) | 1.82 (A = 0) | 1.82 | 1.75 (A = 0) | 1.75 | 3.03 (A = 0) | 1.95 |
+| A capacitance (fF) | 3.30 | 3.29 | 2.38 | 2.37 | 2.60 | 2.40 |
+| TE capacitance (fF) | 4.01 (A = 1) | 4.15 | 3.04 (A = 1) | 3.27 | 2.70 (A = 1) | 2.40 |
+| Switching energy per transition, load included (fJ) | 19.47 | | 19.21 | | 15.06 | |
+| Internal energy per transition (fJ) | 7.72 | 7.70 | 7.45 | 7.45 | 3.30 | 3.13 |
+| Off-state leakage (nW) | 0.0100 | 0.0100 | 0.0196 | 0.0196 | 0.0101 | 0.6787 |
+| Load on Z (fF) | 9.18 | 9.17 | 9.18 | 9.17 | 9.18 | 9.17 |
 
 ## Kit cross-check
 
-At tt the testbench's A to Z delays of sky130_fd_sc_hd__einvp_1 are compared with the kit's own Liberty at the same slew and load. The bench gives 202.7 ps with Z rising and 75.7 ps with Z falling, and the Liberty 158.0 ps and 73.3 ps, so the ratios of bench to Liberty are 1.2829 with Z rising and 1.0324 with Z falling. The two edges differ by about a factor of 2, so a swapped edge would show as one ratio near 0.5 and the other near 2. The runner stops when either ratio lies outside 2/3 to 3/2.
+At tt the testbench's A to Z delays of sky130_fd_sc_hd__einvp_1 are compared with the kit's own Liberty at the same slew and load. The bench gives 203.1 ps with Z rising and 75.8 ps with Z falling, and the Liberty 158.4 ps and 73.4 ps, so the ratios of bench to Liberty are 1.2822 with Z rising and 1.0325 with Z falling. The two edges differ by about a factor of 2, so a swapped edge would show as one ratio near 0.5 and the other near 2. The runner stops when either ratio lies outside 2/3 to 3/2.
 
-The kit's delay tables for its tri-state cells start their load axis at 0.5 fF plus the capacitance of Z, while its power tables start at 0.5 fF, so the delay tables appear to count Z's own capacitance in the load. Read at 11.27 fF, the load plus Z's 1.926 fF, the Liberty gives 184.8 ps and 83.3 ps, and the ratios become 1.0968 and 0.9087. The tables above are read at the load alone.
+The kit's delay tables for its tri-state cells start their load axis at 0.5 fF plus the capacitance of Z, while its power tables start at 0.5 fF, so the delay tables appear to count Z's own capacitance in the load. Read at 11.30 fF, the load plus Z's 1.926 fF, the Liberty gives 185.2 ps and 83.4 ps, and the ratios become 1.0965 and 0.9090. The tables above are read at the load alone.
 
 ## Figures not found
 
