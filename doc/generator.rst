@@ -103,7 +103,7 @@ licon left out of a contact                 2
 
 The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
 
-The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when z3 proves that none exists, or gives up, is met1 allowed. That first answer is accepted at any cost. Its met1 is then lowered step by step. Each answer is pruned first: a met1 wire or mcon whose removal leaves every terminal of its net joined, and every gap below a layer's spacing still filled by a shape of the net, is dropped, which removes rings through two mcons. The next step asks for less met1 than the pruned answer holds, counted by area (0.02 um2 a node, 0.03 an edge beyond its nodes and 0.05 a pad beyond its node), on a sixth of the budget and at most 60 solver calls. Up to ten steps run, and the first that z3 proves impossible or gives up on ends them. Three cost steps follow, with met1 held at that bound, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
+The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when z3 proves that none exists, or gives up, is met1 allowed. That first answer is accepted at any cost. Its met1 is then lowered step by step. Each answer is pruned first: a met1 wire or mcon whose removal leaves every terminal of its net joined, and every gap below a layer's spacing still filled by a shape of the net, is dropped, which removes rings through two mcons, and then li1 that leads only to a dead end, though never the li1 that holds a contact's licons. The next step asks for less met1 than the pruned answer holds, counted by area (0.02 um2 a node, 0.03 an edge beyond its nodes and 0.05 a pad beyond its node), on a sixth of the budget and at most 60 solver calls. Up to twenty steps run, and the first that z3 proves impossible or gives up on ends them. Three cost steps follow, with met1 held at that bound, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
 
 Every solve is bounded by z3's rlimit, a count of the solver's work and not a time, with random seed 7. Placement gets 20,000,000, routing 60,000,000 and the cost steps a fortieth of that (1,500,000). Each placement and each routing runs in a fresh z3 context, because an answer must not depend on what the process solved before. With the GDS dates fixed to 1 January 1970, a rebuild is byte-identical.
 
