@@ -50,11 +50,14 @@ BLOCK_UTILIZATION := $(shell sed -n 's/^export CORE_UTILIZATION = //p' flow/bloc
 $(KIT_BLOCK) &: flow/block/pesto_block.v flow/block/constraint.sdc flow/block_kit/generate
 	flow/block_kit/generate
 
-# The two flows run side by side, and each one's failure is reported after both have ended.
-block: cells $(KIT_BLOCK)
-	flow/route_block pesto_block flow/block/config.mk build/block & ours=$$!; \
-	flow/route_block pesto_block_kit flow/block_kit/config.mk build/block_kit & kit=$$!; \
+# Both blocks into folders $(1) and $(2), with the flow variables $(3). The two flows run side by side,
+# and each one's failure is reported after both have ended.
+route_both = flow/route_block pesto_block flow/block/config.mk $(1) $(3) & ours=$$!; \
+	flow/route_block pesto_block_kit flow/block_kit/config.mk $(2) $(3) & kit=$$!; \
 	failed=0; wait $$ours || failed=1; wait $$kit || failed=1; test $$failed = 0
+
+block: cells $(KIT_BLOCK)
+	$(call route_both,build/block,build/block_kit)
 	tclsh flow/block_table.tcl pesto_block $(BLOCK_UTILIZATION) build/block/figures.txt \
 	  pesto_block_kit $(BLOCK_UTILIZATION) build/block_kit/figures.txt \
 	  > build/block/compare.md
@@ -68,9 +71,7 @@ SWEEP := build/block_sweep
 block-sweep: cells $(KIT_BLOCK)
 	rm -rf $(SWEEP)
 	for size in $(SWEEP_UTILIZATION); do \
-	  flow/route_block pesto_block flow/block/config.mk $(SWEEP)/pesto_block_$$size CORE_UTILIZATION=$$size & ours=$$!; \
-	  flow/route_block pesto_block_kit flow/block_kit/config.mk $(SWEEP)/pesto_block_kit_$$size CORE_UTILIZATION=$$size & kit=$$!; \
-	  failed=0; wait $$ours || failed=1; wait $$kit || failed=1; test $$failed = 0; \
+	  $(call route_both,$(SWEEP)/pesto_block_$$size,$(SWEEP)/pesto_block_kit_$$size,CORE_UTILIZATION=$$size); \
 	done
 	{ echo "# Block sweep"; echo; \
 	  echo "Both routed blocks at three core sizes, one flow a row, written by \`make block-sweep\` from"; \

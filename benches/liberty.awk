@@ -238,3 +238,10 @@ function library_checks(    unit) {
     if (unit[1] + 0 != 1 || tolower(unquote(unit[2])) != "pf")
         fail("the capacitive load unit is " complex[1, "capacitive_load_unit"] ", not 1 pF")
 }
+
+# After the library's checks, the groups of the cell named by -v cell and of its output pin
+function open_cell(output) {
+    library_checks()
+    cell_group = child(1, "cell", cell)
+    output_group = cell_group ? child(cell_group, "pin", output) : 0
+}

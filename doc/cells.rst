@@ -233,12 +233,12 @@ Restorer
      - 100.0
      - 100.0
    * - Write 0 from nand4_1 (ps)
-     - 977
+     - 978
      - 1222
-     - 1739
-     - 2569
-     - 1470
-     - 3809
+     - 1741
+     - 2571
+     - 1471
+     - 3812
 
 A 0 is written in every case, and at ss the weak 1 clears the trip by 202 mV against the 150 mV of row R2. signoff runs the same testbench at tt and ss through the ``restorer`` bench of signoff/pesto.toml, and its rows mux4i_restored_level (at least 95 %), mux4i_weak1_margin (at least 150 mV at ss) and mux4i_write0 (at most 2.5 ns) hold the schematic until the layout exists. Note that X has no true plateau. Once the pass device is subthreshold X keeps climbing by about 100 mV over the next 9 ns, so the figure is the level at 1 ns, which is what the delay of the slice can use. At fs the margin is 83 mV, because the fast pfet lifts the trip, but fs is not a corner of the specification.
 
@@ -272,89 +272,89 @@ Every figure in the table is made by ``make mux4``, which writes it to runs/mux4
      - 26.2752
      - 26.2752
    * - A0 to output delay, output rising (ps)
-     - 378.2
-     - 279.9
-     - 261.3
-     - 587.8
-     - 472.1
-     - 507.4
+     - 378.7
+     - 280.1
+     - 261.4
+     - 588.9
+     - 472.4
+     - 507.8
    * - A0 to output delay, output falling (ps)
-     - 329.9
-     - 585.5
-     - 540.2
-     - 1064.4
-     - 1051.7
-     - 1189.8
+     - 330.6
+     - 585.7
+     - 540.4
+     - 1066.3
+     - 1052.0
+     - 1190.2
    * - Output rise transition (ps)
-     - 383.8
-     - 139.8
-     - 112.7
-     - 608.1
-     - 200.9
-     - 182.7
+     - 384.7
+     - 140.1
+     - 113.0
+     - 609.5
+     - 201.3
+     - 183.0
    * - Output fall transition (ps)
-     - 402.5
-     - 151.1
-     - 123.6
-     - 1023.8
+     - 403.1
+     - 151.0
+     - 123.7
+     - 1024.9
      - 209.2
-     - 230.0
+     - 230.3
    * - S0 rising, output rising (ps)
-     - 367.2
-     - 256.6
-     - 255.5
-     - 578.6
-     - 426.1
-     - 486.4
+     - 367.7
+     - 256.8
+     - 255.7
+     - 579.7
+     - 426.5
+     - 486.7
    * - S0 rising, output falling (ps)
-     - 396.2
-     - 630.9
-     - 594.7
-     - 1163.7
-     - 1135.8
-     - 1306.2
+     - 396.9
+     - 631.2
+     - 594.8
+     - 1165.7
+     - 1136.2
+     - 1306.6
    * - S0 falling, output rising (ps)
-     - 427.2
-     - 412.2
-     - 374.2
-     - 668.3
-     - 686.5
-     - 730.4
+     - 427.7
+     - 412.4
+     - 374.4
+     - 669.4
+     - 686.9
+     - 730.7
    * - S0 falling, output falling (ps)
-     - 455.8
-     - 477.2
-     - 500.3
-     - 1255.5
-     - 871.8
-     - 1114.3
+     - 456.4
+     - 477.5
+     - 500.5
+     - 1257.4
+     - 872.1
+     - 1114.7
    * - S1 rising, output rising (ps)
-     - 358.7
-     - 190.2
-     - 188.4
-     - 560.5
-     - 299.7
-     - 338.7
+     - 359.2
+     - 190.4
+     - 188.6
+     - 561.6
+     - 300.1
+     - 339.0
    * - S1 rising, output falling (ps)
-     - 388.7
-     - 311.8
-     - 320.6
-     - 1157.6
-     - 567.0
-     - 729.5
+     - 389.4
+     - 312.0
+     - 320.8
+     - 1159.5
+     - 567.3
+     - 729.9
    * - S1 falling, output rising (ps)
-     - 401.9
-     - 279.3
-     - 254.5
-     - 626.0
-     - 447.6
-     - 470.7
+     - 402.5
+     - 279.5
+     - 254.7
+     - 627.1
+     - 448.0
+     - 471.1
    * - S1 falling, output falling (ps)
-     - 415.4
-     - 282.7
-     - 277.8
-     - 1192.9
-     - 501.5
-     - 635.6
+     - 416.0
+     - 282.9
+     - 277.9
+     - 1194.8
+     - 501.8
+     - 636.0
    * - A0 capacitance (fF)
      - 4.64
      - 1.66
@@ -373,7 +373,7 @@ Every figure in the table is made by ``make mux4``, which writes it to runs/mux4
      - 4.62
      - 1.63
      - 1.46
-     - 4.74
+     - 4.75
      - 1.58
      - 1.40
    * - A3 capacitance (fF)
@@ -398,14 +398,14 @@ Every figure in the table is made by ``make mux4``, which writes it to runs/mux4
      - 3.18
      - 2.57
    * - Switching energy per transition (fJ)
-     - 23.99
-     - 34.17
+     - 24.04
+     - 34.21
      -
-     - 19.33
-     - 26.97
+     - 19.37
+     - 27.01
      -
    * - Internal energy per transition (fJ)
-     - 8.82
+     - 8.83
      - 19.00
      - 10.06
      - 7.61
@@ -419,6 +419,6 @@ Every figure in the table is made by ``make mux4``, which writes it to runs/mux4
      - 0.0594
      - 10.9678
 
-On the schematic netlist pesto_mux4i_1 is faster than mux4_1 at tt and level with it at ss. The mean of its two A0 edges is 18 % below that of mux4_1 at tt and 8 % above it at ss. Its slower edge (output falling, A0 rising) is 35 % faster at tt and 1 % slower at ss. On that edge the pass tree hands the inner node a weak 1, which at ss takes 1.06 ns to the output's 50 % point. Our output transitions are 2.7 times those of mux4_1 at tt and up to 4.9 times at ss, because the output inverter has a narrow, long hvt pfet (0.42 by 0.25 um) and its input rises slowly through the pass tree. We draw 30 % less switching energy per transition at tt (28 % at ss) and about half the internal energy, and we leak 63 % less at tt and 67 % less at ss. A selected data pin drives the pass tree and the inner node directly, so it costs 2.8 times the capacitance of a data pin of mux4_1 (4.6 against 1.7 fF at tt). The selects are lighter than those of mux4_1 (2.8 against 4.8 fF for S0).
+On the schematic netlist pesto_mux4i_1 is faster than mux4_1 at tt and level with it at ss. The mean of its two A0 edges is 18 % below that of mux4_1 at tt and 9 % above it at ss. Its slower edge (output falling, A0 rising) is 35 % faster at tt and 1 % slower at ss. On that edge the pass tree hands the inner node a weak 1, which at ss takes 1.07 ns to the output's 50 % point. Our output transitions are 2.7 times those of mux4_1 at tt and up to 4.9 times at ss, because the output inverter has a narrow, long hvt pfet (0.42 by 0.25 um) and its input rises slowly through the pass tree. We draw 30 % less switching energy per transition at tt (28 % at ss) and about half the internal energy, and we leak 63 % less at tt and 67 % less at ss. A selected data pin drives the pass tree and the inner node directly, so it costs 2.8 times the capacitance of a data pin of mux4_1 (4.6 against 1.7 fF at tt). The selects are lighter than those of mux4_1 (2.8 against 4.8 fF for S0).
 
 The same testbench puts the A0 delay of mux4_1 at tt at 1.07 times the kit's own Liberty with X rising and 1.08 times with X falling, at the same slew and load. As with einvp_1, the kit's Liberty leakage at ss (11.0 nW) is far above the testbench's 0.059 nW, so leakage is compared on the testbench alone.

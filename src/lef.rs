@@ -137,6 +137,12 @@ pub fn read_lef_macro(path: &Path) -> Result<LefMacro, String> {
     }
 }
 
+// Microns to nanometres, rounded
+fn nanometres(value: &LefDecimal) -> Result<i64, String> {
+    let microns: f64 = value.to_string().parse().map_err(|_| format!("not a number: {value}"))?;
+    Ok((microns * 1000.0).round() as i64)
+}
+
 // Nanometres to microns, printed with three decimals
 fn microns(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
@@ -159,50 +165,30 @@ fn rects(shapes: &[Rect]) -> Result<Vec<LefGeometry>, String> {
     Ok(geometries)
 }
 
-/// Met1 of one macro between its rails: the area of the union of its met1
-/// rectangles clipped to y = 0.24 to 2.48 um, in nm2, and the number of
-/// rectangles that reach into that band. Pins and obstructions count alike.
-pub fn band_met1(text: &str, name: &str) -> Result<(i64, usize), String> {
+/// Met1 of the macro `name` in a LEF file between its rails: the area of the
+/// union of its met1 rectangles clipped to y = 0.24 to 2.48 um, in nm2, and
+/// the number of rectangles that reach into that band. Pins and
+/// obstructions count alike, and a met1 shape other than a rectangle is
+/// refused.
+pub fn band_met1(path: &Path, name: &str) -> Result<(i64, usize), String> {
+    let library = LefLibrary::open(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let found = library.macros.iter().find(|m| m.name == name).ok_or_else(|| format!("{}: no macro {name}", path.display()))?;
     let band = (tech::RAIL_MET1_HALF, tech::ROW_HEIGHT - tech::RAIL_MET1_HALF);
-    let mut inside = false;
-    let mut found = false;
-    let mut layer = String::new();
+    let ports = found.pins.iter().flat_map(|pin| pin.ports.iter()).flat_map(|port| port.layers.iter());
     let mut clipped = Vec::new();
-    for (number, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            ["MACRO", macro_name] => {
-                inside = *macro_name == name;
-                found |= inside;
+    for layer in ports.chain(found.obs.iter()).filter(|layer| layer.layer_name == "met1") {
+        for geometry in &layer.geometries {
+            let LefGeometry::Shape(LefShape::Rect(lower, upper)) = geometry else {
+                return Err(format!("{}: {name}: a met1 shape that is not a rectangle", path.display()));
+            };
+            let (x0, y0, x1, y1) = (nanometres(&lower.x)?, nanometres(&lower.y)?, nanometres(&upper.x)?, nanometres(&upper.y)?);
+            let (y0, y1) = (y0.max(band.0), y1.min(band.1));
+            if y1 > y0 {
+                clipped.push(Rect::new(x0, y0, x1, y1));
             }
-            ["END", end] if *end == name => inside = false,
-            _ if !inside => {}
-            ["LAYER", layer_name, ..] => layer = layer_name.trim_end_matches(';').to_string(),
-            ["RECT", ..] | ["POLYGON", ..] if layer == "met1" => {
-                let rect = lef_rect(&words).ok_or_else(|| format!("line {}: unreadable met1 shape: {}", number + 1, line.trim()))?;
-                let (y0, y1) = (rect.y0.max(band.0), rect.y1.min(band.1));
-                if y1 > y0 {
-                    clipped.push(Rect::new(rect.x0, y0, rect.x1, y1));
-                }
-            }
-            _ => {}
         }
     }
-    if !found {
-        return Err(format!("no macro {name}"));
-    }
     Ok((union_area(&clipped), clipped.len()))
-}
-
-/// `RECT x0 y0 x1 y1 ;` in microns, as a rectangle in nanometres.
-fn lef_rect(words: &[&str]) -> Option<Rect> {
-    let [_, x0, y0, x1, y1, ";"] = words else { return None };
-    let nm = |text: &str| -> Option<i64> {
-        let value: f64 = text.parse().ok()?;
-        value.is_finite().then(|| (value * 1000.0).round() as i64)
-    };
-    let rect = Rect::new(nm(x0)?, nm(y0)?, nm(x1)?, nm(y1)?);
-    (rect.x1 > rect.x0 && rect.y1 > rect.y0).then_some(rect)
 }
 
 /// Area covered by a set of rectangles, each point counted once.

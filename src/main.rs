@@ -43,8 +43,7 @@ fn main() -> ExitCode {
 }
 
 fn band_met1(path: &str, name: &str) -> Result<(), String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{path}: {error}"))?;
-    let (area, rects) = pesto::lef::band_met1(&text, name).map_err(|error| format!("{path}: {error}"))?;
+    let (area, rects) = pesto::lef::band_met1(Path::new(path), name)?;
     println!("{name}: met1 {:.4} um2 in {rects} rectangles between the rails", area as f64 / 1e6);
     Ok(())
 }

@@ -205,12 +205,7 @@ fn wide_gates_of_different_nets_turn_away_one_half_column_apart() {
     assert!(distance(&taller, &p_level) < tech::POLY_2_SPACE as f64);
 
     // Such a pair routes, each gate to its own contact
-    let placement = place::Placement {
-        sites: 4,
-        transistors: vec![nmos("XN0", "Y", "A", "VGND"), pmos("XP0", "Y", "B", "VPWR")],
-        placed: vec![place::Placed { transistor: 0, column: 4, flipped: false }, place::Placed { transistor: 1, column: 5, flipped: false }],
-        private: Vec::new(),
-    };
+    let placement = by_hand(&[(nmos("XN0", "Y", "A", "VGND"), 4), (pmos("XP0", "Y", "B", "VPWR"), 5)], 4);
     let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
     let problem = route::problem("turned", &placement, &ports).unwrap();
     let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
@@ -221,11 +216,8 @@ fn wide_gates_of_different_nets_turn_away_one_half_column_apart() {
 fn the_router_refuses_a_split_column_without_room_for_its_contacts() {
     // Wide devices in one column leave no poly contact for either part: the
     // router refuses the placement.
-    let split = |n: i64, p: i64| place::Placement {
-        sites: 3,
-        transistors: vec![Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }],
-        placed: vec![place::Placed { transistor: 0, column: 3, flipped: false }, place::Placed { transistor: 1, column: 3, flipped: false }],
-        private: Vec::new(),
+    let split = |n: i64, p: i64| {
+        by_hand(&[(Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, 3), (Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }, 3)], 3)
     };
     let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
     let wide = route::problem("split", &split(650, 1000), &ports).unwrap();
@@ -244,12 +236,7 @@ fn a_wide_split_is_named_for_the_placement_to_keep_apart() {
     // Neither stripe part of a wide split column has a way to any poly
     // contact that the other leaves free, but each has some way alone, so
     // the router's check for a gate without any contact does not fire.
-    let placement = place::Placement {
-        sites: 3,
-        transistors: vec![nmos("XN0", "Y", "A", "VGND"), pmos("XP0", "Y", "B", "VPWR")],
-        placed: vec![place::Placed { transistor: 0, column: 3, flipped: false }, place::Placed { transistor: 1, column: 3, flipped: false }],
-        private: Vec::new(),
-    };
+    let placement = by_hand(&[(nmos("XN0", "Y", "A", "VGND"), 3), (pmos("XP0", "Y", "B", "VPWR"), 3)], 3);
     let ports: Vec<String> = ["A", "B", "Y", "VGND", "VPWR"].iter().map(|p| p.to_string()).collect();
     let problem = route::problem("split", &placement, &ports).unwrap();
     assert_eq!(route::route(&problem, &route::Options::default()).unwrap().unwrap_err(), route::Refusal::Crowded(0, 1, 0));
@@ -507,7 +494,7 @@ fn threshold_classes_keep_their_gates_apart() {
     }
 }
 
-/// A placement drawn by hand, for the hvtp rules alone.
+/// A placement with each device at the column given, none flipped.
 fn by_hand(devices: &[(Transistor, i64)], sites: i64) -> place::Placement {
     place::Placement {
         sites,

@@ -524,8 +524,8 @@ fn path_without_file_name_is_an_error() {
 
 // Met1 between the rails, as runs/generator.md reports it
 
-fn lef_case(name: &str) -> String {
-    std::fs::read_to_string(format!("tests/cases/lef/{name}.lef")).unwrap()
+fn lef_case(name: &str) -> PathBuf {
+    PathBuf::from(format!("tests/cases/lef/{name}.lef"))
 }
 
 #[test]
@@ -543,9 +543,10 @@ fn band_met1_starts_at_the_rail_edge() {
 
 #[test]
 fn band_met1_refuses_what_it_cannot_read() {
-    assert!(band_met1(&lef_case("polygon"), "polygon_cell").unwrap_err().contains("line 6: unreadable met1 shape"));
-    assert!(band_met1(&lef_case("garbled"), "garbled_cell").unwrap_err().contains("line 6: unreadable met1 shape"));
+    assert!(band_met1(&lef_case("polygon"), "polygon_cell").unwrap_err().contains("not a rectangle"));
+    assert!(band_met1(&lef_case("garbled"), "garbled_cell").unwrap_err().contains("garbled.lef"));
     assert!(band_met1(&lef_case("band"), "missing_cell").unwrap_err().contains("no macro missing_cell"));
+    assert!(band_met1(&lef_case("missing"), "band_cell").unwrap_err().contains("missing.lef"));
 }
 
 #[test]

@@ -44,10 +44,7 @@ BEGIN {
 }
 
 END {
-    library_checks()
-
-    cell_group = child(1, "cell", cell)
-    output_group = cell_group ? child(cell_group, "pin", output) : 0
+    open_cell(output)
 
     split("A0 A1 A2 A3 S0 S1", pins, " ")
     for (i = 1; i <= 6; i++)

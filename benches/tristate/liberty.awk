@@ -9,10 +9,7 @@ BEGIN {
 }
 
 END {
-    library_checks()
-
-    cell_group = child(1, "cell", cell)
-    output_group = cell_group ? child(cell_group, "pin", "Z") : 0
+    open_cell("Z")
 
     report("cap_a_ff", pin_capacitance("A"), 1000)
     report("cap_te_ff", pin_capacitance("TE"), 1000)

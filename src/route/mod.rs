@@ -95,6 +95,15 @@ impl Part {
             Part::Pmos => &[Level::Mid, Level::StrapP, Level::High],
         }
     }
+
+    /// The side level a cut stripe may leave along.
+    pub fn side_level(self) -> Option<Level> {
+        match self {
+            Part::Nmos => Some(Level::SideN),
+            Part::Pmos => Some(Level::SideP),
+            Part::Through => None,
+        }
+    }
 }
 
 impl PadRow {
@@ -451,6 +460,7 @@ fn prune(model: &model::Model, net: usize, chosen: &[Vec<bool>], mut used: BTree
     let li1 = used.iter().copied().filter(|&i| model.links[i].layer == Some(Layer::Li1) && !holds_licons(&model.links[i]));
     let candidates: Vec<usize> = metal.chain(li1).collect();
     let terminals = &model.terminals[net];
+    let Some(&root) = terminals.first() else { return used };
     let mut changed = true;
     while changed {
         changed = false;
@@ -461,7 +471,6 @@ fn prune(model: &model::Model, net: usize, chosen: &[Vec<bool>], mut used: BTree
             let mut fewer = used.clone();
             fewer.remove(&link);
             let links: Vec<&model::Link> = fewer.iter().map(|&i| &model.links[i]).collect();
-            let Some(&root) = terminals.first() else { continue };
             let tree = search::reached(&links, root);
             if !terminals.iter().all(|t| tree.contains(t)) {
                 continue;
@@ -505,29 +514,20 @@ pub fn filled(shapes: &[(Layer, Rect)]) -> bool {
 /// stripes of its net, so that they can bridge to it, and no others, which
 /// keeps a cell of joined columns as small a problem as before.
 fn side_levels(terminals: &mut [Terminal]) {
-    let turned: Vec<Option<Level>> = terminals
-        .iter()
-        .map(|terminal| match terminal.part {
-            Part::Nmos => Some(Level::SideN),
-            Part::Pmos => Some(Level::SideP),
-            Part::Through => None,
-        })
-        .collect();
-    for k in 0..terminals.len() {
-        let mut levels = terminals[k].part.levels().to_vec();
-        match terminals[k].part {
-            Part::Through => {
-                for (other, side) in terminals.iter().zip(&turned) {
-                    if let Some(level) = side {
-                        if other.net == terminals[k].net && !levels.contains(level) {
-                            levels.push(*level);
-                        }
+    let cut: Vec<(usize, Level)> = terminals.iter().filter_map(|t| t.part.side_level().map(|level| (t.net, level))).collect();
+    for terminal in terminals.iter_mut() {
+        let mut levels = terminal.part.levels().to_vec();
+        match terminal.part.side_level() {
+            Some(level) => levels.push(level),
+            None => {
+                for &(net, level) in &cut {
+                    if net == terminal.net && !levels.contains(&level) {
+                        levels.push(level);
                     }
                 }
             }
-            _ => levels.extend(turned[k]),
         }
-        terminals[k].levels = levels;
+        terminal.levels = levels;
     }
 }
 
@@ -593,19 +593,15 @@ pub fn level_rect(from: i64, to: i64, level: Level, to_terminal: bool) -> Rect {
 }
 
 /// Poly from a cut stripe's endcap to a level, in its own column; a joined
-/// column's neck already spans the channel, so it has none.
+/// column's neck already spans the channel, so it has none. It reaches the
+/// level's far edge, but a side level's stripe stops inside the level.
 pub fn rise_rect(terminal: &Terminal, level: Level) -> Option<Rect> {
     let x = column_x(terminal.column);
-    match (terminal.part, level) {
-        (Part::Nmos, Level::SideN) => {
-            return Some(Rect::new(x - terminal.rise / 2, terminal.n_top? - 10, x + terminal.rise / 2, SIDE_N_STRIPE_TOP));
-        }
-        (Part::Pmos, Level::SideP) => {
-            return Some(Rect::new(x - terminal.rise / 2, SIDE_P_STRIPE_BOTTOM, x + terminal.rise / 2, terminal.p_bottom? + 10));
-        }
-        _ => {}
-    }
-    let (top, bottom) = (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2);
+    let (top, bottom) = match level {
+        Level::SideN => (SIDE_N_STRIPE_TOP, SIDE_N_STRIPE_TOP),
+        Level::SideP => (SIDE_P_STRIPE_BOTTOM, SIDE_P_STRIPE_BOTTOM),
+        _ => (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2),
+    };
     match terminal.part {
         Part::Nmos => {
             let start = terminal.n_top? - 10;

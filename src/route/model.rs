@@ -76,7 +76,8 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
     params.set_u32("random_seed", options.seed);
     solver.set_params(&params);
 
-    let vars = variables(problem, &atoms);
+    let contact_nodes = contact_nodes(problem);
+    let vars = variables(problem, &atoms, &contact_nodes);
     let used: Vec<Bool> = vars
         .iter()
         .map(|per_net| {
@@ -156,7 +157,7 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
     let pin_choices = pins(problem, &solver, &atoms, &used, &var, &mut links, &mut costs);
 
     let terminals = terminals(problem, nets);
-    degrees(problem, &solver, &links, &terminals, &var, nets);
+    degrees(&solver, &links, &terminals, &contact_nodes, &var, nets);
 
     // Wire costs
     for (i, atom) in atoms.iter().enumerate() {
@@ -184,14 +185,13 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
     let li1_only = Bool::new_const("li1_only");
     solver.assert(&li1_only.implies(&Bool::pb_le(&mcons, 0)));
 
-    let contact_nodes = contact_nodes(problem);
     Ok(Ok(Model { solver, atoms, vars, links, terminals, costs, pad_choices, pin_choices, li1_only, contact_nodes }))
 }
 
 /// A variable for each atom and each net it may carry. Each net stays within
 /// a few columns of its own terminals, the supplies take only their own
 /// contacts and rail edges, and poly takes only gate nets.
-fn variables(problem: &Problem, atoms: &[Atom]) -> Vec<Vec<Option<Bool>>> {
+fn variables(problem: &Problem, atoms: &[Atom], contact_nodes: &[BTreeSet<(i64, usize)>]) -> Vec<Vec<Option<Bool>>> {
     let nets = problem.nets.len();
     let window: Vec<(i64, i64)> = (0..nets)
         .map(|net| {
@@ -207,7 +207,6 @@ fn variables(problem: &Problem, atoms: &[Atom]) -> Vec<Vec<Option<Bool>>> {
             (low - WINDOW, high + WINDOW)
         })
         .collect();
-    let contact_nodes = contact_nodes(problem);
     let supply = |net: usize| Some(net) == problem.supply_low || Some(net) == problem.supply_high;
     let gate_net = |net: usize| problem.terminals.iter().any(|g| g.net == net);
     let of_terminal = |t: usize, net: usize| problem.terminals[t].net == net;
@@ -607,14 +606,13 @@ fn terminals(problem: &Problem, nets: usize) -> Vec<Vec<Vertex>> {
 /// Degree: a used vertex that is not a terminal has two links of its net,
 /// so that a leaf of a net's tree is always one of its terminals.
 fn degrees(
-    problem: &Problem,
     solver: &Solver,
     links: &[Link],
     terminals: &[Vec<Vertex>],
+    contact_nodes: &[BTreeSet<(i64, usize)>],
     var: &dyn Fn(&AtomKind, usize) -> Option<Bool>,
     nets: usize,
 ) {
-    let contact_nodes = contact_nodes(problem);
     let vertex_used = |vertex: &Vertex, net: usize| -> Option<Bool> {
         match vertex {
             Vertex::Li1(h, r) => var(&AtomKind::Li1Node(*h, *r), net),

@@ -1,6 +1,6 @@
 # MUX4 restorer
 
-pesto_mux4i_1 passes a weak 1 through its NMOS pass devices to the merge node X, and the standard-threshold pfet restorer, gated by Y, pulls X the rest of the way to VPWR once Y has fallen. The testbench (benches/restorer.sp) measures how high the pass devices alone bring X, how far above the output's trip point that leaves it, whether the restorer completes the 1, and how long nand4_1 takes to write a 0 against the restorer. `benches/restorer/run` runs it at three corners with the kit's combined models, once on the netlist as drawn and once on a copy whose restorer has twice the width. The six simulations took 35 s, 3 at a time on one thread each, and each has its own folder, build/restorer/CORNER/drawn or doubled.
+pesto_mux4i_1 passes a weak 1 through its NMOS pass devices to the merge node X, and the standard-threshold pfet restorer, gated by Y, pulls X the rest of the way to VPWR once Y has fallen. The testbench (benches/restorer.sp) measures how high the pass devices alone bring X, how far above the output's trip point that leaves it, whether the restorer completes the 1, and how long nand4_1 takes to write a 0 against the restorer. `make restorer` runs the readers' tests and then `benches/restorer/run`, which runs it at three corners with the kit's combined models, once on the netlist as it stands and once on a copy whose restorer has twice the width. The six simulations took 39 s, 3 at a time on one thread each, and each has its own folder, build/restorer/CORNER/drawn or doubled.
 
 The netlist was cells/pesto_mux4i_1.spice and the load inverters build/extracted/pesto_inv_1.spice. The drawn restorer is 0.42/0.5 um (width/length), found as the one pfet_01v8 gated by Y with X on a diffusion, and the doubled copy has the same length.
 
@@ -32,4 +32,4 @@ Every instance selects A0 (S1 = S0 = 0) with A1 to A3 at 0 V, and Y drives four 
 | X at the end of a 1, restorer free (% of VPWR) | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 | 100.00 |
 | A0 level at which Y falls through half the supply (mV) | 716 | 716 | 654 | 654 | 737 | 738 |
 | Plateau less trip (mV) | 318 | 316 | 202 | 200 | 83 | 80 |
-| Write 0 from nand4_1, D at 50 % to Y at 50 % (ps) | 977 | 1222 | 1739 | 2569 | 1470 | 3809 |
+| Write 0 from nand4_1, D at 50 % to Y at 50 % (ps) | 978 | 1222 | 1741 | 2571 | 1471 | 3812 |
