@@ -10,7 +10,7 @@ Z3_DIR := build/z3-solver
 CELLS := pesto_inv_1 pesto_mux2i_1 pesto_einv_1 pesto_einvtg_1
 CORNERS := tt_025C_1v80,ss_100C_1v60
 
-.PHONY: all setup cells extract lib views block block-sweep signoff test misses studies tristate mux4 restorer bench pictures
+.PHONY: all setup cells extract lib views block block-sweep signoff test misses studies tristate mux4 restorer opensta leakage crosscheck bench pictures
 
 all: setup cells lib block
 
@@ -98,6 +98,28 @@ test: setup lib block
 misses:
 	cargo test --release --no-fail-fast -- --ignored > build/misses.out 2>&1 || true
 	grep -E '^test .* (ok|FAILED)$$' build/misses.out || { tail -n 20 build/misses.out; echo "make misses: no listed miss ran"; }
+
+# What OpenSTA reads from the tri-state pair's tables beside ngspice, with 5 and 20 fF on the net,
+# written to runs/opensta.md
+TRISTATE_CELLS := pesto_einv_1 pesto_einvtg_1
+
+opensta: lib
+	cargo run --release --quiet -- opensta --corners $(CORNERS) --slew 0.0531329 --loads 0.005,0.02 $(TRISTATE_CELLS) > runs/opensta.md
+	cat runs/opensta.md
+
+# Every cell's leakage from its Liberty and in ngspice at the default gmin and at 1e-18 S, written to runs/leakage.md
+leakage: lib
+	cargo run --release --quiet -- leakage --corners $(CORNERS) $(CELLS) > runs/leakage.md
+	cat runs/leakage.md
+
+# Figures that the Liberty cross-checks print (tests/crosscheck.rs), written to runs/crosscheck.md
+crosscheck: lib
+	cargo test --release --test crosscheck -- --nocapture --test-threads=1 > build/crosscheck.out 2>&1 || { cat build/crosscheck.out; exit 1; }
+	{ echo "# Liberty cross-checks"; echo; \
+	  echo "What tests/crosscheck.rs prints, test by test, written by \`make crosscheck\` from build/lib and build/extracted."; \
+	  sed -n 's/^test \(.*\) \.\.\. \(.\+\)$$/\n## \1\n\n    \2/p; /^test /d; /^\(pesto_\|[01] to Z\|cell_\|rise_\|fall_\|capacitance\)/s/^/    /p' build/crosscheck.out; \
+	} > runs/crosscheck.md
+	cat runs/crosscheck.md
 
 # Generator benchmark: every cell on one core, written to runs/generator.md
 bench: setup

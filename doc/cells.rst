@@ -12,7 +12,7 @@ The order of the devices decides which nodes swing. With A next to Z, as in einv
 Comparison
 ----------
 
-One testbench simulates all three cells from their extracted netlists in the same way, at tt_025C_1v80 and ss_100C_1v60. The input ramps have a 20 % to 80 % time of 53.1 ps, and Z drives four pesto_inv_1 inputs (9.3 fF at tt). Delays run from 50 % to 50 % and transitions from 20 % to 80 %. The disable delay follows our own definition. Z has 100 kOhm to the opposite rail and no other load, and the delay runs from TE at 50 % to the last time Z crosses 10 % of the supply beyond its enabled level, towards the resistor's rail (Characterisation, Three-state outputs). The switching energy per transition contains the load's C V², and the internal energy is the same figure without it.
+One testbench simulates all three cells from their extracted netlists in the same way, at tt_025C_1v80 and ss_100C_1v60. The input ramps have a 20 % to 80 % time of 53.1 ps, and Z drives four pesto_inv_1 inputs (9.4 fF at tt). Delays run from 50 % to 50 % and transitions from 20 % to 80 %. The disable delay follows our own definition. Z has 100 kOhm to the opposite rail and no other load, and the delay runs from TE at 50 % to the last time Z crosses 10 % of the supply beyond its enabled level, towards the resistor's rail (Characterisation, Three-state outputs). The switching energy per transition contains the load's C V², and the internal energy is the same figure without it.
 
 Every figure in the table is made by ``make tristate``, which writes it to runs/tristate.md together with the full definitions, the side states of each capacitance and the Liberty figures of both libraries beside each one.
 
@@ -167,7 +167,49 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
 
 On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is 6 % faster than einvp_1's at tt and 5 % at ss, its slower edge (Z rising) is 13 % faster at tt and 11 % at ss, and its enable is the fastest of the three, 43 % ahead of einvp_1 with Z rising. pesto_einv_1 is 56 % slower than einvp_1 at tt and 64 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 29 % (pesto_einv_1) and 26 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 40 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks about twice as much at both corners.
 
-The same testbench puts einvp_1's A to Z delay at tt at 1.28 times the kit's own Liberty with Z rising and 1.03 times with Z falling, at the same slew and load. Against these models the kit's rise tables are optimistic. The kit's Liberty leakage differs from the testbench by more than a factor of 10 at both corners (0.0004 against 0.0058 nW at tt, 0.68 against 0.010 nW at ss), so leakage is compared on the testbench alone. With these models leakage grows only about twofold from tt to ss, as our Liberty of pesto_inv_1 also shows (0.0034 and 0.0059 nW at tt, 0.0093 and 0.0065 nW at ss), where the kit's Liberty of einvp_1 grows about 1500 times.
+The same testbench puts einvp_1's A to Z delay at tt at 1.28 times the kit's own Liberty with Z rising and 1.03 times with Z falling, at the same slew and load. Against these models the kit's rise tables are optimistic. The kit's Liberty leakage differs from the testbench by more than a factor of 10 at both corners (0.0004 against 0.0058 nW at tt, 0.68 against 0.010 nW at ss), so leakage is compared on the testbench alone. The testbench solves leakage at ngspice's default gmin, as our Liberty does, and most of these figures is gmin's own current (Leakage). With these models leakage grows only about twofold from tt to ss, as our Liberty of pesto_inv_1 also shows (0.0034 and 0.0059 nW at tt, 0.0093 and 0.0065 nW at ss), where the kit's Liberty of einvp_1 grows about 1500 times.
+
+Timing in OpenSTA
+-----------------
+
+OpenSTA adds Z's own capacitance to the net before it reads our tables, which are indexed by the load outside the pin (Characterisation, Three-state outputs). The table below gives how much slower OpenSTA reads each arc than ngspice simulates the extracted cell with the same load on the net, for a 53.1 ps input ramp. Each entry is Z rising, then Z falling. Given the net's load less Z's capacitance, OpenSTA comes within 0.3 % of ngspice in every case.
+
+.. list-table:: OpenSTA against ngspice, from ``make opensta`` (runs/opensta.md)
+   :header-rows: 1
+   :widths: 24 10 17 17 17 17
+
+   * - Cell
+     - Corner
+     - A to Z, 5 fF
+     - Enable, 5 fF
+     - A to Z, 20 fF
+     - Enable, 20 fF
+   * - pesto_einv_1
+     - tt
+     - +12.5, +12.9 %
+     - +17.3, +17.8 %
+     - +5.8, +5.9 %
+     - +6.8, +6.8 %
+   * - pesto_einv_1
+     - ss
+     - +13.5, +14.3 %
+     - +18.1, +20.2 %
+     - +6.3, +6.5 %
+     - +7.2, +7.5 %
+   * - pesto_einvtg_1
+     - tt
+     - +12.1, +11.0 %
+     - +16.5, +15.3 %
+     - +5.7, +5.5 %
+     - +7.1, +6.0 %
+   * - pesto_einvtg_1
+     - ss
+     - +13.3, +12.8 %
+     - +17.5, +18.7 %
+     - +6.3, +6.1 %
+     - +7.3, +6.8 %
+
+The error is a fixed 1.7 fF, so it weighs most on a short net and on the enable arc, whose delay grows fastest with load. The kit's einvp_1 is read the same way, with its 1.926 fF on Z.
 
 Four-input multiplexer
 ======================
@@ -422,3 +464,40 @@ Every figure in the table is made by ``make mux4``, which writes it to runs/mux4
 On the schematic netlist pesto_mux4i_1 is faster than mux4_1 at tt and level with it at ss. The mean of its two A0 edges is 18 % below that of mux4_1 at tt and 9 % above it at ss. Its slower edge (output falling, A0 rising) is 35 % faster at tt and 1 % slower at ss. On that edge the pass tree hands the inner node a weak 1, which at ss takes 1.07 ns to the output's 50 % point. Our output transitions are 2.7 times those of mux4_1 at tt and up to 4.9 times at ss, because the output inverter has a narrow, long hvt pfet (0.42 by 0.25 um) and its input rises slowly through the pass tree. We draw 30 % less switching energy per transition at tt (28 % at ss) and about half the internal energy, and we leak 63 % less at tt and 67 % less at ss. A selected data pin drives the pass tree and the inner node directly, so it costs 2.8 times the capacitance of a data pin of mux4_1 (4.6 against 1.7 fF at tt). The selects are lighter than those of mux4_1 (2.8 against 4.8 fF for S0).
 
 The same testbench puts the A0 delay of mux4_1 at tt at 1.07 times the kit's own Liberty with X rising and 1.08 times with X falling, at the same slew and load. As with einvp_1, the kit's Liberty leakage at ss (11.0 nW) is far above the testbench's 0.059 nW, so leakage is compared on the testbench alone.
+
+Leakage
+=======
+
+Our Liberty solves leakage at ngspice's default gmin of 1e-12 S, as signoff does, and gmin carries 1.8 pA across each junction that holds the full supply at tt (Characterisation, Leakage and gmin). The table gives each cell's Liberty figure, the mean over its input states, beside the same operating points solved with gmin at 1e-18 S, which is what the devices themselves leak. runs/leakage.md has every state.
+
+.. list-table:: Leakage in nW, mean over the input states, from ``make leakage`` (runs/leakage.md)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Liberty, tt
+     - gmin 1e-18 S, tt
+     - Liberty, ss
+     - gmin 1e-18 S, ss
+   * - pesto_inv_1
+     - 0.00470
+     - 0.00146
+     - 0.00791
+     - 0.00535
+   * - pesto_mux2i_1
+     - 0.01857
+     - 0.00561
+     - 0.02473
+     - 0.01449
+   * - pesto_einv_1
+     - 0.01023
+     - 0.00216
+     - 0.01483
+     - 0.00807
+   * - pesto_einvtg_1
+     - 0.01635
+     - 0.00420
+     - 0.02042
+     - 0.01063
+
+At tt gmin makes up 69 to 79 % of each cell's figure, so the Liberty overstates the leakage of our cells three to five times there. At ss, where the devices leak more, it makes up 32 to 48 %. Comparisons of leakage between cells hold only where both were solved at the same gmin.

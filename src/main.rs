@@ -5,6 +5,8 @@ use pesto::characterise::{self, Corner};
 
 const USAGE: &str = "usage: pesto cell NAME [NAME ...]
        pesto characterise [--jobs N] --corners CORNER[,CORNER ...] NAME [NAME ...]
+       pesto leakage [--jobs N] --corners CORNER[,CORNER ...] NAME [NAME ...]
+       pesto opensta [--jobs N] --corners CORNER[,CORNER ...] --slew NS --loads PF[,PF ...] NAME [NAME ...]
        pesto met1 LEF MACRO
        pesto version";
 
@@ -16,8 +18,12 @@ fn main() -> ExitCode {
     }
     let result = match args.first().map(String::as_str) {
         Some("cell") if args.len() > 1 => cells(&args[1..]),
-        Some("characterise") => match characterise_options(&args[1..]) {
-            Some((jobs, corners, names)) => characterise(jobs, &corners, &names),
+        Some(command @ ("characterise" | "leakage" | "opensta")) => match Options::read(&args[1..]) {
+            Some(options) => match command {
+                "characterise" => characterise(&options),
+                "leakage" => leakage(&options),
+                _ => opensta(&options),
+            },
             None => {
                 eprintln!("{USAGE}");
                 return ExitCode::from(2);
@@ -58,34 +64,74 @@ fn cells(names: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn characterise_options(args: &[String]) -> Option<(usize, Vec<String>, Vec<String>)> {
-    let mut jobs = std::thread::available_parallelism().map_or(1, |n| n.get());
-    let mut corners = Vec::new();
-    let mut names = Vec::new();
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        match word.as_str() {
-            "--jobs" => jobs = words.next()?.parse().ok().filter(|&n| n > 0)?,
-            "--corners" => corners.extend(words.next()?.split(',').map(str::to_string)),
-            flag if flag.starts_with('-') => return None,
-            name => names.push(name.to_string()),
-        }
-    }
-    (!corners.is_empty() && !names.is_empty()).then_some((jobs, corners, names))
+struct Options {
+    jobs: usize,
+    corners: Vec<String>,
+    names: Vec<String>,
+    slew: Option<f64>,
+    loads: Vec<f64>,
 }
 
-fn characterise(jobs: usize, corners: &[String], names: &[String]) -> Result<(), String> {
-    let corners: Vec<Corner> = corners.iter().map(|name| Corner::parse(name)).collect::<Result<_, _>>()?;
+impl Options {
+    fn read(args: &[String]) -> Option<Options> {
+        let mut options = Options {
+            jobs: std::thread::available_parallelism().map_or(1, |n| n.get()),
+            corners: Vec::new(),
+            names: Vec::new(),
+            slew: None,
+            loads: Vec::new(),
+        };
+        let positive = |word: &str| word.parse::<f64>().ok().filter(|v| *v > 0.0 && v.is_finite());
+        let mut words = args.iter();
+        while let Some(word) = words.next() {
+            match word.as_str() {
+                "--jobs" => options.jobs = words.next()?.parse().ok().filter(|&n| n > 0)?,
+                "--corners" => options.corners.extend(words.next()?.split(',').map(str::to_string)),
+                "--slew" => options.slew = Some(positive(words.next()?)?),
+                "--loads" => {
+                    for load in words.next()?.split(',') {
+                        options.loads.push(positive(load)?);
+                    }
+                }
+                flag if flag.starts_with('-') => return None,
+                name => options.names.push(name.to_string()),
+            }
+        }
+        (!options.corners.is_empty() && !options.names.is_empty()).then_some(options)
+    }
+
+    fn corners(&self) -> Result<Vec<Corner>, String> {
+        self.corners.iter().map(|name| Corner::parse(name)).collect()
+    }
+}
+
+fn characterise(options: &Options) -> Result<(), String> {
+    let corners = options.corners()?;
     let start = std::time::Instant::now();
-    let written = characterise::run(Path::new("."), names, &corners, jobs)?;
+    let written = characterise::run(Path::new("."), &options.names, &corners, options.jobs)?;
     for path in written {
         println!("wrote {}", path.display());
     }
     println!(
-        "characterised {} cells at {} corners in {:.0} s on {jobs} workers",
-        names.len(),
+        "characterised {} cells at {} corners in {:.0} s on {} workers",
+        options.names.len(),
         corners.len(),
-        start.elapsed().as_secs_f64()
+        start.elapsed().as_secs_f64(),
+        options.jobs
     );
+    Ok(())
+}
+
+fn leakage(options: &Options) -> Result<(), String> {
+    print!("{}", pesto::probe::leakage_report(Path::new("."), &options.names, &options.corners()?, options.jobs)?);
+    Ok(())
+}
+
+fn opensta(options: &Options) -> Result<(), String> {
+    let slew = options.slew.ok_or("opensta needs --slew")?;
+    if options.loads.is_empty() {
+        return Err("opensta needs --loads".into());
+    }
+    print!("{}", pesto::probe::sta_report(Path::new("."), &options.names, &options.corners()?, slew, &options.loads, options.jobs)?);
     Ok(())
 }

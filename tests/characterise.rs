@@ -251,6 +251,70 @@ fn refinement_adds_midpoints_and_stops() {
     assert!(finer.refined(&[&bent_in_load(&finer, 0.05)]).is_none());
 }
 
+/// A disable table at ss_100C_1v60 as `make lib` wrote it: one cell_rise
+/// column over the seven slews, the same in every load column, and the delay
+/// that ngspice gives at the geometric midpoint of the interval where the
+/// column bends, from the characteriser's own disable run on the extracted cell.
+struct DisableBend {
+    max_load: f64,
+    column: [f64; 7],
+    interval: (usize, usize),
+    midpoint: f64,
+    simulated: f64,
+}
+
+// The charge that TE's fall pushes onto Z dies away between the 0.053 and 0.28 ns slews
+const EINV_DISABLE_SS: DisableBend = DisableBend {
+    max_load: 0.04652,
+    column: [0.0768902, 0.0735611, 0.0684868, 0.0527489, 0.0110093, -0.0745108, -0.280109],
+    interval: (3, 4),
+    midpoint: 0.1859,
+    simulated: 0.0339499,
+};
+
+const EINVTG_DISABLE_SS: DisableBend = DisableBend {
+    max_load: 0.04928,
+    column: [0.0517778, 0.0474093, 0.0412793, 0.0192008, -0.00644271, -0.0634788, -0.200879],
+    interval: (2, 3),
+    midpoint: 0.08067,
+    simulated: 0.029655,
+};
+
+/// The simulated midpoint misses linear interpolation by more than both 5 %
+/// and 2 ps, so the refinement must add a slew inside its interval.
+fn refinement_catches(bend: &DisableBend) {
+    let (low, high) = bend.interval;
+    let (x0, x1) = (tables::SLEWS[low], tables::SLEWS[high]);
+    assert!(x0 < bend.midpoint && bend.midpoint < x1);
+    let read = bend.column[low] + (bend.column[high] - bend.column[low]) * (bend.midpoint - x0) / (x1 - x0);
+    let miss = (read - bend.simulated).abs();
+    assert!(miss > 0.05 * bend.simulated.abs() && miss > 0.002, "the fixture misses by only {miss} ns");
+
+    let grid = Grid::new(bend.max_load);
+    let table: Vec<Vec<f64>> = bend.column.iter().map(|&value| vec![value; grid.loads.len()]).collect();
+    let added = grid.refined(&[&table]).map(|finer| finer.slews).unwrap_or_default();
+    assert!(
+        added.iter().any(|&slew| x0 < slew && slew < x1),
+        "interpolation at {} ns reads {read:.5} ns against {:.5} ns simulated ({:.1} %, {:.2} ps), and the refinement adds no slew between {x0} and {x1} ns: {added:?}",
+        bend.midpoint,
+        bend.simulated,
+        100.0 * miss / bend.simulated.abs(),
+        1e3 * miss
+    );
+}
+
+#[test]
+#[ignore = "the chord estimate reads the column as nearly straight there, so no slew is added (tests/misses.md)"]
+fn refinement_catches_the_einv_disable_bend_at_ss() {
+    refinement_catches(&EINV_DISABLE_SS);
+}
+
+#[test]
+#[ignore = "the chord estimate reads the column as nearly straight there, so no slew is added (tests/misses.md)"]
+fn refinement_catches_the_einvtg_disable_bend_at_ss() {
+    refinement_catches(&EINVTG_DISABLE_SS);
+}
+
 // Liberty and Verilog writers
 
 #[test]

@@ -7,6 +7,7 @@ use std::process::Command;
 
 mod bins;
 use bins::Bin;
+use pesto::liberty::read::{self as liberty, table, timing_group, Table};
 
 const CELL: &str = "pesto_inv_1";
 const LIBERTY: &str = "build/lib/pesto__tt_025C_1v80.lib";
@@ -27,215 +28,10 @@ const TOLERANCE: f64 = 0.03;
 const EDGE_DELAY: f64 = 0.2;
 const HOLD: f64 = 2.0;
 
-/// One Liberty group with its simple and complex attributes in file order.
-#[derive(Debug, Default)]
-struct Group {
-    kind: String,
-    arguments: Vec<String>,
-    attributes: Vec<(String, Vec<String>)>,
-    groups: Vec<Group>,
-}
-
-impl Group {
-    fn group(&self, kind: &str, name: &str) -> Result<&Group, String> {
-        self.groups
-            .iter()
-            .find(|group| group.kind == kind && group.arguments.first().map(String::as_str) == Some(name))
-            .ok_or_else(|| format!("{} {:?} has no {kind} ({name:?})", self.kind, self.arguments))
-    }
-
-    fn attribute(&self, name: &str) -> Option<&[String]> {
-        self.attributes.iter().find(|(key, _)| key == name).map(|(_, values)| values.as_slice())
-    }
-}
-
-#[derive(Debug, PartialEq)]
-enum Token {
-    Word(String),
-    Text(String),
-    Mark(char),
-}
-
-fn tokens(text: &str) -> Result<Vec<Token>, String> {
-    let mut tokens = Vec::new();
-    let mut chars = text.chars().peekable();
-    while let Some(&c) = chars.peek() {
-        if c.is_whitespace() {
-            chars.next();
-        } else if c == '\\' {
-            // Line continuation inside a values list
-            chars.next();
-            while chars.next_if(|c| *c == '\r' || *c == ' ' || *c == '\t').is_some() {}
-            if chars.next() != Some('\n') {
-                return Err("backslash not at the end of a line".into());
-            }
-        } else if c == '/' {
-            chars.next();
-            if chars.next() != Some('*') {
-                return Err("stray '/'".into());
-            }
-            let mut previous = ' ';
-            loop {
-                match chars.next() {
-                    Some('/') if previous == '*' => break,
-                    Some(c) => previous = c,
-                    None => return Err("unterminated comment".into()),
-                }
-            }
-        } else if c == '"' {
-            chars.next();
-            let mut text = String::new();
-            loop {
-                match chars.next() {
-                    Some('"') => break,
-                    Some(c) => text.push(c),
-                    None => return Err("unterminated string".into()),
-                }
-            }
-            tokens.push(Token::Text(text));
-        } else if "(){}:;,".contains(c) {
-            chars.next();
-            tokens.push(Token::Mark(c));
-        } else {
-            let mut word = String::new();
-            while let Some(c) = chars.next_if(|c| !c.is_whitespace() && !"(){}:;,\"\\/".contains(*c)) {
-                word.push(c);
-            }
-            tokens.push(Token::Word(word));
-        }
-    }
-    Ok(tokens)
-}
-
-struct Parser {
-    tokens: Vec<Token>,
-    at: usize,
-}
-
-impl Parser {
-    fn next(&mut self) -> Result<&Token, String> {
-        let token = self.tokens.get(self.at).ok_or("unexpected end of file")?;
-        self.at += 1;
-        Ok(token)
-    }
-
-    fn expect(&mut self, mark: char) -> Result<(), String> {
-        match self.next()? {
-            Token::Mark(c) if *c == mark => Ok(()),
-            other => Err(format!("expected '{mark}', found {other:?}")),
-        }
-    }
-
-    fn value(&mut self) -> Result<String, String> {
-        match self.next()? {
-            Token::Word(word) | Token::Text(word) => Ok(word.clone()),
-            other => Err(format!("expected a value, found {other:?}")),
-        }
-    }
-
-    // Statements up to the closing brace of the enclosing group
-    fn body(&mut self, group: &mut Group) -> Result<(), String> {
-        loop {
-            let name = match self.next()? {
-                Token::Mark('}') => return Ok(()),
-                Token::Word(word) => word.clone(),
-                other => return Err(format!("expected a name in {}, found {other:?}", group.kind)),
-            };
-            match self.next()? {
-                Token::Mark(':') => {
-                    let value = self.value()?;
-                    self.expect(';')?;
-                    group.attributes.push((name, vec![value]));
-                }
-                Token::Mark('(') => {
-                    let arguments = self.arguments()?;
-                    match self.next()? {
-                        Token::Mark(';') => group.attributes.push((name, arguments)),
-                        Token::Mark('{') => {
-                            let mut inner = Group { kind: name, arguments, ..Group::default() };
-                            self.body(&mut inner)?;
-                            group.groups.push(inner);
-                        }
-                        other => return Err(format!("expected ';' or '{{' after {name} (...), found {other:?}")),
-                    }
-                }
-                other => return Err(format!("expected ':' or '(' after {name}, found {other:?}")),
-            }
-        }
-    }
-
-    fn arguments(&mut self) -> Result<Vec<String>, String> {
-        let mut arguments = Vec::new();
-        if self.tokens.get(self.at) == Some(&Token::Mark(')')) {
-            self.at += 1;
-            return Ok(arguments);
-        }
-        loop {
-            arguments.push(self.value()?);
-            match self.next()? {
-                Token::Mark(',') => continue,
-                Token::Mark(')') => return Ok(arguments),
-                other => return Err(format!("expected ',' or ')', found {other:?}")),
-            }
-        }
-    }
-}
-
-/// The single top-level group of a Liberty file.
-fn parse_liberty(text: &str) -> Result<Group, String> {
-    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
-    let kind = match parser.next()? {
-        Token::Word(word) => word.clone(),
-        other => return Err(format!("expected a group, found {other:?}")),
-    };
-    parser.expect('(')?;
-    let arguments = parser.arguments()?;
-    parser.expect('{')?;
-    let mut library = Group { kind, arguments, ..Group::default() };
-    parser.body(&mut library)?;
-    if parser.at != parser.tokens.len() {
-        return Err("text after the library group".into());
-    }
-    Ok(library)
-}
-
-fn numbers(list: &str) -> Result<Vec<f64>, String> {
-    list.split(',')
-        .map(|item| item.trim().parse::<f64>().ok().filter(|v| v.is_finite()).ok_or(format!("not a number: {item:?}")))
-        .collect()
-}
-
-fn index(group: &Group, name: &str) -> Result<Option<Vec<f64>>, String> {
-    match group.attribute(name) {
-        None => Ok(None),
-        Some([list]) => numbers(list).map(Some),
-        Some(other) => Err(format!("{name} has {} lists", other.len())),
-    }
-}
-
-#[derive(Debug)]
-struct Table {
-    index_1: Vec<f64>,
-    index_2: Vec<f64>,
-    /// rows follow index_1
-    values: Vec<Vec<f64>>,
-}
-
-/// The first timing group of `pin` of `cell` that `wanted` accepts.
-fn timing_group<'a>(library: &'a Group, cell: &str, pin: &str, wanted: impl Fn(&Group) -> bool) -> Result<&'a Group, String> {
-    library
-        .group("cell", cell)?
-        .group("pin", pin)?
-        .groups
-        .iter()
-        .find(|group| group.kind == "timing" && wanted(group))
-        .ok_or(format!("pin {pin} of {cell} has no such timing group"))
-}
-
 /// The timing tables of one output pin of one cell, by table name, from its
 /// first timing group.
 fn timing_tables(text: &str, cell: &str, pin: &str) -> Result<BTreeMap<String, Table>, String> {
-    let library = parse_liberty(text)?;
+    let library = liberty::parse(text)?;
     let timing = timing_group(&library, cell, pin, |_| true)?;
 
     let mut tables = BTreeMap::new();
@@ -244,34 +40,6 @@ fn timing_tables(text: &str, cell: &str, pin: &str) -> Result<BTreeMap<String, T
         tables.insert(name.to_string(), table);
     }
     Ok(tables)
-}
-
-/// One table of a timing group, indexed by its template where it has no index of its own.
-fn table(library: &Group, timing: &Group, name: &str) -> Result<Table, String> {
-    let table = timing.groups.iter().find(|group| group.kind == name).ok_or(format!("no {name} table"))?;
-    let template_name = table.arguments.first().ok_or(format!("{name} names no template"))?;
-    let template = library.group("lu_table_template", template_name)?;
-
-    // A table's own index overrides its template
-    let index_1 = match index(table, "index_1")? {
-        Some(list) => list,
-        None => index(template, "index_1")?.ok_or(format!("{template_name} has no index_1"))?,
-    };
-    let index_2 = match index(table, "index_2")? {
-        Some(list) => list,
-        None => index(template, "index_2")?.ok_or(format!("{template_name} has no index_2"))?,
-    };
-
-    let values = table
-        .attribute("values")
-        .ok_or(format!("{name} has no values"))?
-        .iter()
-        .map(|row| numbers(row))
-        .collect::<Result<Vec<_>, _>>()?;
-    if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-        return Err(format!("{name} is not {} by {}", index_1.len(), index_2.len()));
-    }
-    Ok(Table { index_1, index_2, values })
 }
 
 /// The ports of `.subckt cell` in a netlist, in order.
@@ -471,7 +239,7 @@ fn inverter_tables_match_a_separate_testbench() {
 fn largest_load_gives_the_largest_transition() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let (liberty, text) = read_liberty(&root);
-    let library = parse_liberty(&text).unwrap_or_else(|e| panic!("{}: {e}", liberty.display()));
+    let library = liberty::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", liberty.display()));
     let pin = library.group("cell", CELL).and_then(|cell| cell.group("pin", "Y")).unwrap();
     let load = match pin.attribute("max_capacitance") {
         Some([value]) => value.parse::<f64>().unwrap_or_else(|_| panic!("max_capacitance {value:?} is not a number")),
@@ -759,28 +527,21 @@ fn compare(what: &str, liberty: f64, hand: f64, tolerance: f64) -> Result<f64, S
     Ok(error)
 }
 
-fn scalar(group: &Group, name: &str) -> Result<f64, String> {
-    match group.attribute(name) {
-        Some([value]) => value.parse::<f64>().map_err(|_| format!("{name} is not a number: {value:?}")),
-        _ => Err(format!("{} {:?} has no {name}", group.kind, group.arguments)),
-    }
-}
-
 /// Liberty's capacitance, rise_capacitance and fall_capacitance of a pin, pF.
 fn pin_capacitances(text: &str, cell: &str, pin: &str) -> Result<[(&'static str, f64); 3], String> {
-    let library = parse_liberty(text)?;
+    let library = liberty::parse(text)?;
     let pin = library.group("cell", cell)?.group("pin", pin)?;
     Ok([
-        ("capacitance", scalar(pin, "capacitance")?),
-        ("rise_capacitance", scalar(pin, "rise_capacitance")?),
-        ("fall_capacitance", scalar(pin, "fall_capacitance")?),
+        ("capacitance", pin.scalar("capacitance")?),
+        ("rise_capacitance", pin.scalar("rise_capacitance")?),
+        ("fall_capacitance", pin.scalar("fall_capacitance")?),
     ])
 }
 
 /// cell_rise (0 to Z) and cell_fall (1 to Z) of the three_state_disable group of
 /// `pin` towards `enable`.
 fn disable_tables(text: &str, cell: &str, pin: &str, enable: &str) -> Result<(Table, Table), String> {
-    let library = parse_liberty(text)?;
+    let library = liberty::parse(text)?;
     let timing = timing_group(&library, cell, pin, |group| {
         matches!(group.attribute("related_pin"), Some([name]) if name == enable)
             && matches!(group.attribute("timing_type"), Some([kind]) if kind == "three_state_disable")
@@ -854,7 +615,7 @@ fn off_capacitance_matches_the_drawn_junctions() {
 }
 
 #[test]
-#[ignore = "the estimate leaves out the channel and overlap charge that TE's 0.01 ns fall pushes from the inner nfet onto Z, which first pulls Z 0.56 V below its enabled level, so it gives 25 ps against 69 ps"]
+#[ignore = "the estimate leaves out the channel and overlap charge that TE's 0.01 ns fall pushes from the inner nfet onto Z, which first pulls Z about 0.59 V below its enabled level, so it gives 21 ps against 68 ps (tests/misses.md)"]
 fn disable_delay_matches_an_rc_estimate() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let (liberty, text) = read_liberty(&root);
@@ -1000,6 +761,7 @@ fn disable_delay_matches_a_separate_testbench() {
             // Z's level under the load just before TE moves, then 10 % of the supply on,
             // crossed for the last time
             measures += &format!("meas tran level{edge}{row} find v({output}) at={EDGE_DELAY}n\n");
+            measures += &format!("meas tran low{edge}{row} min v({output}) from={EDGE_DELAY}n to={stop}n\n");
             measures += &format!("let target{edge}{row} = level{edge}{row} {sign} {:.4}\n", 0.1 * VDD);
             measures += &format!(
                 "meas tran {edge}{row} trig v({enable}) val={} fall=1 targ v({output}) val=$&target{edge}{row} {edge}=last\n",
@@ -1011,7 +773,8 @@ fn disable_delay_matches_a_separate_testbench() {
 
     let folder = root.join("build/crosscheck").join(format!("{TRISTATE}.{}.disable", std::process::id()));
     let stdout = ngspice(&folder, &deck);
-    let names: Vec<String> = slews.iter().flat_map(|(row, _)| [format!("rise{row}"), format!("fall{row}")]).collect();
+    let names: Vec<String> =
+        slews.iter().flat_map(|(row, _)| [format!("rise{row}"), format!("fall{row}"), format!("levelrise{row}"), format!("lowrise{row}")]).collect();
     let measured = measurements(&stdout, &names.iter().map(String::as_str).collect::<Vec<_>>())
         .unwrap_or_else(|e| panic!("{e} (deck and log in {})", folder.display()));
 
@@ -1019,6 +782,8 @@ fn disable_delay_matches_a_separate_testbench() {
     let mut misses = Vec::new();
     println!("{TRISTATE} three_state_disable under {DISABLE_LOAD} ohm");
     for (row, slew) in slews {
+        let (level, low) = (measured[&format!("levelrise{row}")], measured[&format!("lowrise{row}")]);
+        println!("0 to Z at {slew} ns: Z kicked from {level:.3} V down to {low:.3} V");
         for (edge, what, table) in [("rise", "0 to Z", &rise), ("fall", "1 to Z", &fall)] {
             let expected = table.values[row][0];
             let found = measured[&format!("{edge}{row}")] * 1e9;

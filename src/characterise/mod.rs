@@ -392,20 +392,10 @@ fn input_pins(work: &mut Work, grid: &Grid) -> Result<Vec<InputPin>, String> {
 
 /// Characterises one cell at one corner in its own ngspice process.
 pub fn characterise_cell(root: &Path, cell: &str, corner: &Corner, folder: &Path) -> Result<CellModel, String> {
-    let model_path = root.join("cells").join(format!("{cell}.v"));
-    let text = std::fs::read_to_string(&model_path).map_err(|e| format!("{}: {e}", model_path.display()))?;
-    let model = function::read_model(&text).map_err(|e| format!("{}: {e}", model_path.display()))?;
-    if model.name != cell {
-        return Err(format!("{}: the module is named {}", model_path.display(), model.name));
-    }
-    let outputs: Vec<String> = model.outputs.iter().map(|(name, _)| name.clone()).collect();
+    let model = cell_model(root, cell)?;
     let lef_path = root.join("build/lef").join(format!("{cell}.lef"));
     let area = lef_area(&lef_path)?;
-
-    let netlist = root.join("build/extracted").join(format!("{cell}.spice"));
-    let deck = Deck::new(cell, &netlist, &model.inputs, &outputs)?;
-    let models = tech::kit_models()?;
-    let session = Session::start(folder, deck, corner, &models)?;
+    let session = extracted_session(root, &model, corner, folder)?;
     let arcs = arcs::arcs(&model)?;
     if arcs.is_empty() {
         return Err(format!("{cell}: no input reaches an output"));
@@ -470,6 +460,60 @@ pub fn characterise_cell(root: &Path, cell: &str, corner: &Corner, folder: &Path
     })
 }
 
+/// The cell's hand-written Verilog model, cells/NAME.v.
+pub fn cell_model(root: &Path, cell: &str) -> Result<Model, String> {
+    let path = root.join("cells").join(format!("{cell}.v"));
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let model = function::read_model(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    if model.name != cell {
+        return Err(format!("{}: the module is named {}", path.display(), model.name));
+    }
+    Ok(model)
+}
+
+/// An ngspice process in `folder` with the cell's extracted netlist,
+/// build/extracted/NAME.spice, loaded at `corner`.
+pub fn extracted_session(root: &Path, model: &Model, corner: &Corner, folder: &Path) -> Result<Session, String> {
+    let outputs: Vec<String> = model.outputs.iter().map(|(name, _)| name.clone()).collect();
+    let netlist = root.join("build/extracted").join(format!("{}.spice", model.name));
+    let deck = Deck::new(&model.name, &netlist, &model.inputs, &outputs)?;
+    Session::start(folder, deck, corner, &tech::kit_models()?)
+}
+
+/// Runs `job` on every cell at every corner, up to `jobs` at once, each in its
+/// own folder, build/FOLDER/CORNER/NAME. Results come by corner, then by cell.
+pub fn each_cell<T: Send>(
+    root: &Path,
+    folder: &str,
+    cells: &[String],
+    corners: &[Corner],
+    jobs: usize,
+    job: impl Fn(&str, &Corner, &Path) -> Result<T, String> + Sync,
+) -> Vec<Vec<Result<T, String>>> {
+    let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..cells.len()).map(move |k| (c, k))).collect();
+    let next = AtomicUsize::new(0);
+    let done: Mutex<BTreeMap<(usize, usize), Result<T, String>>> = Mutex::new(BTreeMap::new());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.max(1).min(work.len()) {
+            scope.spawn(|| loop {
+                let k = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(c, n)) = work.get(k) else { break };
+                let (corner, cell) = (&corners[c], &cells[n]);
+                let run_folder = root.join("build").join(folder).join(&corner.name).join(cell);
+                let start = Instant::now();
+                let result = job(cell, corner, &run_folder);
+                match &result {
+                    Ok(_) => eprintln!("{cell} at {}: {:.1} s", corner.name, start.elapsed().as_secs_f64()),
+                    Err(error) => eprintln!("{cell} at {}: failed after {:.1} s: {error}", corner.name, start.elapsed().as_secs_f64()),
+                }
+                done.lock().unwrap().insert((c, n), result);
+            });
+        }
+    });
+    let mut done = done.into_inner().unwrap();
+    (0..corners.len()).map(|c| (0..cells.len()).map(|n| done.remove(&(c, n)).unwrap()).collect()).collect()
+}
+
 /// Outline area of the cell's one macro, um2.
 pub fn lef_area(path: &Path) -> Result<f64, String> {
     let (width, height) = outline::lef_size(path)?;
@@ -480,37 +524,12 @@ pub fn lef_area(path: &Path) -> Result<f64, String> {
 /// at once, and writes build/lib/pesto__CORNER.lib for each corner and
 /// build/verilog/NAME.v with delays from the first corner's Liberty.
 pub fn run(root: &Path, cells: &[String], corners: &[Corner], jobs: usize) -> Result<Vec<PathBuf>, String> {
-    let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..cells.len()).map(move |k| (c, k))).collect();
-    let next = AtomicUsize::new(0);
-    let done: Mutex<BTreeMap<(usize, usize), Result<CellModel, String>>> = Mutex::new(BTreeMap::new());
-    std::thread::scope(|scope| {
-        for _ in 0..jobs.max(1).min(work.len()) {
-            scope.spawn(|| loop {
-                let k = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(c, n)) = work.get(k) else { break };
-                let (corner, cell) = (&corners[c], &cells[n]);
-                let folder = root.join("build/characterise").join(&corner.name).join(cell);
-                let start = Instant::now();
-                let result = characterise_cell(root, cell, corner, &folder);
-                match &result {
-                    Ok(_) => println!("{cell} at {}: {:.1} s", corner.name, start.elapsed().as_secs_f64()),
-                    Err(error) => println!("{cell} at {}: failed after {:.1} s: {error}", corner.name, start.elapsed().as_secs_f64()),
-                }
-                done.lock().unwrap().insert((c, n), result);
-            });
-        }
-    });
-    let mut done = done.into_inner().unwrap();
-
-    let mut written = Vec::new();
+    let results = each_cell(root, "characterise", cells, corners, jobs, |cell, corner, folder| characterise_cell(root, cell, corner, folder));
     let mut by_corner: Vec<Vec<CellModel>> = Vec::new();
-    for c in 0..corners.len() {
-        let mut models = Vec::new();
-        for n in 0..cells.len() {
-            models.push(done.remove(&(c, n)).unwrap()?);
-        }
-        by_corner.push(models);
+    for models in results {
+        by_corner.push(models.into_iter().collect::<Result<_, _>>()?);
     }
+    let mut written = Vec::new();
     let folder = root.join("build/lib");
     std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     for (corner, models) in corners.iter().zip(&by_corner) {

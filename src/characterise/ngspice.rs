@@ -498,6 +498,16 @@ impl Session {
             .collect()
     }
 
+    /// Sets ngspice's gmin, the conductance it puts across every junction, for
+    /// the runs that follow.
+    pub fn set_gmin(&mut self, siemens: f64) -> Result<(), String> {
+        if !(siemens > 0.0 && siemens.is_finite()) {
+            return Err(format!("gmin {siemens} S is not a conductance"));
+        }
+        self.batch(&format!("option gmin={}\n", num(siemens)))?;
+        Ok(())
+    }
+
     /// Static power drawn from VPWR and VPB in each state, nW.
     pub fn leakage(&mut self, states: &[State]) -> Result<Vec<f64>, String> {
         let mut commands = String::new();

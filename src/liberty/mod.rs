@@ -7,6 +7,8 @@ use crate::characterise::tables::Table;
 use crate::characterise::{CellModel, Corner, MAX_TRANSITION};
 use crate::characterise::ngspice::State;
 
+pub mod read;
+
 pub fn library_name(corner: &str) -> String {
     format!("pesto__{corner}")
 }

@@ -15,6 +15,8 @@ make test
 
 `make tristate` simulates the tri-state pair and the kit's sky130_fd_sc_hd__einvp_1 on one testbench (benches/tristate) from their extracted netlists and writes runs/tristate.md, whose figures doc/cells.rst compares. `make mux4` does the same for pesto_mux4i_1 and sky130_fd_sc_hd__mux4_1 (benches/mux4, runs/mux4.md), and `make restorer` runs the MUX4's restorer testbench (benches/restorer.sp) at tt, ss and fs with the restorer as sized and twice as wide (runs/restorer.md). pesto_mux4i_1 is not drawn yet, so both read its schematic (MUX4I_NETLIST in the Makefile), and signoff runs the restorer testbench on the schematic through the cell's spec rows.
 
+Three targets read our Liberty back against fresh simulations of the extracted cells. `make opensta` compares what OpenSTA reads from the tri-state pair's tables, with 5 and 20 fF on the net, with ngspice (runs/opensta.md), `make leakage` gives every cell's leakage from its Liberty beside the same states solved with gmin at 1e-18 S (runs/leakage.md), and `make crosscheck` writes the figures that the Liberty cross-checks of tests/crosscheck.rs print (runs/crosscheck.md). Both `pesto opensta` and `pesto leakage` run on the characteriser's ngspice runner and read the Liberty with its one reader (src/liberty/read.rs).
+
 Two more targets serve the generator's document. `make bench` generates every cell alone on one core and writes runs/generator.md (sites, time, z3 work, and the met1 between the rails beside the kit cell's, read by `pesto met1`), and `make pictures` renders each cell's layout from build/gds into doc/pictures with KLayout (scripts/cell_pictures.py, run by $PYTHON_EXE).
 
 Test cases that fail today are marked `#[ignore]` and listed in tests/misses.md. `make misses` runs them and prints which still fail.
@@ -32,6 +34,7 @@ The kit is read from $PDK_ROOT and OpenROAD-flow-scripts from $FLOW_HOME, which 
 | KLayout | DRC in sign-off, with the kit's deck, and the layout pictures (its Python module, in $PYTHON_EXE) |
 | netgen | LVS in sign-off |
 | OpenROAD-flow-scripts, in $FLOW_HOME, with Yosys and OpenROAD | the routed block |
+| OpenSTA (`sta`) | its reading of the tri-state tables in the unit tests and `make opensta` |
 | Icarus Verilog | logic simulation of the routed block in the unit tests |
 | tclsh | the blocks' comparison table and the tests of the router log reader |
 | `signoff` | the project's sign-off |
@@ -51,7 +54,7 @@ Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN mean
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design notes: the generator (generator.rst), characterisation (characterisation.rst), the cells beside the kit's (cells.rst) and the design review table (design_review.rst) |
 | flow | the routed blocks: structural Verilog, constraints and ORFS configuration of pesto_block (flow/block) and of its kit-cell twin (flow/block_kit, generated from flow/block by flow/block_kit/generate), and the scripts that run a flow and read its figures |
-| runs | reports of flow runs and benchmarks (block.md, block_sweep.md, generator.md, tristate.md, mux4.md, restorer.md) |
+| runs | reports of flow runs, benchmarks and Liberty read-backs (block.md, block_sweep.md, generator.md, tristate.md, mux4.md, restorer.md, opensta.md, leakage.md, crosscheck.md) |
 | benches | the generator benchmark (benches/generator), the tri-state and multiplexer comparisons (benches/tristate, benches/mux4), the MUX4's restorer testbench (benches/restorer.sp, benches/restorer), the log and Liberty readers they share (benches/figures.awk, benches/liberty.awk) and the design review's schematic studies (benches/studies) |
 | scripts | the KLayout script that draws the layout pictures |
 | tests | unit tests, their input cases and the list of misses |
