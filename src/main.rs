@@ -19,12 +19,13 @@ fn main() -> ExitCode {
     let result = match args.first().map(String::as_str) {
         Some("cell") if args.len() > 1 => cells(&args[1..]),
         Some(command @ ("characterise" | "leakage" | "opensta")) => match Options::read(&args[1..]) {
-            Some(options) => match command {
+            // Only opensta takes a slew and loads
+            Some(options) if command == "opensta" || (options.slew.is_none() && options.loads.is_empty()) => match command {
                 "characterise" => characterise(&options),
                 "leakage" => leakage(&options),
                 _ => opensta(&options),
             },
-            None => {
+            _ => {
                 eprintln!("{USAGE}");
                 return ExitCode::from(2);
             }

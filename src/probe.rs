@@ -79,7 +79,7 @@ fn driving_edges(arcs: &[Arc]) -> Vec<(Edge, &Arc, Vec<usize>)> {
 
 /// Delay of every driving edge in ngspice with `load` (pF) on the output,
 /// the slowest over the edge's states as the tables take it, ns.
-pub fn simulated(session: &mut Session, arcs: &[Arc], slew: f64, load: f64, max_load: f64) -> Result<Vec<(Edge, f64)>, String> {
+fn simulated(session: &mut Session, arcs: &[Arc], slew: f64, load: f64, max_load: f64) -> Result<Vec<(Edge, f64)>, String> {
     let mut stimuli = Vec::new();
     let mut owners = Vec::new();
     let edges = driving_edges(arcs);
@@ -116,11 +116,6 @@ pub fn slowest(count: usize, owners: &[usize], values: &[f64]) -> Result<Vec<f64
     most.into_iter().enumerate().map(|(k, value)| value.ok_or(format!("edge {k} has no run"))).collect()
 }
 
-/// OpenSTA's delay for each edge, ns.
-pub fn read_by_sta(folder: &Path, liberty: &Path, model: &Model, edges: &[Edge], slew: f64, load: f64) -> Result<Vec<f64>, String> {
-    pick(&sta::read(folder, liberty, model, slew, load)?, edges)
-}
-
 /// The delay of the one reading that matches each edge.
 pub fn pick(readings: &[sta::Reading], edges: &[Edge]) -> Result<Vec<f64>, String> {
     edges
@@ -137,7 +132,7 @@ pub fn pick(readings: &[sta::Reading], edges: &[Edge]) -> Result<Vec<f64>, Strin
 }
 
 /// The capacitance of a three-state output while it is off, and its max_capacitance, pF.
-pub fn output_capacitance(library: &read::Group, cell: &str, output: &str) -> Result<(f64, f64), String> {
+fn output_capacitance(library: &read::Group, cell: &str, output: &str) -> Result<(f64, f64), String> {
     let pin = library.group("cell", cell)?.group("pin", output)?;
     Ok((pin.scalar("capacitance")?, pin.scalar("max_capacitance")?))
 }
@@ -158,29 +153,58 @@ pub struct StaRow {
 /// OpenSTA against ngspice for every driving edge of a cell with a
 /// three-state output, at `slew` (ns) and each of `loads` (pF) on the net.
 pub fn sta_rows(root: &Path, cell: &str, corner: &Corner, folder: &Path, slew: f64, loads: &[f64]) -> Result<Vec<StaRow>, String> {
-    let model = characterise::cell_model(root, cell)?;
-    let arcs = arcs::arcs(&model)?;
-    let (liberty, library) = library(root, corner)?;
-    let output = model.enables.keys().next().ok_or(format!("{cell} has no three-state output"))?;
-    let (pin, max_load) = output_capacitance(&library, cell, output)?;
-
-    let mut session = characterise::extracted_session(root, &model, corner, &folder.join("ngspice"))?;
+    let mut probe = Probe::start(root, cell, corner, folder)?;
     let mut rows = Vec::new();
-    for &load in loads {
-        if load <= pin {
-            return Err(format!("{load} pF on the net is no more than {output}'s own {pin} pF"));
+    for (k, &load) in loads.iter().enumerate() {
+        if load <= probe.pin {
+            return Err(format!("{load} pF on the net is no more than {}'s own {} pF", probe.output, probe.pin));
         }
-        let spice = simulated(&mut session, &arcs, slew, load, max_load)?;
+        let spice = probe.simulated(slew, load)?;
         let edges: Vec<Edge> = spice.iter().map(|(edge, _)| edge.clone()).collect();
-        let sta_folder = folder.join(format!("sta.{}", rows.len()));
-        let sta = read_by_sta(&sta_folder.join("net"), &liberty, &model, &edges, slew, load)?;
-        let less = read_by_sta(&sta_folder.join("less_pin"), &liberty, &model, &edges, slew, load - pin)?;
+        let sta = probe.read_by_sta(&folder.join(format!("sta.{k}.net")), &edges, slew, load)?;
+        let less = probe.read_by_sta(&folder.join(format!("sta.{k}.less_pin")), &edges, slew, load - probe.pin)?;
         for (((edge, spice), sta), sta_less_pin) in spice.into_iter().zip(sta).zip(less) {
             rows.push(StaRow { edge, load, spice, sta, sta_less_pin });
         }
     }
-    session.finish()?;
+    probe.session.finish()?;
     Ok(rows)
+}
+
+/// A cell with a three-state output, its Liberty at one corner and an
+/// ngspice process with its extracted netlist.
+pub struct Probe {
+    pub model: Model,
+    pub arcs: Vec<Arc>,
+    pub liberty: PathBuf,
+    pub output: String,
+    /// pF, the output's capacitance while off
+    pub pin: f64,
+    /// pF, the output's max_capacitance
+    pub max_load: f64,
+    pub session: Session,
+}
+
+impl Probe {
+    pub fn start(root: &Path, cell: &str, corner: &Corner, folder: &Path) -> Result<Probe, String> {
+        let model = characterise::cell_model(root, cell)?;
+        let arcs = arcs::arcs(&model)?;
+        let (liberty, library) = library(root, corner)?;
+        let output = model.enables.keys().next().ok_or(format!("{cell} has no three-state output"))?.clone();
+        let (pin, max_load) = output_capacitance(&library, cell, &output)?;
+        let session = characterise::extracted_session(root, &model, corner, &folder.join("ngspice"))?;
+        Ok(Probe { model, arcs, liberty, output, pin, max_load, session })
+    }
+
+    /// Every driving edge in ngspice with `load` (pF) on the output.
+    pub fn simulated(&mut self, slew: f64, load: f64) -> Result<Vec<(Edge, f64)>, String> {
+        simulated(&mut self.session, &self.arcs, slew, load, self.max_load)
+    }
+
+    /// OpenSTA's delay for each edge with `load` (pF) set on the net.
+    pub fn read_by_sta(&self, folder: &Path, edges: &[Edge], slew: f64, load: f64) -> Result<Vec<f64>, String> {
+        pick(&sta::read(folder, &self.liberty, &self.model, slew, load)?, edges)
+    }
 }
 
 /// Leakage of one input state, nW.

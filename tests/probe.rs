@@ -2,9 +2,9 @@
 
 use std::path::PathBuf;
 
-use pesto::characterise::arcs::{self, Kind};
-use pesto::characterise::{self, Corner};
-use pesto::probe::{self, Edge};
+use pesto::characterise::arcs::Kind;
+use pesto::characterise::Corner;
+use pesto::probe::{self, Edge, Probe};
 use pesto::sta::{self, Reading};
 
 const CELL: &str = "pesto_einv_1";
@@ -25,24 +25,17 @@ fn tt() -> Corner {
 /// Every driving edge of pesto_einv_1 with `spice_load` on Z in ngspice,
 /// beside OpenSTA with set_load LOAD on the net, as (edge, ngspice, OpenSTA) in ns.
 fn sta_against_spice(spice_load: impl Fn(f64) -> f64, folder: &str) -> Vec<(Edge, f64, f64)> {
-    let root = root();
-    let corner = tt();
-    let model = characterise::cell_model(&root, CELL).unwrap();
-    let arcs = arcs::arcs(&model).unwrap();
-    let (liberty, library) = probe::library(&root, &corner).unwrap();
-    let (pin, max_load) = probe::output_capacitance(&library, CELL, "Z").unwrap();
-
-    let run = root.join("build/probe").join(format!("{folder}.{}", std::process::id()));
-    let mut session = characterise::extracted_session(&root, &model, &corner, &run.join("ngspice")).unwrap();
-    let load = spice_load(pin);
-    let simulated = probe::simulated(&mut session, &arcs, SLEW, load, max_load).unwrap();
-    session.finish().unwrap();
+    let run = root().join("build/probe").join(format!("{folder}.{}", std::process::id()));
+    let mut probe = Probe::start(&root(), CELL, &tt(), &run).unwrap();
+    let load = spice_load(probe.pin);
+    let simulated = probe.simulated(SLEW, load).unwrap();
     let edges: Vec<Edge> = simulated.iter().map(|(edge, _)| edge.clone()).collect();
-    let read = probe::read_by_sta(&run.join("sta"), &liberty, &model, &edges, SLEW, LOAD).unwrap();
+    let read = probe.read_by_sta(&run.join("sta"), &edges, SLEW, LOAD).unwrap();
+    println!("{CELL} at {} ns, set_load {} fF, ngspice with {:.4} fF on Z (Z's own {:.4} fF)", SLEW, LOAD * 1e3, load * 1e3, probe.pin * 1e3);
+    probe.session.finish().unwrap();
 
     let kinds: Vec<Kind> = edges.iter().map(|edge| edge.kind).collect();
     assert!(kinds.contains(&Kind::Combinational) && kinds.contains(&Kind::Enable), "{kinds:?}");
-    println!("{CELL} at {} ns, set_load {} fF, ngspice with {:.4} fF on Z (Z's own {:.4} fF)", SLEW, LOAD * 1e3, load * 1e3, pin * 1e3);
     let _ = std::fs::remove_dir_all(&run);
     simulated.into_iter().zip(read).map(|((edge, spice), sta)| (edge, spice, sta)).collect()
 }
