@@ -135,6 +135,7 @@ pictures: cells
 studies: setup
 	benches/studies/run mux4_write0_driver "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" "sf 1.6 100" | tee build/studies_mux4_write0_driver.txt
 	benches/studies/run mux2_balance_inputs "tt 1.8 25" "ss 1.6 100" | tee build/studies_mux2_balance_inputs.txt
+	benches/studies/run restorer_wide "tt 1.8 25" "ss 1.6 100" "fs 1.6 100" | tee build/studies_restorer_wide.txt
 
 # Tri-state pair against the kit's einvp_1 on one testbench, written to runs/tristate.md
 tristate: extract

@@ -39,39 +39,39 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
      - 6.256
      - 6.256
    * - A to Z delay, Z rising (ps)
-     - 273.9
-     - 177.1
+     - 271.8
+     - 180.3
      - 203.1
      - 158.4
-     - 377.0
-     - 245.1
+     - 373.9
+     - 249.7
      - 275.5
      - 254.2
    * - A to Z delay, Z falling (ps)
-     - 162.2
-     - 84.4
+     - 160.9
+     - 85.8
      - 75.8
      - 73.4
-     - 264.3
-     - 127.0
+     - 262.2
+     - 129.1
      - 114.6
      - 142.8
    * - Z rise transition (ps)
-     - 290.2
-     - 253.0
+     - 287.7
+     - 256.4
      - 252.9
      - 174.7
-     - 407.6
-     - 363.8
+     - 403.9
+     - 368.7
      - 355.3
      - 284.0
    * - Z fall transition (ps)
-     - 192.7
-     - 80.8
+     - 191.1
+     - 81.5
      - 78.0
      - 62.9
-     - 325.1
-     - 131.3
+     - 322.4
+     - 132.6
      - 126.6
      - 137.9
    * - Enable delay, Z rising (ps)
@@ -93,66 +93,66 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
      - 112.7
      - 140.6
    * - Disable delay, 0 to Z (ps)
-     - 58.9
-     - 37.6
+     - 58.3
+     - 36.0
      - 51.9
      - 13.2
-     - 68.5
-     - 41.3
+     - 67.1
+     - 41.0
      - 56.2
      - 24.2
    * - Disable delay, 1 to Z (ps)
-     - 127.8
-     - 115.7
+     - 121.0
+     - 133.8
      - 157.5
      - 115.7
-     - 153.3
-     - 142.0
+     - 147.2
+     - 159.9
      - 190.0
      - 200.1
    * - Z off capacitance (fF)
-     - 1.70
-     - 1.64
+     - 1.58
+     - 1.71
      - 2.86
      - 1.93
+     - 1.71
      - 1.82
-     - 1.75
      - 3.03
      - 1.95
    * - A capacitance (fF)
-     - 3.38
-     - 2.43
+     - 3.31
+     - 2.47
      - 2.65
      - 2.40
-     - 3.30
-     - 2.38
+     - 3.23
+     - 2.42
      - 2.60
      - 2.40
    * - TE capacitance (fF)
-     - 4.12
-     - 3.12
+     - 4.06
+     - 3.04
      - 2.78
      - 2.52
-     - 4.01
-     - 3.04
+     - 3.95
+     - 2.96
      - 2.70
      - 2.40
    * - Switching energy per transition (fJ)
-     - 24.68
-     - 24.16
+     - 24.49
+     - 24.62
      - 19.14
      -
-     - 19.47
-     - 19.21
+     - 19.32
+     - 19.55
      - 15.06
      -
    * - Internal energy per transition (fJ)
-     - 9.48
-     - 8.95
+     - 9.28
+     - 9.41
      - 3.93
      - 3.45
-     - 7.72
-     - 7.45
+     - 7.57
+     - 7.80
      - 3.30
      - 3.13
    * - Off-state leakage (nW)
@@ -161,11 +161,11 @@ Every figure in the table is made by ``make tristate``, which writes it to runs/
      - 0.0058
      - 0.0004
      - 0.0100
-     - 0.0196
+     - 0.0204
      - 0.0101
      - 0.6787
 
-On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is 6 % faster than einvp_1's at tt and 5 % at ss, its slower edge (Z rising) is 13 % faster at tt and 11 % at ss, and its enable is the fastest of the three, 43 % ahead of einvp_1 with Z rising. pesto_einv_1 is 56 % slower than einvp_1 at tt and 64 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 29 % (pesto_einv_1) and 26 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 40 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks about twice as much at both corners.
+On delay, pesto_einvtg_1 matches einvp_1. The mean of its two A to Z edges is 5 % faster than einvp_1's at tt and 3 % at ss, its slower edge (Z rising) is 11 % faster at tt and 9 % at ss, and its enable is the fastest of the three, 41 % ahead of einvp_1 with Z rising. pesto_einv_1 is 55 % slower than einvp_1 at tt and 63 % at ss on the same mean, because of its long stack nfets and the stack node it must charge. On energy and area einvp_1 wins. Our cells draw 28 % (pesto_einv_1) and 29 % (pesto_einvtg_1) more per transition at tt, nearly all of it internal, and both are 40 % larger. pesto_einv_1 leaks 14 % less than einvp_1 at tt and the same at ss, while pesto_einvtg_1 leaks about twice as much at both corners.
 
 The same testbench puts einvp_1's A to Z delay at tt at 1.28 times the kit's own Liberty with Z rising and 1.03 times with Z falling, at the same slew and load. Against these models the kit's rise tables are optimistic. The kit's Liberty leakage differs from the testbench by more than a factor of 10 at both corners (0.0004 against 0.0058 nW at tt, 0.68 against 0.010 nW at ss), so leakage is compared on the testbench alone. The testbench solves leakage at ngspice's default gmin, as our Liberty does, and most of these figures is gmin's own current (Leakage). With these models leakage grows only about twofold from tt to ss, as our Liberty of pesto_inv_1 also shows (0.0034 and 0.0059 nW at tt, 0.0093 and 0.0065 nW at ss), where the kit's Liberty of einvp_1 grows about 1500 times.
 
@@ -186,30 +186,30 @@ OpenSTA adds Z's own capacitance to the net before it reads our tables, which ar
      - Enable, 20 fF
    * - pesto_einv_1
      - tt
-     - +12.5, +12.9 %
-     - +17.3, +17.8 %
-     - +5.8, +5.9 %
-     - +6.8, +6.8 %
+     - +11.8, +12.1 %
+     - +16.7, +16.8 %
+     - +5.4, +5.5 %
+     - +6.4, +6.3 %
    * - pesto_einv_1
      - ss
-     - +13.5, +14.3 %
-     - +18.1, +20.2 %
-     - +6.3, +6.5 %
-     - +7.2, +7.5 %
+     - +12.8, +13.5 %
+     - +17.6, +19.2 %
+     - +6.0, +6.1 %
+     - +6.9, +7.1 %
    * - pesto_einvtg_1
      - tt
-     - +12.1, +11.0 %
-     - +16.5, +15.3 %
-     - +5.7, +5.5 %
-     - +7.1, +6.0 %
+     - +12.3, +11.2 %
+     - +16.0, +16.2 %
+     - +5.9, +5.7 %
+     - +7.3, +6.3 %
    * - pesto_einvtg_1
      - ss
-     - +13.3, +12.8 %
-     - +17.5, +18.7 %
-     - +6.3, +6.1 %
-     - +7.3, +6.8 %
+     - +13.5, +13.1 %
+     - +16.8, +20.1 %
+     - +6.4, +6.3 %
+     - +7.4, +7.2 %
 
-The error is a fixed 1.7 fF, so it weighs most on a short net and on the enable arc, whose delay grows fastest with load. The kit's einvp_1 is read the same way, with its 1.926 fF on Z.
+The error is a fixed 1.6 to 1.7 fF (Z's off capacitance), so it weighs most on a short net and on the enable arc, whose delay grows fastest with load. The kit's einvp_1 is read the same way, with its 1.926 fF on Z.
 
 Four-input multiplexer
 ======================
@@ -497,7 +497,7 @@ Our Liberty solves leakage at ngspice's default gmin of 1e-12 S, as signoff does
    * - pesto_einvtg_1
      - 0.01635
      - 0.00420
-     - 0.02042
-     - 0.01063
+     - 0.02127
+     - 0.01147
 
-At tt gmin makes up 69 to 79 % of each cell's figure, so the Liberty overstates the leakage of our cells three to five times there. At ss, where the devices leak more, it makes up 32 to 48 %. Comparisons of leakage between cells hold only where both were solved at the same gmin.
+At tt gmin makes up 69 to 79 % of each cell's figure, so the Liberty overstates the leakage of our cells three to five times there. At ss, where the devices leak more, it makes up 32 to 46 %. Comparisons of leakage between cells hold only where both were solved at the same gmin.

@@ -73,14 +73,14 @@ Off capacitance        the input state holds the output off, a 0.1 S source swee
 
 The disable delay belongs to the cell and not to the net, so the table has the same value in every load column. Its cell_rise is the delay from a low output and cell_fall from a high one, as Liberty reads a disable group, and each is the largest over the states that leave the output at that level. The group carries scalar transitions of zero, since OpenSTA asks for a transition in every group and an output that lets go has none.
 
-Note that the disable delay is not the time at which the stack stops conducting. A fast fall of TE pushes channel and overlap charge from the inner nfet of pesto_einv_1 onto Z, which first pulls a low Z from 0.10 V to -0.48 V at tt with a 0.01 ns fall (runs/crosscheck.md, ``make crosscheck``), and the 100 kOhm load then takes most of the delay to bring Z back and past the level. The last crossing keeps such a kick from ending the delay early where it reaches the level and Z then returns.
+Note that the disable delay is not the time at which the stack stops conducting. A fast fall of TE pushes channel and overlap charge from the inner nfet of pesto_einv_1 onto Z, which first pulls a low Z from 0.10 V to -0.49 V at tt with a 0.01 ns fall (runs/crosscheck.md, ``make crosscheck``), and the 100 kOhm load then takes most of the delay to bring Z back and past the level. The last crossing keeps such a kick from ending the delay early where it reaches the level and Z then returns.
 
-The load index of a three-state output's tables is the load outside the pin. The arcs check of signoff puts the index itself on Z of the extracted netlist, and the kit's einvp_1 is written the same way (Z 1.926 fF, first load index 0.5 fF). OpenSTA adds an output pin's own capacitance to its net before it reads a table, and for Z that is the capacitance it has while off, 1.698 fF for pesto_einv_1 at tt. OpenSTA therefore reads every A to Z and enable value of our pair, and of einvp_1, about 1.7 fF heavier than the net is. With 5 fF on the net that makes its delays 11 to 20 % slower than ngspice gives, and with 20 fF 5.5 to 7.5 % slower (runs/opensta.md, ``make opensta``). This is pessimistic for setup and optimistic for hold. Given the net's load less the pin's capacitance, OpenSTA comes within 0.3 % of ngspice. We keep signoff's convention, because shifting the index would fail the arcs check on every three-state table and depart from the kit. The disable tables do not depend on the load, so OpenSTA reads them as written.
+The load index of a three-state output's tables is the load outside the pin. The arcs check of signoff puts the index itself on Z of the extracted netlist, and the kit's einvp_1 is written the same way (Z 1.926 fF, first load index 0.5 fF). OpenSTA adds an output pin's own capacitance to its net before it reads a table, and for Z that is the capacitance it has while off, 1.583 fF for pesto_einv_1 at tt. OpenSTA therefore reads every A to Z and enable value of our pair, and of einvp_1, 1.6 to 1.9 fF heavier than the net is. With 5 fF on the net that makes its delays 11 to 20 % slower than ngspice gives, and with 20 fF 5.4 to 7.4 % slower (runs/opensta.md, ``make opensta``). This is pessimistic for setup and optimistic for hold. Given the net's load less the pin's capacitance, OpenSTA comes within 0.3 % of ngspice. We keep signoff's convention, because shifting the index would fail the arcs check on every three-state table and depart from the kit. The disable tables do not depend on the load, so OpenSTA reads them as written.
 
 Leakage and gmin
 ----------------
 
-Leakage is solved at ngspice's default gmin of 1e-12 S, as signoff solves it when it holds our leakage within a factor of 1.35 of its own runs. ngspice puts gmin across every junction, so a junction that holds the full supply carries 1.8 pA at tt (3.24 pW) and 1.6 pA at ss (2.56 pW). Our cells leak so little that this is most of the figure. At tt it is 54 to 98 % of each state's Liberty value, and at ss 27 to 56 %. pesto_inv_1, for example, has one such junction in either state (the off nfet's drain with A low, the off pfet's drain against VPB with A high) and reads 3.45 and 5.95 pW at tt, against 0.20 and 2.71 pW with gmin at 1e-18 S. ``make leakage`` writes both figures for every state of every cell to runs/leakage.md, and doc/cells.rst compares them.
+Leakage is solved at ngspice's default gmin of 1e-12 S, as signoff solves it when it holds our leakage within a factor of 1.35 of its own runs. ngspice puts gmin across every junction, so a junction that holds the full supply carries 1.8 pA at tt (3.24 pW) and 1.6 pA at ss (2.56 pW). Our cells leak so little that this is most of the figure. At tt it is 54 to 98 % of each state's Liberty value, and at ss 27 to 48 %. pesto_inv_1, for example, has one such junction in either state (the off nfet's drain with A low, the off pfet's drain against VPB with A high) and reads 3.45 and 5.95 pW at tt, against 0.20 and 2.71 pW with gmin at 1e-18 S. ``make leakage`` writes both figures for every state of every cell to runs/leakage.md, and doc/cells.rst compares them.
 
 Verilog models
 --------------
@@ -92,6 +92,6 @@ Checks
 
 signoff's logic, liberty and arcs checks judge the results in ``make test`` (build/signoff.out). The characteriser's own tests are in tests/characterise.rs. tests/crosscheck.rs runs a separate batch deck of its own on pesto_inv_1 at tt. It compares the delay and transition of both edges at the middle grid point with the tables, and it checks that the slower output edge at max_capacitance, driven by a 1.5 ns ramp, takes a transition of 1.5 ns, since signoff does not simulate max_capacitance.
 
-signoff simulates neither the disable delay nor a three-state pin's off capacitance, so the same file checks both on pesto_einv_1 at tt. Z's off capacitance (1.698 fF in views/lib, ``make lib``) is held within 10 % of the sum of the junction and overlap capacitances of the devices on Z, from their drawn AD, PD, AS and PS in the extracted netlist and the model card of their bin, and the extracted wire capacitors on Z (1.694 fF, of which 0.579 fF is wire). A separate deck of its own measures the disable delay of both edges at the 0.01 and 0.122 ns slews and holds each edge within 3 % of its own table. The tables give 68.1 and 50.6 ps for 0 to Z and 111.4 and 156.3 ps for 1 to Z, and the deck comes within 0.1 % of each. A hand RC estimate of the 0 to Z delay from the stack's on-resistance and Z's capacitance is also written, and is a listed miss in tests/misses.md, because it leaves out the charge kick above and gives 21 ps against 68 ps. ``make crosscheck`` prints every one of these figures to runs/crosscheck.md.
+signoff simulates neither the disable delay nor a three-state pin's off capacitance, so the same file checks both on pesto_einv_1 at tt. Z's off capacitance (1.583 fF in views/lib, ``make lib``) is held within 10 % of the sum of the junction and overlap capacitances of the devices on Z, from their drawn AD, PD, AS and PS in the extracted netlist and the model card of their bin, and the extracted wire capacitors on Z (1.579 fF, of which 0.464 fF is wire). A separate deck of its own measures the disable delay of both edges at the 0.01 and 0.122 ns slews and holds each edge within 3 % of its own table. The tables give 68.6 and 48.7 ps for 0 to Z and 104.9 and 149.2 ps for 1 to Z, and the deck comes within 0.1 % of each. A hand RC estimate of the 0 to Z delay from the stack's on-resistance and Z's capacitance is also written, and is a listed miss in tests/misses.md, because it leaves out the charge kick above and gives 20 ps against 69 ps. ``make crosscheck`` prints every one of these figures to runs/crosscheck.md.
 
-tests/probe.rs reads pesto_einv_1's tables through OpenSTA at one point off both grid axes (0.08 ns, 4 fF) and compares each A to Z and enable edge with ngspice. With 4 fF on Z in ngspice the comparison misses by 13 to 18 % and is a listed miss. With Z's own capacitance added in ngspice, as OpenSTA adds it, every edge agrees within 0.7 %. The same file checks the gmin share of pesto_inv_1's leakage against one junction's gmin VDD², which a factor of 2 or a junction too many fails.
+tests/probe.rs reads pesto_einv_1's tables through OpenSTA at one point off both grid axes (0.08 ns, 4 fF) and compares each A to Z and enable edge with ngspice. With 4 fF on Z in ngspice the comparison misses by 12 to 17 % and is a listed miss. With Z's own capacitance added in ngspice, as OpenSTA adds it, every edge agrees within 0.7 %. The same file checks the gmin share of pesto_inv_1's leakage against one junction's gmin VDD², which a factor of 2 or a junction too many fails.

@@ -5,7 +5,7 @@ The architecture plan had two reviews before design work began. In the first, th
 
 After the generator and the first two cells were built, a third reader with no part in them worked through the layout style as built against the cells still to come, with the slot model, runs of the generator on trial schematics and ngspice probes. Its twelve cases are rows G1 to G12.
 
-Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. Rows T2 and T3 come from the plan's own third review, of the sizing, li1 wiring and driver pieces, and cover the li1 wiring piece. Rows L1 to L5 come from a reading of that piece as first built, by a reader with no part in it, who backed each case with DRC runs of small layouts in Magic and KLayout and with runs of the generator on trial schematics. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
+Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows G1 to G12 from the third. Rows T2 and T3 come from the plan's own third review, of the sizing, li1 wiring and driver pieces, and cover the li1 wiring piece. Rows L1 to L5 come from a reading of that piece as first built, by a reader with no part in it, who backed each case with DRC runs of small layouts in Magic and KLayout and with runs of the generator on trial schematics. Rows F3 and F5 come from the plan's fourth review, of the MUX4's gate contacts, the slice and the repeater study, and cover the MUX4's layout. A row that is not yet covered names the piece of work that will cover it, and that part stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The channel between the diffusions holds two li1 tracks, partly taken by poly contacts. S and S_B cross there while X runs from N to P diffusion between the same columns, so three nets must cross in a 0.28 um gap.
      - Medium
      - The z3 router has li1 tracks over the diffusions and in the channel, and met1 tracks inside the cell at a cost. Met1 inside a cell is an obstruction in the LEF and is kept off the pin access points.
-     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1). With li1 and poly alone, z3 proves all 160 placements of pesto_mux2i_1 from 8 to 11 sites unroutable, the drawn one even with li1's spacing switched off, because its pfets stand in the reverse order of its nfets and A0 and A1 cross. The router now prunes met1 loops and lowers met1 step by step, which leaves 1.61 um2 where there was 1.69 um2, and the cell stays in signoff/pending with that figure (runs/generator.md, ``make bench``).
+     - make test (signoff drc, lvs and lef on pesto_mux2i_1, and signoff routed on pesto_block, where OpenROAD's detailed router reached every pin of 16 pesto_mux2i_1). With li1 and poly alone, z3 proves all 160 placements of pesto_mux2i_1 from 8 to 11 sites unroutable, the drawn one even with li1's spacing switched off, because its pfets stand in the reverse order of its nfets and A0 and A1 cross. The router now prunes met1 loops and lowers met1 step by step, which left 1.61 um2 where there was 1.69 um2, and 1.40 um2 once contacts over the other row were added, and the cell stays in signoff/pending with that figure (runs/generator.md, ``make bench``).
    * - R9. A balanced C2MOS tri-state needs two-finger pfets and outgrows einvp_1's area
      - Balance needs about 1.7 um for each stacked hvt pfet at tt. One 1.0 um finger leaves 47 % imbalance, and two fingers take six sites and 7.51 um2 against the locked 6.256 um2.
      - Medium
@@ -105,7 +105,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
      - High
      - A hvtp cut over the restorer column at least 0.38 um in from both cell sides, with the restorer in its own P island, the fix of G3, and a placement model that the SAT engine solves quickly.
-     - Partly covered. The hvtp cut and the lowered restorer are drawn (rows R5 and C2), and pesto_mux4i_1 is placed in 17 to 21 sites, but no placement routes, because its wide gates of six nets leave the channel too few poly contacts (Cell generator, Known limits). tests/generator.rs (the_mux4_routes_in_nineteen_sites) is a listed miss.
+     - Partly covered. The hvtp cut and the lowered restorer are drawn (rows R5 and C2). Gates whose column holds no device of the other row take contacts over that row, with psdm notched for licon.9 (row F3), a cell with seven pins keeps wire-width tracks clear of the other pins' vias, and the placement asks for room for those contacts and puts the restorer at the end of the pmos row. A hand placement in 21 sites routed with a contact over the pmos row for every pass gate, but the router gives up on the placements that the placement offers and on the legal hand placement (Cell generator, Known limits). tests/generator.rs (the_mux4_routes_in_nineteen_sites) is a listed miss.
    * - G6. The 0.18 um gate length limit blocks the fixes of R9 and C1
      - The einv stack balances best near L = 0.4 um (12 to 14 % at the worse corner), and the write-0 study passes only with a 0.5 um restorer gate. At 0.42/0.18 writing 0 from nand4_1 fails at ss and fs.
      - High
@@ -145,7 +145,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - Sizing within split columns of at most 0.42 and 0.79 um caps pesto_einv_1's TE_B pfet at 0.79 um, about 13 % more pull-up resistance on its slow edge, and a later li1 piece that lifts the limit would redraw every cell again.
      - High
      - The li1 piece comes first, with full-width split columns and a 5-site C2MOS stack as its test case, and the sizing step chooses within the final generator's limits.
-     - The li1 piece came first, and its limits are final for our grid. A split column at full width does not fit the channel, because its two poly levels need 0.66 um where a 0.65 um nfet and a 1.0 um pfet leave 0.6 um (tests/generator.rs, a_full_width_split_needs_more_channel_than_the_row_has), so the split limits stay 0.42 and 0.79 um and doc/generator.rst gives them to the sizing step. An N and a P gate of different nets may instead stand one half-column apart at any width, each turned away from the other along a side level (tests/generator.rs, wide_gates_of_different_nets_turn_away_one_half_column_apart), which brought both tri-state cells from 8 to 7 sites. The C2MOS stack with the kit's widths draws in 7 sites in li1 and poly alone, not 5 (tests/misses.md, the_kit_widths_c2mos_stack_draws_in_five_sites), and split:full_width stays in signoff/pending.
+     - The li1 piece came first, and its limits are final for our grid, less the pfet's, which licon.9 later brought from 0.79 to 0.745 um (row F3). A split column at full width does not fit the channel, because its two poly levels need 0.66 um where a 0.65 um nfet and a 1.0 um pfet leave 0.6 um (tests/generator.rs, a_full_width_split_needs_more_channel_than_the_row_has), so the split limits stay 0.42 and 0.745 um and doc/generator.rst gives them to the sizing step. An N and a P gate of different nets may instead stand one half-column apart at any width, each turned away from the other along a side level (tests/generator.rs, wide_gates_of_different_nets_turn_away_one_half_column_apart), which brought both tri-state cells from 8 to 7 sites. The C2MOS stack with the kit's widths draws in 7 sites in li1 and poly alone, not 5 (tests/misses.md, the_kit_widths_c2mos_stack_draws_in_five_sites), and split:full_width stays in signoff/pending.
    * - T3. A block wire-length mark within 5 % of the kit's could not be met by li1 wiring and sits in placement noise
      - Our block's wire estimate from placement was already 19 % above the kit-cell block's, and one site of core width moved the routed gap from 20 to 9 %.
      - Medium
@@ -165,7 +165,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - An AND-OR-invert gate with 0.65 and 1.0 um devices is drawn in 7 sites with 0.24 um2 of met1 on a placement that li1 cannot close, where the placement's 26th of that width routes in li1 and poly alone.
      - Medium
      - A pass in li1 alone over every placement of a width, with more of them, before met1 is allowed. It would cost pesto_mux2i_1 about 20 s against its 10 s goal, so it waits for a faster model.
-     - tests/generator.rs (an_a21oi_draws_without_met1_between_its_rails, a listed miss in tests/misses.md), and review:li1_every_placement in signoff/pending.
+     - tests/generator.rs (an_a21oi_draws_without_met1_between_its_rails), which passes since gates can take contacts over the other row, because its first placement now routes in li1 and poly alone. The router still takes met1 on the first placement that li1 cannot close, so review:li1_every_placement stays in signoff/pending.
    * - L4. Pruned met1 left li1 dead ends behind
      - After a ring through two mcons was pruned, its li1 half stayed, so TE_B of pesto_einv_1 and pesto_einvtg_1 carried li1 that ended at no contact, pad or pin.
      - Low
@@ -176,3 +176,13 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - Low
      - Up to twenty steps. A bisection of the bound was tried and dropped, because the steps it gives up on cost pesto_mux2i_1 93 s.
      - ``make bench`` (runs/generator.md), where every cell keeps its time goal with twenty steps.
+   * - F3. Gate contacts over the empty pmos row break licon.9, which signoff's decks do not check
+     - licon.9 keeps a poly licon 0.11 um from psdm, and psdm was drawn from y = 1.355 um across every cell. A contact over the pmos row lies inside psdm, and the high pad row's licon (top at y = 1.505 um) already overlapped it by 0.15 um. The kit's KLayout deck has no licon.9 rule and Magic checks only 0.235 um from a poly licon to P diffusion, so both pass signoff.
+     - High
+     - psdm is notched from its lower edge to 0.11 um past each poly licon above y = 1.245 um. A pad is offered only where the notch keeps psd.5a's 0.125 um from every P diffusion and psdm's 0.38 um width from the cell sides, and notches closer than 0.38 um are joined. The split pfet limit is restated from the rule as 0.745 um.
+     - tests/rules.rs (licon9_and_psd5a_hold_on_every_drawn_cell, with the check's own cases 5 nm either side of each limit), tests/generator.rs (a_contact_over_the_pmos_row_keeps_psd5a_from_its_notch, psdm_is_notched_above_the_middle_row_and_filled_between_close_notches, a_gate_takes_a_contact_over_the_other_row_only_where_that_row_is_clear, and the split column at 0.745 and 0.75 um). drc:licon9 in signoff/pending says what signoff leaves out.
+   * - F5. The restorer_wide copy must draw a much larger restorer
+     - The schematic study stopped the write at 8 times the restorer's width at ss and 12 times at tt, and signoff's logic check writes through ideal sources. A pfet_01v8 finger in the hvtp cut is at most 0.675 um, so the faulty copy needs 5 to 8 fingers, which fill the empty pmos row that the pass gates' contacts use. If the faulty MUX4 does not route, the fault's build fails, and a crash is no catch.
+     - Medium
+     - The faulty MUX4 is drawn as a generator test case before the fault is listed, with the restorer at the end of the pmos row so that its fingers grow the cell outwards.
+     - Partly covered. Placement puts a standard-threshold pfet at the right end of the pmos row (tests/generator.rs, threshold_classes_keep_their_gates_apart). With an ideal 0 on A0 and the restorer fully on, X settles at 1121 and 1201 mV at tt and ss with the restorer ten times as wide, against output thresholds of 723 and 661 mV, and at 587 and 958 mV with it eight times as wide (``make studies``, build/studies_restorer_wide.txt), so tests/cases/generator/mux4_restorer_wide.spice holds the copy with 7 fingers of 0.6/0.5 um. It is not drawn yet, since the generator does not yet draw pesto_mux4i_1 itself, and fault:restorer_wide stays in signoff/pending with these figures.

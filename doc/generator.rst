@@ -21,9 +21,9 @@ Row and site        2.72 high, sites of 0.46 (unithd), width a whole number of s
 Rails               met1 0.48 wide over li1 0.17 wide, centred on y = 0 (VGND) and y = 2.72 (VPWR), full width
 Rail mcons          one on every odd half-column (x = 0.23 + 0.46 k)
 N-well              y = 1.305 to 2.91, 0.19 past both sides of the cell
-nsdm, psdm          y = -0.19 to 1.015 and y = 1.355 to 2.91, full width
+nsdm, psdm          y = -0.19 to 1.015 and y = 1.355 to 2.91, full width, psdm less a notch at each poly licon above the middle row (licon.9)
 hvtp                y = 1.25 to 2.72, full width, drawn when the cell has hvt pfets, less the cut below
-npc                 y = 0.975 to 1.345, full width, drawn when the cell has a poly contact, with a 0.37 um square around each low or high poly licon
+npc                 y = 0.975 to 1.345, full width, drawn when the cell has a poly contact, with a 0.37 um square around each poly licon outside the middle row
 NMOS diffusion      from y = 0.235 upwards, 0.42 to 0.65 a finger (top at most 0.885)
 PMOS diffusion      from y = 2.485 downwards, 0.42 to 1.0 a finger (bottom at least 1.485)
 Gate length         0.15 to 0.5
@@ -31,7 +31,7 @@ Routing columns     half-columns of 0.23, x = 0.23 h for h = 1 to 2 sites - 1
 Routing rows        y = 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21, the kit's pin grid y = 0.17 + 0.34 j (j = 1 to 6)
 Rows by use         0.51 and 0.85 over NMOS, 1.19 in the channel, 1.53 to 2.21 over PMOS
 Diffusion licons    NMOS y = 0.42 and 0.76, PMOS y = 2.29, 1.95 and 1.61, rail side first
-Poly contact rows   licons at y = 1.16 in a poly pad of 0.27 x 0.33, and at y = 0.93 and 1.42 in pads of 0.33 x 0.27 where the devices beside them are narrow
+Poly contact rows   licons at y = 1.16 in a poly pad of 0.27 x 0.33, at y = 0.93 and 1.42 in pads of 0.33 x 0.27 where the devices beside them are narrow, and over an empty stretch of the other row at y = 1.53 and 2.21 (nmos gates) or 0.85 and 0.51 (pmos gates) in pads of 0.27 x 0.33
 ==================  ==========================================================================
 
 Gates and diffusion contacts stand on half-columns, and pins on odd ones. A contact only gets the licons that its narrower diffusion encloses (licon.5a). A 0.65 um nfet has room for both NMOS licons and a 1.0 um pfet for all three.
@@ -53,9 +53,11 @@ Break                          0.29 um of contact ends and difftap.3's 0.27 um  
 
 A gate of up to 0.18 um has its contacts one half-column away, and a longer one, up to 0.5 um, two. A net that joins two diffusions of one row and nothing else (no gate, port or third terminal) is a stack node. Its two devices stand side by side and share diffusion without a licon, and the node may stretch by up to three half-columns so that the other row's gates can stand clear. The first and last contacts keep 0.28 um from the cell sides, which is half of difftap.3 beyond the diffusion end.
 
-An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.79 um wide. These are also the limits the sizing step works within, because a split column at full width does not fit the channel. Between a 0.65 um nfet and a 1.0 um pfet the channel is 0.6 um tall, and the N stripe's poly and the P stripe's poly, each turning aside along its own level, need poly.4's 0.075 um from each diffusion, 0.15 um each and poly.2's 0.21 um between them, 0.66 um in all. Letting the two stripes meet their levels side by side, each from one edge, leaves a junction 0.055 um tall that fails poly.1a in Magic. An N and a P gate of different nets one half-column apart are allowed at any width. Each stripe then turns away from the other along its side level (see Routing), which is how the kit's einvp_1 stands its TE nfet and TE_B pfet, there 0.36 um apart. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
+An N and a P gate in one column may carry different nets only where the stripe can be cut and each part still reach its own poly contact. That needs the low and high contact rows, so the nfet must be at most 0.42 um and the pfet at most 0.745 um wide. The pfet's limit comes from licon.9. psdm is notched 0.11 um past the high licon, whose top is at y = 1.505 um, and must still enclose the pfet by psd.5a's 0.125 um, so the pfet starts at y = 1.74 um or higher. These are also the limits the sizing step works within, because a split column at full width does not fit the channel. Between a 0.65 um nfet and a 1.0 um pfet the channel is 0.6 um tall, and the N stripe's poly and the P stripe's poly, each turning aside along its own level, need poly.4's 0.075 um from each diffusion, 0.15 um each and poly.2's 0.21 um between them, 0.66 um in all. Letting the two stripes meet their levels side by side, each from one edge, leaves a junction 0.055 um tall that fails poly.1a in Magic. An N and a P gate of different nets one half-column apart are allowed at any width. Each stripe then turns away from the other along its side level (see Routing), which is how the kit's einvp_1 stands its TE nfet and TE_B pfet, there 0.36 um apart. The two rows are otherwise placed freely, so a transmission gate pair can stand with its N and P gates a site apart.
 
-z3 solves the placement as pure booleans, one per device and column, on its SAT engine. At each width it first asks for the fewest breaks (a lower bound from the diffusion graph, one trail per pair of odd nets in each connected group) and for every gate net to share as many columns between the rows as it can, and eases each bound by a step at a time, up to two. Identical devices keep the order of their names, and some device must stand at the leftmost column, which removes copies of one placement shifted or swapped. Each answer is blocked by its gate columns, whatever its orientations, so the router never sees two placements that differ only by a flip. Up to 48 answers are drawn, scored and the twelve easiest offered to the router (``ATTEMPTS`` in src/cell.rs). The score counts 20 for each pair of neighbouring gates of one net with another net's gate between them, which a poly bridge cannot pass, and 1 for each half-column that each net spans.
+A gate too wide for the low or high row that has no gate of its net beside it in the other row needs a middle-row pad, or room for a contact over the other row (see Routing). Over the pmos row that room needs every pmos contact three half-columns from the gate, because psdm's notch and psd.5a's enclosure take 0.32 um from the licon's centre and a diffusion ends 0.145 um past its contact. Over the nmos row licon.14 alone applies, and two half-columns are enough. The placement first asks for placements in which every such gate has room, then for one, two and three fewer, and then for any, each time with the bounds on breaks and shared columns below. A standard-threshold pfet among hvt ones stands at the right end of the pmos row, so that a wider one grows the cell outwards instead of pushing the hvt pfets apart.
+
+z3 solves the placement as pure booleans, one per device and column, on its SAT engine. At each width it first asks for the fewest breaks (a lower bound from the diffusion graph, one trail per pair of odd nets in each connected group) and for every gate net to share as many columns between the rows as it can, and eases each bound by a step at a time, up to two. Identical devices keep the order of their names, and some device must stand at the leftmost column, which removes copies of one placement shifted or swapped. Each answer is blocked by its gate columns, whatever its orientations, so the router never sees two placements that differ only by a flip. Up to 48 answers are drawn, scored and the twelve easiest offered to the router (``ATTEMPTS`` in src/cell.rs). The score counts 20 for each pair of neighbouring gates of one net with another net's gate between them, which a poly bridge cannot pass, 20 for each wide gate without room for a contact, and 1 for each half-column that each net spans.
 
 When the router finds that a gate has no way to any poly contact, it names the nmos and pmos that crowd it, and the placement never puts that pair at that offset again, at this width or a wider one.
 
@@ -77,14 +79,16 @@ low         0.93         narrow nfets, from an nmos stripe         low (licon at
 nmos strap  1.07         nfets up to 0.65 um, from an nmos stripe  middle (licon at 1.16)
 middle      1.16         any channel, from any terminal            middle
 pmos strap  1.25         from a pmos stripe                        middle
-high        1.42         pfets up to 0.79 um, from a pmos stripe   high (licon at 1.42)
+high        1.42         pfets up to 0.745 um, from a pmos stripe  high (licon at 1.42)
 nmos side   1.035        from an nmos stripe, 0.075 um above it    middle
 pmos side   1.335        from a pmos stripe, 0.075 um below it     middle
 ==========  ===========  ========================================  ======================
 
 A side level leaves its stripe 0.04 um past the stripe's centre on the far side from where it runs, and its nmos stripe rises only to y = 1.07 (a pmos stripe falls only to 1.30). An nfet and a pfet of different nets one half-column apart can then each turn away from the other, the corners of their two levels 0.212 um apart, the stripes at least 0.222 um from the other net's level and 0.159 um of poly across each junction, whatever the device widths. A joined column uses the middle level, and the side levels of the cut stripes of its own net, to which it can be bridged as the kit's einvp_1 joins its TE gates. Every pad and every free piece of poly keeps poly.4's 0.075 um from every diffusion, and each poly licon licon.14's 0.19 um, so a low or high pad exists only beside narrow devices. The pad's licon is covered by a li1 pad that is either wide (0.33 x 0.17 um) or tall (0.17 x 0.33 um) and ties into the li1 node of its row: row 0.85 for a low pad, 1.19 for a middle one and 1.53 for a high one. In pesto_mux2i_1 the two gate columns of S are bridged across the break, and S has a single pad.
 
-Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. The boxes of two pins also keep met1's spacing from each other, and a pin's clear track keeps it from every other pin's box, so a block router can reach all the pins at once. Two pins two half-columns apart on one row left 0.09 um between their vias, and in the routed block the nets of A0 and A1 of pesto_mux2i_1 shorted there in the detailed router's first iteration. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
+A cut stripe whose column holds no device of the other row can instead run straight on across the channel to a pad over that row, as wide as its rise. An nmos stripe reaches a pad at y = 1.53 or 2.21 um over the pmos row, and a pmos stripe one at y = 0.85 or 0.51 um over the nmos row. The pad is tall like a middle-row pad, its licon sits on the li1 node of that routing row, and it takes no jog or bridge. It keeps poly.4 and licon.14 from every diffusion like any pad. Over the pmos row, psdm is notched around its licon from psdm's lower edge to licon.9's 0.11 um past the licon, so the notch is 0.39 um wide, and the pad is offered only where the notch keeps psd.5a's 0.125 um from every P diffusion and psdm's 0.38 um width from the cell sides, which a tap cell beside it need not make up. The high row's licon gets the same notch. Where two notches come closer than psdm's 0.38 um spacing, the psdm between them is cut too, up to the lower of the two tops, and two pads whose cut would come within psd.5a of a P diffusion are never used together. The MUX4's pass devices, whose columns hold no pmos, reach their contacts this way (Known limits).
+
+Each signal port takes one li1 node on an odd half-column as its pin, which puts the pin on the kit's pin grid. No met1 may come within met1 spacing of a 0.37 x 0.26 um box over the pin, which holds a block router's via from met1 to met2 or an mcon pad grown to met1's minimum area. The met1 track through the pin must also be clear from the box to one side of the cell, because OpenROAD's pin access found no access point on pins that had room for the via alone. These hold for the pin's own net too, because the LEF lists that net's met1 as OBS. The boxes of two pins also keep met1's spacing from each other, and a pin's clear track keeps it from every other pin's box, so a block router can reach all the pins at once. Two pins two half-columns apart on one row left 0.09 um between their vias, and in the routed block the nets of A0 and A1 of pesto_mux2i_1 shorted there in the detailed router's first iteration. The 0.26 um box is taller than a row's 0.34 um pitch less met1's spacing, so with tracks as tall as the box, pins on neighbouring rows block each other, and no more than six pins fit a cell (two on each of three rows that are not neighbours). A cell with more than six signal pins, such as the MUX4 with seven, keeps the other pins' boxes clear of a met1 wire of its own 0.14 um width along the track, which keeps met1's spacing from a box on the next row. Met1 is reached only through an mcon, which needs the li1 node below it and the met1 pad above it. A contact always has the licon nearest its rail, and the next licon inwards is drawn when the net also runs li1 along the column to that row. The cost of an answer is the sum of the weights below.
 
 ==========================================  ======
 Item                                        Weight
@@ -101,7 +105,7 @@ pin outside the channel row                 1
 licon left out of a contact                 2
 ==========================================  ======
 
-The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
+The model holds only booleans and cardinality constraints, so we build the solver for logic QF_FD and z3 runs its SAT engine on it. Connectivity is added lazily. Degree constraints ask for two links at a used node that is not a terminal, and the terminals of a net are its rail, its pin, its gate columns and its contacts. A net whose terminals stand in different columns must cross every line between its outermost ones, so for each half-column in that span one of the net's links across it is asked for from the start. After each answer the router splits each net into connected pieces. A piece that holds some but not all of its net's terminals gets a clause asking for one of the links that leave it, and z3 solves again. Once all nets are connected, each loop within one layer is forbidden the same way, since it is never needed and a small one would leave a hole below met1's minimum hole area. Pieces that reach no terminal are dropped when the wires are collected. The first connected answer may take up to 200 solver calls.
 
 The router first asks for an answer in li1 and poly alone, with no mcon allowed by an assumption, on at most 50 solver calls. Only when z3 proves that none exists, or gives up, is met1 allowed. That first answer is accepted at any cost. Its met1 is then lowered step by step. Each answer is pruned first: a met1 wire or mcon whose removal leaves every terminal of its net joined, and every gap below a layer's spacing still filled by a shape of the net, is dropped, which removes rings through two mcons, and then li1 that leads only to a dead end, though never the li1 that holds a contact's licons. The next step asks for less met1 than the pruned answer holds, counted by area (0.02 um2 a node, 0.03 an edge beyond its nodes and 0.05 a pad beyond its node), on a sixth of the budget and at most 60 solver calls. Up to twenty steps run, and the first that z3 proves impossible or gives up on ends them. Three cost steps follow, with met1 held at that bound, each asking for an answer at least a twentieth cheaper than the best so far, on a fortieth of the budget and at most 12 solver calls. The bound is passed as an assumption to avoid changing the solver when a step fails, and the cuts stay because they hold under any bound. The first failed step ends the search.
 
@@ -110,7 +114,7 @@ Every solve is bounded by z3's rlimit, a count of the solver's work and not a ti
 Drawing and views
 -----------------
 
-src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or meets its neighbour's. Equal neighbours meet at the shared contact or in the middle of a stack node. Where widths differ, the step stands at the contact, with the wider gate one half-column further off, or in a stack 0.25 um from the wider gate, so that poly.7 holds for the wider gate and poly.4 for the narrower one's endcap. Each gate is poly of its drawn length, with the rises, levels, bridges and pads that the router chose. Wells and implants are the full-width bands of the template, hvtp is the band less any cut, and npc is the band with a square around each low or high licon. The GDS uses the kit's layer numbers.
+src/draw.rs turns the placement and the chosen atoms into rectangles. Each transistor gets a diffusion rectangle, which ends 0.145 um past a contact centre (licon.5c) or meets its neighbour's. Equal neighbours meet at the shared contact or in the middle of a stack node. Where widths differ, the step stands at the contact, with the wider gate one half-column further off, or in a stack 0.25 um from the wider gate, so that poly.7 holds for the wider gate and poly.4 for the narrower one's endcap. Each gate is poly of its drawn length, with the rises, levels, bridges and pads that the router chose. Wells and implants are the full-width bands of the template, psdm is the band less the notches and the cuts between them, drawn as slabs from the highest cut over each to the top, hvtp is the band less any cut, and npc is the band with a square around each licon outside the middle row. The GDS uses the kit's layer numbers.
 
 ==========  =====  ==========  =====  ==========  =====
 Layer       GDS    Layer       GDS    Layer       GDS
@@ -201,6 +205,6 @@ Our cells still use met1 between the rails, where the kit's inv_1, mux2i_1 and e
 
 The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 
-pesto_mux4i_1 cannot be routed yet. Its N row holds nine gates of six nets, and its pass devices are 0.65 um wide, so none of them has a low poly contact. Two such gates of different nets two half-columns apart leave the middle pad row no room between them, and the restorer's 0.5 um rise takes the pads of the gates beside it. z3 proves every placement it is offered unroutable, in li1 and poly alone and with met1, and ``pesto cell pesto_mux4i_1`` found none of 48 placements from 17 to 20 sites routable (tests/misses.md). A pad row over the empty part of the pmos row, or placement rules that count the channel's pads, are the ways we see.
+pesto_mux4i_1 is not drawn yet. Its six pass devices, whose columns hold no pmos, can reach poly contacts over the empty part of the pmos row, and its seven pins fit with the wire-width tracks, but the router does not close a placement within its limits. At 17 sites the placement gave up at its work limit, and on the first four placements offered at 18 sites the router gave up after 46 to 81 s each. A placement by hand in 21 sites puts the select inverters at the left end, the three pass trails in the middle under an empty pmos row and the output stage and the restorer at the right end. It routed in 530 s with a contact over the pmos row for every pass gate and passed signoff's lvs, lef and original checks, but its restorer stood a half-column too close to the output pfet, which broke difftap.3. With the restorer a half-column further out, the router gave up after its 200 solver calls (1450 s). On this cell the lazy connectivity needs about a hundred solver calls where the other cells need about thirty, and the placement does not yet order the cell's groups as the hand placement does (tests/misses.md).
 
 The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.

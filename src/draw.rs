@@ -68,6 +68,38 @@ pub fn hvtp(placement: &Placement) -> Result<Vec<Rect>, String> {
     Ok(vec![Rect::new(0, y0, x0, y1), Rect::new(x1, y0, width, y1), Rect::new(x0, strip, x1, y1)])
 }
 
+/// psdm: the full-width band less a notch around each poly licon within
+/// licon.9's spacing of it, and less the psdm between two notches closer
+/// than psdm's spacing. Every notch starts at the band's lower edge, so the
+/// band is drawn as slabs, each from the highest cut over it to the top.
+pub fn psdm(width: i64, licons: &[Rect]) -> Vec<Rect> {
+    let notches: Vec<Rect> = licons.iter().filter_map(route::psdm_notch).collect();
+    let mut cuts = notches.clone();
+    for (k, a) in notches.iter().enumerate() {
+        for b in &notches[k + 1..] {
+            cuts.extend(route::psdm_fill(a, b));
+        }
+    }
+    let (y0, y1) = tech::PSDM_Y;
+    let mut edges: Vec<i64> = vec![0, width];
+    for cut in &cuts {
+        edges.push(cut.x0.clamp(0, width));
+        edges.push(cut.x1.clamp(0, width));
+    }
+    edges.sort();
+    edges.dedup();
+    let mut slabs: Vec<Rect> = Vec::new();
+    for pair in edges.windows(2) {
+        let (x0, x1) = (pair[0], pair[1]);
+        let bottom = cuts.iter().filter(|c| c.x0 < x1 && c.x1 > x0).map(|c| c.y1).fold(y0, i64::max);
+        match slabs.last_mut() {
+            Some(last) if last.y0 == bottom && last.x1 == x0 => last.x1 = x1,
+            _ => slabs.push(Rect::new(x0, bottom, x1, y1)),
+        }
+    }
+    slabs
+}
+
 pub fn draw(
     name: &str,
     placement: &Placement,
@@ -84,7 +116,10 @@ pub fn draw(
     shapes.push((Layer::AreaSc, outline));
     shapes.push((Layer::Nwell, Rect::new(-tech::NWELL_OVERHANG, tech::NWELL_Y.0, width + tech::NWELL_OVERHANG, tech::NWELL_Y.1)));
     shapes.push((Layer::Nsdm, Rect::new(0, tech::NSDM_Y.0, width, tech::NSDM_Y.1)));
-    shapes.push((Layer::Psdm, Rect::new(0, tech::PSDM_Y.0, width, tech::PSDM_Y.1)));
+    let licons: Vec<Rect> = routing.pads.iter().map(|p| route::pad_licon_rect(p.column, p.row)).collect();
+    for rect in psdm(width, &licons) {
+        shapes.push((Layer::Psdm, rect));
+    }
     for rect in hvtp(placement)? {
         shapes.push((Layer::Hvtp, rect));
     }

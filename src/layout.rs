@@ -43,6 +43,16 @@ impl Rect {
     pub fn touches(&self, other: &Rect) -> bool {
         other.x0 <= self.x1 && self.x0 <= other.x1 && other.y0 <= self.y1 && self.y0 <= other.y1
     }
+
+    /// Whether the two share some area; touching edges do not.
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        other.x0 < self.x1 && self.x0 < other.x1 && other.y0 < self.y1 && self.y0 < other.y1
+    }
+
+    /// The rectangle grown by `by` on every side.
+    pub fn grown(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
 }
 
 /// Drawing layers, mapped to GDS numbers in `tech`.

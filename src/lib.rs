@@ -11,6 +11,7 @@ pub mod outline;
 pub mod place;
 pub mod probe;
 pub mod route;
+pub mod rules;
 pub mod schematic;
 pub mod sta;
 pub mod tech;

@@ -230,9 +230,40 @@ pub fn contact_columns(sites: i64) -> (i64, i64) {
 }
 
 /// The widest nmos and pmos of a split column, whose cut stripe parts each
-/// reach a poly contact row outside the middle one.
+/// reach a poly contact row outside the middle one. The high row's licon
+/// (top at y = 1.505 um) has psdm notched to licon.9's spacing above it, and
+/// psdm encloses the pmos by psd.5a's 0.125 um above the notch, so the pmos
+/// starts at y = 1.74 um and is at most 0.745 um wide.
 pub const SPLIT_NMOS_WIDTH: i64 = 420;
-pub const SPLIT_PMOS_WIDTH: i64 = 790;
+pub const SPLIT_PMOS_WIDTH: i64 = tech::PDIFF_Y.1
+    - (tech::POLY_LICON_HIGH_Y + tech::LICON_1_SIZE / 2 + tech::LICON_9_PSDM_SPACE + tech::PSD_5A_DIFF_ENCLOSURE);
+
+/// Steps by which the count of wide gates with room over the other row is
+/// eased before any placement is taken.
+const ROOM_EASING: i32 = 3;
+
+/// A gate too wide for the low or high poly contact row, which needs room
+/// for its contact in the middle row or over the other row.
+pub fn needs_room(t: &Transistor) -> bool {
+    match t.kind {
+        Kind::Nmos => t.width > SPLIT_NMOS_WIDTH,
+        Kind::Pmos => t.width > SPLIT_PMOS_WIDTH,
+    }
+}
+
+/// Half-columns within which a gate of the other row leaves no room for a
+/// contact over that row: its contacts' diffusion must keep licon.14 from
+/// the licon, and over the pmos row also psd.5a from psdm's notch, which
+/// takes a third half-column.
+pub fn room_reach(gate: &Transistor, other: &Transistor) -> i64 {
+    let clear = match gate.kind {
+        Kind::Nmos => tech::LICON_1_SIZE / 2 + tech::LICON_9_PSDM_SPACE + tech::PSD_5A_DIFF_ENCLOSURE,
+        Kind::Pmos => tech::LICON_1_SIZE / 2 + tech::LICON_14_DIFF_SPACE,
+    };
+    // The diffusion ends DIFF_END past the contact, which stands `reach` from its gate
+    let contacts = (clear + DIFF_END + tech::HALF_SITE - 1) / tech::HALF_SITE;
+    other.reach() + contacts - 1
+}
 
 /// Whether an nmos and a pmos with different gate nets may share a column.
 pub fn split_allowed(nmos: &Transistor, pmos: &Transistor) -> bool {
@@ -309,8 +340,9 @@ impl Placement {
 
     /// How hard the placement looks to route, lower first: twenty for each
     /// pair of neighbouring gates of one net with another net's gate between
-    /// them, which a poly bridge cannot pass, and one for each half-column
-    /// that each net spans over its gates and contacts.
+    /// them, which a poly bridge cannot pass, twenty for each wide gate with
+    /// no room for a contact over the other row, and one for each
+    /// half-column that each net spans over its gates and contacts.
     pub fn score(&self) -> i64 {
         let mut columns: std::collections::BTreeMap<&str, Vec<i64>> = std::collections::BTreeMap::new();
         let mut gates: Vec<(i64, &str)> = Vec::new();
@@ -337,7 +369,22 @@ impl Placement {
                 }
             }
         }
-        20 * blocked + span
+        20 * blocked + span + 20 * self.without_room() as i64
+    }
+
+    /// Wide gates with no gate of their net beside them in the other row and
+    /// no room for a contact over that row, which all need the middle row.
+    pub fn without_room(&self) -> usize {
+        self.placed
+            .iter()
+            .filter(|p| needs_room(&self.transistors[p.transistor]))
+            .filter(|p| {
+                let a = &self.transistors[p.transistor];
+                let others = self.placed.iter().filter(|q| self.transistors[q.transistor].kind != a.kind);
+                let partner = others.clone().any(|q| q.column == p.column && self.transistors[q.transistor].gate == a.gate);
+                !partner && others.clone().any(|q| (q.column - p.column).abs() <= room_reach(a, &self.transistors[q.transistor]))
+            })
+            .count()
     }
 
     /// Column of the contact that two neighbours share: the narrower
@@ -709,6 +756,20 @@ fn place_in_context(
         }
     }
 
+    // Lowered pfets stand at the right end of the pmos row, so that a wider
+    // one grows the cell outwards rather than pushing the hvt pfets apart
+    for i in (0..n).filter(|&i| transistors[i].lowered) {
+        for j in (0..n).filter(|&j| transistors[j].kind == Kind::Pmos && !transistors[j].lowered) {
+            for (ci, xi) in &at[i] {
+                for (cj, xj) in &at[j] {
+                    if cj > ci {
+                        solver.assert(&Bool::and(&[xi, xj]).not());
+                    }
+                }
+            }
+        }
+    }
+
     // Identical devices stand in the order of their names
     for i in 0..n {
         for j in (i + 1)..n {
@@ -750,6 +811,34 @@ fn place_in_context(
         }
     }
 
+    // A gate too wide for the low or high contact row, with no gate of its
+    // net beside it in the other row, has room for its poly contact over
+    // the other row where that row's diffusion keeps clear: licon.14 and,
+    // over the pmos row, psdm's notch (doc/generator.rst, Placement).
+    let wide: Vec<usize> = (0..n).filter(|&i| needs_room(&transistors[i])).collect();
+    let room: Vec<Bool> = wide.iter().map(|&i| Bool::new_const(format!("room_{i}"))).collect();
+    for (k, &i) in wide.iter().enumerate() {
+        let a = &transistors[i];
+        for (c, x) in &at[i] {
+            let partner: Vec<Bool> = (0..n)
+                .filter(|&j| transistors[j].kind != a.kind && transistors[j].gate == a.gate)
+                .filter_map(|j| var(j, *c).cloned())
+                .collect();
+            for j in (0..n).filter(|&j| transistors[j].kind != a.kind) {
+                let reach = room_reach(a, &transistors[j]);
+                for (cj, y) in &at[j] {
+                    if (cj - c).abs() > reach {
+                        continue;
+                    }
+                    let mut clause = vec![room[k].not(), x.not(), y.not()];
+                    clause.extend(partner.iter().cloned());
+                    solver.assert(&Bool::or(&clause));
+                }
+            }
+        }
+    }
+    let most_room = wide.len() as i32;
+
     // Fewest breaks and most shared gate columns first: each row holds at
     // least its device count less one joins less its least breaks, and the
     // bounds are eased a step at a time until answers exist.
@@ -759,12 +848,21 @@ fn place_in_context(
     let mut found: Vec<Placement> = Vec::new();
     let mut seen = BTreeSet::new();
     let steps: Vec<(i32, i32)> = (0..=EASING).flat_map(|total| (0..=total).map(move |breaks| (breaks, total - breaks))).collect();
+    // Placements with room for every wide gate's contact come first, then
+    // with one, two and three gates fewer, then any
+    let rooms: Vec<Option<i32>> =
+        (0..=ROOM_EASING).map(|less| most_room - less).filter(|&r| r > 0).map(Some).chain([None]).collect();
     let wanted = attempts * CANDIDATES;
-    for (step, &(extra, unaligned)) in steps.iter().enumerate() {
+    let rounds = rooms.iter().flat_map(|r| steps.iter().map(move |s| (*r, *s)));
+    for (step, (least_room, (extra, unaligned))) in rounds.enumerate() {
         if found.len() >= wanted {
             break;
         }
         let bound = Bool::new_const(format!("bound_{step}"));
+        if let Some(need) = least_room {
+            let terms: Vec<(&Bool, i32)> = room.iter().map(|b| (b, 1)).collect();
+            solver.assert(&bound.implies(&Bool::pb_ge(&terms, need)));
+        }
         for (row, kind) in rows.iter().enumerate() {
             let need = count(*kind) - 1 - least[row] as i32 - extra;
             if need > 0 {

@@ -73,6 +73,9 @@ pub const M1_6_AREA: i64 = 83_000;
 
 // Implants and wells
 pub const NSD_5A_DIFF_ENCLOSURE: i64 = 125;
+pub const PSD_1_WIDTH: i64 = 380;
+pub const PSD_2_SPACE: i64 = 380;
+pub const PSD_5A_DIFF_ENCLOSURE: i64 = 125;
 pub const NWELL_5_PDIFF_ENCLOSURE: i64 = 180;
 pub const HVTP_1_WIDTH: i64 = 380;
 pub const HVTP_2_SPACE: i64 = 380;

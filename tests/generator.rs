@@ -145,14 +145,15 @@ fn a_split_column_carries_two_gate_nets_only_beside_narrow_devices() {
     // An nmos and a pmos with different gates: one column when both are
     // narrow enough for their own poly contact rows, else apart.
     let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
-    assert!(place::split_allowed(&pair(420, 790)[0], &pair(420, 790)[1]));
-    assert!(!place::split_allowed(&pair(425, 790)[0], &pair(425, 790)[1]));
-    assert!(!place::split_allowed(&pair(420, 795)[0], &pair(420, 795)[1]));
+    assert_eq!(place::SPLIT_PMOS_WIDTH, 745);
+    assert!(place::split_allowed(&pair(420, 745)[0], &pair(420, 745)[1]));
+    assert!(!place::split_allowed(&pair(425, 745)[0], &pair(425, 745)[1]));
+    assert!(!place::split_allowed(&pair(420, 750)[0], &pair(420, 750)[1]));
     let placed = |n: i64, p: i64| place::place_from("split", &pair(n, p), &[], 1, 1, &place::Options::default()).unwrap().remove(0);
-    let split = placed(420, 790);
+    let split = placed(420, 745);
     assert_eq!(split.sites, 3);
     assert_eq!(split.placed[0].column, split.placed[1].column);
-    for (n, p) in [(425, 790), (420, 795)] {
+    for (n, p) in [(425, 745), (420, 750)] {
         let apart = placed(n, p);
         assert_eq!(apart.sites, 4, "{n} {p}");
         assert_ne!(apart.placed[0].column, apart.placed[1].column, "{n} {p}");
@@ -223,10 +224,11 @@ fn the_router_refuses_a_split_column_without_room_for_its_contacts() {
     let wide = route::problem("split", &split(650, 1000), &ports).unwrap();
     assert!(route::route(&wide, &route::Options::default()).unwrap().is_err());
     // One step inside the limits routes
-    let narrow = route::problem("split", &split(420, 790), &ports).unwrap();
+    let narrow = route::problem("split", &split(420, 745), &ports).unwrap();
     assert!(route::route(&narrow, &route::Options::default()).unwrap().is_ok());
-    // One step past the pmos limit has no high pad row beside it
-    let past = route::problem("split", &split(420, 795), &ports).unwrap();
+    // One step past the pmos limit has no high pad row beside it: its psdm
+    // notch would come within psd.5a's enclosure of the pmos
+    let past = route::problem("split", &split(420, 750), &ports).unwrap();
     assert!(route::route(&past, &route::Options::default()).unwrap().is_err());
 }
 
@@ -251,11 +253,11 @@ fn the_width_search_starts_where_the_poly_contacts_fit() {
     let pair = |n: i64, p: i64| [Transistor { width: n, ..nmos("XN0", "Y", "A", "VGND") }, Transistor { width: p, ..pmos("XP0", "Y", "B", "VPWR") }];
     assert_eq!(place::pad_capacity(&pair(650, 1000), 3), 1);
     assert_eq!(place::pad_capacity(&pair(650, 1000), 4), 2);
-    assert_eq!(place::pad_capacity(&pair(420, 790), 3), 3);
-    assert_eq!(place::pad_capacity(&pair(425, 795), 3), 1);
+    assert_eq!(place::pad_capacity(&pair(420, 745), 3), 3);
+    assert_eq!(place::pad_capacity(&pair(425, 750), 3), 1);
     let ports = ["Y".to_string()];
     assert_eq!(place::least_sites(&pair(650, 1000), &ports), 4);
-    assert_eq!(place::least_sites(&pair(420, 790), &ports), 3);
+    assert_eq!(place::least_sites(&pair(420, 745), &ports), 3);
     assert_eq!(place::least_sites(&pair(650, 1000)[..1], &ports), 3);
 }
 
@@ -467,6 +469,20 @@ fn a_restorer_stands_in_a_cut_below_the_hvtp_strip() {
 }
 
 #[test]
+fn the_wide_restorer_copy_splits_into_fingers_that_fit_the_cut() {
+    // The restorer_wide fault's MUX4: ten times the restorer's width in 7 fingers
+    let schematic = read("tests/cases/generator/mux4_restorer_wide.spice");
+    let transistors = place::transistors(&schematic);
+    let fingers: Vec<&Transistor> = transistors.iter().filter(|t| t.lowered).collect();
+    assert_eq!(fingers.len(), 7);
+    assert!(fingers.iter().all(|t| t.width == 600 && t.length == 500 && t.gate == "Y"));
+    assert!(draw::drawable(&transistors).is_ok());
+    let drawn = read("cells/pesto_mux4i_1.spice");
+    let restorer: Vec<Transistor> = place::transistors(&drawn).into_iter().filter(|t| t.lowered).collect();
+    assert_eq!(fingers.iter().map(|t| t.width).sum::<i64>(), 10 * restorer[0].width);
+}
+
+#[test]
 fn a_lowered_pfet_fits_below_the_strip_up_to_its_limit() {
     let fits = Transistor { width: 675, ..restorer("XR0", "A", "Y", "VPWR") };
     assert!(draw::drawable(&[fits.clone()]).is_ok());
@@ -491,6 +507,8 @@ fn threshold_classes_keep_their_gates_apart() {
         let row = placement.in_row(Kind::Pmos);
         assert_eq!(placement.joint(row[0], row[1]), place::Joint::Break);
         assert!(row[1].column - row[0].column >= 3);
+        // The restorer stands at the right end, so that a wider one grows the cell outwards
+        assert!(placement.transistors[row[1].transistor].lowered);
     }
 }
 
@@ -527,7 +545,7 @@ fn the_hvtp_cut_refuses_gates_just_past_its_limits() {
 }
 
 #[test]
-#[ignore = "listed miss: the channel has too few poly contacts for the MUX4's gates, and the router proves every placement tried so far unroutable"]
+#[ignore = "listed miss: the router does not close the placements that the placement offers for the MUX4 within its limits"]
 fn the_mux4_routes_in_nineteen_sites() {
     // mux4_1 takes 21 sites; 19 leaves the room of a break or two
     let schematic = read("cells/pesto_mux4i_1.spice");
@@ -540,6 +558,109 @@ fn the_mux4_routes_in_nineteen_sites() {
     let problem = route::problem("pesto_mux4i_1", &found[0], &names).unwrap();
     let routed = route::route(&problem, &route::Options::default()).unwrap();
     assert!(routed.is_ok(), "{:?}", routed.err());
+}
+
+// Contacts over the other row, and licon.9
+
+/// A routing problem with nothing but the diffusions given.
+fn bare(width: i64, diffusions: Vec<Rect>) -> route::Problem {
+    route::Problem {
+        cell: "bare".into(),
+        width,
+        columns: width / tech::HALF_SITE,
+        nets: Vec::new(),
+        ports: Vec::new(),
+        supply_low: None,
+        supply_high: None,
+        contacts: Vec::new(),
+        terminals: Vec::new(),
+        diffusions,
+    }
+}
+
+#[test]
+fn a_contact_over_the_pmos_row_keeps_psd5a_from_its_notch() {
+    // The licon's notch reaches licon.9's 110 nm past it, and the pmos keeps
+    // psd.5a's 125 nm beyond: 320 nm from the licon's centre to the side
+    // and, above a licon at y = 1530, from y = 1850 up
+    let x = tech::column_x(4);
+    let beside = |gap: i64| vec![Rect::new(x + gap, 1485, x + gap + 600, 2485)];
+    assert!(route::pad_fits(&bare(2300, beside(320)), 4, route::PadRow::OverP1));
+    assert!(!route::pad_fits(&bare(2300, beside(315)), 4, route::PadRow::OverP1));
+    let above = |bottom: i64| vec![Rect::new(x - 300, bottom, x + 300, 2485)];
+    assert!(route::pad_fits(&bare(2300, above(1850)), 4, route::PadRow::OverP1));
+    assert!(!route::pad_fits(&bare(2300, above(1845)), 4, route::PadRow::OverP1));
+
+    // Over the nmos row only licon.14 applies: 85 + 190 nm to the side
+    let nmos_beside = |gap: i64| vec![Rect::new(x + gap, 235, x + gap + 600, 885)];
+    assert!(route::pad_fits(&bare(2300, nmos_beside(275)), 4, route::PadRow::OverN1));
+    assert!(!route::pad_fits(&bare(2300, nmos_beside(270)), 4, route::PadRow::OverN1));
+
+    // The notch keeps psdm's width, 380 nm, from the side
+    let side = x + 195 + 380;
+    assert!(route::pad_fits(&bare(side, Vec::new()), 4, route::PadRow::OverP2));
+    assert!(!route::pad_fits(&bare(side - 5, Vec::new()), 4, route::PadRow::OverP2));
+    assert!(route::pad_fits(&bare(side - 5, Vec::new()), 4, route::PadRow::Mid));
+}
+
+#[test]
+fn psdm_is_notched_above_the_middle_row_and_filled_between_close_notches() {
+    // The middle row's licon tops out at y = 1245, exactly licon.9 below psdm
+    let mid = route::pad_licon_rect(4, route::PadRow::Mid);
+    assert_eq!(mid.y1 + tech::LICON_9_PSDM_SPACE, tech::PSDM_Y.0);
+    assert_eq!(route::psdm_notch(&mid), None);
+    let higher = Rect { y0: mid.y0 + 5, y1: mid.y1 + 5, ..mid };
+    assert_eq!(route::psdm_notch(&higher), Some(Rect::new(mid.x0 - 110, tech::PSDM_Y.0, mid.x1 + 110, mid.y1 + 115)));
+
+    // Two notches 375 nm apart are joined up to the lower top, 380 nm apart not
+    let notch = |x0: i64, top: i64| Rect::new(x0, tech::PSDM_Y.0, x0 + 390, top);
+    let (low, high) = (notch(0, 1725), notch(765, 2405));
+    for (a, b) in [(low, high), (high, low)] {
+        assert_eq!(route::psdm_fill(&a, &b), Some(Rect::new(390, tech::PSDM_Y.0, 765, 1725)));
+    }
+    assert_eq!(route::psdm_fill(&low, &notch(770, 2405)), None);
+    assert_eq!(route::psdm_fill(&low, &notch(300, 2405)), None);
+
+    // Drawn psdm keeps licon.9 from both licons and is whole elsewhere
+    let licons = [route::pad_licon_rect(4, route::PadRow::OverP1), route::pad_licon_rect(6, route::PadRow::OverP2)];
+    let psdm = draw::psdm(2760, &licons);
+    let mut shapes: Vec<(Layer, Rect)> = psdm.iter().map(|r| (Layer::Psdm, *r)).collect();
+    for (column, row) in [(4, route::PadRow::OverP1), (6, route::PadRow::OverP2)] {
+        shapes.push((Layer::Poly, route::poly_pad_rect(column, row)));
+        shapes.push((Layer::Licon, route::pad_licon_rect(column, row)));
+    }
+    assert!(pesto::rules::licon9_psd5a(&shapes).is_empty(), "{psdm:?}");
+    assert_eq!(psdm.first().unwrap(), &Rect::new(0, tech::PSDM_Y.0, tech::column_x(4) - 195, tech::PSDM_Y.1));
+    assert_eq!(psdm.last().unwrap(), &Rect::new(tech::column_x(6) + 195, tech::PSDM_Y.0, 2760, tech::PSDM_Y.1));
+    assert!(psdm.iter().all(|r| r.y1 == tech::PSDM_Y.1 && r.width() > 0));
+}
+
+#[test]
+fn a_gate_takes_a_contact_over_the_other_row_only_where_that_row_is_clear() {
+    // The nmos's contact over the pmos row needs every pmos contact three
+    // half-columns away, the pmos's over the nmos row two; the placement's
+    // reach agrees with the pad rule on either side of its limit
+    let gate = nmos("XN0", "Z", "S", "A");
+    let other = pmos("XP0", "Y", "B", "VPWR");
+    assert_eq!(place::room_reach(&gate, &other), 3);
+    assert_eq!(place::room_reach(&other, &gate), 2);
+    assert_eq!(place::room_reach(&gate, &restorer("XR0", "X", "Y", "VPWR")), 4);
+    let ports: Vec<String> = ["A", "B", "S", "Y", "Z", "VPWR"].iter().map(|p| p.to_string()).collect();
+    // The 1.0 um pmos needs room too, and has it over the nmos row from two half-columns on
+    for (offset, clear, without) in [(4, true, 0), (3, false, 1), (1, false, 2)] {
+        let placement = by_hand(&[(gate.clone(), 4), (other.clone(), 4 + offset)], 6);
+        let problem = route::problem("room", &placement, &ports).unwrap();
+        assert_eq!(route::pad_fits(&problem, 4, route::PadRow::OverP1), clear, "pmos {offset} half-columns over");
+        assert_eq!(placement.without_room(), without, "{offset}");
+    }
+
+    // A gate whose column has a device of the other row beside it keeps its
+    // contact in the channel
+    let placement = by_hand(&[(gate.clone(), 4), (other.clone(), 5)], 6);
+    let problem = route::problem("beside", &placement, &ports).unwrap();
+    let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
+    assert_eq!(routing.pads.len(), 2);
+    assert!(routing.pads.iter().all(|p| matches!(p.row, route::PadRow::Low | route::PadRow::Mid | route::PadRow::High)), "{:?}", routing.pads);
 }
 
 // Split columns at full width
@@ -661,7 +782,6 @@ fn a_wire_to_nowhere_is_a_dead_end() {
 }
 
 #[test]
-#[ignore = "listed miss: met1 is allowed on the first placement that li1 alone cannot close, though a later placement of the same width routes in li1 and poly alone"]
 fn an_a21oi_draws_without_met1_between_its_rails() {
     let schematic = read("tests/cases/generator/a21oi.spice");
     let (placement, layout) = cell::generate(&schematic, &inputs(&["A1", "A2", "B1"], "Y"), &Options::default()).unwrap();

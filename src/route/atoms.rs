@@ -5,8 +5,8 @@ use crate::schematic::Kind;
 use crate::tech::{self, column_x, ROWS};
 
 use super::{
-    contact_tail, level_rect, node_rect, pad_li1_rect, pad_licon_rect, poly_pad_rect, rise_rect, Level, PadRow,
-    Problem, MET1_PAD, PAD_ROWS,
+    contact_tail, level_rect, node_rect, pad_li1_rect, pad_licon_rect, poly_pad_rect, psdm_notch, rise_rect, Level,
+    PadRow, Problem, MET1_PAD, PAD_ROWS,
 };
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -69,6 +69,35 @@ fn distance(a: &Rect, b: &Rect) -> i64 {
 /// licon.14's.
 fn clear_of_diffusion(problem: &Problem, rect: &Rect, space: i64) -> bool {
     problem.diffusions.iter().all(|d| distance(d, rect) >= space)
+}
+
+/// Whether a poly pad and its licon fit at a column of a pad row: inside
+/// the cell, the pad poly.4 and the licon licon.14 from every diffusion,
+/// and the licon's psdm notch where it needs one.
+pub fn pad_fits(problem: &Problem, column: i64, row: PadRow) -> bool {
+    let pad = poly_pad_rect(column, row);
+    let licon = pad_licon_rect(column, row);
+    inside(problem, Layer::Poly, &pad)
+        && clear_of_diffusion(problem, &pad, tech::POLY_4_DIFF_SPACE)
+        && clear_of_diffusion(problem, &licon, tech::LICON_14_DIFF_SPACE)
+        && notch_fits(problem, &licon)
+}
+
+/// A poly licon within licon.9's spacing of psdm needs a notch in psdm that
+/// keeps psdm's width from the cell sides and its enclosure from every P
+/// diffusion. The whole width stays inside the cell, because a tap cell
+/// beside it need not continue psdm at full height.
+pub fn notch_fits(problem: &Problem, licon: &Rect) -> bool {
+    let Some(notch) = psdm_notch(licon) else { return true };
+    let side = tech::PSD_1_WIDTH;
+    notch.x0 >= side && notch.x1 <= problem.width - side && clear_of_pdiff(problem, &notch)
+}
+
+/// Whether a cut in psdm keeps psdm's enclosure of every P diffusion,
+/// measured square so that corners hold it too.
+pub fn clear_of_pdiff(problem: &Problem, cut: &Rect) -> bool {
+    let grown = cut.grown(tech::PSD_5A_DIFF_ENCLOSURE);
+    problem.diffusions.iter().filter(|d| d.y0 > tech::NDIFF_Y.1).all(|d| !grown.overlaps(d))
 }
 
 /// Builds the atom list.
@@ -148,14 +177,11 @@ pub fn atoms(problem: &Problem) -> Vec<Atom> {
     // Poly pads with their licons, where both keep clear of the diffusions
     for h in columns.clone() {
         for row in PAD_ROWS {
-            let pad = poly_pad_rect(h, row);
-            let licon = pad_licon_rect(h, row);
-            if !inside(problem, Layer::Poly, &pad)
-                || !clear_of_diffusion(problem, &pad, tech::POLY_4_DIFF_SPACE)
-                || !clear_of_diffusion(problem, &licon, tech::LICON_14_DIFF_SPACE)
-            {
+            if !pad_fits(problem, h, row) {
                 continue;
             }
+            let pad = poly_pad_rect(h, row);
+            let licon = pad_licon_rect(h, row);
             push(&mut list, AtomKind::PadPoly(h, row), Layer::Poly, pad, None);
             push(&mut list, AtomKind::PadLicon(h, row), Layer::Licon, licon, None);
             for style in [PadStyle::Wide, PadStyle::Tall] {
@@ -174,6 +200,9 @@ pub fn atoms(problem: &Problem) -> Vec<Atom> {
         for &level in &terminal.levels {
             if let Some(rect) = rise_rect(terminal, level) {
                 free_poly(&mut list, AtomKind::Rise(t, level), rect);
+            }
+            if level.is_over() {
+                continue;
             }
             for offset in (-JOG_REACH..=JOG_REACH).filter(|o| *o != 0) {
                 let pad = terminal.column + offset;

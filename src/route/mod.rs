@@ -24,7 +24,7 @@ use crate::place::{Joint, Placement};
 use crate::schematic::Kind;
 use crate::tech::{self, column_x, ROWS};
 
-pub use atoms::{Atom, AtomKind, PadStyle};
+pub use atoms::{clear_of_pdiff, notch_fits, pad_fits, Atom, AtomKind, PadStyle};
 
 /// Horizontal poly levels in the channel, by centre y. A jog or a bridge
 /// runs along one of them, and each meets the pads of one pad row.
@@ -44,17 +44,35 @@ pub enum Level {
     SideN,
     /// Poly.4's spacing below the pmos, leaving its stripe off centre
     SideP,
+    /// Straight up from an nmos stripe across the channel to a pad over an
+    /// empty stretch of the pmos row, nearer or further from the channel
+    OverP1,
+    OverP2,
+    /// Straight down from a pmos stripe to a pad over an empty stretch of
+    /// the nmos row
+    OverN1,
+    OverN2,
 }
 
-/// Rows of poly contacts: low and high ones fit only beside narrow devices.
+/// Rows of poly contacts: low and high ones fit only beside narrow devices,
+/// and the rows over the diffusions only where the other row is empty.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum PadRow {
     Low,
     Mid,
     High,
+    /// Over the pmos row, for an nmos gate whose column holds no pmos: on
+    /// the routing rows at y = 1.53 and 2.21 um
+    OverP1,
+    OverP2,
+    /// Over the nmos row, for a pmos gate whose column holds no nmos: on the
+    /// routing rows at y = 0.85 and 0.51 um
+    OverN1,
+    OverN2,
 }
 
-pub const PAD_ROWS: [PadRow; 3] = [PadRow::Low, PadRow::Mid, PadRow::High];
+pub const PAD_ROWS: [PadRow; 7] =
+    [PadRow::Low, PadRow::Mid, PadRow::High, PadRow::OverP1, PadRow::OverP2, PadRow::OverN1, PadRow::OverN2];
 
 impl Level {
     pub fn y(self) -> i64 {
@@ -66,7 +84,14 @@ impl Level {
             Level::High => tech::POLY_LICON_HIGH_Y,
             Level::SideN => tech::NDIFF_Y.1 + tech::POLY_4_DIFF_SPACE + POLY_WIRE / 2,
             Level::SideP => tech::PDIFF_Y.0 - tech::POLY_4_DIFF_SPACE - POLY_WIRE / 2,
+            Level::OverP1 | Level::OverP2 | Level::OverN1 | Level::OverN2 => self.pad_row().y(),
         }
+    }
+
+    /// A level over the other row is no horizontal poly: the stripe runs
+    /// straight on to a pad in its own column, with no jog or bridge.
+    pub fn is_over(self) -> bool {
+        matches!(self, Level::OverP1 | Level::OverP2 | Level::OverN1 | Level::OverN2)
     }
 
     /// A side level starts just short of its stripe's far edge, so that an
@@ -80,6 +105,10 @@ impl Level {
         match self {
             Level::Low => PadRow::Low,
             Level::High => PadRow::High,
+            Level::OverP1 => PadRow::OverP1,
+            Level::OverP2 => PadRow::OverP2,
+            Level::OverN1 => PadRow::OverN1,
+            Level::OverN2 => PadRow::OverN2,
             _ => PadRow::Mid,
         }
     }
@@ -93,6 +122,16 @@ impl Part {
             Part::Through => &[Level::Mid],
             Part::Nmos => &[Level::Low, Level::StrapN, Level::Mid],
             Part::Pmos => &[Level::Mid, Level::StrapP, Level::High],
+        }
+    }
+
+    /// The levels over the other row, for a stripe whose column holds no
+    /// device of that row.
+    pub fn over_levels(self) -> &'static [Level] {
+        match self {
+            Part::Nmos => &[Level::OverP1, Level::OverP2],
+            Part::Pmos => &[Level::OverN1, Level::OverN2],
+            Part::Through => &[],
         }
     }
 
@@ -113,6 +152,7 @@ impl PadRow {
             PadRow::Low => tech::POLY_LICON_LOW_Y,
             PadRow::Mid => tech::POLY_LICON_Y,
             PadRow::High => tech::POLY_LICON_HIGH_Y,
+            PadRow::OverP1 | PadRow::OverP2 | PadRow::OverN1 | PadRow::OverN2 => ROWS[self.home()],
         }
     }
 
@@ -122,6 +162,10 @@ impl PadRow {
             PadRow::Low => Level::Low,
             PadRow::Mid => Level::Mid,
             PadRow::High => Level::High,
+            PadRow::OverP1 => Level::OverP1,
+            PadRow::OverP2 => Level::OverP2,
+            PadRow::OverN1 => Level::OverN1,
+            PadRow::OverN2 => Level::OverN2,
         }
     }
 
@@ -131,6 +175,10 @@ impl PadRow {
             PadRow::Low => tech::CHANNEL_ROW - 1,
             PadRow::Mid => tech::CHANNEL_ROW,
             PadRow::High => tech::CHANNEL_ROW + 1,
+            PadRow::OverP1 => tech::PMOS_ROWS[2],
+            PadRow::OverP2 => tech::PMOS_ROWS[0],
+            PadRow::OverN1 => tech::NMOS_ROWS[1],
+            PadRow::OverN2 => tech::NMOS_ROWS[0],
         }
     }
 }
@@ -373,6 +421,11 @@ pub fn problem(cell: &str, placement: &Placement, ports: &[String]) -> Result<Pr
     }
 
     side_levels(&mut terminals);
+    for terminal in terminals.iter_mut() {
+        if placement.placed.iter().filter(|p| p.column == terminal.column).count() == 1 {
+            terminal.levels.extend_from_slice(terminal.part.over_levels());
+        }
+    }
 
     let ports: Vec<usize> = ports
         .iter()
@@ -554,14 +607,33 @@ pub fn pad_li1_rect(column: i64, row: PadRow, style: PadStyle) -> Rect {
     Rect::centred(column_x(column), row.y(), w, h)
 }
 
-/// A middle-row pad is tall, as the kit draws its poly contacts. Low and
-/// high pads lie on their side (licon.8a's longer enclosure left and right),
-/// so that a low and a high pad in one column keep poly.2 apart.
+/// A middle-row pad is tall, as the kit draws its poly contacts, and so is a
+/// pad over the other row, which its stripe meets from below or above. Low
+/// and high pads lie on their side (licon.8a's longer enclosure left and
+/// right), so that a low and a high pad in one column keep poly.2 apart.
 pub fn poly_pad_rect(column: i64, row: PadRow) -> Rect {
     match row {
-        PadRow::Mid => Rect::centred(column_x(column), row.y(), POLY_PAD.0, POLY_PAD.1),
-        _ => Rect::centred(column_x(column), row.y(), POLY_PAD.1, POLY_PAD.0),
+        PadRow::Low | PadRow::High => Rect::centred(column_x(column), row.y(), POLY_PAD.1, POLY_PAD.0),
+        _ => Rect::centred(column_x(column), row.y(), POLY_PAD.0, POLY_PAD.1),
     }
+}
+
+/// Where psdm is cut away around a poly licon that would otherwise lie
+/// within licon.9's spacing of it: from psdm's lower edge to licon.9's
+/// spacing past the licon's top and sides. None for a licon that keeps the
+/// spacing already, such as the middle row's (top at y = 1.245 um).
+pub fn psdm_notch(licon: &Rect) -> Option<Rect> {
+    let space = tech::LICON_9_PSDM_SPACE;
+    (licon.y1 + space > tech::PSDM_Y.0).then(|| Rect::new(licon.x0 - space, tech::PSDM_Y.0, licon.x1 + space, licon.y1 + space))
+}
+
+/// psdm between two notches closer than its spacing is cut away too, from
+/// psdm's lower edge to the lower of the two tops. None when the notches
+/// overlap or keep psdm's spacing.
+pub fn psdm_fill(a: &Rect, b: &Rect) -> Option<Rect> {
+    let (left, right) = if a.x0 <= b.x0 { (a, b) } else { (b, a) };
+    let gap = right.x0 - left.x1;
+    (gap > 0 && gap < tech::PSD_2_SPACE).then(|| Rect::new(left.x1, tech::PSDM_Y.0, right.x0, left.y1.min(right.y1)))
 }
 
 pub fn pad_licon_rect(column: i64, row: PadRow) -> Rect {
@@ -600,6 +672,8 @@ pub fn rise_rect(terminal: &Terminal, level: Level) -> Option<Rect> {
     let (top, bottom) = match level {
         Level::SideN => (SIDE_N_STRIPE_TOP, SIDE_N_STRIPE_TOP),
         Level::SideP => (SIDE_P_STRIPE_BOTTOM, SIDE_P_STRIPE_BOTTOM),
+        // Into the middle of the pad over the other row
+        _ if level.is_over() => (level.y(), level.y()),
         _ => (level.y() + POLY_WIRE / 2, level.y() - POLY_WIRE / 2),
     };
     match terminal.part {

@@ -10,7 +10,7 @@ use crate::layout::{Layer, Rect};
 use crate::tech::{self, column_x, ROWS};
 
 use super::atoms::{atoms, Atom, AtomKind, PadStyle, JOG_REACH};
-use super::{contact_rows, rail_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, PIN_ACCESS};
+use super::{contact_rows, rail_rows, Level, Options, PadRow, Part, Problem, Refusal, RouteError, MET1_WIRE, PIN_ACCESS};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Vertex {
@@ -57,6 +57,11 @@ pub struct Model {
     /// The li1 nodes of each net's diffusion licons
     pub contact_nodes: Vec<BTreeSet<(i64, usize)>>,
 }
+
+/// Most signal pins whose met1 tracks keep a via's height clear of every
+/// other pin's via: two on each of rows 0, 2 and 4, or the like, since pins
+/// on neighbouring rows block each other's tracks.
+pub const SPACIOUS_PINS: usize = 6;
 
 /// Half-columns a net may stray beyond its outermost terminals.
 const WINDOW: i64 = 2;
@@ -143,8 +148,8 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
         Err(refusal) => return Ok(Err(refusal)),
     };
     explain_poly(problem, &solver, &atoms, &vars, &pad_choices, &var);
-
     spacing(&solver, &atoms, &vars, &used, nets);
+    psdm_fills(problem, &solver, &atoms, &used);
     stray_nodes(&solver, &atoms, &vars, &var, &first_nodes, nets);
 
     // Graph of links for connectivity
@@ -158,6 +163,7 @@ pub fn build(problem: &Problem, options: &Options) -> Result<Result<Model, Refus
 
     let terminals = terminals(problem, nets);
     degrees(&solver, &links, &terminals, &contact_nodes, &var, nets);
+    column_cuts(problem, &solver, &links, &terminals);
 
     // Wire costs
     for (i, atom) in atoms.iter().enumerate() {
@@ -440,6 +446,27 @@ fn spacing(solver: &Solver, atoms: &[Atom], vars: &[Vec<Option<Bool>>], used: &[
     }
 }
 
+/// Two poly licons whose psdm notches stand closer than psdm's spacing have
+/// the psdm between them cut away as well, so both may be used only where
+/// that cut keeps psdm's enclosure of every P diffusion.
+fn psdm_fills(problem: &Problem, solver: &Solver, atoms: &[Atom], used: &[Bool]) {
+    let notches: Vec<(usize, Rect)> = atoms
+        .iter()
+        .enumerate()
+        .filter(|(_, a)| matches!(a.kind, AtomKind::PadLicon(..)))
+        .filter_map(|(i, a)| super::psdm_notch(&a.rect).map(|n| (i, n)))
+        .collect();
+    for (k, (a, first)) in notches.iter().enumerate() {
+        for (b, second) in &notches[k + 1..] {
+            if let Some(fill) = super::psdm_fill(first, second) {
+                if !super::atoms::clear_of_pdiff(problem, &fill) {
+                    solver.assert(&Bool::and(&[&used[*a], &used[*b]]).not());
+                }
+            }
+        }
+    }
+}
+
 /// A free li1 node needs a wire or a pad's li1, a met1 node a met1 wire.
 fn stray_nodes(
     solver: &Solver,
@@ -543,12 +570,20 @@ fn pins(
 
     // The via's met1 and a met1 track out of the cell on one side stay clear
     // of the cell's met1 and of the other pins' vias, which the block router
-    // must be able to reach at once
+    // must be able to reach at once. The track is as tall as the via. Since
+    // the via's met1 is taller than one row's pitch less met1's spacing, two
+    // pins on neighbouring rows then block each other's track, and no more
+    // than SPACIOUS_PINS pins can be placed. A cell with more pins keeps the
+    // other pins' vias clear of a met1 wire of its own width along the
+    // track, which keeps met1's spacing from a via on the next row.
+    let spacious = problem.ports.len() <= SPACIOUS_PINS;
     for (k, (port, h, row, choice)) in pin_choices.iter().enumerate() {
         let access = boxes[k];
         let west = Rect::new(0, access.y0, access.x1, access.y1);
         let east = Rect::new(access.x0, access.y0, problem.width, access.y1);
-        let crowding = |area: &Rect| -> Vec<Bool> {
+        let half = MET1_WIRE / 2;
+        let wire = |track: &Rect| if spacious { *track } else { Rect::new(track.x0, ROWS[*row] - half, track.x1, ROWS[*row] + half) };
+        let crowding = |area: &Rect, wire: &Rect| -> Vec<Bool> {
             let metal = atoms
                 .iter()
                 .enumerate()
@@ -557,15 +592,15 @@ fn pins(
             let vias = pin_choices
                 .iter()
                 .zip(&boxes)
-                .filter(|((other, ..), via)| other != port && near(via, area))
+                .filter(|((other, ..), via)| other != port && near(via, wire))
                 .map(|((.., other_choice), _)| other_choice.clone());
             metal.chain(vias).collect()
         };
-        for blocker in crowding(&access) {
+        for blocker in crowding(&access, &access) {
             solver.assert(&choice.implies(&blocker.not()));
         }
         let open = |area: &Rect| -> Bool {
-            let blockers = crowding(area);
+            let blockers = crowding(area, &wire(area));
             if blockers.is_empty() { Bool::from_bool(true) } else { Bool::or(&blockers).not() }
         };
         solver.assert(&choice.implies(&Bool::or(&[open(&west), open(&east)])));
@@ -601,6 +636,38 @@ fn terminals(problem: &Problem, nets: usize) -> Vec<Vec<Vertex>> {
         }
     }
     terminals
+}
+
+/// A net whose terminals stand in different columns crosses every line
+/// between its outermost ones: between half-columns h and h + 1, some link
+/// of the net runs from h or left of it to h + 1 or right of it. These hold
+/// in every connected answer, and asking for them from the start spares the
+/// search most of the cuts it would otherwise add one answer at a time. A
+/// pin is left out, since its column is chosen with the routing, and the
+/// supplies, which meet along their rails.
+fn column_cuts(problem: &Problem, solver: &Solver, links: &[Link], terminals: &[Vec<Vertex>]) {
+    let column = |vertex: &Vertex| match vertex {
+        Vertex::Li1(h, _) | Vertex::Met1(h, _) => Some(*h),
+        Vertex::Gate(t) => Some(problem.terminals[*t].column),
+        Vertex::Pin(_) | Vertex::Rail(_) => None,
+    };
+    for (net, list) in terminals.iter().enumerate() {
+        if Some(net) == problem.supply_low || Some(net) == problem.supply_high {
+            continue;
+        }
+        let columns: Vec<i64> = list.iter().filter_map(column).collect();
+        let (Some(&low), Some(&high)) = (columns.iter().min(), columns.iter().max()) else { continue };
+        for h in low..high {
+            let crossing: Vec<Bool> = links
+                .iter()
+                .filter_map(|link| {
+                    let (a, b) = (column(&link.from)?, column(&link.to)?);
+                    (a.min(b) <= h && a.max(b) > h).then(|| link.uses[net].clone()).flatten()
+                })
+                .collect();
+            solver.assert(&Bool::or(&crossing));
+        }
+    }
 }
 
 /// Degree: a used vertex that is not a terminal has two links of its net,

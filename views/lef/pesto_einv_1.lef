@@ -17,8 +17,6 @@ MACRO pesto_einv_1
                 RECT 1.755 1.105 1.925 1.275 ;
                 RECT 1.755 1.105 2.155 1.275 ;
                 RECT 1.985 1.105 2.155 1.275 ;
-                RECT 1.985 1.105 2.155 1.615 ;
-                RECT 1.985 1.445 2.155 1.615 ;
                 RECT 1.675 1.075 2.005 1.245 ;
         END
     END A
@@ -27,33 +25,27 @@ MACRO pesto_einv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
+                RECT 1.065 0.425 1.235 0.595 ;
+                RECT 1.065 0.425 1.235 0.935 ;
+                RECT 1.065 0.765 1.235 0.935 ;
+                RECT 1.065 0.765 1.235 1.275 ;
                 RECT 1.065 1.105 1.235 1.275 ;
-                RECT 1.065 1.105 1.465 1.275 ;
-                RECT 1.065 2.125 1.235 2.295 ;
-                RECT 1.065 2.125 1.465 2.295 ;
-                RECT 1.295 1.105 1.465 1.275 ;
-                RECT 1.295 1.105 1.465 1.615 ;
+                RECT 1.065 1.105 1.235 1.615 ;
+                RECT 1.065 1.445 1.235 1.615 ;
+                RECT 1.065 1.445 1.465 1.615 ;
                 RECT 1.295 1.445 1.465 1.615 ;
                 RECT 1.295 1.445 1.695 1.615 ;
-                RECT 1.295 2.125 1.465 2.295 ;
-                RECT 1.295 2.125 1.695 2.295 ;
                 RECT 1.525 1.445 1.695 1.615 ;
-                RECT 1.525 1.445 1.695 1.955 ;
-                RECT 1.525 1.785 1.695 1.955 ;
-                RECT 1.525 1.785 1.925 1.955 ;
-                RECT 1.525 1.785 1.695 2.295 ;
-                RECT 1.525 2.125 1.695 2.295 ;
-                RECT 1.755 1.785 1.925 1.955 ;
-                RECT 1.755 1.785 2.155 1.955 ;
-                RECT 1.985 1.785 2.155 1.955 ;
-                RECT 1.985 1.785 2.385 1.955 ;
-                RECT 2.215 1.785 2.385 1.955 ;
-                RECT 2.215 1.785 2.615 1.955 ;
+                RECT 1.525 1.445 1.925 1.615 ;
+                RECT 1.755 1.445 1.925 1.615 ;
+                RECT 1.755 1.445 2.155 1.615 ;
+                RECT 1.985 1.445 2.155 1.615 ;
+                RECT 1.985 1.445 2.385 1.615 ;
+                RECT 2.215 1.445 2.385 1.615 ;
+                RECT 2.215 1.445 2.615 1.615 ;
                 RECT 2.445 1.105 2.615 1.275 ;
                 RECT 2.445 1.105 2.615 1.615 ;
                 RECT 2.445 1.445 2.615 1.615 ;
-                RECT 2.445 1.445 2.615 1.955 ;
-                RECT 2.445 1.785 2.615 1.955 ;
                 RECT 0.985 1.075 1.315 1.245 ;
                 RECT 2.365 1.075 2.695 1.245 ;
         END
@@ -111,8 +103,6 @@ MACRO pesto_einv_1
                 RECT 0.375 0.425 0.775 0.595 ;
                 RECT 0.375 2.125 0.545 2.295 ;
                 RECT 0.605 0.425 0.775 0.595 ;
-                RECT 0.605 0.425 1.005 0.595 ;
-                RECT 0.835 0.425 1.005 0.595 ;
         END
     END Z
     OBS
@@ -125,19 +115,38 @@ MACRO pesto_einv_1
             RECT 0.605 1.105 0.775 1.275 ;
             RECT 0.605 1.105 0.775 1.615 ;
             RECT 0.605 1.445 0.775 1.615 ;
-            RECT 0.605 1.445 1.005 1.615 ;
-            RECT 0.835 1.445 1.005 1.615 ;
+            RECT 0.605 1.445 0.775 1.955 ;
+            RECT 0.605 1.785 0.775 1.955 ;
+            RECT 0.605 1.785 1.005 1.955 ;
+            RECT 0.835 1.785 1.005 1.955 ;
+            RECT 0.835 1.785 1.235 1.955 ;
+            RECT 1.065 1.785 1.235 1.955 ;
+            RECT 1.065 1.785 1.465 1.955 ;
+            RECT 1.295 1.785 1.465 1.955 ;
+            RECT 1.295 1.785 1.695 1.955 ;
+            RECT 1.525 1.785 1.695 1.955 ;
+            RECT 1.525 1.785 1.925 1.955 ;
+            RECT 1.755 1.785 1.925 1.955 ;
+            RECT 1.755 1.785 2.155 1.955 ;
+            RECT 1.985 1.785 2.155 1.955 ;
+            RECT 1.985 1.785 2.385 1.955 ;
             RECT 2.215 0.000 2.385 0.510 ;
             RECT 2.215 0.255 2.385 0.510 ;
             RECT 2.215 0.425 2.385 0.595 ;
+            RECT 2.215 1.785 2.385 1.955 ;
+            RECT 2.215 1.785 2.615 1.955 ;
             RECT 2.215 2.125 2.385 2.295 ;
             RECT 2.215 2.210 2.385 2.455 ;
             RECT 2.215 2.210 2.385 2.720 ;
+            RECT 2.445 1.785 2.615 1.955 ;
+            RECT 2.445 1.785 2.845 1.955 ;
             RECT 2.675 0.255 2.845 0.510 ;
             RECT 2.675 0.425 2.845 0.595 ;
             RECT 2.675 0.425 3.075 0.595 ;
+            RECT 2.675 1.785 2.845 1.955 ;
+            RECT 2.675 1.785 2.845 2.295 ;
+            RECT 2.675 1.785 3.075 1.955 ;
             RECT 2.675 2.125 2.845 2.295 ;
-            RECT 2.675 2.125 3.075 2.295 ;
             RECT 2.675 2.210 2.845 2.455 ;
             RECT 2.905 0.425 3.075 0.595 ;
             RECT 2.905 0.425 3.075 0.935 ;
@@ -148,49 +157,16 @@ MACRO pesto_einv_1
             RECT 2.905 1.445 3.075 1.615 ;
             RECT 2.905 1.445 3.075 1.955 ;
             RECT 2.905 1.785 3.075 1.955 ;
-            RECT 2.905 1.785 3.075 2.295 ;
-            RECT 2.905 2.125 3.075 2.295 ;
         LAYER met1 ;
+            RECT 0.085 0.395 0.375 0.625 ;
             RECT 0.085 1.415 0.375 1.645 ;
+            RECT 0.160 0.440 0.300 0.580 ;
+            RECT 0.160 0.440 0.300 0.920 ;
+            RECT 0.160 0.780 0.300 0.920 ;
+            RECT 0.160 0.780 0.300 1.260 ;
             RECT 0.160 1.120 0.300 1.260 ;
             RECT 0.160 1.120 0.300 1.600 ;
-            RECT 0.160 1.120 0.530 1.260 ;
             RECT 0.160 1.460 0.300 1.600 ;
-            RECT 0.390 1.120 0.530 1.260 ;
-            RECT 0.390 1.120 0.760 1.260 ;
-            RECT 0.620 1.120 0.760 1.260 ;
-            RECT 0.620 1.120 0.990 1.260 ;
-            RECT 0.775 0.395 1.065 0.625 ;
-            RECT 0.775 1.415 1.065 1.645 ;
-            RECT 0.850 0.440 0.990 0.580 ;
-            RECT 0.850 0.440 0.990 0.920 ;
-            RECT 0.850 0.780 0.990 0.920 ;
-            RECT 0.850 0.780 0.990 1.260 ;
-            RECT 0.850 1.120 0.990 1.260 ;
-            RECT 0.850 1.460 0.990 1.600 ;
-            RECT 0.850 1.460 1.220 1.600 ;
-            RECT 1.080 1.460 1.220 1.600 ;
-            RECT 1.080 1.460 1.450 1.600 ;
-            RECT 1.310 1.460 1.450 1.600 ;
-            RECT 1.310 1.460 1.680 1.600 ;
-            RECT 1.540 1.120 1.680 1.260 ;
-            RECT 1.540 1.120 1.680 1.600 ;
-            RECT 1.540 1.120 1.910 1.260 ;
-            RECT 1.540 1.460 1.680 1.600 ;
-            RECT 1.770 1.120 1.910 1.260 ;
-            RECT 1.770 1.120 2.140 1.260 ;
-            RECT 2.000 1.120 2.140 1.260 ;
-            RECT 2.000 1.120 2.370 1.260 ;
-            RECT 2.230 0.780 2.370 0.920 ;
-            RECT 2.230 0.780 2.370 1.260 ;
-            RECT 2.230 0.780 2.600 0.920 ;
-            RECT 2.230 1.120 2.370 1.260 ;
-            RECT 2.460 0.780 2.600 0.920 ;
-            RECT 2.460 0.780 2.830 0.920 ;
-            RECT 2.615 0.395 2.905 0.625 ;
-            RECT 2.690 0.440 2.830 0.580 ;
-            RECT 2.690 0.440 2.830 0.920 ;
-            RECT 2.690 0.780 2.830 0.920 ;
     END
 END pesto_einv_1
 END LIBRARY

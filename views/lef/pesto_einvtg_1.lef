@@ -27,16 +27,10 @@ MACRO pesto_einvtg_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.375 1.105 0.545 1.275 ;
-                RECT 0.375 1.105 0.775 1.275 ;
-                RECT 0.605 1.105 0.775 1.275 ;
-                RECT 0.605 1.105 0.775 1.615 ;
-                RECT 0.605 1.445 0.775 1.615 ;
-                RECT 0.605 1.445 1.005 1.615 ;
-                RECT 0.835 1.445 1.005 1.615 ;
-                RECT 0.835 1.445 1.235 1.615 ;
-                RECT 1.065 1.445 1.235 1.615 ;
-                RECT 1.065 1.445 1.465 1.615 ;
+                RECT 1.065 1.105 1.235 1.275 ;
+                RECT 1.065 1.105 1.465 1.275 ;
+                RECT 1.295 1.105 1.465 1.275 ;
+                RECT 1.295 1.105 1.465 1.615 ;
                 RECT 1.295 1.445 1.465 1.615 ;
                 RECT 1.295 1.445 1.695 1.615 ;
                 RECT 1.525 1.445 1.695 1.615 ;
@@ -50,7 +44,7 @@ MACRO pesto_einvtg_1
                 RECT 2.445 1.105 2.615 1.275 ;
                 RECT 2.445 1.105 2.615 1.615 ;
                 RECT 2.445 1.445 2.615 1.615 ;
-                RECT 0.295 1.075 0.625 1.245 ;
+                RECT 0.985 1.075 1.315 1.245 ;
                 RECT 2.365 1.075 2.695 1.245 ;
         END
     END TE
@@ -93,45 +87,52 @@ MACRO pesto_einvtg_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.375 0.255 0.545 0.510 ;
-                RECT 1.065 2.210 1.235 2.455 ;
-                RECT 0.145 0.425 0.315 0.595 ;
-                RECT 0.145 0.425 0.545 0.595 ;
-                RECT 0.145 1.445 0.315 1.615 ;
-                RECT 0.145 1.445 0.315 1.955 ;
-                RECT 0.145 1.785 0.315 1.955 ;
-                RECT 0.145 1.785 0.545 1.955 ;
-                RECT 0.145 2.125 0.315 2.295 ;
-                RECT 0.145 2.125 0.545 2.295 ;
-                RECT 0.375 0.425 0.545 0.595 ;
-                RECT 0.375 1.785 0.545 1.955 ;
-                RECT 0.375 1.785 0.545 2.295 ;
-                RECT 0.375 2.125 0.545 2.295 ;
-                RECT 0.375 2.125 0.775 2.295 ;
-                RECT 0.605 2.125 0.775 2.295 ;
-                RECT 0.605 2.125 1.005 2.295 ;
+                RECT 0.835 2.210 1.005 2.455 ;
+                RECT 1.065 0.255 1.235 0.510 ;
+                RECT 0.605 0.765 0.775 0.935 ;
+                RECT 0.605 0.765 0.775 1.275 ;
+                RECT 0.605 1.105 0.775 1.275 ;
+                RECT 0.605 1.105 0.775 1.615 ;
+                RECT 0.605 1.445 0.775 1.615 ;
+                RECT 0.605 1.445 1.005 1.615 ;
+                RECT 0.835 1.445 1.005 1.615 ;
+                RECT 0.835 1.445 1.005 1.955 ;
+                RECT 0.835 1.785 1.005 1.955 ;
+                RECT 0.835 1.785 1.005 2.295 ;
                 RECT 0.835 2.125 1.005 2.295 ;
-                RECT 0.835 2.125 1.235 2.295 ;
-                RECT 1.065 2.125 1.235 2.295 ;
+                RECT 1.065 0.425 1.235 0.595 ;
         END
     END Z
     OBS
         LAYER li1 ;
             RECT 0.000 -0.085 3.220 0.085 ;
             RECT 0.000 2.635 3.220 2.805 ;
-            RECT 0.835 0.255 1.005 0.510 ;
-            RECT 0.835 0.425 1.005 0.595 ;
-            RECT 0.835 0.425 1.235 0.595 ;
-            RECT 0.985 1.075 1.315 1.245 ;
-            RECT 1.065 0.425 1.235 0.595 ;
-            RECT 1.065 0.425 1.465 0.595 ;
-            RECT 1.065 1.105 1.235 1.275 ;
-            RECT 1.295 0.425 1.465 0.595 ;
-            RECT 1.295 0.425 1.695 0.595 ;
+            RECT 0.145 0.425 0.315 0.595 ;
+            RECT 0.145 0.425 0.315 0.935 ;
+            RECT 0.145 0.425 0.545 0.595 ;
+            RECT 0.145 0.765 0.315 0.935 ;
+            RECT 0.145 0.765 0.315 1.275 ;
+            RECT 0.145 1.105 0.315 1.275 ;
+            RECT 0.145 1.105 0.315 1.615 ;
+            RECT 0.145 1.445 0.315 1.615 ;
+            RECT 0.375 0.425 0.545 0.595 ;
+            RECT 0.375 0.425 0.775 0.595 ;
+            RECT 0.375 2.125 0.545 2.295 ;
+            RECT 0.375 2.210 0.545 2.455 ;
+            RECT 0.525 0.425 0.855 0.595 ;
+            RECT 0.605 0.425 0.775 0.595 ;
+            RECT 1.295 1.785 1.465 1.955 ;
+            RECT 1.295 1.785 1.695 1.955 ;
             RECT 1.525 0.255 1.695 0.510 ;
             RECT 1.525 0.425 1.695 0.595 ;
+            RECT 1.525 1.785 1.695 1.955 ;
+            RECT 1.525 1.785 1.925 1.955 ;
             RECT 1.525 2.125 1.695 2.295 ;
+            RECT 1.525 2.125 1.925 2.295 ;
             RECT 1.525 2.210 1.695 2.455 ;
+            RECT 1.755 1.785 1.925 1.955 ;
+            RECT 1.755 1.785 2.155 1.955 ;
+            RECT 1.755 2.125 1.925 2.295 ;
             RECT 1.985 1.785 2.155 1.955 ;
             RECT 1.985 1.785 2.385 1.955 ;
             RECT 2.215 0.000 2.385 0.510 ;
@@ -164,57 +165,60 @@ MACRO pesto_einvtg_1
             RECT 2.905 1.785 3.075 2.295 ;
             RECT 2.905 2.125 3.075 2.295 ;
         LAYER met1 ;
-            RECT 0.085 0.395 0.375 0.625 ;
             RECT 0.085 1.415 0.375 1.645 ;
-            RECT 0.160 0.440 0.300 0.580 ;
-            RECT 0.160 0.440 0.300 0.920 ;
-            RECT 0.160 0.780 0.300 0.920 ;
-            RECT 0.160 0.780 0.300 1.260 ;
-            RECT 0.160 1.120 0.300 1.260 ;
-            RECT 0.160 1.120 0.300 1.600 ;
             RECT 0.160 1.460 0.300 1.600 ;
-            RECT 0.620 0.780 0.760 0.920 ;
-            RECT 0.620 0.780 0.760 1.260 ;
-            RECT 0.620 0.780 0.990 0.920 ;
-            RECT 0.620 1.120 0.760 1.260 ;
-            RECT 0.620 1.120 0.760 1.600 ;
-            RECT 0.620 1.460 0.760 1.600 ;
-            RECT 0.620 1.460 0.760 1.940 ;
+            RECT 0.160 1.460 0.300 1.940 ;
+            RECT 0.160 1.800 0.300 1.940 ;
+            RECT 0.160 1.800 0.530 1.940 ;
+            RECT 0.315 2.095 0.605 2.325 ;
+            RECT 0.390 1.800 0.530 1.940 ;
+            RECT 0.390 1.800 0.760 1.940 ;
+            RECT 0.390 2.140 0.530 2.280 ;
+            RECT 0.390 2.140 0.760 2.280 ;
             RECT 0.620 1.800 0.760 1.940 ;
-            RECT 0.620 1.800 0.760 2.280 ;
+            RECT 0.620 1.800 0.990 1.940 ;
             RECT 0.620 2.140 0.760 2.280 ;
             RECT 0.620 2.140 0.990 2.280 ;
-            RECT 0.850 0.780 0.990 0.920 ;
-            RECT 0.850 0.780 1.220 0.920 ;
+            RECT 0.775 1.415 1.065 1.645 ;
+            RECT 0.850 1.120 0.990 1.260 ;
+            RECT 0.850 1.120 0.990 1.600 ;
+            RECT 0.850 1.120 1.220 1.260 ;
+            RECT 0.850 1.460 0.990 1.600 ;
+            RECT 0.850 1.800 0.990 1.940 ;
+            RECT 0.850 1.800 1.220 1.940 ;
             RECT 0.850 2.140 0.990 2.280 ;
             RECT 0.850 2.140 1.220 2.280 ;
-            RECT 1.005 1.075 1.295 1.305 ;
+            RECT 1.005 0.395 1.295 0.625 ;
+            RECT 1.080 0.440 1.220 0.580 ;
+            RECT 1.080 0.440 1.220 0.920 ;
             RECT 1.080 0.780 1.220 0.920 ;
-            RECT 1.080 0.780 1.450 0.920 ;
+            RECT 1.080 0.780 1.220 1.260 ;
             RECT 1.080 1.120 1.220 1.260 ;
-            RECT 1.080 1.120 1.450 1.260 ;
+            RECT 1.080 1.800 1.220 1.940 ;
+            RECT 1.080 1.800 1.450 1.940 ;
             RECT 1.080 2.140 1.220 2.280 ;
             RECT 1.080 2.140 1.450 2.280 ;
-            RECT 1.235 0.395 1.525 0.625 ;
-            RECT 1.310 0.440 1.450 0.580 ;
-            RECT 1.310 0.440 1.450 0.920 ;
-            RECT 1.310 0.780 1.450 0.920 ;
-            RECT 1.310 1.120 1.450 1.260 ;
-            RECT 1.310 1.120 1.680 1.260 ;
+            RECT 1.235 1.755 1.525 1.985 ;
+            RECT 1.310 1.800 1.450 1.940 ;
             RECT 1.310 2.140 1.450 2.280 ;
             RECT 1.310 2.140 1.680 2.280 ;
-            RECT 1.465 2.095 1.755 2.325 ;
+            RECT 1.465 0.395 1.755 0.625 ;
+            RECT 1.540 0.440 1.680 0.580 ;
+            RECT 1.540 0.440 1.680 0.920 ;
+            RECT 1.540 0.780 1.680 0.920 ;
+            RECT 1.540 0.780 1.680 1.260 ;
             RECT 1.540 1.120 1.680 1.260 ;
-            RECT 1.540 1.120 1.680 1.600 ;
-            RECT 1.540 1.460 1.680 1.600 ;
-            RECT 1.540 1.460 1.680 1.940 ;
-            RECT 1.540 1.800 1.680 1.940 ;
-            RECT 1.540 1.800 1.910 1.940 ;
+            RECT 1.540 1.120 1.910 1.260 ;
             RECT 1.540 2.140 1.680 2.280 ;
+            RECT 1.540 2.140 1.910 2.280 ;
+            RECT 1.695 2.095 1.985 2.325 ;
+            RECT 1.770 1.120 1.910 1.260 ;
+            RECT 1.770 1.120 1.910 1.600 ;
+            RECT 1.770 1.460 1.910 1.600 ;
+            RECT 1.770 1.460 1.910 1.940 ;
             RECT 1.770 1.800 1.910 1.940 ;
-            RECT 1.770 1.800 2.140 1.940 ;
-            RECT 1.925 1.755 2.215 1.985 ;
-            RECT 2.000 1.800 2.140 1.940 ;
+            RECT 1.770 1.800 1.910 2.280 ;
+            RECT 1.770 2.140 1.910 2.280 ;
     END
 END pesto_einvtg_1
 END LIBRARY

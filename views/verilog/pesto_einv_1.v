@@ -1,4 +1,4 @@
-// Written by pesto characterise from cells/pesto_einv_1.v, with path delays from the tt_025C_1v80 Liberty at 0.122475 ns and 0.005823 pF; not to be edited
+// Written by pesto characterise from cells/pesto_einv_1.v, with path delays from the tt_025C_1v80 Liberty at 0.122475 ns and 0.005828 pF; not to be edited
 // pesto_einv_1: tri-state inverter, Z = !A while TE is high, else high impedance
 
 `timescale 1ns / 1ps
@@ -14,8 +14,8 @@ module pesto_einv_1 (Z, A, TE);
     notif1 notif10 (Z, A, TE);
 
     specify
-        (A => Z) = (0.250, 0.164);
-        (TE => Z) = (0.182, 0.132, 0.051, 0.182, 0.156, 0.132);
+        (A => Z) = (0.248, 0.163);
+        (TE => Z) = (0.176, 0.131, 0.049, 0.176, 0.149, 0.131);
     endspecify
 
 endmodule

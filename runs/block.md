@@ -4,7 +4,7 @@ pesto_block (flow/block/pesto_block.v) is the operand select and one rotate stag
 
 Synthesis reads the tri-state cells from our Liberty like the others, and the timing below covers the paths through them.
 
-OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (views/lef), tt Liberty (views/lib) and GDS (build/gds) added. `make block` runs the flow into build/block/work through flow/route_block, copies 6_final.odb and 6_final.gds to build/block for signoff's routed check, and writes the figures below to build/block/figures.txt with flow/block/figures.tcl. The same target routes the kit-cell twin of the block beside it (see "Our cells beside the kit's" below). Every figure in this report comes from that target and that file, from a run on 2 cores a flow (`make block NUM_CORES=2`).
+OpenROAD-flow-scripts place and route it on the sky130hd platform with our LEF (views/lef), tt Liberty (views/lib) and GDS (build/gds) added. `make block` runs the flow into build/block/work through flow/route_block, copies 6_final.odb and 6_final.gds to build/block for signoff's routed check, and writes the figures below to build/block/figures.txt with flow/block/figures.tcl. The same target routes the kit-cell twin of the block beside it (see "Our cells beside the kit's" below). Every figure in this report comes from that target and that file, from a run on 2 cores a flow (`make block NUM_CORES=2`). That run predates the redraw of pesto_mux2i_1, pesto_einv_1 and pesto_einvtg_1 with contacts over the other row, and this report was not run again since. After the redraw, `make block` on 8 cores a flow gave pesto_block 2 first-iteration violations and 2 iterations against pesto_block_kit's 3 and 5, 811.3 against 894.0 um of signal wire and a tt setup slack of 2.754 against 2.743 ns (build/block/compare.md).
 
 ## Constraints
 

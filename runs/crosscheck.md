@@ -5,12 +5,12 @@ What tests/crosscheck.rs prints, test by test, written by `make crosscheck` from
 ## disable_delay_matches_a_separate_testbench
 
     pesto_einv_1 three_state_disable under 100000 ohm
-    0 to Z at 0.01 ns: Z kicked from 0.102 V down to -0.484 V
-    0 to Z at 0.01 ns: table 0.068075 ns, testbench 0.068093 ns, +0.03 %
-    1 to Z at 0.01 ns: table 0.111358 ns, testbench 0.111445 ns, +0.08 %
-    0 to Z at 0.122475 ns: Z kicked from 0.102 V down to 0.030 V
-    0 to Z at 0.122475 ns: table 0.050589 ns, testbench 0.050590 ns, +0.00 %
-    1 to Z at 0.122475 ns: table 0.156302 ns, testbench 0.156330 ns, +0.02 %
+    0 to Z at 0.01 ns: Z kicked from 0.102 V down to -0.490 V
+    0 to Z at 0.01 ns: table 0.068559 ns, testbench 0.068570 ns, +0.02 %
+    1 to Z at 0.01 ns: table 0.104933 ns, testbench 0.104976 ns, +0.04 %
+    0 to Z at 0.122475 ns: Z kicked from 0.102 V down to 0.031 V
+    0 to Z at 0.122475 ns: table 0.048662 ns, testbench 0.048662 ns, +0.00 %
+    1 to Z at 0.122475 ns: table 0.149217 ns, testbench 0.149248 ns, +0.02 %
 
 ## disable_delay_matches_an_rc_estimate
 
@@ -38,10 +38,10 @@ What tests/crosscheck.rs prints, test by test, written by `make crosscheck` from
 
 ## off_capacitance_matches_the_drawn_junctions
 
-    pesto_einv_1 Z off: transistors 1.1145 fF, wires 0.5794 fF, hand 1.6939 fF
-    capacitance      Liberty 1.6983 fF, -0.26 %
-    rise_capacitance Liberty 1.6983 fF, -0.26 %
-    fall_capacitance Liberty 1.6984 fF, -0.26 %
+    pesto_einv_1 Z off: transistors 1.1145 fF, wires 0.4642 fF, hand 1.5787 fF
+    capacitance      Liberty 1.5830 fF, -0.27 %
+    rise_capacitance Liberty 1.5830 fF, -0.27 %
+    fall_capacitance Liberty 1.5831 fF, -0.28 %
 
 ## off_capacitance_reads_a_snippet_and_rejects_garbage
 

@@ -6,10 +6,10 @@
 
 | Cell | Sites | Time on one core (s) | Goal (s) | z3 work |
 |---|---|---|---|---|
-| pesto_inv_1 | 3 | 0.3 | 60 | 855,278 |
-| pesto_mux2i_1 | 8 | 9.2 | 10 | 24,832,456 |
-| pesto_einv_1 | 7 | 11.6 | 30 | 26,448,976 |
-| pesto_einvtg_1 | 7 | 25.9 | 60 | 73,862,608 |
+| pesto_inv_1 | 3 | 0.7 | 60 | 855,700 |
+| pesto_mux2i_1 | 8 | 17.4 | 10 | 32,105,345 |
+| pesto_einv_1 | 7 | 12.6 | 30 | 36,614,579 |
+| pesto_einvtg_1 | 7 | 29.2 | 60 | 50,916,089 |
 
 ## Met1 between the rails
 
@@ -18,9 +18,9 @@ Met1 inside the band between the rails (y = 0.24 to 2.48 um) of each cell's LEF 
 | Cell | Met1 (um2) | Rectangles | Kit cell | Kit met1 (um2) | Kit rectangles |
 |---|---|---|---|---|---|
 | pesto_inv_1 | 0.0000 | 0 | sky130_fd_sc_hd__inv_1 | 0.0000 | 0 |
-| pesto_mux2i_1 | 1.6144 | 76 | sky130_fd_sc_hd__mux2i_1 | 0.0000 | 0 |
-| pesto_einv_1 | 0.8380 | 40 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
-| pesto_einvtg_1 | 1.1212 | 51 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+| pesto_mux2i_1 | 1.4014 | 64 | sky130_fd_sc_hd__mux2i_1 | 0.0000 | 0 |
+| pesto_einv_1 | 0.2440 | 9 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
+| pesto_einvtg_1 | 1.1725 | 54 | sky130_fd_sc_hd__einvp_1 | 0.0000 | 0 |
 
 Before the router pruned loops of met1, asked for less of it step by step and kept the vias of different pins apart, measured once the same way on the committed views of the previous generator:
 
@@ -30,6 +30,17 @@ Before the router pruned loops of met1, asked for less of it step by step and ke
 | pesto_mux2i_1 | 1.6869 | 81 |
 | pesto_einv_1 | 1.6160 | 76 |
 | pesto_einvtg_1 | 1.9842 | 90 |
+
+## Before contacts over the other row
+
+The previous generator's report, made the same way before gates could take a poly contact over an empty stretch of the other row, psdm was notched for licon.9, the placement looked for room for such contacts and the router asked for each net's column crossings from the start:
+
+| Cell | Sites | Time on one core (s) | z3 work | Met1 (um2) | Rectangles |
+|---|---|---|---|---|---|
+| pesto_inv_1 | 3 | 0.3 | 855,278 | 0.0000 | 0 |
+| pesto_mux2i_1 | 8 | 9.2 | 24,832,456 | 1.6144 | 76 |
+| pesto_einv_1 | 7 | 11.6 | 26,448,976 | 0.8380 | 40 |
+| pesto_einvtg_1 | 7 | 25.9 | 73,862,608 | 1.1212 | 51 |
 
 ## Before, with one gate net per column
 

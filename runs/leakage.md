@@ -30,7 +30,7 @@ One junction across the full supply carries 0.00324 nW through the default gmin 
 | pesto_einv_1 | mean | 0.01023 | 0.01023 | 0.00216 | 79 % |
 | pesto_einvtg_1 | !A&!TE | 0.01160 | 0.01160 | 0.00026 | 98 % |
 | pesto_einvtg_1 | !A&TE | 0.01722 | 0.01722 | 0.00426 | 75 % |
-| pesto_einvtg_1 | A&!TE | 0.01684 | 0.01684 | 0.00550 | 67 % |
+| pesto_einvtg_1 | A&!TE | 0.01684 | 0.01684 | 0.00551 | 67 % |
 | pesto_einvtg_1 | A&TE | 0.01972 | 0.01972 | 0.00676 | 66 % |
 | pesto_einvtg_1 | mean | 0.01635 | 0.01635 | 0.00420 | 74 % |
 
@@ -57,9 +57,9 @@ One junction across the full supply carries 0.00256 nW through the default gmin 
 | pesto_einv_1 | A&!TE | 0.01023 | 0.01023 | 0.00553 | 46 % |
 | pesto_einv_1 | A&TE | 0.01890 | 0.01890 | 0.00987 | 48 % |
 | pesto_einv_1 | mean | 0.01483 | 0.01483 | 0.00807 | 46 % |
-| pesto_einvtg_1 | !A&!TE | 0.02252 | 0.02252 | 0.01310 | 42 % |
-| pesto_einvtg_1 | !A&TE | 0.02438 | 0.02438 | 0.01414 | 42 % |
-| pesto_einvtg_1 | A&!TE | 0.01664 | 0.01664 | 0.00737 | 56 % |
-| pesto_einvtg_1 | A&TE | 0.01815 | 0.01815 | 0.00791 | 56 % |
-| pesto_einvtg_1 | mean | 0.02042 | 0.02042 | 0.01063 | 48 % |
+| pesto_einvtg_1 | !A&!TE | 0.01964 | 0.01964 | 0.01022 | 48 % |
+| pesto_einvtg_1 | !A&TE | 0.02149 | 0.02149 | 0.01125 | 48 % |
+| pesto_einvtg_1 | A&!TE | 0.02122 | 0.02122 | 0.01194 | 44 % |
+| pesto_einvtg_1 | A&TE | 0.02273 | 0.02273 | 0.01249 | 45 % |
+| pesto_einvtg_1 | mean | 0.02127 | 0.02127 | 0.01147 | 46 % |
 

@@ -1,6 +1,6 @@
 # Tri-state comparison
 
-pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 27 s, 3 at a time on one thread each.
+pesto_einv_1 (the clocked C2MOS stack), pesto_einvtg_1 (an inverter followed by a transmission gate) and the kit's sky130_fd_sc_hd__einvp_1 are simulated on one testbench (benches/tristate/bench.sp) from the netlists that `signoff extract` writes, ours to build/extracted and the kit's to build/kit/extracted. Each runs at tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V, 100 C) with the kit's combined models. `make tristate` extracts the cells, runs benches/tristate/run and writes this report. Every cell and corner has its own folder, build/tristate/CORNER/CELL, with the deck's inputs, ngspice.log and figures.txt. The six simulations took 47 s, 3 at a time on one thread each.
 
 ## Definitions
 
@@ -32,19 +32,19 @@ The kit's Liberty is sky130_fd_sc_hd__CORNER.lib and ours views/lib/pesto__CORNE
 
 | Figure | pesto_einv_1 | Liberty | pesto_einvtg_1 | Liberty | sky130_fd_sc_hd__einvp_1 | Liberty |
 |---|---|---|---|---|---|---|
-| A to Z delay, Z rising (ps) | 273.9 | 277.6 | 177.1 | 174.8 | 203.1 | 158.4 |
-| A to Z delay, Z falling (ps) | 162.2 | 180.3 | 84.4 | 93.1 | 75.8 | 73.4 |
-| Z rise transition (ps) | 290.2 | 272.1 | 253.0 | 233.6 | 252.9 | 174.7 |
-| Z fall transition (ps) | 192.7 | 174.6 | 80.8 | 82.0 | 78.0 | 62.9 |
-| Enable delay, Z rising with A = 0 (ps) | 217.1 | 217.2 | 132.9 | 130.2 | 232.8 | 194.7 |
-| Enable delay, Z falling with A = 1 (ps) | 124.4 | 142.6 | 67.6 | 76.7 | 73.2 | 73.0 |
-| Disable delay, 0 to Z (ps) | 58.9 | 58.9 | 37.6 | 37.6 | 51.9 | 13.2 |
-| Disable delay, 1 to Z (ps) | 127.8 | 127.8 | 115.7 | 115.7 | 157.5 | 115.7 |
-| Z off capacitance (fF) | 1.70 (A = 0) | 1.70 | 1.64 (A = 0) | 1.65 | 2.86 (A = 0) | 1.93 |
-| A capacitance (fF) | 3.38 | 3.37 | 2.43 | 2.42 | 2.65 | 2.40 |
-| TE capacitance (fF) | 4.12 (A = 1) | 4.30 | 3.12 (A = 1) | 3.36 | 2.78 (A = 1) | 2.52 |
-| Switching energy per transition, load included (fJ) | 24.68 | | 24.16 | | 19.14 | |
-| Internal energy per transition (fJ) | 9.48 | 9.44 | 8.95 | 8.95 | 3.93 | 3.45 |
+| A to Z delay, Z rising (ps) | 271.8 | 275.6 | 180.3 | 177.8 | 203.1 | 158.4 |
+| A to Z delay, Z falling (ps) | 160.9 | 179.1 | 85.8 | 94.5 | 75.8 | 73.4 |
+| Z rise transition (ps) | 287.7 | 269.5 | 256.4 | 237.1 | 252.9 | 174.7 |
+| Z fall transition (ps) | 191.1 | 173.0 | 81.5 | 82.7 | 78.0 | 62.9 |
+| Enable delay, Z rising with A = 0 (ps) | 212.2 | 212.4 | 137.9 | 135.1 | 232.8 | 194.7 |
+| Enable delay, Z falling with A = 1 (ps) | 123.2 | 141.4 | 65.5 | 75.0 | 73.2 | 73.0 |
+| Disable delay, 0 to Z (ps) | 58.3 | 58.3 | 36.0 | 36.0 | 51.9 | 13.2 |
+| Disable delay, 1 to Z (ps) | 121.0 | 121.0 | 133.8 | 133.8 | 157.5 | 115.7 |
+| Z off capacitance (fF) | 1.58 (A = 0) | 1.58 | 1.71 (A = 0) | 1.72 | 2.86 (A = 0) | 1.93 |
+| A capacitance (fF) | 3.31 | 3.30 | 2.47 | 2.47 | 2.65 | 2.40 |
+| TE capacitance (fF) | 4.06 (A = 1) | 4.21 | 3.04 (A = 1) | 3.27 | 2.78 (A = 1) | 2.52 |
+| Switching energy per transition, load included (fJ) | 24.49 | | 24.62 | | 19.14 | |
+| Internal energy per transition (fJ) | 9.28 | 9.24 | 9.41 | 9.41 | 3.93 | 3.45 |
 | Off-state leakage (nW) | 0.0050 | 0.0050 | 0.0142 | 0.0142 | 0.0058 | 0.0004 |
 | Load on Z (fF) | 9.39 | 9.37 | 9.39 | 9.37 | 9.39 | 9.37 |
 
@@ -52,20 +52,20 @@ The kit's Liberty is sky130_fd_sc_hd__CORNER.lib and ours views/lib/pesto__CORNE
 
 | Figure | pesto_einv_1 | Liberty | pesto_einvtg_1 | Liberty | sky130_fd_sc_hd__einvp_1 | Liberty |
 |---|---|---|---|---|---|---|
-| A to Z delay, Z rising (ps) | 377.0 | 395.4 | 245.1 | 251.4 | 275.5 | 254.2 |
-| A to Z delay, Z falling (ps) | 264.3 | 294.1 | 127.0 | 141.1 | 114.6 | 142.8 |
-| Z rise transition (ps) | 407.6 | 383.1 | 363.8 | 335.9 | 355.3 | 284.0 |
-| Z fall transition (ps) | 325.1 | 294.5 | 131.3 | 134.9 | 126.6 | 137.9 |
-| Enable delay, Z rising with A = 0 (ps) | 305.9 | 317.4 | 187.9 | 193.3 | 328.7 | 324.9 |
-| Enable delay, Z falling with A = 1 (ps) | 199.2 | 229.0 | 100.3 | 115.6 | 112.7 | 140.6 |
-| Disable delay, 0 to Z (ps) | 68.5 | 68.5 | 41.3 | 41.3 | 56.2 | 24.2 |
-| Disable delay, 1 to Z (ps) | 153.3 | 153.3 | 142.0 | 141.9 | 190.0 | 200.1 |
-| Z off capacitance (fF) | 1.82 (A = 0) | 1.82 | 1.75 (A = 0) | 1.75 | 3.03 (A = 0) | 1.95 |
-| A capacitance (fF) | 3.30 | 3.29 | 2.38 | 2.37 | 2.60 | 2.40 |
-| TE capacitance (fF) | 4.01 (A = 1) | 4.15 | 3.04 (A = 1) | 3.27 | 2.70 (A = 1) | 2.40 |
-| Switching energy per transition, load included (fJ) | 19.47 | | 19.21 | | 15.06 | |
-| Internal energy per transition (fJ) | 7.72 | 7.70 | 7.45 | 7.45 | 3.30 | 3.13 |
-| Off-state leakage (nW) | 0.0100 | 0.0100 | 0.0196 | 0.0196 | 0.0101 | 0.6787 |
+| A to Z delay, Z rising (ps) | 373.9 | 392.4 | 249.7 | 255.8 | 275.5 | 254.2 |
+| A to Z delay, Z falling (ps) | 262.2 | 292.0 | 129.1 | 143.1 | 114.6 | 142.8 |
+| Z rise transition (ps) | 403.9 | 379.4 | 368.7 | 341.0 | 355.3 | 284.0 |
+| Z fall transition (ps) | 322.4 | 291.7 | 132.6 | 136.0 | 126.6 | 137.9 |
+| Enable delay, Z rising with A = 0 (ps) | 298.4 | 310.0 | 195.7 | 201.0 | 328.7 | 324.9 |
+| Enable delay, Z falling with A = 1 (ps) | 197.2 | 227.0 | 96.9 | 112.5 | 112.7 | 140.6 |
+| Disable delay, 0 to Z (ps) | 67.1 | 67.1 | 41.0 | 41.0 | 56.2 | 24.2 |
+| Disable delay, 1 to Z (ps) | 147.2 | 147.2 | 159.9 | 159.8 | 190.0 | 200.1 |
+| Z off capacitance (fF) | 1.71 (A = 0) | 1.71 | 1.82 (A = 0) | 1.82 | 3.03 (A = 0) | 1.95 |
+| A capacitance (fF) | 3.23 | 3.22 | 2.42 | 2.41 | 2.60 | 2.40 |
+| TE capacitance (fF) | 3.95 (A = 1) | 4.07 | 2.96 (A = 1) | 3.18 | 2.70 (A = 1) | 2.40 |
+| Switching energy per transition, load included (fJ) | 19.32 | | 19.55 | | 15.06 | |
+| Internal energy per transition (fJ) | 7.57 | 7.54 | 7.80 | 7.80 | 3.30 | 3.13 |
+| Off-state leakage (nW) | 0.0100 | 0.0100 | 0.0204 | 0.0204 | 0.0101 | 0.6787 |
 | Load on Z (fF) | 9.18 | 9.17 | 9.18 | 9.17 | 9.18 | 9.17 |
 
 ## Kit cross-check
