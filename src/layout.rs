@@ -44,6 +44,12 @@ impl Rect {
         other.x0 <= self.x1 && self.x0 <= other.x1 && other.y0 <= self.y1 && self.y0 <= other.y1
     }
 
+    /// Euclidean distance between the two; zero where they touch or overlap.
+    pub fn distance(&self, other: &Rect) -> f64 {
+        let (dx, dy) = self.gaps(other);
+        ((dx * dx + dy * dy) as f64).sqrt()
+    }
+
     /// Whether the two share some area; touching edges do not.
     pub fn overlaps(&self, other: &Rect) -> bool {
         other.x0 < self.x1 && self.x0 < other.x1 && other.y0 < self.y1 && self.y0 < other.y1

@@ -38,11 +38,6 @@ pub fn read_shapes(path: &Path) -> Result<Vec<(Layer, Rect)>, String> {
     Ok(shapes)
 }
 
-fn distance(a: &Rect, b: &Rect) -> f64 {
-    let (dx, dy) = a.gaps(b);
-    ((dx * dx + dy * dy) as f64).sqrt()
-}
-
 /// Whether `area` lies inside the union of `cover`: every slab between the
 /// x edges of the shapes is covered from its bottom to its top.
 fn covered(area: &Rect, cover: &[Rect]) -> bool {
@@ -73,7 +68,7 @@ pub fn licon9_psd5a(shapes: &[(Layer, Rect)]) -> Vec<String> {
     let (poly, psdm, nwell) = (on(Layer::Poly), on(Layer::Psdm), on(Layer::Nwell));
     let mut breaks = Vec::new();
     for licon in on(Layer::Licon).iter().filter(|l| poly.iter().any(|p| p.overlaps(l))) {
-        if let Some(near) = psdm.iter().map(|p| distance(licon, p)).reduce(f64::min) {
+        if let Some(near) = psdm.iter().map(|p| licon.distance(p)).reduce(f64::min) {
             if near < tech::LICON_9_PSDM_SPACE as f64 {
                 breaks.push(format!("licon.9: poly licon {licon:?} is {near:.0} nm from psdm"));
             }

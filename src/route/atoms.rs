@@ -60,15 +60,10 @@ fn inside(problem: &Problem, layer: Layer, rect: &Rect) -> bool {
     rect.x0 >= clearance && rect.x1 <= problem.width - clearance
 }
 
-fn distance(a: &Rect, b: &Rect) -> i64 {
-    let (dx, dy) = a.gaps(b);
-    ((dx * dx + dy * dy) as f64).sqrt().floor() as i64
-}
-
 /// Free poly keeps poly.4's spacing from every diffusion, and a poly licon
 /// licon.14's.
 fn clear_of_diffusion(problem: &Problem, rect: &Rect, space: i64) -> bool {
-    problem.diffusions.iter().all(|d| distance(d, rect) >= space)
+    problem.diffusions.iter().all(|d| d.distance(rect) >= space as f64)
 }
 
 /// Whether a poly pad and its licon fit at a column of a pad row: inside
