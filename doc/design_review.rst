@@ -180,7 +180,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - licon.9 keeps a poly licon 0.11 um from psdm, and psdm was drawn from y = 1.355 um across every cell. A contact over the pmos row lies inside psdm, and the high pad row's licon (top at y = 1.505 um) already overlapped it by 0.15 um. The kit's KLayout deck has no licon.9 rule and Magic checks only 0.235 um from a poly licon to P diffusion, so both pass signoff.
      - High
      - psdm is notched from its lower edge to 0.11 um past each poly licon above y = 1.245 um. A pad is offered only where the notch keeps psd.5a's 0.125 um from every P diffusion and psdm's 0.38 um width from the cell sides, and notches closer than 0.38 um are joined. The split pfet limit is restated from the rule as 0.745 um.
-     - tests/rules.rs (licon9_and_psd5a_hold_on_every_drawn_cell, with the check's own cases 5 nm either side of each limit), tests/generator.rs (a_contact_over_the_pmos_row_keeps_psd5a_from_its_notch, psdm_is_notched_above_the_middle_row_and_filled_between_close_notches, a_gate_takes_a_contact_over_the_other_row_only_where_that_row_is_clear, and the split column at 0.745 and 0.75 um). drc:licon9 in signoff/pending says what signoff leaves out.
+     - tests/rules.rs (licon9_and_psd5a_hold_on_every_drawn_cell, with the check's own cases 5 nm either side of each limit), tests/generator.rs (a_contact_over_the_pmos_row_keeps_psd5a_from_its_notch, psdm_is_notched_above_the_middle_row_and_filled_between_close_notches, a_gate_takes_a_contact_over_the_other_row_only_where_that_row_is_clear, a_gate_walled_off_in_the_channel_routes_to_a_contact_over_the_other_row, and the split column at 0.745 and 0.75 um). drc:licon9 in signoff/pending says what signoff leaves out.
    * - F5. The restorer_wide copy must draw a much larger restorer
      - The schematic study stopped the write at 8 times the restorer's width at ss and 12 times at tt, and signoff's logic check writes through ideal sources. A pfet_01v8 finger in the hvtp cut is at most 0.675 um, so the faulty copy needs 5 to 8 fingers, which fill the empty pmos row that the pass gates' contacts use. If the faulty MUX4 does not route, the fault's build fails, and a crash is no catch.
      - Medium

@@ -663,6 +663,58 @@ fn a_gate_takes_a_contact_over_the_other_row_only_where_that_row_is_clear() {
     assert!(routing.pads.iter().all(|p| matches!(p.row, route::PadRow::Low | route::PadRow::Mid | route::PadRow::High)), "{:?}", routing.pads);
 }
 
+#[test]
+fn a_gate_walled_off_in_the_channel_routes_to_a_contact_over_the_other_row() {
+    // One nmos gate whose channel is taken on both sides by stand-in
+    // diffusion, which leaves no middle, low or side pad and no level to
+    // jog along, but room for its stripe to run on across the channel.
+    // The stand-ins stop where psdm's notch above would need them clear.
+    let column = 4;
+    let x = tech::column_x(column);
+    let n_top = tech::NDIFF_Y.0 + 650 + tech::POLY_8_ENDCAP;
+    let terminal = route::Terminal {
+        column,
+        net: 0,
+        part: route::Part::Nmos,
+        n_top: Some(n_top),
+        p_bottom: None,
+        stripes: vec![Rect::new(x - 75, tech::NDIFF_Y.0 - tech::POLY_8_ENDCAP, x + 75, n_top)],
+        devices: vec![0],
+        rise: tech::POLY_1A_WIDTH,
+        levels: vec![route::Level::Low, route::Level::StrapN, route::Level::Mid, route::Level::SideN, route::Level::OverP1, route::Level::OverP2],
+    };
+    let walls = vec![
+        Rect::new(x - 375, tech::NDIFF_Y.0, x + 375, tech::NDIFF_Y.0 + 650),
+        Rect::new(0, 960, x - 180, 1230),
+        Rect::new(x + 180, 960, 2300, 1230),
+    ];
+    let problem = route::Problem {
+        terminals: vec![terminal],
+        nets: vec!["S".into()],
+        ports: vec![0],
+        ..bare(2300, walls.clone())
+    };
+    for row in [route::PadRow::Low, route::PadRow::Mid] {
+        assert!((column - 4..=column + 4).all(|c| !route::pad_fits(&problem, c, row)), "{row:?}");
+    }
+    let routing = route::route(&problem, &route::Options::default()).unwrap().unwrap();
+    assert_eq!(routing.pads.len(), 1);
+    let pad = &routing.pads[0];
+    assert!(matches!(pad.row, route::PadRow::OverP1 | route::PadRow::OverP2) && pad.column == column, "{pad:?}");
+    let rise = routing.wires.iter().find(|(atom, _)| matches!(atom.kind, route::AtomKind::Rise(0, _))).expect("a rise");
+    assert!(rise.0.rect.y0 < n_top && rise.0.rect.y1 == pad.row.y(), "{:?}", rise.0.rect);
+
+    // Drawn with its notch, the contact keeps licon.9, and a pmos 0.32 um
+    // from the licon's centre keeps psd.5a where one 5 nm nearer does not
+    let licon = route::pad_licon_rect(pad.column, pad.row);
+    let mut shapes: Vec<(Layer, Rect)> = draw::psdm(2300, &[licon]).into_iter().map(|r| (Layer::Psdm, r)).collect();
+    shapes.extend([(Layer::Poly, route::poly_pad_rect(pad.column, pad.row)), (Layer::Licon, licon), (Layer::Nwell, Rect::new(0, tech::NWELL_Y.0, 2300, tech::NWELL_Y.1))]);
+    let pmos = |gap: i64| (Layer::Diff, Rect::new(x + gap, 1485, 1800, 2485));
+    let with = |gap: i64| shapes.iter().copied().chain([pmos(gap)]).collect::<Vec<_>>();
+    assert!(pesto::rules::licon9_psd5a(&with(320)).is_empty(), "{shapes:?}");
+    assert_eq!(pesto::rules::licon9_psd5a(&with(315)).len(), 1);
+}
+
 // Split columns at full width
 
 #[test]
