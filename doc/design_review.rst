@@ -105,7 +105,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - The pfet_01v8 restorer beside hvt pfets is refused as a mixed threshold class. With every pfet made pfet_01v8, placement gives up at 19 sites, and twelve 21-site placements that pass the slot and pad rules were unroutable or ran out of calls. An all-standard-threshold cell also lifts the output inverter's threshold to 812 mV at ss, above the X plateau.
      - High
      - A hvtp cut over the restorer column at least 0.38 um in from both cell sides, with the restorer in its own P island, the fix of G3, and a placement model that the SAT engine solves quickly.
-     - Partly covered. The hvtp cut and the lowered restorer are drawn (rows R5 and C2). Gates whose column holds no device of the other row take contacts over that row, with psdm notched for licon.9 (row F3), a cell with seven pins keeps wire-width tracks clear of the other pins' vias, and the placement asks for room for those contacts and puts the restorer at the end of the pmos row. A placement given to the router directly in 21 sites routed with a contact over the pmos row for every pass gate, but the router gives up on the placements that the placement offers and on a legal one given to it directly (Cell generator, Known limits). tests/generator.rs (the_mux4_routes_in_nineteen_sites) is a listed miss.
+     - Partly covered. The hvtp cut and the lowered restorer are drawn (rows R5 and C2). Gates whose column holds no device of the other row take contacts over that row, with psdm notched for licon.9 (row F3), a cell with seven pins keeps wire-width tracks clear of the other pins' vias, and the placement asks for room for those contacts and puts the restorer at the end of the pmos row. A placement given to the router directly in 21 sites routed with a contact over the pmos row for every pass gate, but the router gives up on the placements that the placement offers and, within its 200 solver calls, on a legal one given to it directly, which a one-off build with 600 calls routed clean in signoff's drawn checks (Cell generator, Known limits). tests/generator.rs (the_mux4_routes_in_nineteen_sites) is a listed miss.
    * - G6. The 0.18 um gate length limit blocks the fixes of R9 and C1
      - The einv stack balances best near L = 0.4 um (12 to 14 % at the worse corner), and the write-0 study passes only with a 0.5 um restorer gate. At 0.42/0.18 writing 0 from nand4_1 fails at ss and fs.
      - High

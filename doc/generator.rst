@@ -205,6 +205,6 @@ Our cells still use met1 between the rails, where the kit's inv_1, mux2i_1 and e
 
 The channel holds only one li1 routing row, which pads, pins and crossing nets share.
 
-pesto_mux4i_1 is not drawn yet. Its six pass devices, whose columns hold no pmos, can reach poly contacts over the empty part of the pmos row, and its seven pins fit with the wire-width tracks, but the router does not close a placement within its limits. At 17 sites the placement gave up at its work limit, and on the first four placements offered at 18 sites the router gave up after 46 to 81 s each. A placement given to the router directly, in 21 sites, puts the select inverters at the left end, the three pass trails in the middle under an empty pmos row and the output stage and the restorer at the right end. It routed in 530 s with a contact over the pmos row for every pass gate and passed signoff's lvs, lef and original checks, but its restorer stood a half-column too close to the output pfet, which broke difftap.3. With the restorer a half-column further out, the router gave up after its 200 solver calls (1450 s). On this cell the lazy connectivity needs about a hundred solver calls where the other cells need about thirty, and the placement does not yet order the cell's groups that way (tests/misses.md).
+pesto_mux4i_1 is not drawn yet. Its six pass devices, whose columns hold no pmos, can reach poly contacts over the empty part of the pmos row, and its seven pins fit with the wire-width tracks, but the router does not close a placement within its limits. At 17 sites the placement gave up at its work limit, and on the first four placements offered at 18 sites the router gave up after 46 to 81 s each. A placement given to the router directly, in 21 sites, puts the select inverters at the left end, the three pass trails in the middle under an empty pmos row and the output stage and the restorer at the right end. It routed in 530 s with a contact over the pmos row for every pass gate and passed signoff's lvs, lef and original checks, but its restorer stood a half-column too close to the output pfet, which broke difftap.3. With the restorer a half-column further out, the router gave up after its 200 solver calls (1450 s). A one-off build with the limit raised to 600 calls routed that legal placement in 2019 s, with 3.89 um2 of met1 in 203 rectangles between the rails. Its GDS passed signoff's drc, lvs, lef, abutment and original checks in a configuration of its own, and a KLayout check of licon.9, psd.5a and psdm's width and spacing. On this cell the lazy connectivity needs hundreds of solver calls where the other cells need about thirty, and the placement does not yet order the cell's groups that way (tests/misses.md).
 
 The reader accepts nfet_01v8_lvt, but the drawing has no lvtn layer yet, so ``pesto cell`` refuses such a device before it places anything.
