@@ -681,7 +681,7 @@ fn a_gate_walled_off_in_the_channel_routes_to_a_contact_over_the_other_row() {
         stripes: vec![Rect::new(x - 75, tech::NDIFF_Y.0 - tech::POLY_8_ENDCAP, x + 75, n_top)],
         devices: vec![0],
         rise: tech::POLY_1A_WIDTH,
-        levels: vec![route::Level::Low, route::Level::StrapN, route::Level::Mid, route::Level::SideN, route::Level::OverP1, route::Level::OverP2],
+        levels: vec![route::Level::Low, route::Level::StrapN, route::Level::Mid, route::Level::SideN, route::Level::Over(route::PadRow::OverP1), route::Level::Over(route::PadRow::OverP2)],
     };
     let walls = vec![
         Rect::new(x - 375, tech::NDIFF_Y.0, x + 375, tech::NDIFF_Y.0 + 650),

@@ -24,7 +24,7 @@ use crate::place::{Joint, Placement};
 use crate::schematic::Kind;
 use crate::tech::{self, column_x, ROWS};
 
-pub use atoms::{clear_of_pdiff, notch_fits, pad_fits, Atom, AtomKind, PadStyle};
+pub use atoms::{pad_fits, Atom, AtomKind, PadStyle};
 
 /// Horizontal poly levels in the channel, by centre y. A jog or a bridge
 /// runs along one of them, and each meets the pads of one pad row.
@@ -44,14 +44,9 @@ pub enum Level {
     SideN,
     /// Poly.4's spacing below the pmos, leaving its stripe off centre
     SideP,
-    /// Straight up from an nmos stripe across the channel to a pad over an
-    /// empty stretch of the pmos row, nearer or further from the channel
-    OverP1,
-    OverP2,
-    /// Straight down from a pmos stripe to a pad over an empty stretch of
-    /// the nmos row
-    OverN1,
-    OverN2,
+    /// Straight on from a cut stripe across the channel to a pad in a row
+    /// over the other diffusion row
+    Over(PadRow),
 }
 
 /// Rows of poly contacts: low and high ones fit only beside narrow devices,
@@ -84,14 +79,14 @@ impl Level {
             Level::High => tech::POLY_LICON_HIGH_Y,
             Level::SideN => tech::NDIFF_Y.1 + tech::POLY_4_DIFF_SPACE + POLY_WIRE / 2,
             Level::SideP => tech::PDIFF_Y.0 - tech::POLY_4_DIFF_SPACE - POLY_WIRE / 2,
-            Level::OverP1 | Level::OverP2 | Level::OverN1 | Level::OverN2 => self.pad_row().y(),
+            Level::Over(row) => row.y(),
         }
     }
 
     /// A level over the other row is no horizontal poly: the stripe runs
     /// straight on to a pad in its own column, with no jog or bridge.
     pub fn is_over(self) -> bool {
-        matches!(self, Level::OverP1 | Level::OverP2 | Level::OverN1 | Level::OverN2)
+        matches!(self, Level::Over(_))
     }
 
     /// A side level starts just short of its stripe's far edge, so that an
@@ -105,10 +100,7 @@ impl Level {
         match self {
             Level::Low => PadRow::Low,
             Level::High => PadRow::High,
-            Level::OverP1 => PadRow::OverP1,
-            Level::OverP2 => PadRow::OverP2,
-            Level::OverN1 => PadRow::OverN1,
-            Level::OverN2 => PadRow::OverN2,
+            Level::Over(row) => row,
             _ => PadRow::Mid,
         }
     }
@@ -129,8 +121,8 @@ impl Part {
     /// device of that row.
     pub fn over_levels(self) -> &'static [Level] {
         match self {
-            Part::Nmos => &[Level::OverP1, Level::OverP2],
-            Part::Pmos => &[Level::OverN1, Level::OverN2],
+            Part::Nmos => &[Level::Over(PadRow::OverP1), Level::Over(PadRow::OverP2)],
+            Part::Pmos => &[Level::Over(PadRow::OverN1), Level::Over(PadRow::OverN2)],
             Part::Through => &[],
         }
     }
@@ -162,10 +154,7 @@ impl PadRow {
             PadRow::Low => Level::Low,
             PadRow::Mid => Level::Mid,
             PadRow::High => Level::High,
-            PadRow::OverP1 => Level::OverP1,
-            PadRow::OverP2 => Level::OverP2,
-            PadRow::OverN1 => Level::OverN1,
-            PadRow::OverN2 => Level::OverN2,
+            over => Level::Over(over),
         }
     }
 

@@ -289,7 +289,12 @@ fn pad_choices(
                 parts.push(node);
                 for style in [PadStyle::Wide, PadStyle::Tall] {
                     let Some(li1) = var(&AtomKind::PadLi1(column, row, style), net) else { continue };
-                    let choice = Bool::new_const(format!("pad_t{t}_c{column}_{row:?}_{level:?}_{style:?}"));
+                    // z3's answers follow its variable names, so an over level goes by its row's name
+                    let level_name = match level {
+                        Level::Over(over) => format!("{over:?}"),
+                        other => format!("{other:?}"),
+                    };
+                    let choice = Bool::new_const(format!("pad_t{t}_c{column}_{row:?}_{level_name}_{style:?}"));
                     let mut all = parts.clone();
                     all.push(li1);
                     solver.assert(&choice.implies(&Bool::and(&all)));
