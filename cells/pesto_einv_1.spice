@@ -1,7 +1,7 @@
 * pesto_einv_1: clocked (C2MOS) tri-state inverter, Z = !A while TE is high, else high impedance
 * A drives the outer devices and TE, TE_B the inner ones, next to Z (Lecture 6: Pass-transistor
-* logic, section 2.3). The stack nfets are long, the schematic-level choice that balances the
-* stack against single-finger hvt pfets.
+* logic, section 2.3). The stack nfets are long, but the stack is not balanced against its
+* single-finger hvt pfets.
 
 .subckt pesto_einv_1 A TE VGND VNB VPB VPWR Z
 * TE inverter

@@ -3,7 +3,7 @@ Tri-state cells
 
 pesto_einv_1 and pesto_einvtg_1 both drive Z = !A while TE is high and leave Z floating while TE is low, as the kit's sky130_fd_sc_hd__einvp_1 does. They are the two circuits that Lecture 6: Pass-transistor logic, section 2.3 compares, and each makes TE_B with its own small inverter (0.42 um devices).
 
-pesto_einv_1 is the clocked (C2MOS) tri-state inverter. Its output stage is one stack of four devices, with A on the outer nfet and pfet and TE and TE_B on the inner ones next to Z. The stack nfets are 0.65 um wide and 0.4 um long, which balances the stack against single-finger 1.0 um hvt pfets. einvp_1 has the same stack in the other order, with TE and TE_B outside, A next to Z and every gate 0.15 um long.
+pesto_einv_1 is the clocked (C2MOS) tri-state inverter. Its output stage is one stack of four devices, with A on the outer nfet and pfet and TE and TE_B on the inner ones next to Z. The stack nfets are 0.65 um wide and 0.4 um long, and the pfets are single 1.0 um hvt fingers. The stack is not balanced, since Z rises in 271.8 ps and falls in 160.9 ps at tt (table below). einvp_1 has the same stack in the other order, with TE and TE_B outside, A next to Z and every gate 0.15 um long.
 
 pesto_einvtg_1 splits the job in two. An inverter drives the inner node X from A, and a transmission gate passes X to Z while TE is high. Every device has the minimum length, the nfets 0.65 um and the hvt pfets 1.0 um wide. The path from a rail to Z is again two devices in series, but the second is the TG pair, whose nfet and pfet conduct in parallel.
 

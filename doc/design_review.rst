@@ -20,7 +20,7 @@ Rows R1 to R9 come from the first review, rows C1 to C4 from the second and rows
      - pesto_inv_1 with a 0.42 um nfet balances tt within 1 % at a 1.4 um pfet but is about 20 % off at ss, because the nfet slows 1.63 times from tt to ss and the hvt pfet 1.29 times. The best single width leaves about 11 % at both corners.
      - High
      - Each cell is sized to minimise its worse corner, with gate length and PMOS threshold class as sizing variables beside width. A cell that still misses 10 % is listed in signoff/pending with both corners' figures.
-     - Not yet covered. The sizing study and the balance bench will cover it.
+     - Not yet covered. Every cell as drawn, and pesto_mux4i_1 on its schematic, misses 10 % at both corners, and its balance row in signoff/pending gives both corners' delays. The sizing study and the balance bench will cover it.
    * - R2. The MUX4's weak 1 stalls near the output inverter's threshold at ss
      - At ss_100C_1v60 the merge node X plateaus near 0.8 V against a threshold near 0.77 V, so Y falls in 2 to 4 ns but rises in 0.1 to 0.3 ns. The best of 60 sizings left 24 to 30 % imbalance.
      - High
